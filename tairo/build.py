@@ -1,0 +1,137 @@
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import magic, sizes as sizes_module
+from .cells.readout_core import readout_core
+from .pair import pair
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+# The primitive is signed off at a small size and at the size the core uses.
+PAIR_SMALL = dict(finger_w=2.0, finger_l=1.0, fingers=2, dummies=1, pattern="ABBA")
+
+
+def primitives(sizes):
+    core = sizes["pair"]
+    large = dict(finger_w=core["finger_w"], finger_l=core["finger_l"], fingers=core["fingers"],
+                 dummies=core["dummies"], pattern=core["pattern"])
+    return {
+        "pair_small": pair(name="pair_small", **PAIR_SMALL),
+        "pair_large": pair(name="pair_large", **large),
+    }
+
+
+def drawings(sizes):
+    found = {name: p.drawing for name, p in primitives(sizes).items()}
+    found["readout_core"] = readout_core(sizes)
+    return found
+
+
+def layout(sizes, jobs):
+    gds = BUILD / "gds"
+    gds.mkdir(parents=True, exist_ok=True)
+
+    def one(item):
+        name, drawing = item
+        magic.run(drawing.tcl(str(gds / f"{name}.gds")), BUILD / "mag" / name)
+        return name
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name in pool.map(one, drawings(sizes).items()):
+            print(f"layout {name}: build/gds/{name}.gds")
+
+
+# SCHEMATICS
+def xschem_sizes(sizes):
+    """Tcl variables that the schematics read through tcleval()."""
+    pair, load, mirror = sizes["pair"], sizes["load"], sizes["mirror"]
+    values = {
+        "pair_w": pair["finger_w"] * pair["fingers"],
+        "pair_l": pair["finger_l"],
+        "pair_nf": pair["fingers"],
+        "pair_dummy_w": pair["finger_w"] * 2 * pair["dummies"],
+        "pair_dummy_nf": 2 * pair["dummies"],
+        "switch_w": sizes["row_switch"]["w"],
+        "switch_l": sizes["row_switch"]["l"],
+        "mirror_l": mirror["finger_l"],
+        "diode_w": mirror["finger_w"] * mirror["diode_fingers"],
+        "diode_nf": mirror["diode_fingers"],
+        "tail_w": mirror["finger_w"] * mirror["tail_fingers"],
+        "tail_nf": mirror["tail_fingers"],
+        "shifter_bias_w": mirror["finger_w"] * mirror["shifter_fingers"],
+        "shifter_bias_nf": mirror["shifter_fingers"],
+        "mirror_dummy_w": mirror["finger_w"] * 2 * mirror["dummies"],
+        "mirror_dummy_nf": 2 * mirror["dummies"],
+        "shifter_w": sizes["shifter"]["w"],
+        "shifter_l": sizes["shifter"]["l"],
+        "m6_w": load["m6_finger_w"] * load["fingers"],
+        "m7_w": load["m7_finger_w"] * load["fingers"],
+        "load_l": load["finger_l"],
+        "load_nf": load["fingers"],
+        "load_dummy_w": load["m7_finger_w"] * 2 * load["dummies"],
+        "load_dummy_nf": 2 * load["dummies"],
+    }
+    lines = ["# Written by tairo.build from design/sizes.toml"]
+    lines += [f"set ::{key} {value:g}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def bench_biases(sizes):
+    """Biases for the benches, so that no bench searches or restates them."""
+    bias = sizes["bias"]
+    return ("* Written by tairo.build from design/sizes.toml\n"
+            f".param vant={bias['vant']:g} ibias_col={bias['ibias_col_ua']:g}u "
+            f"row_on={bias['row_on']:g}\n")
+
+
+def netlist(sizes):
+    out = BUILD / "netlist"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "bias.spice").write_text(bench_biases(sizes))
+    print("netlist biases: build/netlist/bias.spice")
+    for name, primitive in primitives(sizes).items():
+        (out / f"{name}.spice").write_text(primitive.spice)
+        print(f"netlist {name}: build/netlist/{name}.spice")
+    work = BUILD / "xschem"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "sizes.tcl").write_text(xschem_sizes(sizes))
+    home = Path(os.environ.get("HOME") or work)
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    for schematic in sorted((ROOT / "xschem").glob("*.sch")):
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                   "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(out),
+                   str(schematic)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+        target = out / f"{schematic.stem}.spice"
+        log = result.stdout + result.stderr
+        (work / f"{schematic.stem}.log").write_text(log)
+        if result.returncode != 0 or not target.is_file() or "error" in log.lower():
+            raise SystemExit(f"xschem failed on {schematic.name}; see build/xschem/{schematic.stem}.log")
+        if ".subckt" not in target.read_text():
+            raise SystemExit(f"xschem wrote no subcircuit for {schematic.name}")
+        print(f"netlist {schematic.stem}: build/netlist/{target.name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.build")
+    parser.add_argument("step", choices=["layout", "netlist", "all"])
+    parser.add_argument("--sizes", default=str(sizes_module.DEFAULT))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        sizes = sizes_module.load(args.sizes)
+    except sizes_module.SizesError as error:
+        sys.exit(f"error: {error}")
+    if args.step in ("netlist", "all"):
+        netlist(sizes)
+    if args.step in ("layout", "all"):
+        layout(sizes, args.jobs)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,158 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6
+W="tcleval($::m6_w)"
+L="tcleval($::load_l)"
+nf="tcleval($::load_nf)"
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -370 0 1 {name=l_M6_D sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -20 -400 0 0 {name=l_M6_G sig_type=std_logic lab=lsh}
+C {lab_pin.sym} 20 -430 0 1 {name=l_M6_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -400 0 1 {name=l_M6_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M7
+W="tcleval($::m7_w)"
+L="tcleval($::load_l)"
+nf="tcleval($::load_nf)"
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -370 0 1 {name=l_M7_D sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 280 -400 0 0 {name=l_M7_G sig_type=std_logic lab=lsh}
+C {lab_pin.sym} 320 -430 0 1 {name=l_M7_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -400 0 1 {name=l_M7_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M9
+W="tcleval($::load_dummy_w)"
+L="tcleval($::load_l)"
+nf="tcleval($::load_dummy_nf)"
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -370 0 1 {name=l_M9_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l_M9_G sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -430 0 1 {name=l_M9_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -400 0 1 {name=l_M9_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=M8
+W="tcleval($::shifter_w)"
+L="tcleval($::shifter_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -180 0 1 {name=l_M8_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 -150 0 0 {name=l_M8_G sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -280 -120 0 1 {name=l_M8_S sig_type=std_logic lab=lsh}
+C {lab_pin.sym} -280 -150 0 1 {name=l_M8_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4
+W="tcleval($::pair_w)"
+L="tcleval($::pair_l)"
+nf="tcleval($::pair_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -180 0 1 {name=l_M4_D sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -20 -150 0 0 {name=l_M4_G sig_type=std_logic lab=ref}
+C {lab_pin.sym} 20 -120 0 1 {name=l_M4_S sig_type=std_logic lab=cs}
+C {lab_pin.sym} 20 -150 0 1 {name=l_M4_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3
+W="tcleval($::pair_w)"
+L="tcleval($::pair_l)"
+nf="tcleval($::pair_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -180 0 1 {name=l_M3_D sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 280 -150 0 0 {name=l_M3_G sig_type=std_logic lab=pix}
+C {lab_pin.sym} 320 -120 0 1 {name=l_M3_S sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 -150 0 1 {name=l_M3_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M10
+W="tcleval($::pair_dummy_w)"
+L="tcleval($::pair_l)"
+nf="tcleval($::pair_dummy_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -180 0 1 {name=l_M10_D sig_type=std_logic lab=cs}
+C {lab_pin.sym} 580 -150 0 0 {name=l_M10_G sig_type=std_logic lab=cs}
+C {lab_pin.sym} 620 -120 0 1 {name=l_M10_S sig_type=std_logic lab=cs}
+C {lab_pin.sym} 620 -150 0 1 {name=l_M10_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M5
+W="tcleval($::switch_w)"
+L="tcleval($::switch_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 170 70 0 1 {name=l_M5_D sig_type=std_logic lab=cs}
+C {lab_pin.sym} 130 100 0 0 {name=l_M5_G sig_type=std_logic lab=row}
+C {lab_pin.sym} 170 130 0 1 {name=l_M5_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 170 100 0 1 {name=l_M5_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 350 0 0 {name=M11
+W="tcleval($::diode_w)"
+L="tcleval($::mirror_l)"
+nf="tcleval($::diode_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 320 0 1 {name=l_M11_D sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} -320 350 0 0 {name=l_M11_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} -280 380 0 1 {name=l_M11_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 350 0 1 {name=l_M11_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 350 0 0 {name=M12
+W="tcleval($::tail_w)"
+L="tcleval($::mirror_l)"
+nf="tcleval($::tail_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 170 320 0 1 {name=l_M12_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 130 350 0 0 {name=l_M12_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} 170 380 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 350 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 350 0 0 {name=M13
+W="tcleval($::shifter_bias_w)"
+L="tcleval($::mirror_l)"
+nf="tcleval($::shifter_bias_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 320 0 1 {name=l_M13_D sig_type=std_logic lab=lsh}
+C {lab_pin.sym} 430 350 0 0 {name=l_M13_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} 470 380 0 1 {name=l_M13_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 350 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 750 350 0 0 {name=M14
+W="tcleval($::mirror_dummy_w)"
+L="tcleval($::mirror_l)"
+nf="tcleval($::mirror_dummy_nf)"
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 770 320 0 1 {name=l_M14_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 730 350 0 0 {name=l_M14_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 770 380 0 1 {name=l_M14_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 770 350 0 1 {name=l_M14_B sig_type=std_logic lab=vss}
+C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -320 0 0 {name=p3 lab=pix}
+C {ipin.sym} -700 -280 0 0 {name=p4 lab=ref}
+C {ipin.sym} -700 -240 0 0 {name=p5 lab=row}
+C {ipin.sym} -700 -200 0 0 {name=p6 lab=ibias_col}
+C {iopin.sym} -700 -160 0 0 {name=p7 lab=col_n}
+C {opin.sym} -700 -120 0 0 {name=p8 lab=col_out}
