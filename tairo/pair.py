@@ -36,6 +36,12 @@ def sequence(fingers, dummies, pattern):
         raise LayoutError(
             f"pattern {pattern!r} over {count} fingers gives {active.count('A')} A and "
             f"{active.count('B')} B, not {fingers} each")
+    centre_a = sum(i for i, letter in enumerate(active) if letter == "A")
+    centre_b = sum(i for i, letter in enumerate(active) if letter == "B")
+    if centre_a != centre_b:
+        raise LayoutError(
+            f"pattern {pattern!r} over {count} fingers puts the centroids of A and B "
+            f"{abs(centre_a - centre_b) / fingers:g} finger pitches apart")
     return "D" * dummies + active + "D" * dummies
 
 

@@ -1,0 +1,70 @@
+import shutil
+
+import pytest
+
+from tairo import sizes
+from tairo.sizes import SizesError
+
+
+def test_project_sizes_load():
+    data = sizes.load()
+    assert data["pair"]["fingers"] <= 8
+    assert data["load"]["m6_finger_w"] == data["load"]["m7_finger_w"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SizesError, match="cannot read"):
+        sizes.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[pair\nfinger_w = 2\n")
+    with pytest.raises(SizesError, match="not valid TOML"):
+        sizes.load(path)
+
+
+def edited(tmp_path, old, new):
+    path = tmp_path / "sizes.toml"
+    text = sizes.DEFAULT.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(SizesError, match="finger_l is missing"):
+        sizes.load(edited(tmp_path, "finger_l = 8.0\nfingers = 8", "fingers = 8"))
+
+
+def test_missing_section_fails(tmp_path):
+    with pytest.raises(SizesError, match=r"\[shifter\] is missing"):
+        sizes.load(edited(tmp_path, "[shifter]\nw = 10.0\nl = 2.0\n", ""))
+
+
+def test_text_for_a_number_fails(tmp_path):
+    with pytest.raises(SizesError, match="not a number"):
+        sizes.load(edited(tmp_path, "vant = 0.8", 'vant = "0.8"'))
+
+
+def test_fraction_for_a_count_fails(tmp_path):
+    with pytest.raises(SizesError, match="not int"):
+        sizes.load(edited(tmp_path, "fingers = 8", "fingers = 8.5"))
+
+
+def test_negative_and_zero_sizes_fail(tmp_path):
+    with pytest.raises(SizesError, match="positive"):
+        sizes.load(edited(tmp_path, "w = 4.0", "w = -4.0"))
+    with pytest.raises(SizesError, match="positive"):
+        sizes.load(edited(tmp_path, "w = 4.0", "w = 0.0"))
+
+
+def test_zero_dummies_allowed(tmp_path):
+    data = sizes.load(edited(tmp_path, "dummies = 1\npattern = \"ABBA\"\n\n# M5",
+                             "dummies = 0\npattern = \"ABBA\"\n\n# M5"))
+    assert data["pair"]["dummies"] == 0
+
+
+def test_unknown_key_fails(tmp_path):
+    with pytest.raises(SizesError, match="unknown keys"):
+        sizes.load(edited(tmp_path, "[shifter]\n", "[shifter]\nwidth = 3.0\n"))

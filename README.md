@@ -1,0 +1,63 @@
+# TAIRO
+
+TAIRO is a Python library of SKY130 analog layout primitives and the readout of a THz focal-plane array built from them. The readout follows the active pixel of "A 1kPixel CMOS Camera Chip for 25fps Real-Time Terahertz Imaging Applications" (ISSCC 2012, paper 15.1), rebuilt at 1.8 V with nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+
+Each primitive is a Python function that returns Magic Tcl for its layout and the SPICE subcircuit of the same drawing. Devices come from Magic's sky130 device generators. Routing, vias, tap rings and labels are our own drawing. Cells of the readout have xschem schematics, which are the LVS references, and layouts generated from Python. Every size is written once, in design/sizes.toml.
+
+## Set-up
+
+On a fresh machine with the tools below, from the project's root:
+
+| Purpose | Command |
+|---|---|
+| Main job on the default design: build every netlist and layout, then sign off | `python3 -m pip install -e . && make signoff` |
+| Tests | `python3 -m pip install -e . && make test` |
+
+`.ci/run` does both, prints signoff/pending and its wall time, and fails when a sign-off run fails.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine. It runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and Netgen, RC extraction, and every bench of a configuration at every corner on the extracted netlists. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit under $PDK_ROOT, and Python 3.11 with numpy, scipy and pytest.
+
+## Design
+
+The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its row switch M5, the shared column load M6/M7 with the level shifter M8, and the column tail mirror fed from ibias_col.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V column supply, where the column current is measured |
+| pix | input | Integration node of the pixel, gate of M3 |
+| ref | input | Blind-reference line, gate of M4 |
+| row | input | Row select, active high |
+| ibias_col | bias | Bias current into the column mirror's diode |
+| col_n | analog | Balance node of the column load |
+| col_out | output | Column output, drain of M3 and M7 |
+
+The pair primitive has the ports drain_a, drain_b, gate_a, gate_b, source and body. It takes the finger width and length, one to eight fingers a side, dummies a side and a pattern of A and B that is tiled along the row and must put both sides on one centroid.
+
+## Results
+
+The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml` on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). report.json of each run holds the rest.
+
+| Row | Limit | Worst corner | Least | Greatest |
+|---|---|---|---|---|
+| readout_gain | at least 40 dB | ff_85 | 44.1 dB | 44.6 dB |
+| column_current | at most 5 uA | tt_m40 | 3.18 uA | 3.25 uA |
+| pair_large_offset_sigma | at most 0.15 mV | tt_m40 | 0.074 mV | 0.074 mV |
+| pair_large_gm_id | at least 20 /V | ss_85 | 21.6 /V | 31.3 /V |
+
+The rows still open are listed with their reasons in signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| tairo/ | Layout and netlist generators |
+| design/sizes.toml | Device sizes and biases |
+| xschem/ | Schematics and the project's xschemrc |
+| benches/ | ngspice benches |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, test inputs (cases) and planted faults |
+| doc/ | Design notes and the design review table |
