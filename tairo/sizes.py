@@ -11,7 +11,7 @@ SCHEMA = {
     "row_switch": {"w": float, "l": float},
     "mirror": {"finger_w": float, "finger_l": float, "diode_fingers": int,
                "tail_fingers": int, "shifter_fingers": int, "dummies": int},
-    "shifter": {"w": float, "l": float},
+    "shifter": {"finger_w": float, "finger_l": float, "fingers": int},
     "load": {"m6_finger_w": float, "m7_finger_w": float, "finger_l": float,
              "fingers": int, "dummies": int, "pattern": str},
 }

@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 -400 0 1 {name=l_M9_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=M8
 W="tcleval($::shifter_w)"
 L="tcleval($::shifter_l)"
-nf=1
+nf="tcleval($::shifter_nf)"
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -37,7 +37,9 @@ def bias_fingers(sizes):
     switch = sizes["row_switch"]
     shifter = sizes["shifter"]
     fingers.append(Finger("n", switch["w"], switch["l"], "row", "tail", "cs"))
-    fingers.append(Finger("n", shifter["w"], shifter["l"], "col_n", "lsh", "vdd"))
+    for index in range(shifter["fingers"]):
+        left, right = ("lsh", "vdd") if index % 2 == 0 else ("vdd", "lsh")
+        fingers.append(Finger("n", shifter["finger_w"], shifter["finger_l"], "col_n", left, right))
     return fingers
 
 
