@@ -10,7 +10,7 @@ Vref ref 0 0.8
 Vpix pix 0 0.8
 Vrow0 row0 0 1.8
 Vrow1 row1 0 0
-Xcolumn vdd 0 ibias tail col_n col_out column
+Xcolumn vdd 0 ibias tail col_n col_out col_n column
 Xrow0 0 pix ref row0 tail col_n col_out pair
 Xrow1 0 pix ref row1 tail col_n col_out pair
 .control

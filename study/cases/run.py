@@ -16,11 +16,18 @@ CORNERS = {
 HERE = Path(__file__).resolve().parent
 
 
-def run(deck, corner):
+def run(deck, corner, values):
     process, temp = CORNERS[corner]
     text = (HERE / deck).read_text()
     text = text.replace("{process}", process).replace("{temp}", str(temp))
-    folder = HERE / "runs" / Path(deck).stem / corner
+    for name, value in values.items():
+        text = text.replace("{" + name + "}", value)
+        pattern = r"\{" + name + r"([+-])([0-9.]+(?:e[+-]?[0-9]+)?)\}"
+        for sign, number in set(re.findall(pattern, text)):
+            total = float(value) + float(sign + number)
+            text = text.replace("{" + name + sign + number + "}", repr(total))
+    label = values.get("label") or "_".join(f"{name}{value}" for name, value in values.items())
+    folder = HERE / "runs" / "_".join(filter(None, [Path(deck).stem, label])) / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text((HERE / ".spiceinit").read_text())
     for name in ["core.spice"] + re.findall(r"^\.include (\S+)", text, re.M):
@@ -38,7 +45,8 @@ def run(deck, corner):
 # MAIN
 if __name__ == "__main__":
     deck = sys.argv[1]
-    corners = sys.argv[2:] or list(CORNERS)
+    values = dict(a.split("=", 1) for a in sys.argv[2:] if "=" in a)
+    corners = [a for a in sys.argv[2:] if "=" not in a] or list(CORNERS)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        for corner, figures in pool.map(lambda c: run(deck, c), corners):
+        for corner, figures in pool.map(lambda c: run(deck, c, values), corners):
             print(corner, " ".join(f"{name}={value}" for name, value in figures))
