@@ -50,32 +50,43 @@ def layout(sizes, jobs):
 def xschem_sizes(sizes):
     """Tcl variables that the schematics read through tcleval()."""
     pair, load, mirror = sizes["pair"], sizes["load"], sizes["mirror"]
+    tail, shifter, compensation = sizes["tail"], sizes["shifter"], sizes["compensation"]
+    # Each device is written as fingers of one width with mult, as drawn, because
+    # the kit's models bin and simulate a finger of W/nf differently from a
+    # separate finger.
     values = {
-        "pair_w": pair["finger_w"] * pair["fingers"],
+        "pair_w": pair["finger_w"],
         "pair_l": pair["finger_l"],
-        "pair_nf": pair["fingers"],
-        "pair_dummy_w": pair["finger_w"] * 2 * pair["dummies"],
-        "pair_dummy_nf": 2 * pair["dummies"],
+        "pair_m": pair["fingers"],
+        "pair_dummy_w": pair["finger_w"],
+        "pair_dummy_m": 2 * pair["dummies"],
         "switch_w": sizes["row_switch"]["w"],
         "switch_l": sizes["row_switch"]["l"],
         "mirror_l": mirror["finger_l"],
-        "diode_w": mirror["finger_w"] * mirror["diode_fingers"],
-        "diode_nf": mirror["diode_fingers"],
-        "tail_w": mirror["finger_w"] * mirror["tail_fingers"],
-        "tail_nf": mirror["tail_fingers"],
-        "shifter_bias_w": mirror["finger_w"] * mirror["shifter_fingers"],
-        "shifter_bias_nf": mirror["shifter_fingers"],
-        "mirror_dummy_w": mirror["finger_w"] * 2 * mirror["dummies"],
-        "mirror_dummy_nf": 2 * mirror["dummies"],
-        "shifter_w": sizes["shifter"]["finger_w"] * sizes["shifter"]["fingers"],
-        "shifter_l": sizes["shifter"]["finger_l"],
-        "shifter_nf": sizes["shifter"]["fingers"],
-        "m6_w": load["m6_finger_w"] * load["fingers"],
-        "m7_w": load["m7_finger_w"] * load["fingers"],
+        "diode_w": mirror["finger_w"],
+        "diode_m": mirror["diode_fingers"],
+        "load_bias_w": mirror["finger_w"],
+        "load_bias_m": mirror["load_bias_fingers"],
+        "shifter_bias_w": mirror["finger_w"],
+        "shifter_bias_m": mirror["shifter_fingers"],
+        "mirror_dummy_w": mirror["finger_w"],
+        "mirror_dummy_m": 2 * mirror["dummies"],
+        "tail_w": tail["finger_w"],
+        "tail_l": tail["finger_l"],
+        "tail_m": tail["fingers"],
+        "shifter_w": shifter["finger_w"],
+        "shifter_l": shifter["finger_l"],
+        "shifter_m": shifter["fingers"],
+        "m6_w": load["m6_finger_w"],
+        "m7_w": load["m7_finger_w"],
         "load_l": load["finger_l"],
-        "load_nf": load["fingers"],
-        "load_dummy_w": load["m7_finger_w"] * 2 * load["dummies"],
-        "load_dummy_nf": 2 * load["dummies"],
+        "load_m": load["fingers"],
+        "load_dummy_w": load["m7_finger_w"],
+        "load_dummy_m": 2 * load["dummies"],
+        "load_diode_w": load["diode_w"],
+        "compensation_w": compensation["finger_w"],
+        "compensation_l": compensation["finger_l"],
+        "compensation_m": compensation["fingers"],
     }
     lines = ["# Written by tairo.build from design/sizes.toml"]
     lines += [f"set ::{key} {value:g}" for key, value in values.items()]

@@ -10,10 +10,12 @@ SCHEMA = {
              "dummies": int, "pattern": str},
     "row_switch": {"w": float, "l": float},
     "mirror": {"finger_w": float, "finger_l": float, "diode_fingers": int,
-               "tail_fingers": int, "shifter_fingers": int, "dummies": int},
+               "load_bias_fingers": int, "shifter_fingers": int, "dummies": int},
+    "tail": {"finger_w": float, "finger_l": float, "fingers": int},
     "shifter": {"finger_w": float, "finger_l": float, "fingers": int},
     "load": {"m6_finger_w": float, "m7_finger_w": float, "finger_l": float,
-             "fingers": int, "dummies": int, "pattern": str},
+             "fingers": int, "dummies": int, "pattern": str, "diode_w": float},
+    "compensation": {"finger_w": float, "finger_l": float, "fingers": int},
 }
 
 # Dummy counts may be zero

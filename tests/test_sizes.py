@@ -39,7 +39,7 @@ def test_missing_key_fails(tmp_path):
 
 def test_missing_section_fails(tmp_path):
     with pytest.raises(SizesError, match=r"\[shifter\] is missing"):
-        sizes.load(edited(tmp_path, "[shifter]\nfinger_w = 10.0\nfinger_l = 2.0\nfingers = 4\n", ""))
+        sizes.load(edited(tmp_path, "[shifter]\nfinger_w = 10.0\nfinger_l = 2.0\nfingers = 8\n", ""))
 
 
 def test_text_for_a_number_fails(tmp_path):

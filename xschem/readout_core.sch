@@ -4,35 +4,47 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6
-W="tcleval($::m6_w)"
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=M15
+W="tcleval($::load_diode_w)"
 L="tcleval($::load_l)"
-nf="tcleval($::load_nf)"
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+C {lab_pin.sym} -280 -370 0 1 {name=l_M15_D sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} -320 -400 0 0 {name=l_M15_G sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} -280 -430 0 1 {name=l_M15_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -400 0 1 {name=l_M15_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6
+W="tcleval($::m6_w)"
+L="tcleval($::load_l)"
+nf=1
+mult="tcleval($::load_m)"
+model=pfet_01v8
+spiceprefix=X
+}
 C {lab_pin.sym} 20 -370 0 1 {name=l_M6_D sig_type=std_logic lab=col_n}
-C {lab_pin.sym} -20 -400 0 0 {name=l_M6_G sig_type=std_logic lab=lsh}
+C {lab_pin.sym} -20 -400 0 0 {name=l_M6_G sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 20 -430 0 1 {name=l_M6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l_M6_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M7
 W="tcleval($::m7_w)"
 L="tcleval($::load_l)"
-nf="tcleval($::load_nf)"
-mult=1
+nf=1
+mult="tcleval($::load_m)"
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 -370 0 1 {name=l_M7_D sig_type=std_logic lab=col_out}
-C {lab_pin.sym} 280 -400 0 0 {name=l_M7_G sig_type=std_logic lab=lsh}
+C {lab_pin.sym} 280 -400 0 0 {name=l_M7_G sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 320 -430 0 1 {name=l_M7_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -400 0 1 {name=l_M7_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M9
 W="tcleval($::load_dummy_w)"
 L="tcleval($::load_l)"
-nf="tcleval($::load_dummy_nf)"
-mult=1
+nf=1
+mult="tcleval($::load_dummy_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -40,23 +52,11 @@ C {lab_pin.sym} 620 -370 0 1 {name=l_M9_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l_M9_G sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -430 0 1 {name=l_M9_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -400 0 1 {name=l_M9_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=M8
-W="tcleval($::shifter_w)"
-L="tcleval($::shifter_l)"
-nf="tcleval($::shifter_nf)"
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -280 -180 0 1 {name=l_M8_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -320 -150 0 0 {name=l_M8_G sig_type=std_logic lab=col_n}
-C {lab_pin.sym} -280 -120 0 1 {name=l_M8_S sig_type=std_logic lab=lsh}
-C {lab_pin.sym} -280 -150 0 1 {name=l_M8_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4
 W="tcleval($::pair_w)"
 L="tcleval($::pair_l)"
-nf="tcleval($::pair_nf)"
-mult=1
+nf=1
+mult="tcleval($::pair_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -67,8 +67,8 @@ C {lab_pin.sym} 20 -150 0 1 {name=l_M4_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3
 W="tcleval($::pair_w)"
 L="tcleval($::pair_l)"
-nf="tcleval($::pair_nf)"
-mult=1
+nf=1
+mult="tcleval($::pair_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -79,8 +79,8 @@ C {lab_pin.sym} 320 -150 0 1 {name=l_M3_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M10
 W="tcleval($::pair_dummy_w)"
 L="tcleval($::pair_l)"
-nf="tcleval($::pair_dummy_nf)"
-mult=1
+nf=1
+mult="tcleval($::pair_dummy_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -88,6 +88,18 @@ C {lab_pin.sym} 620 -180 0 1 {name=l_M10_D sig_type=std_logic lab=cs}
 C {lab_pin.sym} 580 -150 0 0 {name=l_M10_G sig_type=std_logic lab=cs}
 C {lab_pin.sym} 620 -120 0 1 {name=l_M10_S sig_type=std_logic lab=cs}
 C {lab_pin.sym} 620 -150 0 1 {name=l_M10_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=M17
+W="tcleval($::compensation_w)"
+L="tcleval($::compensation_l)"
+nf=1
+mult="tcleval($::compensation_m)"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -180 0 1 {name=l_M17_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 -150 0 0 {name=l_M17_G sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -280 -120 0 1 {name=l_M17_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 -150 0 1 {name=l_M17_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M5
 W="tcleval($::switch_w)"
 L="tcleval($::switch_l)"
@@ -100,11 +112,35 @@ C {lab_pin.sym} 170 70 0 1 {name=l_M5_D sig_type=std_logic lab=cs}
 C {lab_pin.sym} 130 100 0 0 {name=l_M5_G sig_type=std_logic lab=row}
 C {lab_pin.sym} 170 130 0 1 {name=l_M5_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 170 100 0 1 {name=l_M5_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=M8
+W="tcleval($::shifter_w)"
+L="tcleval($::shifter_l)"
+nf=1
+mult="tcleval($::shifter_m)"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 70 0 1 {name=l_M8_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 430 100 0 0 {name=l_M8_G sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 470 130 0 1 {name=l_M8_S sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 470 100 0 1 {name=l_M8_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 350 0 0 {name=M12
+W="tcleval($::tail_w)"
+L="tcleval($::tail_l)"
+nf=1
+mult="tcleval($::tail_m)"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 170 320 0 1 {name=l_M12_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 130 350 0 0 {name=l_M12_G sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 170 380 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 350 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -300 350 0 0 {name=M11
 W="tcleval($::diode_w)"
 L="tcleval($::mirror_l)"
-nf="tcleval($::diode_nf)"
-mult=1
+nf=1
+mult="tcleval($::diode_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -112,42 +148,42 @@ C {lab_pin.sym} -280 320 0 1 {name=l_M11_D sig_type=std_logic lab=ibias_col}
 C {lab_pin.sym} -320 350 0 0 {name=l_M11_G sig_type=std_logic lab=ibias_col}
 C {lab_pin.sym} -280 380 0 1 {name=l_M11_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 350 0 1 {name=l_M11_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 350 0 0 {name=M12
-W="tcleval($::tail_w)"
+C {sky130_fd_pr/nfet_01v8.sym} 450 350 0 0 {name=M16
+W="tcleval($::load_bias_w)"
 L="tcleval($::mirror_l)"
-nf="tcleval($::tail_nf)"
-mult=1
+nf=1
+mult="tcleval($::load_bias_m)"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 170 320 0 1 {name=l_M12_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} 130 350 0 0 {name=l_M12_G sig_type=std_logic lab=ibias_col}
-C {lab_pin.sym} 170 380 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 350 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 350 0 0 {name=M13
+C {lab_pin.sym} 470 320 0 1 {name=l_M16_D sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 430 350 0 0 {name=l_M16_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} 470 380 0 1 {name=l_M16_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 350 0 1 {name=l_M16_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=M13
 W="tcleval($::shifter_bias_w)"
 L="tcleval($::mirror_l)"
-nf="tcleval($::shifter_bias_nf)"
-mult=1
+nf=1
+mult="tcleval($::shifter_bias_m)"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 470 320 0 1 {name=l_M13_D sig_type=std_logic lab=lsh}
-C {lab_pin.sym} 430 350 0 0 {name=l_M13_G sig_type=std_logic lab=ibias_col}
-C {lab_pin.sym} 470 380 0 1 {name=l_M13_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 470 350 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 750 350 0 0 {name=M14
+C {lab_pin.sym} 720 320 0 1 {name=l_M13_D sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 680 350 0 0 {name=l_M13_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} 720 380 0 1 {name=l_M13_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 350 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 950 350 0 0 {name=M14
 W="tcleval($::mirror_dummy_w)"
 L="tcleval($::mirror_l)"
-nf="tcleval($::mirror_dummy_nf)"
-mult=1
+nf=1
+mult="tcleval($::mirror_dummy_m)"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 770 320 0 1 {name=l_M14_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 730 350 0 0 {name=l_M14_G sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 380 0 1 {name=l_M14_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 350 0 1 {name=l_M14_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 320 0 1 {name=l_M14_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 930 350 0 0 {name=l_M14_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 380 0 1 {name=l_M14_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 350 0 1 {name=l_M14_B sig_type=std_logic lab=vss}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=pix}

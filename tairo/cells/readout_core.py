@@ -21,26 +21,40 @@ def spread(counts):
     return "".join(letter for _, letter in slots)
 
 
+def alternate(count, kind, w, l, gate, source, drain):
+    """Fingers of one device, with the source side alternating."""
+    fingers = []
+    for index in range(count):
+        left, right = (source, drain) if index % 2 == 0 else (drain, source)
+        fingers.append(Finger(kind, w, l, gate, left, right))
+    return fingers
+
+
 def bias_fingers(sizes):
     mirror = sizes["mirror"]
-    letters = spread({"T": mirror["tail_fingers"], "B": mirror["diode_fingers"],
+    letters = spread({"B": mirror["diode_fingers"], "Q": mirror["load_bias_fingers"],
                       "S": mirror["shifter_fingers"]})
-    drains = {"T": "tail", "B": "ibias_col", "S": "lsh"}
-    fingers = []
+    drains = {"B": "ibias_col", "Q": "load_gate", "S": "tail_gate"}
     dummy = Finger("n", mirror["finger_w"], mirror["finger_l"], "vss", "vss", "vss")
-    fingers += [dummy] * mirror["dummies"]
+    fingers = [dummy] * mirror["dummies"]
     for index, letter in enumerate(letters):
         drain = drains[letter]
         left, right = ("vss", drain) if index % 2 == 0 else (drain, "vss")
         fingers.append(Finger("n", mirror["finger_w"], mirror["finger_l"], "ibias_col", left, right))
     fingers += [dummy] * mirror["dummies"]
-    switch = sizes["row_switch"]
-    shifter = sizes["shifter"]
+    tail, switch, shifter = sizes["tail"], sizes["row_switch"], sizes["shifter"]
+    fingers += alternate(tail["fingers"], "n", tail["finger_w"], tail["finger_l"],
+                         "tail_gate", "vss", "tail")
     fingers.append(Finger("n", switch["w"], switch["l"], "row", "tail", "cs"))
-    for index in range(shifter["fingers"]):
-        left, right = ("lsh", "vdd") if index % 2 == 0 else ("vdd", "lsh")
-        fingers.append(Finger("n", shifter["finger_w"], shifter["finger_l"], "col_n", left, right))
+    fingers += alternate(shifter["fingers"], "n", shifter["finger_w"], shifter["finger_l"],
+                         "col_n", "tail_gate", "vdd")
     return fingers
+
+
+def capacitor_fingers(sizes):
+    compensation = sizes["compensation"]
+    return [Finger("n", compensation["finger_w"], compensation["finger_l"], "col_n", "vss", "vss")
+            for _ in range(compensation["fingers"])]
 
 
 def pair_fingers(sizes):
@@ -54,13 +68,15 @@ def pair_fingers(sizes):
 def load_fingers(sizes):
     load = sizes["load"]
     order = sequence(load["fingers"], load["dummies"], load["pattern"])
-    nets = {"gate_a": "lsh", "gate_b": "lsh", "drain_a": "col_out", "drain_b": "col_n",
-            "source": "vdd"}
+    nets = {"gate_a": "load_gate", "gate_b": "load_gate", "drain_a": "col_out",
+            "drain_b": "col_n", "source": "vdd"}
     fingers = fingers_for(order, "p", load["m7_finger_w"], load["finger_l"], nets, "source")
     # M6 is the B side, on col_n
     for letter, finger in zip(order, fingers):
         if letter == "B":
             finger.w = load["m6_finger_w"]
+    # Mp, the diode that M6 and M7 mirror
+    fingers.append(Finger("p", load["diode_w"], load["finger_l"], "load_gate", "vdd", "load_gate"))
     return fingers
 
 
@@ -72,19 +88,21 @@ def stacked(fingers, ring_net, bottom, **orders):
 
 
 def readout_core(sizes, name="readout_core"):
-    bias = stacked(bias_fingers(sizes), "vss", 0,
-                   gate_order=["row", "col_n", "ibias_col", "vss"],
-                   diff_order=["vss", "tail", "cs", "lsh", "ibias_col", "vdd"])
+    capacitor = stacked(capacitor_fingers(sizes), "vss", 0,
+                        gate_order=["col_n"], diff_order=["vss"])
+    bias = stacked(bias_fingers(sizes), "vss", capacitor.ring_outer[3] + ROW_GAP,
+                   gate_order=["row", "col_n", "tail_gate", "ibias_col", "vss"],
+                   diff_order=["vss", "tail", "cs", "tail_gate", "load_gate", "ibias_col", "vdd"])
     pair = stacked(pair_fingers(sizes), "vss", bias.ring_outer[3] + ROW_GAP,
                    gate_order=["pix", "ref", "cs"], diff_order=["cs", "col_out", "col_n"])
     load = stacked(load_fingers(sizes), "vdd", pair.ring_outer[3] + ROW_GAP,
-                   gate_order=["lsh", "vdd"], diff_order=["vdd", "col_out", "col_n"])
-    rows = [bias, pair, load]
+                   gate_order=["load_gate", "vdd"], diff_order=["vdd", "col_out", "col_n", "load_gate"])
+    rows = [capacitor, bias, pair, load]
     drawing = Drawing(name)
     for row in rows:
         row.draw(drawing)
     # TRUNKS
-    nets = PORTS + ["cs", "tail", "lsh"]
+    nets = PORTS + ["cs", "tail", "tail_gate", "load_gate"]
     top = load.ring_outer[3] + PORT_REACH
     for index, net in enumerate(nets):
         x = TRUNK_START + index * TRUNK_PITCH

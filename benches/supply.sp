@@ -1,0 +1,20 @@
+supply rejection of the column output
+* col_out carries the column capacitor of the plan, 40 pF. The rejection is
+* output-referred, col_out against vdd.
+.include $ROOT/build/netlist/bias.spice
+Vdd vdd 0 dc {vdd} ac 1
+Vss vss 0 0
+Vpix pix 0 {vant}
+Vref ref 0 {vant}
+Vrow row 0 {row_on}
+Vbias bias_supply 0 {vdd}
+Ibias bias_supply ibias_col {ibias_col}
+Xcore vdd vss pix ref row ibias_col col_n col_out readout_core
+Ccol col_out 0 40p
+.control
+ac dec 20 10 10meg
+let rejection = -db(v(col_out))
+meas ac rejection_1k_db find rejection at=1k
+meas ac rejection_least_db min rejection
+.endc
+.end

@@ -1,0 +1,95 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = "vdd vss pix ref row ibias_col col_n col_out"
+
+
+def run_bench(name, stand_in, tmp_path):
+    """Run a bench on a linear stand-in for the readout core, as signoff would
+    run it on the cell: the deck with {vdd} defined and the cell appended."""
+    (tmp_path / "bias.spice").write_text(".param vant=0.8 ibias_col=1.5u row_on=1.8\n")
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    deck = deck.replace("$ROOT/build/netlist/bias.spice", str(tmp_path / "bias.spice"))
+    title, rest = deck.split("\n", 1)
+    stand_in = f".subckt readout_core {PORTS}\n{stand_in}\n.ends\n"
+    deck = f"{title}\n.param vdd=1.8\n{stand_in}{rest}"
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error|error:", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {name}:\n{log[-2000:]}")
+    return {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+
+
+def test_dcgain_reads_a_gain_of_100_as_40_db(tmp_path):
+    figures = run_bench("dcgain", "Ecol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
+                        "Rn col_n 0 1meg", tmp_path)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_dcgain_takes_the_slope_at_balance(tmp_path):
+    # A tanh stand-in whose slope at pix = ref is 200 sech(2)^2, about 14.1, and
+    # higher everywhere else in the sweep
+    figures = run_bench("dcgain", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)) - 2)}\n"
+                        "Rn col_n 0 1meg", tmp_path)
+    expected = 20 * math.log10(200 / math.cosh(2) ** 2)
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_op_counts_vdd_and_not_the_bias_input(tmp_path):
+    figures = run_bench("op", "Rload vdd vss 600k\nRbias ibias_col vss 100k\n"
+                        "Rn col_n vss 1meg\nRo col_out vss 1meg", tmp_path)
+    # 1.8 V over 600 kOhm
+    assert figures["icol_ua"] == pytest.approx(3.0, rel=1e-4)
+
+
+def test_supply_reads_one_percent_as_40_db(tmp_path):
+    figures = run_bench("supply", "Ecol col_out 0 value={1.2 + 0.01*(v(vdd)-1.8)}\n"
+                        "Rn col_n 0 1meg", tmp_path)
+    assert figures["rejection_1k_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def resonator_ringing(resistance, inductance, capacitance):
+    """The bench's figure for a parallel RLC on col_n, from scipy's integrator."""
+    def slope(t, state):
+        voltage, current = state
+        kick = 100e-9 if 20e-6 <= t < 21e-6 else 0.0
+        return [(kick - voltage / resistance - current) / capacitance, voltage / inductance]
+    times = np.linspace(20e-6, 60e-6, 40001)
+    solution = solve_ivp(slope, (0, 60e-6), [0.0, 0.0], t_eval=times, max_step=10e-9,
+                         rtol=1e-9, atol=1e-15)
+    voltage = solution.y[0]
+    peak = voltage.max()
+    trough = voltage[times >= 21.1e-6].min()
+    return max(0.0, -100 * trough / peak)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5])
+def test_level_ringing_of_a_known_resonator(tmp_path, damping):
+    frequency = 50e3
+    capacitance = 100e-12
+    inductance = 1 / ((2 * math.pi * frequency) ** 2 * capacitance)
+    resistance = 1 / (2 * damping) * math.sqrt(inductance / capacitance)
+    figures = run_bench("level", f"C1 col_n 0 {capacitance}\nL1 col_n 0 {inductance}\n"
+                        f"R1 col_n 0 {resistance}\nRo col_out 0 1meg", tmp_path)
+    expected = resonator_ringing(resistance, inductance, capacitance)
+    assert 10 < expected < 60
+    assert figures["ring_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_level_reads_no_ringing_when_overdamped(tmp_path):
+    figures = run_bench("level", "C1 col_n 0 100p\nR1 col_n 0 100k\nRo col_out 0 1meg", tmp_path)
+    assert figures["ring_pct"] == 0
+
+
+def test_bench_without_the_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench("dcgain", "", tmp_path)
