@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reading and hand calculation, and the plan was changed for each finding. This table keeps those findings against the design as built. For each we give the failing case, its severity, the fix, and the test or run that covers it. A part that is not built yet is marked as not yet covered, with the place where it will be.
+The plan was reviewed three times. The first review read the plan before design work, and the plan was changed for each finding. A second review read the plan and the specification and raised three cases, which we simulated (study/cases). The third reviewed the changed plan (the changes note) before the column load was redrawn. These tables keep the findings against the design as built. For each we give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is marked as not yet covered, with the place where it will be.
 
-The runs named below are ``signoff run signoff/column.toml`` and ``signoff run signoff/primitives.toml`` as made by ``.ci/run``.
+The runs named below are ``signoff run signoff/column.toml`` and ``signoff run signoff/primitives.toml`` as made by ``.ci/run``, on the RC-extracted core at the six corners.
 
 First review of the plan
 ------------------------
@@ -21,7 +21,7 @@ First review of the plan
      - Halving M6's W leaves the gain slope unchanged in weak inversion, because a least-slope bench follows the shifted curve. The fault only moves the balance point by n UT ln 2.
      - high
      - The gain bench measures the slope at the design's own operating point, v(pix) = v(ref) with every bias from design/sizes.toml, never searched. There the imbalance drives col_out to a rail.
-     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (1.5 to 5.7 dB under the fault against 45.1 to 45.3 dB without it). The second entry, on offset_systematic, is not yet covered and comes with the offset bench (pending row plan:fault:m6_half_width_offset).
+     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.7 to 5.3 dB under the fault against 45.1 to 45.3 dB without it). The second entry, on offset_systematic, is not yet covered and comes with the offset bench (pending row plan:fault:m6_half_width_offset).
    * - 2
      - The step bench switched tin 0.5 V either side of col_out, so both targets fell outside the buffer's range.
      - high
@@ -31,7 +31,7 @@ First review of the plan
      - The buffer's follower floor at ss -40 C is near 0.87 to 0.91 V, above the old col_n of 0.55 to 0.70 V.
      - high
      - The column load has the level shifter M8, which puts col_n inside the 0.95 to 1.45 V window. The buffer gets wide weak-inversion inputs and one wide tail.
-     - The level shifter is built. The op bench prints col_n at every corner after extraction, 1.154 to 1.233 V. The buffer's range is not yet covered and comes with the sizing study and the step bench at ss_m40.
+     - The level loop now sits on the tail (third review below), and col_n is referred to vss. The balance_level row holds col_n between 1.0 and 1.4 V. It reads 1.08 V at ff_85 to 1.36 V at ss_m40. The buffer's range is not yet covered and comes with the sizing study and the step bench at ss_m40.
    * - 4
      - Transmission-gate mux switches are off between about 0.95 and 1.25 V when cold, adding noise and a slow settling tail.
      - high
@@ -61,4 +61,124 @@ First review of the plan
      - With a 2 uA tail a row takes 1.3 ms to settle at ff -40 C, below 25 frames per second for 32 x 32.
      - medium
      - The tail goes to about 3 uA.
-     - The tail mirror gives 3 uA from 1.5 uA on ibias_col. The op bench measures 3.17 to 3.26 uA of column current after extraction, tail and level shifter together. The row time is not yet covered and comes with the tile scan and the sizing study (pending rows plan:bench:scan and plan:study:sizing).
+     - The level loop sets the tail to the two load currents, 2.7 to 2.9 uA. column_current reads 3.31 to 3.47 uA, tail, load diode and level shifter together. The row time is not yet covered and comes with the tile scan and the sizing study (pending rows plan:bench:scan and plan:study:sizing).
+
+Second review
+-------------
+
+Each case was simulated on the readout core at schematic level (study/cases, REPORT.md there). All three held. The study also found that the plan's level loop oscillates, which is entered as case 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - M3's drain-gate capacitance couples col_out back to the integrating pix. A row read after one at 1.45 V keeps 43 to 45 % of that swing at every corner.
+     - high
+     - Column-shared cascodes were tried and rejected, because at 1.8 V they lift the gain to 52.5 to 54.4 dB, need a cascode gate above vdd at ss -40 C and triple the row time. Releasing pixels only while the column sits at balance leaves 0.05 to 0.38 %, but only while pix floats (third review, finding 3). Still open.
+     - Not yet covered. The rule waits on the integrate-state Rch, and the integrate bench and tile scan are to hold it (pending row plan:case:row_memory).
+   * - 2
+     - ref carries the M4 gate of every row, so the selection step moves pix 63 to 83 mV and ref 2.5 to 3.4 mV, and col_out goes to the rail at every corner.
+     - high
+     - A switched M4 gate was proposed and broken by the third review (findings 1, 2, 4 and 10). Still open, with the rules for the pixel in the changes note.
+     - Not yet covered. The pixel and blind reference are not built (pending row plan:case:ref_selection_step).
+   * - 3
+     - col_n follows vdd, so col_out follows it too, with under 4 dB of rejection at 1 kHz and 40 pF on col_out.
+     - medium
+     - The level loop moves to the tail, where it holds col_n at a level referred to vss. Fixed.
+     - Own row core_supply_rejection on the extracted core, 49.9 to 54.1 dB at 1 kHz against a floor of 40 dB. The psrr row of the specification comes with the slice.
+   * - 4
+     - The plan's level loop (col_n, M8, M6/M7 gates) has -20 to -15 degrees of phase margin with the first-cut sizes and oscillates after a kick. The DC benches cannot show it.
+     - high
+     - The tail loop with a 20 pF MOS capacitor on col_n, 74.5 to 74.8 degrees at schematic level. Fixed.
+     - Own row level_ringing on the extracted core, 0.22 to 0.26 % against a limit of 8 %, and the fault ``compensation_quarter``, caught at 37 to 40 %.
+
+Review of the changed plan
+--------------------------
+
+A reviewer with only the specification, the plan and the changes note hunted failing cases in the three changes, by hand calculation and short simulations of its own model. The findings below are shortened from its report. Its model agreed with ours on the gain, col_n, the loop's phase margin and the supply rejection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With the switched M4 gate the selection step builds up on ref from the second row change on, to 21 to 29 mV, with col_out at the rail.
+     - high
+     - The switched gate is not adopted. A sequenced reset of ref is noted for the pixel.
+     - Not yet covered (pending row plan:case:ref_selection_step). The integrate bench and scan must change rows at least three times.
+   * - 2
+     - Gate lines that are the inverse of the row lines put both gates on ref during a make-before-break overlap, and col_out goes to the rail.
+     - high
+     - As for finding 1.
+     - Not yet covered (same pending row). A fault with the gate line tied to the row line is to fail the scan.
+   * - 3
+     - The release rule of case 1 assumes pix floats. With an integrate-state Rch of 10 MOhm to 1 GOhm the memory returns, 19 % at 100 MOhm.
+     - high
+     - The rule waits on the integrate-state Rch.
+     - Not yet covered (pending row plan:case:row_memory). The integrate bench is to sweep rst and report the memory.
+   * - 4
+     - A minimum switch on M4's gate adds 76 to 192 uVrms of dump-state noise.
+     - high
+     - As for finding 1. A gate switch is to be 4 um wide or more.
+     - Not yet covered (same pending row and the noise bench).
+   * - 5
+     - The load sets the gain at 45.3 to 45.5 dB whatever the pair's size, so a larger pair cannot bring the noise under 200 uVrms (278 to 348 uVrms in its model).
+     - medium
+     - Left to the sizing study. It stood in the plan before the change.
+     - Not yet covered (pending rows column:spec:noise and plan:study:sizing).
+   * - 6
+     - col_n reaches 1.38 V at ss -40 C, leaving 0.12 V before the buffer's 1.50 V ceiling.
+     - medium
+     - Accepted for now. The balance_level row bounds col_n, and the sizing study is to check the window against the buffer per corner.
+     - balance_level on the extracted core (1.36 V at ss_m40). The window against the buffer is not yet covered (pending row plan:study:sizing).
+   * - 7
+     - No row of the specification catches an unstable level loop. With the capacitor removed the loop has -90 degrees and a 1.5 V limit cycle, and noise and supply rejection hardly move.
+     - medium
+     - Own row and fault added.
+     - level_ringing and the fault ``compensation_quarter`` in the column run.
+   * - 8
+     - The supply rejection holds only near balance, 9.4 dB at ss -40 C with col_out 0.2 V above col_n.
+     - medium
+     - Accepted for now. It rests on the window of finding 6.
+     - Not yet covered. The psrr bench of the slice is to repeat at col_n +/- 0.2 V (pending row plan:spec:psrr).
+   * - 9
+     - A gap of 1 us or more between rows moves pix - ref by 21 to 265 mV in the integrate state.
+     - medium
+     - Rows change with a gap of 0.3 us or less, and a dump follows any longer gap and power-up.
+     - Not yet covered. The row decoder and scan are not built (pending rows plan:cell:row_decoder and plan:bench:scan).
+   * - 10
+     - Sizing Cint_r to match the dark-current totals mismatches the selection step.
+     - medium
+     - Cint_r stays equal to Cint.
+     - Not yet covered (pending row plan:cell:blindref).
+   * - 11
+     - With a large Rch the late rows see dark current that ref does not hold, about 140 mV at col_out per pA at row 31 (hand estimate).
+     - medium
+     - Dark current times Rch is to stay under about 0.5 mV.
+     - Not yet covered (pending row plan:bench:integ).
+   * - 12
+     - After a release from 0.2 V off balance col_out needs about 1.1 ms in the dump state, and mismatch turns the balance into fixed column stripes of about 19 mV sigma (hand estimate).
+     - low
+     - A minimum dump time, and release always on the same row.
+     - Not yet covered (pending rows plan:bench:integ and plan:bench:scan).
+   * - 13
+     - vant_ref carries the parked gates of 31 rows, about 143 pF a column.
+     - low
+     - vant_ref gets its own low-impedance driver, apart from M1r's trim.
+     - Not yet covered (pending row plan:cell:blindref).
+   * - 14
+     - The column current came out at 4.03 to 4.28 uA in its model, 0.72 uA from the limit.
+     - low
+     - Mp went from 6/20 to 8/20, which brings the tail back to the plan's 3 uA.
+     - column_current on the extracted core, 3.31 to 3.47 uA.

@@ -23,7 +23,7 @@ The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit
 
 ## Design
 
-The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its row switch M5, the shared column load M6/M7 with the level shifter M8, and the column tail mirror fed from ibias_col.
+The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its row switch M5, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -32,23 +32,26 @@ The first cells are the common-centroid differential pair and the readout core. 
 | ref | input | Blind-reference line, gate of M4 |
 | row | input | Row select, active high |
 | ibias_col | bias | Bias current into the column mirror's diode |
-| col_n | analog | Balance node of the column load |
+| col_n | analog | Balance node, held by the level loop |
 | col_out | output | Column output, drain of M3 and M7 |
 
 The pair primitive has the ports drain_a, drain_b, gate_a, gate_b, source and body. It takes the finger width and length, one to eight fingers a side, dummies a side and a pattern of A and B that is tiled along the row and must put both sides on one centroid.
 
 ## Results
 
-The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml` on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). report.json of each run holds the rest.
+The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, as run by `.ci/run`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's.
 
-| Row | Limit | Worst corner | Least | Greatest |
-|---|---|---|---|---|
-| readout_gain | at least 40 dB | ff_85 | 44.1 dB | 44.6 dB |
-| column_current | at most 5 uA | tt_m40 | 3.18 uA | 3.25 uA |
-| pair_large_offset_sigma | at most 0.15 mV | tt_m40 | 0.074 mV | 0.074 mV |
-| pair_large_gm_id | at least 20 /V | ss_85 | 21.6 /V | 31.3 /V |
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| readout_gain | at least 40 dB | 45.09 dB | 45.30 dB |
+| column_current | at most 5 uA | 3.31 uA | 3.47 uA |
+| core_supply_rejection (own) | at least 40 dB at 1 kHz | 49.9 dB | 54.1 dB |
+| level_ringing (own) | at most 8 % | 0.22 % | 0.26 % |
+| balance_level (own) | 1.0 to 1.4 V | 1.08 V | 1.36 V |
+| pair_large_offset_sigma (own) | at most 0.15 mV | 0.074 mV | 0.074 mV |
+| pair_large_gm_id (own) | at least 20 /V | 21.6 /V | 31.3 /V |
 
-The rows still open are listed with their reasons in signoff/pending.
+The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
 
 ## Layout of the repository
 
@@ -60,4 +63,5 @@ The rows still open are listed with their reasons in signoff/pending.
 | benches/ | ngspice benches |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases) and planted faults |
-| doc/ | Design notes and the design review table |
+| doc/ | Design notes, changes to the plan and the design review tables |
+| study/ | Schematic studies behind the changes, with their decks and results |
