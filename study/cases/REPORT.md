@@ -4,9 +4,11 @@
 
 We simulated the readout core with the first-cut sizes of design/sizes.toml, copied as core.spice. For benches with more than one row we split it in column.spice into a row part (M3, M4, M5) and a column part (tail mirror, M6, M7, M8) with the same devices. The pixel is M1 (10/0.15) with an ideal 8 pF Cint, the blind reference is the same on ref, and Ccol is an ideal 40 pF.
 
-Biases follow the brief. vdd is 1.8 V, 1.5 uA goes into ibias from its own 1.8 V source, row is 1.8 V and vant is 0.8 V. Every run used one ngspice thread and at most three ran at once, through run.py. run_all.sh repeats every run quoted here, and results.txt holds its raw output.
+Biases are those of design/sizes.toml. vdd is 1.8 V, 1.5 uA goes into ibias from its own 1.8 V source, row is 1.8 V and vant is 0.8 V. Every run used one ngspice thread and at most three ran at once, through run.py. run_all.sh repeats every run quoted here, and results.txt holds its raw output.
 
-In the case benches the integrate state holds M1 off (rst at 0.6 V in case 1, 0.3 V in case 2), so pix and ref float for the whole read. The time constant runs use rst at 1.3 V, where Rch is 4.4 MOhm at tt 27 C. Benches with floating nodes use a gmin of 1e-15 S and a 1e15 Ohm shunt on every node. With the small gmin alone the operating point of the 32-row bench broke current balance by tens of microamps.
+In the case benches the integrate state holds M1 off (rst at 0.6 V in case 1, 0.3 V in case 2), so pix and ref float for the whole read. The time constant runs use rst at 1.3 V, where Rch is 4.4 MOhm at tt 27 C. These decks write each device with nf, as the first-cut netlist did. The kit's models simulate a device of nf fingers differently from the same fingers drawn apart, so currents and levels here can differ from the drawn core by up to about a fifth. The study in study/tail_loop repeats the chosen fix with fingers written as drawn.
+
+Benches with floating nodes use a gmin of 1e-15 S and a 1e15 Ohm shunt on every node. With the small gmin alone the operating point of the 32-row bench broke current balance by tens of microamps.
 
 ## Level loop of the core as it stands
 
@@ -167,9 +169,9 @@ We recommend the level loop on the tail with 20 pF on col_n. It adds Mp, a 0.3 u
 
 ## Sizes committed during the study
 
-While we worked, the main line changed the load to two fingers of 20/20 and M8 to four fingers of 10/2. Everything above uses the netlist of the brief. We repeated the level loop and cases 1 and 3 on the new sizes (column_centred, and column_tail with the new load and a pfet diode of 8/20).
+While we worked, design/sizes.toml changed the load to two fingers of 20/20 and M8 to four fingers of 10/2. Everything above uses the first-cut netlist, core.spice. We repeated the level loop and cases 1 and 3 on the new sizes (column_centred, and column_tail with the new load and a pfet diode of 8/20).
 
-| Figure | Netlist of the brief | Latest sizes |
+| Figure | First-cut netlist | Latest sizes |
 |---|---|---|
 | DC gain | 44.1 to 44.5 dB | 45.1 to 45.3 dB |
 | col_n | 1.27 to 1.39 V | 1.16 to 1.23 V |
