@@ -90,7 +90,7 @@ def pair(finger_w, finger_l, fingers, dummies, pattern="ABBA", name="pair",
               "source": below, "body": below}
     for index, port in enumerate(PORTS):
         x = left + index * TRUNK_PITCH
-        y1, y2 = trunk(drawing, port, x, [row], reach=[places[port]])
+        trunk(drawing, port, x, [row], reach=[places[port]])
         label_y = places[port]
         half = TRUNK_WIDTH // 2
         drawing.port(port, "metal3", x - half, label_y - half, x + half, label_y + half)

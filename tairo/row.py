@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .layout import (BUS_WIDTH, PAD1, FingerShape, LayoutError, MIN_LENGTH,
+from .layout import (BUS_WIDTH, TRUNK_WIDTH, FingerShape, LayoutError, MIN_LENGTH,
                      MIN_WIDTH, MODEL, nm)
 
 # Spacing between the diffusions of neighbouring fingers
@@ -56,8 +56,8 @@ class Bus:
 class Row:
     """A row of fingers with gate buses above, diffusion buses below and a tap ring.
 
-    Rows of nfets sit in a psub tap ring tied to `ring_net`; rows of pfets sit in
-    one nwell with an n-tap ring.
+    A row of nfets sits in a psub tap ring tied to `ring_net`. A row of pfets sits
+    in one nwell with an n-tap ring.
     """
     fingers: list
     ring_net: str
@@ -214,9 +214,8 @@ def trunk(drawing, net, x, rows, reach=()):
     """Run a metal3 trunk for `net` at x through every bus and ring of that net.
 
     `reach` adds y values the trunk must also cover, such as a label's place.
-    Returns the trunk's extent (y1, y2).
+    Returns the trunk's extent (y1, y2), or None where the net needs no trunk.
     """
-    from .layout import TRUNK_WIDTH
     points = list(reach)
     buses = []
     rings = []
