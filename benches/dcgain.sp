@@ -5,10 +5,11 @@ Vss vss 0 0
 Vpix pix_base 0 {vant}
 Vdelta pix pix_base 0
 Vref ref 0 {vant}
-Vrow row 0 {row_on}
+Vrow row 0 {vcas}
+Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out readout_core
+Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 .control
 * Slope of col_out at v(pix) = v(ref), from a sweep of 2 mV around it
 dc Vdelta -1m 1m 50u

@@ -4,15 +4,49 @@ ringing of the level loop after a kick on col_n
 * In the schematic study 60 degrees of phase margin gave 6 to 7 %, 48 degrees
 * gave 23 % and 37 degrees gave 34 to 38 %.
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/pixel_pair.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpix pix 0 {vant}
 Vref ref 0 {vant}
-Vrow row 0 {row_on}
+Vrow row 0 {vcas}
+Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out readout_core
+Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 Ccol col_out 0 40p
+* The 31 unselected rows of the column, row lines low and keepers on
+Xidle1 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle2 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle3 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle4 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle5 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle6 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle7 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle8 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle9 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle10 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle11 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle12 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle13 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle14 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle15 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle16 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle17 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle18 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle19 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle20 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle21 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle22 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle23 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle24 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle25 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle26 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle27 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle28 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle29 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle30 col_out col_n tail pix ref vss vkeep vss pixel_pair
+Xidle31 col_out col_n tail pix ref vss vkeep vss pixel_pair
 Ikick 0 col_n pulse(0 100n 20u 10n 10n 1u 1)
 .control
 tran 10n 60u 0 10n

@@ -4,10 +4,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpix pix 0 {vant}
 Vref ref 0 {vant}
-Vrow row 0 {row_on}
+Vrow row 0 {vcas}
+Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out readout_core
+Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 .control
 op
 let icol_ua = -i(Vdd) * 1e6

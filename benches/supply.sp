@@ -6,10 +6,11 @@ Vdd vdd 0 dc {vdd} ac 1
 Vss vss 0 0
 Vpix pix 0 {vant}
 Vref ref 0 {vant}
-Vrow row 0 {row_on}
+Vrow row 0 {vcas}
+Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out readout_core
+Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 Ccol col_out 0 40p
 .control
 ac dec 20 10 10meg

@@ -60,6 +60,12 @@ def xschem_sizes(sizes):
         "pair_m": pair["fingers"],
         "pair_dummy_w": pair["finger_w"],
         "pair_dummy_m": 2 * pair["dummies"],
+        "cascode_w": sizes["cascode"]["w"],
+        "cascode_l": sizes["cascode"]["l"],
+        "keeper_w": sizes["keeper"]["w"],
+        "keeper_l": sizes["keeper"]["l"],
+        "gain_diode_w": sizes["gain_setting"]["diode_w"],
+        "gain_diode_l": sizes["gain_setting"]["diode_l"],
         "switch_w": sizes["row_switch"]["w"],
         "switch_l": sizes["row_switch"]["l"],
         "mirror_l": mirror["finger_l"],
@@ -98,7 +104,31 @@ def bench_biases(sizes):
     bias = sizes["bias"]
     return ("* Written by tairo.build from design/sizes.toml\n"
             f".param vant={bias['vant']:g} ibias_col={bias['ibias_col_ua']:g}u "
-            f"row_on={bias['row_on']:g}\n")
+            f"vcas={bias['vcas']:g} vkeep={bias['vkeep']:g}\n")
+
+
+def pixel_pair(sizes):
+    """The pixel's part of the readout core, for benches that hang idle rows on a column."""
+    pair, cascode = sizes["pair"], sizes["cascode"]
+    keeper, switch = sizes["keeper"], sizes["row_switch"]
+    nfet = "sky130_fd_pr__nfet_01v8"
+    lines = [
+        "* Written by tairo.build from design/sizes.toml",
+        ".subckt pixel_pair col_out col_n tail pix ref row vkeep vss",
+        f"XM3 d3 pix cs vss {nfet} L={pair['finger_l']:g} W={pair['finger_w']:g} nf=1 m={pair['fingers']}",
+        f"XM4 d4 ref cs vss {nfet} L={pair['finger_l']:g} W={pair['finger_w']:g} nf=1 m={pair['fingers']}",
+    ]
+    if pair["dummies"]:
+        lines.append(f"XMd cs cs cs vss {nfet} L={pair['finger_l']:g} W={pair['finger_w']:g} nf=1 "
+                     f"m={2 * pair['dummies']}")
+    lines += [
+        f"XM3c col_out row d3 vss {nfet} L={cascode['l']:g} W={cascode['w']:g} nf=1 m=1",
+        f"XM4c col_n row d4 vss {nfet} L={cascode['l']:g} W={cascode['w']:g} nf=1 m=1",
+        f"XM5 cs row tail vss {nfet} L={switch['l']:g} W={switch['w']:g} nf=1 m=1",
+        f"XMk cs vkeep tail vss {nfet} L={keeper['l']:g} W={keeper['w']:g} nf=1 m=1",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def netlist(sizes):
@@ -106,6 +136,8 @@ def netlist(sizes):
     out.mkdir(parents=True, exist_ok=True)
     (out / "bias.spice").write_text(bench_biases(sizes))
     print("netlist biases: build/netlist/bias.spice")
+    (out / "pixel_pair.spice").write_text(pixel_pair(sizes))
+    print("netlist pixel_pair: build/netlist/pixel_pair.spice")
     for name, primitive in primitives(sizes).items():
         (out / f"{name}.spice").write_text(primitive.spice)
         print(f"netlist {name}: build/netlist/{name}.spice")

@@ -5,9 +5,12 @@ DEFAULT = Path(__file__).resolve().parent.parent / "design" / "sizes.toml"
 
 # Every key the cells read, with its type. A number must be positive.
 SCHEMA = {
-    "bias": {"vdd": float, "vant": float, "ibias_col_ua": float, "row_on": float},
+    "bias": {"vdd": float, "vant": float, "ibias_col_ua": float, "vcas": float,
+             "vkeep": float},
     "pair": {"finger_w": float, "finger_l": float, "fingers": int,
              "dummies": int, "pattern": str},
+    "cascode": {"w": float, "l": float},
+    "keeper": {"w": float, "l": float},
     "row_switch": {"w": float, "l": float},
     "mirror": {"finger_w": float, "finger_l": float, "diode_fingers": int,
                "load_bias_fingers": int, "shifter_fingers": int, "dummies": int},
@@ -15,6 +18,7 @@ SCHEMA = {
     "shifter": {"finger_w": float, "finger_l": float, "fingers": int},
     "load": {"m6_finger_w": float, "m7_finger_w": float, "finger_l": float,
              "fingers": int, "dummies": int, "pattern": str, "diode_w": float},
+    "gain_setting": {"diode_w": float, "diode_l": float, "sink_fingers": int},
     "compensation": {"finger_w": float, "finger_l": float, "fingers": int},
 }
 

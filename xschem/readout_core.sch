@@ -60,7 +60,7 @@ mult="tcleval($::pair_m)"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -180 0 1 {name=l_M4_D sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 20 -180 0 1 {name=l_M4_D sig_type=std_logic lab=d4}
 C {lab_pin.sym} -20 -150 0 0 {name=l_M4_G sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 -120 0 1 {name=l_M4_S sig_type=std_logic lab=cs}
 C {lab_pin.sym} 20 -150 0 1 {name=l_M4_B sig_type=std_logic lab=vss}
@@ -72,7 +72,7 @@ mult="tcleval($::pair_m)"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -180 0 1 {name=l_M3_D sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 320 -180 0 1 {name=l_M3_D sig_type=std_logic lab=d3}
 C {lab_pin.sym} 280 -150 0 0 {name=l_M3_G sig_type=std_logic lab=pix}
 C {lab_pin.sym} 320 -120 0 1 {name=l_M3_S sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 -150 0 1 {name=l_M3_B sig_type=std_logic lab=vss}
@@ -192,3 +192,77 @@ C {ipin.sym} -700 -240 0 0 {name=p5 lab=row}
 C {ipin.sym} -700 -200 0 0 {name=p6 lab=ibias_col}
 C {iopin.sym} -700 -160 0 0 {name=p7 lab=col_n}
 C {opin.sym} -700 -120 0 0 {name=p8 lab=col_out}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -650 0 0 {name=M3c
+W="tcleval($::cascode_w)"
+L="tcleval($::cascode_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -680 0 1 {name=l_M3c_D sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 280 -650 0 0 {name=l_M3c_G sig_type=std_logic lab=row}
+C {lab_pin.sym} 320 -620 0 1 {name=l_M3c_S sig_type=std_logic lab=d3}
+C {lab_pin.sym} 320 -650 0 1 {name=l_M3c_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=M4c
+W="tcleval($::cascode_w)"
+L="tcleval($::cascode_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -680 0 1 {name=l_M4c_D sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -20 -650 0 0 {name=l_M4c_G sig_type=std_logic lab=row}
+C {lab_pin.sym} 20 -620 0 1 {name=l_M4c_S sig_type=std_logic lab=d4}
+C {lab_pin.sym} 20 -650 0 1 {name=l_M4c_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 600 0 0 {name=Mk
+W="tcleval($::keeper_w)"
+L="tcleval($::keeper_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 170 570 0 1 {name=l_Mk_D sig_type=std_logic lab=cs}
+C {lab_pin.sym} 130 600 0 0 {name=l_Mk_G sig_type=std_logic lab=vkeep}
+C {lab_pin.sym} 170 630 0 1 {name=l_Mk_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 170 600 0 1 {name=l_Mk_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=Ma
+W="tcleval($::gain_diode_w)"
+L="tcleval($::gain_diode_l)"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -680 0 1 {name=l_Ma_D sig_type=std_logic lab=gs}
+C {lab_pin.sym} 580 -650 0 0 {name=l_Ma_G sig_type=std_logic lab=gs}
+C {lab_pin.sym} 620 -620 0 1 {name=l_Ma_S sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 620 -650 0 1 {name=l_Ma_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -650 0 0 {name=Mn
+W="tcleval($::gain_diode_w)"
+L="tcleval($::gain_diode_l)"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -680 0 1 {name=l_Mn_D sig_type=std_logic lab=gs}
+C {lab_pin.sym} 880 -650 0 0 {name=l_Mn_G sig_type=std_logic lab=gs}
+C {lab_pin.sym} 920 -620 0 1 {name=l_Mn_S sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 920 -650 0 1 {name=l_Mn_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=Mg[15:0]
+W="tcleval($::diode_w)"
+L="tcleval($::mirror_l)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 320 0 1 {name=l_Mg_D sig_type=std_logic lab=gs,s[15:1]}
+C {lab_pin.sym} 1180 350 0 0 {name=l_Mg_G sig_type=std_logic lab=ibias_col}
+C {lab_pin.sym} 1220 380 0 1 {name=l_Mg_S sig_type=std_logic lab=s[15:1],vss}
+C {lab_pin.sym} 1220 350 0 1 {name=l_Mg_B sig_type=std_logic lab=vss}
+C {ipin.sym} -700 -80 0 0 {name=p9 lab=vkeep}
+C {iopin.sym} -700 -40 0 0 {name=p10 lab=tail}

@@ -1,0 +1,1 @@
+Vx x 0 0
