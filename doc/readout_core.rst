@@ -38,10 +38,27 @@ The pair M3/M4 compares pix with ref and steers the tail current between col_out
    * - Mc
      - 8 fingers of 30/10
      - MOS capacitor on col_n, about 20 pF
+   * - M3c, M4c
+     - 10/1
+     - Cascodes of M3 and M4 onto col_out and col_n, gates on row
+   * - Mk
+     - 0.55/20
+     - Keeper from the pair's common source to the tail, gate on vkeep
+   * - Ma, Mn
+     - 4/2
+     - pfet diodes from col_out and col_n into gs
+   * - Mg
+     - 16 fingers of 2/4 in series
+     - Sink of gs, a stack of column-mirror fingers
 
 The sizes live in design/sizes.toml, which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
-The layout has four rows in their own tap rings: the MOS capacitor, the bias row (mirror, Mt, M5 and M8), the pair, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+The layout has four rows in their own tap rings. They are the MOS capacitor, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+
+- The bias row holds Mg and the column mirror in one array of 2/4 fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
+- Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
+- The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
+- The pfet row puts Ma and Mn next to Mp.
 
 Ports
 -----
@@ -73,6 +90,12 @@ Ports
    * - col_out
      - output
      - Column output
+   * - vkeep
+     - bias
+     - Gate of the keeper Mk
+   * - tail
+     - analog
+     - Tail node, shared with the other pixels of the column
 
 Results
 -------

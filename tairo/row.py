@@ -66,6 +66,7 @@ class Row:
     gate_order: list = field(default_factory=list)
     diff_order: list = field(default_factory=list)
     taps_every: int = 0
+    links: list = field(default_factory=list)
 
     def __post_init__(self):
         if not self.fingers:
@@ -76,17 +77,41 @@ class Row:
         self.kind = kinds.pop()
         gates = []
         diffs = []
+        self.pairs = self._linked_pairs()
         for f in self.fingers:
             if f.gate not in gates:
                 gates.append(f.gate)
             for net in (f.left, f.right):
-                if net not in diffs:
+                if net not in diffs and net not in self.links:
                     diffs.append(net)
         self.gate_order = [n for n in self.gate_order if n in gates] + \
             [n for n in gates if n not in self.gate_order]
         self.diff_order = [n for n in self.diff_order if n in diffs] + \
             [n for n in diffs if n not in self.diff_order]
         self._place()
+
+    def _linked_pairs(self):
+        """Index of the left finger of each pair that a link joins, by net.
+
+        A link is a net on the facing sides of two neighbouring fingers and
+        nowhere else, such as the inner node of a series stack. It is joined by
+        metal1 across the gap and gets no bus.
+        """
+        pairs = {}
+        for net in self.links:
+            sides = [(index, side) for index, f in enumerate(self.fingers)
+                     for side, name in (("left", f.left), ("right", f.right)) if name == net]
+            gates = [index for index, f in enumerate(self.fingers) if f.gate == net]
+            if gates:
+                raise LayoutError(f"link {net} is also the gate of finger {gates[0]}")
+            if len(sides) != 2:
+                raise LayoutError(f"link {net} is on {len(sides)} finger sides, not 2")
+            (first, first_side), (second, second_side) = sides
+            if (second != first + 1 or first_side != "right" or second_side != "left"
+                    or self.fingers[first].kind != self.fingers[second].kind):
+                raise LayoutError(f"link {net} does not join the facing sides of two neighbouring fingers")
+            pairs[net] = first
+        return pairs
 
     # PLACEMENT
     def _place(self):
@@ -146,7 +171,10 @@ class Row:
             finger.device = drawing.finger(finger.kind, shape.w, shape.l, x, origin_y)
             self._gate(drawing, finger, shape, x, origin_y)
             for side, net in ((-1, finger.left), (1, finger.right)):
-                self._strip(drawing, shape, x + side * shape.strip_centre, net)
+                if net not in self.links:
+                    self._strip(drawing, shape, x + side * shape.strip_centre, net)
+        for index in self.pairs.values():
+            self._link(drawing, index)
         for net, y in self.gate_buses.items():
             drawing.rect("metal2", self.bus_left, y - BUS_WIDTH // 2, self.bus_right, y + BUS_WIDTH // 2)
         for net, y in self.diff_buses.items():
@@ -180,6 +208,12 @@ class Row:
         y = self.diff_buses[net]
         drawing.rect("metal1", x - half, self.y + 100, x + half, y)
         drawing.via1(x, y)
+
+    def _link(self, drawing, index):
+        left, right = self.shapes[index], self.shapes[index + 1]
+        x1 = self.centres[index] + left.strip_inner
+        x2 = self.centres[index + 1] - right.strip_inner
+        drawing.rect("metal1", x1, self.y + 100, x2, self.y + min(left.w, right.w) - 100)
 
     def _ring(self, drawing):
         x1, y1, x2, y2 = self.ring_outer

@@ -6,7 +6,8 @@ from tairo import magic
 from tairo.layout import GRID, FingerShape, LayoutError, MODEL
 
 CASES = [("n", 50000, 8000), ("n", 2000, 4000), ("n", 4000, 500), ("n", 10000, 2000),
-         ("p", 10000, 8000), ("p", 7000, 1000)]
+         ("p", 10000, 8000), ("p", 7000, 1000),
+         ("n", 550, 20000), ("n", 10000, 1000), ("p", 4000, 2000)]
 
 
 def generated(tmp_path):
@@ -23,13 +24,19 @@ def generated(tmp_path):
         text = (tmp_path / f"case{index}.mag").read_text()
         layers = {}
         layer = None
+        # Magic writes a cell with no 5 nm coordinate in 10 nm units and no magscale line
+        unit = 2 * GRID
         for line in text.splitlines():
+            found = re.match(r"magscale (\d+) (\d+)", line)
+            if found:
+                unit = 2 * GRID * int(found.group(1)) // int(found.group(2))
+                continue
             found = re.match(r"<< (\w+) >>", line)
             if found:
                 layer = found.group(1)
                 continue
             if line.startswith("rect ") and layer:
-                layers.setdefault(layer, []).append([int(v) * GRID for v in line.split()[1:]])
+                layers.setdefault(layer, []).append([int(v) * unit for v in line.split()[1:]])
         shapes.append(layers)
     return shapes
 

@@ -2,7 +2,7 @@ from ..layout import Drawing, TRUNK_WIDTH
 from ..pair import fingers_for, sequence
 from ..row import Finger, Row, trunk
 
-PORTS = ["vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out"]
+PORTS = ["vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out", "vkeep", "tail"]
 ROW_GAP = 3000
 TRUNK_PITCH = 1000
 TRUNK_START = 2000
@@ -30,6 +30,12 @@ def alternate(count, kind, w, l, gate, source, drain):
     return fingers
 
 
+def stack_nets(count):
+    """Nets of a series stack from gs down to vss, and its inner nets."""
+    inner = [f"gs_{index}" for index in range(count - 1, 0, -1)]
+    return ["gs"] + inner + ["vss"], inner
+
+
 def bias_fingers(sizes):
     mirror = sizes["mirror"]
     letters = spread({"B": mirror["diode_fingers"], "Q": mirror["load_bias_fingers"],
@@ -37,6 +43,10 @@ def bias_fingers(sizes):
     drains = {"B": "ibias_col", "Q": "load_gate", "S": "tail_gate"}
     dummy = Finger("n", mirror["finger_w"], mirror["finger_l"], "vss", "vss", "vss")
     fingers = [dummy] * mirror["dummies"]
+    # Mg, the sink of gs, in one array with the mirror so that the two match
+    nets, _ = stack_nets(sizes["gain_setting"]["sink_fingers"])
+    for upper, lower in zip(nets, nets[1:]):
+        fingers.append(Finger("n", mirror["finger_w"], mirror["finger_l"], "ibias_col", upper, lower))
     for index, letter in enumerate(letters):
         drain = drains[letter]
         left, right = ("vss", drain) if index % 2 == 0 else (drain, "vss")
@@ -46,6 +56,8 @@ def bias_fingers(sizes):
     fingers += alternate(tail["fingers"], "n", tail["finger_w"], tail["finger_l"],
                          "tail_gate", "vss", "tail")
     fingers.append(Finger("n", switch["w"], switch["l"], "row", "tail", "cs"))
+    keeper = sizes["keeper"]
+    fingers.append(Finger("n", keeper["w"], keeper["l"], "vkeep", "cs", "tail"))
     fingers += alternate(shifter["fingers"], "n", shifter["finger_w"], shifter["finger_l"],
                          "col_n", "tail_gate", "vdd")
     return fingers
@@ -58,11 +70,16 @@ def capacitor_fingers(sizes):
 
 
 def pair_fingers(sizes):
-    pair = sizes["pair"]
+    pair, cascode = sizes["pair"], sizes["cascode"]
     order = sequence(pair["fingers"], pair["dummies"], pair["pattern"])
-    nets = {"gate_a": "pix", "gate_b": "ref", "drain_a": "col_out", "drain_b": "col_n",
+    nets = {"gate_a": "pix", "gate_b": "ref", "drain_a": "d3", "drain_b": "d4",
             "source": "cs"}
-    return fingers_for(order, "n", pair["finger_w"], pair["finger_l"], nets, "source")
+    fingers = fingers_for(order, "n", pair["finger_w"], pair["finger_l"], nets, "source")
+    # M4c and M3c side by side at one end. Two fingers there keep the tap
+    # stripes between the same pairs of fingers as in the pair primitive.
+    m4c = Finger("n", cascode["w"], cascode["l"], "row", "col_n", "d4")
+    m3c = Finger("n", cascode["w"], cascode["l"], "row", "d3", "col_out")
+    return [m4c, m3c] + fingers
 
 
 def load_fingers(sizes):
@@ -77,32 +94,40 @@ def load_fingers(sizes):
             finger.w = load["m6_finger_w"]
     # Mp, the diode that M6 and M7 mirror
     fingers.append(Finger("p", load["diode_w"], load["finger_l"], "load_gate", "vdd", "load_gate"))
+    # Ma and Mn, the diodes into gs
+    gain = sizes["gain_setting"]
+    fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], "gs", "col_out", "gs"))
+    fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], "gs", "gs", "col_n"))
     return fingers
 
 
-def stacked(fingers, ring_net, bottom, **orders):
+def stacked(fingers, ring_net, bottom, **options):
     """A row whose ring's lower edge sits at `bottom`."""
-    probe = Row(fingers, ring_net, **orders)
+    probe = Row(fingers, ring_net, **options)
     offset = bottom - probe.ring_outer[1]
-    return Row(fingers, ring_net, y=offset, **orders)
+    return Row(fingers, ring_net, y=offset, **options)
 
 
 def readout_core(sizes, name="readout_core"):
     capacitor = stacked(capacitor_fingers(sizes), "vss", 0,
                         gate_order=["col_n"], diff_order=["vss"])
+    _, stack_inner = stack_nets(sizes["gain_setting"]["sink_fingers"])
     bias = stacked(bias_fingers(sizes), "vss", capacitor.ring_outer[3] + ROW_GAP,
-                   gate_order=["row", "col_n", "tail_gate", "ibias_col", "vss"],
-                   diff_order=["vss", "tail", "cs", "tail_gate", "load_gate", "ibias_col", "vdd"])
+                   gate_order=["row", "vkeep", "col_n", "tail_gate", "ibias_col", "vss"],
+                   diff_order=["vss", "tail", "cs", "tail_gate", "load_gate", "ibias_col", "gs", "vdd"],
+                   links=stack_inner)
     pair = stacked(pair_fingers(sizes), "vss", bias.ring_outer[3] + ROW_GAP,
-                   gate_order=["pix", "ref", "cs"], diff_order=["cs", "col_out", "col_n"])
+                   gate_order=["pix", "ref", "cs", "row"],
+                   diff_order=["cs", "d3", "d4", "col_out", "col_n"])
     load = stacked(load_fingers(sizes), "vdd", pair.ring_outer[3] + ROW_GAP,
-                   gate_order=["load_gate", "vdd"], diff_order=["vdd", "col_out", "col_n", "load_gate"])
+                   gate_order=["load_gate", "gs", "vdd"],
+                   diff_order=["vdd", "col_out", "col_n", "gs", "load_gate"])
     rows = [capacitor, bias, pair, load]
     drawing = Drawing(name)
     for row in rows:
         row.draw(drawing)
     # TRUNKS
-    nets = PORTS + ["cs", "tail", "tail_gate", "load_gate"]
+    nets = PORTS + ["cs", "tail_gate", "load_gate", "gs"]
     top = load.ring_outer[3] + PORT_REACH
     for index, net in enumerate(nets):
         x = TRUNK_START + index * TRUNK_PITCH

@@ -33,7 +33,9 @@ The first cells are the common-centroid differential pair and the readout core. 
 | row | input | Row select, active high |
 | ibias_col | bias | Bias current into the column mirror's diode |
 | col_n | analog | Balance node, held by the level loop |
-| col_out | output | Column output, drain of M3 and M7 |
+| col_out | output | Column output, drain of M3c and M7 |
+| vkeep | bias | Gate of the keeper Mk |
+| tail | analog | Tail node, shared with the other pixels of the column |
 
 The pair primitive has the ports drain_a, drain_b, gate_a, gate_b, source and body. It takes the finger width and length, one to eight fingers a side, dummies a side and a pattern of A and B that is tiled along the row and must put both sides on one centroid.
 
