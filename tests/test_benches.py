@@ -10,12 +10,6 @@ from scipy.integrate import solve_ivp
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = "vdd vss pix ref row ibias_col col_n col_out vkeep tail"
 
-# Known miss: since the row-line cascode and keeper, the benches call the core
-# with vkeep and tail, read vcas and vkeep from bias.spice and level.sp includes
-# pixel_pair.spice, none of which run_bench provides
-STALE_HARNESS = pytest.mark.xfail(
-    strict=True, reason="run_bench predates the vkeep and tail ports, vcas, vkeep and pixel_pair.spice")
-
 
 def run_bench(name, stand_in, tmp_path):
     """Run a bench on a linear stand-in for the readout core, as signoff would
@@ -39,14 +33,12 @@ def run_bench(name, stand_in, tmp_path):
     return {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
 
 
-@STALE_HARNESS
 def test_dcgain_reads_a_gain_of_100_as_40_db(tmp_path):
     figures = run_bench("dcgain", "Ecol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
                         "Rn col_n 0 1meg", tmp_path)
     assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
 
 
-@STALE_HARNESS
 def test_dcgain_takes_the_slope_at_balance(tmp_path):
     # A tanh stand-in whose slope at pix = ref is 200 sech(2)^2, about 14.1, and
     # higher everywhere else in the sweep
@@ -56,7 +48,6 @@ def test_dcgain_takes_the_slope_at_balance(tmp_path):
     assert figures["gain_db"] == pytest.approx(expected, abs=0.02)
 
 
-@STALE_HARNESS
 def test_op_counts_vdd_and_not_the_bias_input(tmp_path):
     figures = run_bench("op", "Rload vdd vss 600k\nRbias ibias_col vss 100k\n"
                         "Rn col_n vss 1meg\nRo col_out vss 1meg", tmp_path)
@@ -64,7 +55,6 @@ def test_op_counts_vdd_and_not_the_bias_input(tmp_path):
     assert figures["icol_ua"] == pytest.approx(3.0, rel=1e-4)
 
 
-@STALE_HARNESS
 def test_supply_reads_one_percent_as_40_db(tmp_path):
     figures = run_bench("supply", "Ecol col_out 0 value={1.2 + 0.01*(v(vdd)-1.8)}\n"
                         "Rn col_n 0 1meg", tmp_path)
@@ -86,7 +76,6 @@ def resonator_ringing(resistance, inductance, capacitance):
     return max(0.0, -100 * trough / peak)
 
 
-@STALE_HARNESS
 @pytest.mark.parametrize("damping", [0.3, 0.5])
 def test_level_ringing_of_a_known_resonator(tmp_path, damping):
     frequency = 50e3
@@ -100,7 +89,6 @@ def test_level_ringing_of_a_known_resonator(tmp_path, damping):
     assert figures["ring_pct"] == pytest.approx(expected, abs=0.5)
 
 
-@STALE_HARNESS
 def test_level_reads_no_ringing_when_overdamped(tmp_path):
     figures = run_bench("level", "C1 col_n 0 100p\nR1 col_n 0 100k\nRo col_out 0 1meg", tmp_path)
     assert figures["ring_pct"] == 0

@@ -59,8 +59,6 @@ def test_negative_and_zero_sizes_fail(tmp_path):
         sizes.load(edited(tmp_path, "w = 4.0", "w = 0.0"))
 
 
-# Known miss: the anchor text no longer follows the pair section of sizes.toml
-@pytest.mark.xfail(strict=True, reason="edited() anchor '# M5' no longer follows the pair's pattern in design/sizes.toml")
 def test_zero_dummies_allowed(tmp_path):
     data = sizes.load(edited(tmp_path, "dummies = 1\npattern = \"ABBA\"\n\n# M3c",
                              "dummies = 0\npattern = \"ABBA\"\n\n# M3c"))
