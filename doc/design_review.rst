@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times. The first review read the plan before design work, and the plan was changed for each finding. A second review read the plan and the specification and raised three cases, which we simulated (study/cases). The third reviewed the changed plan (the changes note) before the column load was redrawn. These tables keep the findings against the design as built. For each we give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is marked as not yet covered, with the place where it will be.
+The plan was reviewed four times. The first review read the plan before design work, and the plan was changed for each finding. A second review read the plan and the specification and raised three cases, which we simulated (study/cases). The third reviewed the changed plan (the changes note) before the column load was redrawn. The fourth is the plan's own review of the per-pixel reference and the row-line cascode, whose findings 10 to 12 are kept in the last table. These tables keep the findings against the design as built. For each we give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is marked as not yet covered, with the place where it will be.
 
 The runs named below are ``signoff run signoff/column.toml`` and ``signoff run signoff/primitives.toml`` as made by ``.ci/run``, on the RC-extracted core at the six corners.
 
@@ -21,7 +21,7 @@ First review of the plan
      - Halving M6's W leaves the gain slope unchanged in weak inversion, because a least-slope bench follows the shifted curve. The fault only moves the balance point by n UT ln 2.
      - high
      - The gain bench measures the slope at the design's own operating point, v(pix) = v(ref) with every bias from design/sizes.toml, never searched. There the imbalance drives col_out to a rail.
-     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.7 to 5.3 dB under the fault against 45.1 to 45.3 dB without it). The second entry, on offset_systematic, is not yet covered and comes with the offset bench (pending row plan:fault:m6_half_width_offset).
+     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.0 to 4.6 dB under the fault against 41.8 to 42.8 dB without it). The second entry, on offset_systematic, is not yet covered and comes with the offset bench (pending row plan:fault:m6_half_width_offset).
    * - 2
      - The step bench switched tin 0.5 V either side of col_out, so both targets fell outside the buffer's range.
      - high
@@ -91,12 +91,12 @@ Each case was simulated on the readout core at schematic level (study/cases, REP
      - col_n follows vdd, so col_out follows it too, with under 4 dB of rejection at 1 kHz and 40 pF on col_out.
      - medium
      - The level loop moves to the tail, where it holds col_n at a level referred to vss. Fixed.
-     - Own row core_supply_rejection on the extracted core, 49.9 to 54.1 dB at 1 kHz against a floor of 40 dB. The psrr row of the specification comes with the slice.
+     - Own row core_supply_rejection on the extracted core, 48.7 to 51.9 dB at 1 kHz against a floor of 40 dB. The psrr row of the specification comes with the slice.
    * - 4
      - The plan's level loop (col_n, M8, M6/M7 gates) has -20 to -15 degrees of phase margin with the first-cut sizes and oscillates after a kick. The DC benches cannot show it.
      - high
      - The tail loop with a 20 pF MOS capacitor on col_n, 74.5 to 74.8 degrees at schematic level. Fixed.
-     - Own row level_ringing on the extracted core, 0.22 to 0.26 % against a limit of 8 %, and the fault ``compensation_quarter``, caught at 37 to 40 %.
+     - Own row level_ringing on the extracted core with 31 idle rows on the tail, 0.34 to 0.37 % against a limit of 8 %, and the fault ``compensation_quarter``, caught at 46 to 53 %.
 
 Review of the changed plan
 --------------------------
@@ -182,3 +182,35 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - low
      - Mp went from 6/20 to 8/20, which brings the tail back to the plan's 3 uA.
      - column_current on the extracted core, 3.31 to 3.47 uA.
+
+Review of the per-pixel reference and row-line cascode
+------------------------------------------------------
+
+The plan's design review holds a second section on the change that answered cases 1 and 2 of the second review. Every pixel holds its own blind reference, a differential cascode M3c/M4c on the row line sits on every pair, and the gain is set by the column load. Its findings are numbered on from the first review. The readout core now carries the cascode, M5 on the row line, the keeper and the differential conductance that sets the gain (the readout core note).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Without M5 every unselected pair keeps the selected pair's Vgs and hangs its channel on the tail, about 1.7 nF for 31 rows, which leaves the level loop about 15 degrees.
+     - high
+     - M5 is on the pair's common source and the row line drives M5 and both cascodes, so an unselected pair floats off the tail. The keeper Mk (0.55/20, gate on vkeep) holds the idle island at the tail's level.
+     - The level bench now hangs 31 unselected pixel_pair rows on the tail of the extracted core, and level_ringing reads 0.34 to 0.37 % at the six corners in the column run. At schematic level the loop has 72.35 to 72.74 degrees with the 32 rows, of which the keepers cost 0.22 to 0.47 degrees (study/level_loop, ``python3 study/level_loop/run.py``).
+   * - 11
+     - The white noise has a floor of sqrt(2 n A kT / Ccol) whatever the area, 185 uVrms at 27 C and 41.8 dB with 40 pF, which alone fills the noise row.
+     - high
+     - The gain is now set by a differential conductance at 41.8 to 42.8 dB (schematic, study/gain_setting). Ccol near 130 pF and the pair and load areas are left to the sizing study.
+     - Not yet covered. The sizing study's noise table and the noise bench (pending rows plan:study:sizing and column:spec:noise).
+   * - 12
+     - The pair's gate is most of the integration capacitance, 19 pF selected and 24 pF unselected for a 10,000 um2 M3 against 8 pF of Cint, and it moves with the signal.
+     - medium
+     - The sizing study, the integrate bench and its hand model carry Cint + Cgg(M3) in both row states.
+     - Not yet covered (pending rows plan:study:sizing and plan:bench:integ).
+
+The same section found that an idle pair's island leaks away without a keeper, and that a gap between row lines lets the tail fall and leaves a common-mode jump at the next selection. Both are in the design. The keeper is drawn in the core and in every idle row of the benches, and the row lines of the row-change study change make-before-break, so the tail always has a path. ROW_CHANGE_SUMMARY

@@ -6,7 +6,11 @@ The readout core is one pixel's readout pair with its row switch and the column 
 Design
 ------
 
-The pair M3/M4 compares pix with ref and steers the tail current between col_out and col_n. M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n, and a differential input moves col_out with the pair's transconductance times the output resistance of M3 and M7.
+The pair M3/M4 compares pix with ref and steers the tail current between the two sides of the column load. A differential cascode M3c/M4c sits on the pair's drains and the row switch M5 on its common source, and the row line drives the gates of all three. A selected row's cascodes connect its pair to col_out and col_n and M5 connects it to the tail. An unselected pair floats off both, and the keeper Mk holds its common source at the tail's level through gigaohms so that M5 closes without a jump.
+
+M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor Mc on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n.
+
+With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 18 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current over UT, and the pair's transconductance is its current over n UT, so the gain follows the ratio of the two currents and n, and not the temperature.
 
 .. list-table::
    :header-rows: 1
@@ -17,9 +21,15 @@ The pair M3/M4 compares pix with ref and steers the tail current between col_out
    * - M3, M4
      - 8 fingers of 50/8 a side, one dummy at each end, ABBA
      - Readout pair, gates on pix and ref
+   * - M3c, M4c
+     - 10/1
+     - Cascodes of M3 and M4 onto col_out and col_n, gates on row
    * - M5
      - 4/0.5
-     - Row switch between the pair's common source and the tail
+     - Row switch between the pair's common source and the tail, gate on row
+   * - Mk
+     - 0.55/20
+     - Keeper from the pair's common source to the tail, gate on vkeep
    * - Mt
      - 10/8
      - Tail, driven by the level loop
@@ -38,18 +48,14 @@ The pair M3/M4 compares pix with ref and steers the tail current between col_out
    * - Mc
      - 8 fingers of 30/10
      - MOS capacitor on col_n, about 20 pF
-   * - M3c, M4c
-     - 10/1
-     - Cascodes of M3 and M4 onto col_out and col_n, gates on row
-   * - Mk
-     - 0.55/20
-     - Keeper from the pair's common source to the tail, gate on vkeep
    * - Ma, Mn
      - 4/2
      - pfet diodes from col_out and col_n into gs
    * - Mg
      - 16 fingers of 2/4 in series
      - Sink of gs, a stack of column-mirror fingers
+
+The biases are in the same file. The row line sits at vcas (1.1 V) when selected and at vss otherwise, and vkeep is 0.65 V.
 
 The sizes live in design/sizes.toml, which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
@@ -100,7 +106,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, as run by ``.ci/run``. The benches are in benches/ and take every bias from design/sizes.toml.
+The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, as run by ``.ci/run``. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -111,30 +117,67 @@ The figures are from ``signoff run signoff/column.toml`` on the RC-extracted lay
      - Greatest
    * - readout_gain
      - at least 40 dB
-     - 45.09 dB (ff_85)
-     - 45.30 dB (ff_m40)
+     - 41.79 dB (ff_85)
+     - 42.76 dB (ff_m40)
    * - column_current
      - at most 5 uA
      - 3.31 uA (ff_m40)
      - 3.47 uA (ss_85)
    * - core_supply_rejection (own)
      - at least 40 dB at 1 kHz
-     - 49.9 dB (ss_m40)
-     - 54.1 dB (ff_85)
+     - 48.7 dB (ss_m40)
+     - 51.9 dB (ff_85)
    * - level_ringing (own)
      - at most 8 %
-     - 0.22 % (ff_85)
-     - 0.26 % (ff_m40)
+     - 0.34 % (tt_85)
+     - 0.37 % (tt_m40)
    * - balance_level (own)
      - 1.0 to 1.4 V
      - 1.08 V (ff_85)
      - 1.36 V (ss_m40)
 
-Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to 3.7 to 5.3 dB, and leaving a quarter of the MOS capacitor makes the loop ring by 37 to 40 %.
+The gain lies inside the design target of 41 to 43 dB at every corner. It is lowest at 85 C and highest at -40 C, a spread of 0.96 dB. Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to 3.0 to 4.6 dB, and leaving a quarter of the MOS capacitor makes the loop ring by 46 to 53 %.
+
+At schematic level the level loop has 72.35 to 72.74 degrees of phase margin and a unity-gain frequency of 118 to 150 kHz with all 32 rows attached. The 31 idle rows cost 0.15 to 0.40 degrees, all of it from their keepers. These figures are from ``python3 study/level_loop/run.py`` (study/level_loop, REPORT.md there).
+
+Gain setting
+------------
+
+The plan offers two ways to hold the gain at 41 to 43 dB. We simulated both at schematic level on the core with the cascode and 40 pF on col_out, by ``python3 study/gain_setting/run.py`` (study/gain_setting/results.txt). The short load has M6 and M7 at L = 0.47 um with 800 um2 a side, the plan's figure for its noise and offset. The conductance is the one drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Gain over six corners
+     - Spread
+     - col_out noise, 1 Hz to 100 kHz
+     - Column current
+   * - Differential conductance (drawn)
+     - 41.78 to 42.76 dB
+     - 0.98 dB
+     - 308 to 346 uVrms
+     - 3.32 to 3.47 uA
+   * - Short load, L = 0.47 um
+     - 40.91 to 43.10 dB
+     - 2.19 dB
+     - 322 to 381 uVrms
+     - 3.47 to 3.88 uA
+
+The conductance holds the gain in less than half the spread, with less noise at the same gain and no short devices. The short load's gain follows its early voltage over n UT, which falls with temperature. Its column current also rises, because a short M6 no longer copies Mp closely. The gain of the conductance follows the sink current. Eight fingers in the stack (36 nA) gave 37.1 to 37.5 dB and sixteen give 41.8 to 42.8 dB. A single narrow sink of 0.5/8 gave a spread of 2.7 dB, because its ratio to the mirror's 2/4 fingers moves with the corner, so the sink is a stack of the mirror's own fingers.
+
+Noise is not yet a row of this cell. The noise above is at col_out with the first-cut pair of 3200 um2 a device and 40 pF, and the sizing study is to bring it under the limit.
+
+Keeper and idle rows
+--------------------
+
+An unselected pair floats with its common source and both drains as an island. Without a keeper the island's level is set by leakage. In the level-loop study it sat 0.1 to 0.5 mV below the tail at -40 C and 76 to 169 mV below it at 85 C, depending on ngspice's gmin. The keeper holds it 7.6 to 18.5 mV below the tail at the default gmin and 0.3 to 1.3 mV below it at a gmin of 1e-15 S. A keeper gate on vkeep costs the loop under half a degree.
+
+ROW_CHANGE_SECTION
 
 Special cases
 -------------
 
-- With no row selected the tail has no current path and the loop drives Mt into triode. Rows change with a gap of 0.3 us or less, and a dump follows any longer gap.
+- With no row selected the tail has no path but the keepers, and the level loop drives Mt into triode. The row lines therefore change make-before-break, so that one row always conducts.
 - col_n spreads by 0.27 V over the corners, so at ss -40 C only about 0.14 V is left above balance before the buffer's planned ceiling. The supply rejection holds near balance only.
-- In the integrate state M3's drain-gate coupling and the pair's gate capacitance lower the gain to about 35 dB, and the coupling keeps part of the previous row. Both are open cases, listed in signoff/pending.
+- The readout_gain row is taken with pix and ref on sources. The integrate-state gain, with the pair's gate capacitance on Cint, comes with the integrate bench.

@@ -23,14 +23,14 @@ The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit
 
 ## Design
 
-The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its row switch M5, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
+The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V column supply, where the column current is measured |
 | pix | input | Integration node of the pixel, gate of M3 |
 | ref | input | Blind-reference line, gate of M4 |
-| row | input | Row select, active high |
+| row | input | Row line, at vcas when selected and at vss otherwise, on the gates of M5, M3c and M4c |
 | ibias_col | bias | Bias current into the column mirror's diode |
 | col_n | analog | Balance node, held by the level loop |
 | col_out | output | Column output, drain of M3c and M7 |
@@ -45,10 +45,10 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| readout_gain | at least 40 dB | 45.09 dB | 45.30 dB |
+| readout_gain | at least 40 dB | 41.79 dB | 42.76 dB |
 | column_current | at most 5 uA | 3.31 uA | 3.47 uA |
-| core_supply_rejection (own) | at least 40 dB at 1 kHz | 49.9 dB | 54.1 dB |
-| level_ringing (own) | at most 8 % | 0.22 % | 0.26 % |
+| core_supply_rejection (own) | at least 40 dB at 1 kHz | 48.7 dB | 51.9 dB |
+| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 0.34 % | 0.37 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.08 V | 1.36 V |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.074 mV | 0.074 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.6 /V | 31.3 /V |
