@@ -135,8 +135,8 @@ A reviewer with only the specification, the plan and the changes note hunted fai
    * - 5
      - The load sets the gain at 45.3 to 45.5 dB whatever the pair's size, so a larger pair cannot bring the noise under 200 uVrms (278 to 348 uVrms in its model).
      - medium
-     - Left to the sizing study. It stood in the plan before the change.
-     - Not yet covered (pending rows column:spec:noise and plan:study:sizing).
+     - The gain is now set by a differential conductance between col_out and col_n, at 41.8 to 42.8 dB on the extracted core. The areas and Ccol for noise are left to the sizing study.
+     - readout_gain in the column run. The noise is not yet covered (pending rows column:spec:noise and plan:study:sizing).
    * - 6
      - col_n reaches 1.38 V at ss -40 C, leaving 0.12 V before the buffer's 1.50 V ceiling.
      - medium
