@@ -3,6 +3,8 @@ Changes to the plan
 
 This note lists where the design departs from the plan, by the plan's section, and why. The plan is the TAIRO architecture note. Each change rests on schematic simulations of the readout core. The decks and their figures are in study/cases (the second review's cases, REPORT.md there) and study/tail_loop (the level loop, results files there). The changed plan was reviewed before design work, and the findings stand in the design review note.
 
+The plan has since taken the level loop on the tail. It answered the row memory and the shared reference line by a blind reference in every pixel and a differential cascode on the row line, which the readout core now carries (the readout core note). The last two sections below are kept as the record of how those two cases stood before that change.
+
 Column load and level loop
 --------------------------
 
@@ -49,7 +51,7 @@ The differential gain is unchanged, because the loop returns the col_n half of t
 
 The cost is the temperature coefficient of col_n. Two nfet Vgs add where the plan's pfet and nfet Vgs cancelled, so col_n spreads by 0.27 V against the plan's 1.10 to 1.30 V. Mt runs near strong inversion and M8 is wide to centre the level at 1.21 V at tt 27 C. At ss -40 C only 0.14 V is left above balance before the buffer's planned 1.50 V ceiling, and the supply rejection holds only near balance. The sizing study is to confirm the output range against the buffer's follower range per corner.
 
-With no row selected the tail has no current path, and the loop drives Mt into triode. A gap between rows of 0.3 us or less costs at most about 1 mV in the review's model, and a longer one must be followed by a dump.
+With no row selected the tail has no current path but the keepers, and the loop drives Mt into triode. The row lines therefore change make-before-break, so that one row always conducts.
 
 Row memory through M3
 ---------------------
@@ -82,4 +84,4 @@ A sequence that parks the old gate, resets ref to vant_ref through a column swit
 Ports
 -----
 
-The core's ports are unchanged.
+The core has two ports more than the plan's first core. vkeep is the gate of the keepers, and tail lets a bench hang the column's idle rows on the tail node.
