@@ -80,13 +80,13 @@ Each case was simulated on the readout core at schematic level (study/cases, REP
    * - 1
      - M3's drain-gate capacitance couples col_out back to the integrating pix. A row read after one at 1.45 V keeps 43 to 45 % of that swing at every corner.
      - high
-     - Column-shared cascodes were tried and rejected, because at 1.8 V they lift the gain to 52.5 to 54.4 dB, need a cascode gate above vdd at ss -40 C and triple the row time. Releasing pixels only while the column sits at balance leaves 0.05 to 0.38 %, but only while pix floats (third review, finding 3). Still open.
-     - Not yet covered. The rule waits on the integrate-state Rch, and the integrate bench and tile scan are to hold it (pending row plan:case:row_memory).
+     - The plan's change put a differential cascode on the row line in every pixel, which holds the pair's drains still while col_out swings. At schematic level the previous row keeps 0.04 to 0.38 % at 1 ms with floating pixels and up to 0.70 % with integrating ones, and under 1 mV from 1.2 ms on (study/row_change).
+     - At schematic level only. The pending row plan:case:row_memory stays until the pixel cell's extracted layout holds the figure in the integrate bench.
    * - 2
      - ref carries the M4 gate of every row, so the selection step moves pix 63 to 83 mV and ref 2.5 to 3.4 mV, and col_out goes to the rail at every corner.
      - high
-     - A switched M4 gate was proposed and broken by the third review (findings 1, 2, 4 and 10). Still open, with the rules for the pixel in the changes note.
-     - Not yet covered. The pixel and blind reference are not built (pending row plan:case:ref_selection_step).
+     - The plan's change gave every pixel its own blind reference, so a selection moves pix and ref together. With matched pixels a selection leaves at most 4.4 uV on col_out at schematic level, and a 1 % mismatch of Cint_r leaves about 25 mV (study/row_change).
+     - At schematic level only. The pending row plan:case:ref_selection_step stays until the pixel cell's extracted layout holds the figure.
    * - 3
      - col_n follows vdd, so col_out follows it too, with under 4 dB of rejection at 1 kHz and 40 pF on col_out.
      - medium
@@ -213,4 +213,6 @@ The plan's design review holds a second section on the change that answered case
      - The sizing study, the integrate bench and its hand model carry Cint + Cgg(M3) in both row states.
      - Not yet covered (pending rows plan:study:sizing and plan:bench:integ).
 
-The same section found that an idle pair's island leaks away without a keeper, and that a gap between row lines lets the tail fall and leaves a common-mode jump at the next selection. Both are in the design. The keeper is drawn in the core and in every idle row of the benches, and the row lines of the row-change study change make-before-break, so the tail always has a path. ROW_CHANGE_SUMMARY
+The same section found that an idle pair's island leaks away without a keeper, and that a gap between row lines lets the tail fall and leaves a common-mode jump at the next selection. Both are in the design. The keeper is drawn in the core and in every idle row of the benches, and the row lines of the row-change study change make-before-break, so the tail always has a path.
+
+The row-change study (study/row_change, ``python3 study/row_change/run.py figures overlap``) found the common-mode jump at 41 to 65 mV with make-before-break rows, equal on pix and ref within 0.51 uV, and the gain right after a change at 41.47 dB or more. The jump comes from the selected pair leaving triode, not from the gap, which adds at most 4.2 mV. The gap's cost is a tail that falls to 5 to 33 mV and a selection step of up to 0.11 mV.

@@ -173,7 +173,64 @@ Keeper and idle rows
 
 An unselected pair floats with its common source and both drains as an island. Without a keeper the island's level is set by leakage. In the level-loop study it sat 0.1 to 0.5 mV below the tail at -40 C and 76 to 169 mV below it at 85 C, depending on ngspice's gmin. The keeper holds it 7.6 to 18.5 mV below the tail at the default gmin and 0.3 to 1.3 mV below it at a gmin of 1e-15 S. A keeper gate on vkeep costs the loop under half a degree.
 
-ROW_CHANGE_SECTION
+Row changes
+-----------
+
+A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/row_change.py.
+
+Common-mode jump
+~~~~~~~~~~~~~~~~
+
+An idle pair sits in triode with its drains drawn down to its common source. Selection lifts the drains to a cascode Vgs below vcas, the pair saturates, its channel charge falls, and the floating gates rise. pix and ref carry the same devices, so they rise together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, six corners, both pixel states
+     - Make-before-break
+     - 1 us gap between rows
+   * - Jump of pix and of ref
+     - 41.4 to 64.6 mV
+     - 42.4 to 64.7 mV
+   * - Difference of the two jumps
+     - -0.51 to -0.03 uV
+     - -0.25 to 0.13 uV
+   * - Least gain right after the change
+     - 41.47 dB (ss 85 C)
+     - 41.47 dB
+   * - Least tail level during the change
+     - 0.216 V
+     - 0.005 V
+
+The gain right after a change is the slope of col_out against pix with pix and ref on sources at the shifted levels, as the dcgain bench takes it. It stays within 0.35 dB of the gain at balance, so the jump leaves the gain above 40 dB at every corner. The jump does not come from the gap between rows, as the plan's planning runs suggested. It is the pair leaving triode, and the gap adds at most 4.2 mV to it. What the overlap buys is a tail that never falls. With a gap the tail drops to 5 to 33 mV and a selection leaves up to 0.11 mV on col_out instead of 4.4 uV.
+
+Row memory
+~~~~~~~~~~
+
+A signal row drives col_out to the top or the bottom of the 0.95 to 1.45 V window, and the next row is at balance. The previous row leaves a plain exponential with the output time constant Rout Cout, where Rout is the gain over the gm of M3. That is 132 us at -40 C and 162 us at 85 C with 40 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Floating pixels
+     - Integrating pixels
+   * - Share of the swing left at 1 ms
+     - 0.04 to 0.38 %
+     - 0.04 to 0.70 %
+   * - Share left at 1.2 ms
+     - at most 0.11 %
+     - at most 0.21 %
+   * - Time to leave under 1 mV
+     - 0.61 to 1.05 ms
+     - 0.61 to 1.16 ms
+
+The row time is therefore 1.2 ms with 40 pF on col_out, and about 3.9 ms with the plan's 130 pF. The memory of the core without the cascode was 43 to 45 % (second review, case 1). The hand figure, 100 exp(-t gm / (A Cout)), gives 0.052 % at 1 ms at tt -40 C against 0.045 to 0.048 % measured. At 85 C the measurement is 1.35 to 1.83 times the hand figure, because the exponent makes a 1 ms reading sensitive to the time constant and the conductance is not linear over a 0.25 V swing. A test holds the tt -40 C figure against the hand figure within 30 %.
+
+Selection step
+~~~~~~~~~~~~~~
+
+With matched pixels a selection leaves at most 4.4 uV on col_out, at 1 ms and at 1.2 ms. On the old core with a shared ref line it drove col_out to the rail (second review, case 2). The step follows any mismatch between the two sides of a pixel, select_mv = -A Jpix (Cref - Cpix) / Cref, with Cpix = Cint + Cgg(M3) and Cref = Cint_r + Cgg(M4). With 80 fF added to every ref (1 % of Cint, 0.37 % of Cref) it reads -24.4 to -25.2 mV against -24.7 to -31.0 mV by hand, and a test holds the tt -40 C changes within 15 %. The matching of Cint_r to Cint and of M4's gate to M3's in the pixel cell therefore sets a fixed pattern of about 2.5 mV on col_out per 0.1 % of mismatch in Cref.
 
 Special cases
 -------------
