@@ -8,15 +8,20 @@ import pytest
 from scipy.integrate import solve_ivp
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = "vdd vss pix ref row ibias_col col_n col_out"
+PORTS = "vdd vss pix ref row ibias_col col_n col_out vkeep tail"
+# Idle rows of the level bench, as a leak on the tail
+IDLE_ROW = (".subckt pixel_pair col_out col_n tail pix ref row vkeep vss\n"
+            "Rleak tail vss 1e12\n.ends\n")
 
 
 def run_bench(name, stand_in, tmp_path):
     """Run a bench on a linear stand-in for the readout core, as signoff would
     run it on the cell: the deck with {vdd} defined and the cell appended."""
-    (tmp_path / "bias.spice").write_text(".param vant=0.8 ibias_col=1.5u row_on=1.8\n")
+    (tmp_path / "bias.spice").write_text(".param vant=0.8 ibias_col=1.5u vcas=1.1 vkeep=0.65\n")
+    (tmp_path / "pixel_pair.spice").write_text(IDLE_ROW)
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     deck = deck.replace("$ROOT/build/netlist/bias.spice", str(tmp_path / "bias.spice"))
+    deck = deck.replace("$ROOT/build/netlist/pixel_pair.spice", str(tmp_path / "pixel_pair.spice"))
     title, rest = deck.split("\n", 1)
     stand_in = f".subckt readout_core {PORTS}\n{stand_in}\n.ends\n"
     deck = f"{title}\n.param vdd=1.8\n{stand_in}{rest}"

@@ -60,8 +60,8 @@ def test_negative_and_zero_sizes_fail(tmp_path):
 
 
 def test_zero_dummies_allowed(tmp_path):
-    data = sizes.load(edited(tmp_path, "dummies = 1\npattern = \"ABBA\"\n\n# M5",
-                             "dummies = 0\npattern = \"ABBA\"\n\n# M5"))
+    data = sizes.load(edited(tmp_path, "dummies = 1\npattern = \"ABBA\"\n\n# M3c",
+                             "dummies = 0\npattern = \"ABBA\"\n\n# M3c"))
     assert data["pair"]["dummies"] == 0
 
 
