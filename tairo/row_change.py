@@ -125,9 +125,15 @@ def jumps(table, changes, before=5e-6, after=10e-6):
             "pix_jump": pix[1] - pix[0],
             "ref_jump": ref[1] - ref[0],
             "difference": (pix[1] - pix[0]) - (ref[1] - ref[0]),
-            "tail_least": float(table["v(tail)"][window].min()) if "v(tail)" in table else math.nan,
+            "tail_least": float(_vector(table, "v(tail)")[window].min()),
         })
     return found
+
+
+def _vector(table, name):
+    if name not in table:
+        raise RowChangeError(f"no vector {name}")
+    return table[name]
 
 
 def _window(table, start, stop):
@@ -160,6 +166,8 @@ def gain_db(slope):
 
 def gain_misses(gains, floor=GAIN_FLOOR_DB):
     """Labels of the gains below the floor, least first."""
+    if not gains:
+        raise RowChangeError("no gains to check")
     misses = [(value, label) for label, value in gains.items() if value < floor]
     return [label for value, label in sorted(misses)]
 

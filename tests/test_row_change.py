@@ -111,9 +111,12 @@ def test_jumps_of_the_new_row():
     assert found[0]["tail_least"] == pytest.approx(0.05)
 
 
-def test_jumps_need_the_new_row():
+def test_jumps_need_the_new_row_and_the_tail():
     waves = table(time=[0, 2e-3], **{"v(pix2)": [0.8, 0.8], "v(ref2)": [0.8, 0.8]})
     with pytest.raises(RowChangeError, match="no vector v\\(pix1\\)"):
+        row_change.jumps(waves, [1e-3])
+    waves = table(time=[0, 1e-3, 2e-3], **{"v(pix1)": [0.8, 0.8, 0.8], "v(ref1)": [0.8, 0.8, 0.8]})
+    with pytest.raises(RowChangeError, match="no vector v\\(tail\\)"):
         row_change.jumps(waves, [1e-3])
 
 
@@ -143,6 +146,8 @@ def test_sweep_that_misses_zero_fails():
 def test_gain_just_below_the_floor_is_a_miss():
     assert row_change.gain_misses({"a": 40.0, "b": 39.99}) == ["b"]
     assert row_change.gain_misses({"a": 40.01}) == []
+    with pytest.raises(RowChangeError, match="no gains"):
+        row_change.gain_misses({})
 
 
 @pytest.mark.parametrize("gains", [{"a": 38.0, "b": 39.0}, {"b": 39.0, "a": 38.0}])

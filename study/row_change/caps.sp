@@ -22,6 +22,7 @@ Xrow1 col_out col_n tail pix ref vss vkeep vss pixel_pair
 @idle@
 Ccol col_out 0 40p
 .control
+set num_threads=1
 op
 * SELECTED PAIR
 let gm_pair = @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gm]

@@ -18,6 +18,7 @@ Vrst_ref rst_ref 0 @rst@
 @column@
 Ccol col_out 0 40p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1u @stop@ 0 2u

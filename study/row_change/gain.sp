@@ -18,6 +18,7 @@ Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 @idle_rows@
 Ccol col_out 0 40p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * One sweep of 2 mV around each operating point, as in benches/dcgain.sp

@@ -19,6 +19,7 @@ Vsignal signal 0 -12
 @column@
 Ccol col_out 0 40p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Detector current that puts row 0 at the window edge, by bisection on log10 of it

@@ -31,6 +31,8 @@ SIGNAL_ROWS = (0, 2, 4)
 MODES = ("floating", "integrating")
 DIRECTIONS = {"top": (1, 1.45), "bottom": (-1, 0.95)}
 READ = 1e-3
+# Last reading of a row, before the next change starts
+END = PERIOD - 5e-6
 # Cint_r of the imbalance run, as a share of Cint
 IMBALANCE = 0.01
 
@@ -187,7 +189,7 @@ def memory_figures(timing, corner, mode, direction, row_time):
     measured = [changes[row - 1] for row in range(1, ROWS) if row - 1 in SIGNAL_ROWS]
     base = load(timing, corner, f"column_{mode}")
     signal = load(timing, corner, f"memory_{mode}_{direction}")
-    found = row_change.memory(signal, base, measured, (READ, row_time))
+    found = row_change.memory(signal, base, measured, (READ, row_time, END))
     for entry, time, settle in zip(found, measured, settle_times(timing, corner, mode, direction)):
         entry["row"] = round(time / PERIOD)
         entry["settle"] = settle
@@ -277,6 +279,7 @@ def figures(timing, corners, row_time):
                                  f"swing_mv={entry['swing'] * 1e3:.2f} "
                                  f"memory_pct_1ms={entry[READ]:.4f} "
                                  f"memory_pct_row={entry[row_time]:.4f} "
+                                 f"memory_pct_end={entry[END]:.4f} "
                                  f"settle_ms={entry['settle'] * 1e3:.3f}")
                     lines[-1] = lines[-1].replace("settle_ms=inf", "settle_ms=never")
                 print(f"| {corner} | {mode} | {direction} "
@@ -294,8 +297,8 @@ def figures(timing, corners, row_time):
             for row, (early, late) in enumerate(zip(found[READ], found[row_time]), start=1):
                 lines.append(f"{timing} {corner} {mode} row={row} "
                              f"select_mv_1ms={early * 1e3:.4f} select_mv_row={late * 1e3:.4f}")
-            print(f"| {corner} | {mode} | {span(found[READ], 1e3, 3)} "
-                  f"| {span(found[row_time], 1e3, 3)} |")
+            print(f"| {corner} | {mode} | {span(found[READ], 1e3, 4)} "
+                  f"| {span(found[row_time], 1e3, 4)} |")
     # HAND CALCULATION
     print()
     print(f"| Corner | Gain at balance (dB) | gm of M3 (uS) | Output capacitance (pF) "
@@ -326,26 +329,77 @@ def output_capacitance(op):
             + 31 * op["cout_idle_cascode"])
 
 
+# COMPARISON
+def compare(corners, row_time):
+    """Make-before-break against the gap, over all corners and both pixel states."""
+    found = {}
+    for timing in TIMINGS:
+        jumps, memories, selects = [], [], []
+        for corner in corners:
+            for mode in MODES:
+                jumps += [dict(entry, key=(corner, mode, entry["row"]))
+                          for entry in jump_figures(timing, corner, mode)]
+                selects += select_figures(timing, corner, mode, row_time)[READ]
+                for direction in DIRECTIONS:
+                    memories += memory_figures(timing, corner, mode, direction, row_time)
+        found[timing] = (jumps, memories, selects)
+    overlap = {entry["key"]: entry["pix_jump"] for entry in found["overlap"][0]}
+    shift = [entry["pix_jump"] - overlap[entry["key"]] for entry in found["gap"][0]]
+
+    def row(label, pick):
+        print(f"| {label} | " + " | ".join(pick(*found[timing]) for timing in TIMINGS) + " |")
+
+    print("| Figure, all corners and both pixel states | Make-before-break, 1 us | Gap, 1 us |")
+    print("|---|---|---|")
+    row("Least tail level during a change (V)",
+        lambda j, m, s: f"{row_change.least([e['tail_least'] for e in j]):.4f}")
+    row("pix jump (mV)", lambda j, m, s: span([e["pix_jump"] for e in j], 1e3))
+    print(f"| pix jump against make-before-break (mV) | 0 | {span(shift, 1e3)} |")
+    row("Difference of the pix and ref jumps (uV)",
+        lambda j, m, s: span([e["difference"] for e in j], 1e6))
+    row("Least gain after a change (dB)",
+        lambda j, m, s: f"{row_change.least([e['gain_db'] for e in j]):.2f}")
+    row("select_mv at 1 ms", lambda j, m, s: span(s, 1e3, 4))
+    row(f"memory_pct at {row_time * 1e3:.1f} ms", lambda j, m, s: span([e[row_time] for e in m],
+                                                                       digits=3))
+    row(f"Remainder on col_out at {row_time * 1e3:.1f} ms (mV)",
+        lambda j, m, s: span([e[row_time] * e["swing"] * 10 for e in m]))
+    row("Remainder before the next change (mV)",
+        lambda j, m, s: span([e[END] * e["swing"] * 10 for e in m]))
+    row("Time for the previous row to leave under 1 mV (ms)",
+        lambda j, m, s: settle_span([e["settle"] for e in m]))
+
+
 # IMBALANCE
 def imbalance(corner):
-    """Matched pixels but for Cint_r, floating, to hold select_mv against the hand calculation."""
+    """Matched pixels but for Cint_r, floating, to hold select_mv against the hand
+    calculation. Returns the rows of the comparison table."""
     folder = HERE / "runs" / "imbalance" / corner
     extra = IMBALANCE * 8e-12
     values = column_values("overlap", "floating", extra=extra)
     spice("column.sp", folder, corner, values)
     table = row_change.read_table(folder / "waves.txt")
     changes = row_change.change_times(ROWS, PERIOD)
+    op = operating_point(corner)
+    gain, pix_capacitance = abs(op["gain_balance"]), op["cint"] + op["cgg_selected"]
+    found = []
     for entry, offset in zip(row_change.jumps(table, changes),
                              row_change.select_offsets(table, changes, READ)):
         print(f"imbalance {corner} row={entry['row']} extra_pf={extra * 1e12:.3f} "
               f"pix_jump_mv={entry['pix_jump'] * 1e3:.4f} ref_jump_mv={entry['ref_jump'] * 1e3:.4f} "
               f"select_mv_1ms={offset * 1e3:.4f}")
+        hand = row_change.select_by_hand(entry["pix_jump"], gain, pix_capacitance,
+                                         pix_capacitance + extra)
+        found.append((entry["pix_jump"], entry["difference"], offset, hand))
+    return (f"| {corner} | {span([f[0] for f in found], 1e3)} | {span([f[1] for f in found], 1e3, 3)} "
+            f"| {span([f[2] for f in found], 1e3)} | {span([f[3] for f in found], 1e3)} |")
 
 
 # MAIN
 def main():
     parser = argparse.ArgumentParser(prog="study/row_change/run.py")
-    parser.add_argument("command", choices=["simulate", "figures", "imbalance", "caps", "deck"])
+    parser.add_argument("command", choices=["simulate", "figures", "compare", "imbalance", "caps",
+                                            "deck"])
     parser.add_argument("what", nargs="?", help="timing (overlap or gap), or a deck")
     parser.add_argument("corners", nargs="*")
     parser.add_argument("--row-time", type=float, help="read time in seconds for figures")
@@ -376,9 +430,16 @@ def main():
                 + [gain_job(args.what, corner, mode) for corner in corners for mode in MODES])
     elif args.command == "figures":
         figures(args.what, corners, args.row_time)
+    elif args.command == "compare":
+        if args.row_time is None:
+            raise SystemExit("compare needs --row-time")
+        compare(([args.what] if args.what else []) + args.corners or list(CORNERS), args.row_time)
     elif args.command == "imbalance":
-        for corner in corners:
-            imbalance(corner)
+        rows = [imbalance(corner) for corner in corners]
+        print()
+        print("| Corner | pix jump (mV) | pix - ref (mV) | select_mv at 1 ms | By hand (mV) |")
+        print("|---|---|---|---|---|")
+        print("\n".join(rows))
     elif args.command == "caps":
         def one(corner):
             folder = HERE / "runs" / "caps" / corner
