@@ -179,10 +179,13 @@ def test_memory_keeps_the_sign_for_a_row_below_balance():
     assert found[0][1.5e-3] == pytest.approx(-0.5, rel=1e-3)
 
 
-def test_memory_without_a_swing_fails():
-    signal, base = settling(0.004, 100e-6)
+def test_memory_needs_a_swing_of_5_mv():
+    signal, base = settling(0.0049, 100e-6)
     with pytest.raises(RowChangeError, match="swings only"):
         row_change.memory(signal, base, [1e-3], [1e-3])
+    signal, base = settling(0.0051, 100e-6)
+    assert row_change.memory(signal, base, [1e-3], [100e-6])[0][100e-6] == pytest.approx(
+        100 * math.exp(-1), rel=1e-3)
 
 
 def test_settle_time_just_past_the_tolerance():

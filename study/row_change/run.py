@@ -166,7 +166,7 @@ def jump_figures(timing, corner, mode):
 
 def settle_times(timing, corner, mode, direction):
     """Settling of each measured change, infinite where the previous row still
-    leaves 1 mV when the next change begins."""
+    leaves 1 mV at the last reading of the next row."""
     changes = row_change.change_times(ROWS, PERIOD)
     base = load(timing, corner, f"column_{mode}")
     signal = load(timing, corner, f"memory_{mode}_{direction}")
@@ -176,7 +176,7 @@ def settle_times(timing, corner, mode, direction):
             continue
         try:
             found.append(row_change.settle_time(signal, base, changes[row - 1],
-                                                changes[row - 1] + PERIOD))
+                                                changes[row - 1] + END))
         except row_change.RowChangeError as error:
             if "not within" not in str(error):
                 raise
