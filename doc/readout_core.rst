@@ -143,7 +143,7 @@ At schematic level the level loop has 72.35 to 72.74 degrees of phase margin and
 Gain setting
 ------------
 
-The plan offers two ways to hold the gain at 41 to 43 dB. We simulated both at schematic level on the core with the cascode and 40 pF on col_out, by ``python3 study/gain_setting/run.py`` (study/gain_setting/results.txt). The short load has M6 and M7 at L = 0.47 um with 800 um2 a side, the plan's figure for its noise and offset. The conductance is the one drawn.
+The plan offers two ways to hold the gain at 41 to 43 dB. We simulated both at schematic level on the core with the cascode and 40 pF on col_out, by ``python3 study/gain_setting/run.py`` with the arguments on the first line of study/gain_setting/results.txt, which holds its output. The short load has M6 and M7 at L = 0.47 um with 800 um2 a side, the plan's figure for its noise and offset. The conductance is the one drawn.
 
 .. list-table::
    :header-rows: 1
@@ -151,20 +151,25 @@ The plan offers two ways to hold the gain at 41 to 43 dB. We simulated both at s
    * - Form
      - Gain over six corners
      - Spread
+     - Gain to 0.2 V off balance
      - col_out noise, 1 Hz to 100 kHz
      - Column current
    * - Differential conductance (drawn)
      - 41.78 to 42.76 dB
      - 0.98 dB
+     - 46.6 to 49.0 dB
      - 308 to 346 uVrms
      - 3.32 to 3.47 uA
    * - Short load, L = 0.47 um
      - 40.91 to 43.10 dB
      - 2.19 dB
+     - 40.6 to 43.7 dB
      - 322 to 381 uVrms
      - 3.47 to 3.88 uA
 
 The conductance holds the gain in less than half the spread, with less noise at the same gain and no short devices. The short load's gain follows its early voltage over n UT, which falls with temperature. Its column current also rises, because a short M6 no longer copies Mp closely. The gain of the conductance follows the sink current. Eight fingers in the stack (36 nA) gave 37.1 to 37.5 dB and sixteen give 41.8 to 42.8 dB. A single narrow sink of 0.5/8 gave a spread of 2.7 dB, because its ratio to the mirror's 2/4 fingers moves with the corner, so the sink is a stack of the mirror's own fingers.
+
+The conductance is linear only near balance. Each diode's current follows a tanh of the difference over 2 UT, so the conductance falls once col_out is more than about 0.1 V off col_n, and the gain to 0.2 V off balance (the input that puts col_out there, over 0.2 V) is 4.9 to 6.2 dB above the small-signal gain. The short load is linear over the window to within 0.8 dB. The gain row and the offset budget are taken at balance, so the conductance meets the specification. The response of a pixel far off balance is not linear, and the sizing study is to weigh this against the short load's spread.
 
 Noise is not yet a row of this cell. The noise above is at col_out with the first-cut pair of 3200 um2 a device and 40 pF, and the sizing study is to bring it under the limit.
 

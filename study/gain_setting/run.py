@@ -1,4 +1,5 @@
 import itertools
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,6 +7,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 CORNERS = [("tt", -40), ("tt", 85), ("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85)]
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+DECKS = ["gain.sp", "transfer.sp"]
 BASE = dict(wcas=10, lcas=1, vcas=1.1, vkeep=0.65, wp=8, lload=20, wload=20, mload=2,
             wg=4, lg=2, wsink=2, lsink=4, msink=1)
 
@@ -15,8 +18,8 @@ def run(name, params, process, temp):
     folder = HERE / "runs" / name / f"{process}_{temp}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(
-        f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {process}\n.temp {temp}\n")
-    for deck in ("gain.sp", "core.spice"):
+        f".lib {KIT}/libs.tech/combined/sky130.lib.spice {process}\n.temp {temp}\n")
+    for deck in ("gain.sp", "transfer.sp", "core.spice"):
         (folder / deck).write_text((HERE / deck).read_text())
     option = params.pop("option", "short")
     text = (HERE / f"{option}.inc").read_text()
@@ -31,8 +34,8 @@ def run(name, params, process, temp):
     (folder / "option.inc").write_text(text)
     (folder / "params.inc").write_text(
         ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
-    out = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=600).stdout
+    out = "".join(subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                                 text=True, timeout=600).stdout for deck in DECKS)
     figures = {}
     for line in out.splitlines():
         parts = line.split()
@@ -55,7 +58,7 @@ def main():
                 params[key] = value
         variants[name] = params
     jobs = [(n, p, c, t) for (n, p), (c, t) in itertools.product(variants.items(), CORNERS)]
-    keys = ["icol_ua", "col_n_v", "col_out_v", "tail_v", "d3_v", "x_v", "ix_na", "gain_db", "vn_uvrms"]
+    keys = ["icol_ua", "col_n_v", "col_out_v", "tail_v", "d3_v", "x_v", "ix_na", "gain_db", "vn_uvrms", "gain_up_db", "gain_down_db"]
     with ThreadPoolExecutor(max_workers=4) as pool:
         for name, process, temp, f in pool.map(lambda j: run(*j), jobs):
             print(name, f"{process}_{temp}", " ".join(f"{k}={f.get(k, float('nan')):.4g}" for k in keys), flush=True)
