@@ -1,8 +1,9 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from . import wrdata
 
 # Vectors of a probe file. A deck with Tian's probe writes, after two AC runs,
 #   driver         v at the side of the break that drives the loop (run 1, probe voltage ac 1)
@@ -28,18 +29,8 @@ class Margin:
 def read(path):
     """Frequency and complex vectors of an ngspice wrdata file written with
     wr_singlescale and wr_vecnames set."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LoopGainError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise LoopGainError(f"{path}: not text") from None
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise LoopGainError(f"{path}: empty")
-    names = lines[0].split()
-    if not names or names[0] != "frequency":
+    names, data = wrdata.read(path, LoopGainError)
+    if names[0] != "frequency":
         raise LoopGainError(f"{path}: header does not start with frequency (wr_vecnames unset?)")
     columns = names[1:]
     if not columns or len(columns) % 2:
@@ -49,20 +40,6 @@ def read(path):
         raise LoopGainError(f"{path}: header does not name complex vectors in pairs")
     if len(set(vectors)) != len(vectors):
         raise LoopGainError(f"{path}: a vector is named twice")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise LoopGainError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopGainError(f"{path}: line {number} is not numbers") from None
-    if len(rows) < 2:
-        raise LoopGainError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopGainError(f"{path}: a value is not finite")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopGainError(f"{path}: frequencies are not positive and rising")

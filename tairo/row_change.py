@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import wrdata
+
 GAIN_FLOOR_DB = 40.0
 SETTLE_TOLERANCE = 1e-3
 # A swing smaller than this gives no memory figure worth the name
@@ -18,30 +20,7 @@ class RowChangeError(ValueError):
 def read_table(path):
     """A wrdata file written with wr_singlescale and wr_vecnames: the first
     column is the scale (time or the swept source), one column per vector."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RowChangeError(f"{path}: cannot read ({error.strerror})") from None
-    if not lines or not lines[0].split():
-        raise RowChangeError(f"{path}: empty")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise RowChangeError(f"{path}:{number}: {len(fields)} fields, the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise RowChangeError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise RowChangeError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RowChangeError(f"{path}: a value is not finite")
+    names, data = wrdata.read(path, RowChangeError)
     if np.any(np.diff(data[:, 0]) < 0):
         raise RowChangeError(f"{path}: the scale {names[0]} goes backwards")
     return {name: data[:, index] for index, name in enumerate(names)}

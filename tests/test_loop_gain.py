@@ -114,7 +114,7 @@ def test_garbled_number_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[10] = lines[10].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(LoopGainError, match="line 11 is not numbers"):
+    with pytest.raises(LoopGainError, match="line 11 is not a number"):
         loop_gain.measure(path)
 
 
