@@ -1,7 +1,7 @@
 Readout core
 ============
 
-The readout core is one pixel's readout pair with its row switch and the column parts that every pixel of a column shares. It is the first cell drawn from the primitives, and it carries the gain, offset and column current rows of the specification until the slice exists. The plan's column load was replaced by a level loop on the tail, for the reasons given in the changes note.
+The readout core is one pixel's readout pair with its row switch and the column parts that every pixel of a column shares. It is the first cell drawn from the primitives, and it carries the gain, offset and column current rows of the specification until the slice exists. Its level loop sits on the tail, for the reasons given in the changes note, which the plan has since taken.
 
 Design
 ------
@@ -10,7 +10,7 @@ The pair M3/M4 compares pix with ref and steers the tail current between the two
 
 M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor Mc on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n.
 
-With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 18 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current over UT, and the pair's transconductance is its current over n UT, so the gain follows the ratio of the two currents and n, and not the temperature.
+With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 18 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current over UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and n, and not the temperature. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
 
 .. list-table::
    :header-rows: 1
