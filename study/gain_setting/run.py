@@ -1,13 +1,15 @@
 import itertools
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-CORNERS = [("tt", -40), ("tt", 85), ("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85)]
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+sys.path.insert(0, str(HERE.parent.parent))
+
+from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
+
+CORNERS = list(specification_corners().values())
 DECKS = ["gain.sp", "transfer.sp"]
 BASE = dict(wcas=10, lcas=1, vcas=1.1, vkeep=0.65, wp=8, lload=20, wload=20, mload=2,
             wg=4, lg=2, wsink=2, lsink=4, msink=1)
@@ -17,8 +19,7 @@ def run(name, params, process, temp):
     params = dict(params)
     folder = HERE / "runs" / name / f"{process}_{temp}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.inc").write_text(
-        f".lib {KIT}/libs.tech/combined/sky130.lib.spice {process}\n.temp {temp}\n")
+    (folder / "corner.inc").write_text(deck_lines(process, temp))
     for deck in ("gain.sp", "transfer.sp", "core.spice"):
         (folder / deck).write_text((HERE / deck).read_text())
     option = params.pop("option", "short")

@@ -9,10 +9,10 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tairo import loop_gain  # noqa: E402
+from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = [("tt", -40), ("tt", 85), ("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85)]
+CORNERS = list(specification_corners().values())
 IDLE_ROWS = 31
 # The level_ringing row's 8 % was set at 60 degrees in the schematic study
 LEAST_MARGIN_DEG = 60
@@ -77,7 +77,7 @@ def run(case, process, temp, gmin=None):
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("probe.txt", "op.txt"):
         (folder / old).unlink(missing_ok=True)
-    corner = f".lib {LIBRARY} {process}\n.temp {temp}\n"
+    corner = deck_lines(process, temp)
     if gmin is not None:
         corner += f".option gmin={gmin}\n"
     (folder / "corner.inc").write_text(corner)

@@ -1,6 +1,5 @@
 operating point of a 32-row column at balance, for the hand calculations
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @process@
-.temp @temp@
+@corner@
 .include @netlist@/bias.spice
 .include @netlist@/readout_core.spice
 .include @netlist@/pixel_pair.spice

@@ -1,6 +1,5 @@
 readout gain at the operating points left by the row changes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @process@
-.temp @temp@
+@corner@
 .include @netlist@/bias.spice
 .include @netlist@/readout_core.spice
 .include @netlist@/pixel_pair.spice

@@ -1,6 +1,5 @@
 channel resistance of M1 against rst
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @process@
-.temp @temp@
+@corner@
 .option gmin=1e-15
 Vant vant 0 0.8
 Vpix pix 0 0.8001

@@ -12,15 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from column import INTEGRATE_RST, settings as column_settings  # noqa: E402
 from tairo import row_change  # noqa: E402
+from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
 
-CORNERS = {
-    "tt_m40": ("tt", -40),
-    "tt_85": ("tt", 85),
-    "ss_m40": ("ss", -40),
-    "ss_85": ("ss", 85),
-    "ff_m40": ("ff", -40),
-    "ff_85": ("ff", 85),
-}
+CORNERS = specification_corners()
 NETLISTS = ["bias.spice", "readout_core.spice", "pixel_pair.spice"]
 PARALLEL = 3
 # Overlap of the row lines, negative for a gap
@@ -58,7 +52,8 @@ def spice(deck, folder, corner, values):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = (HERE / deck).read_text()
-    settings = dict(values, process=process, temp=temp, netlist=ROOT / "build" / "netlist",
+    settings = dict(values, corner=deck_lines(process, temp).rstrip(),
+                    netlist=ROOT / "build" / "netlist",
                     front_end=HERE / "front_end.spice", idle=idle_rows(2, "pix ref"),
                     idle_rows=idle_rows(1, "idle idle"))
     text = fill(text, settings)

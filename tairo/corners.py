@@ -1,0 +1,43 @@
+import os
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "column.limits.toml"
+
+
+class CornerError(ValueError):
+    pass
+
+
+def corners(path=LIMITS):
+    """The specification's corners, name to (process, temperature), in its order."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CornerError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not valid TOML ({error})") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = (entry["process"], entry["temp"])
+        except KeyError as error:
+            raise CornerError(f"{path}: a corner has no {error.args[0]}") from None
+    if not found:
+        raise CornerError(f"{path}: no corners")
+    return found
+
+
+def model_library():
+    """The kit's combined model library for ngspice."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    path = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CornerError(f"the model library {path} is missing")
+    return path
+
+
+def deck_lines(process, temp):
+    """The lines that put an ngspice deck at a corner."""
+    return f".lib {model_library()} {process}\n.temp {temp}\n"

@@ -1,0 +1,36 @@
+import pytest
+
+from tairo.corners import CornerError, corners, deck_lines, model_library
+
+
+def test_reads_the_six_corners_of_the_specification():
+    found = corners()
+    assert list(found) == ["tt_m40", "tt_85", "ss_m40", "ss_85", "ff_m40", "ff_85"]
+    assert found["ss_m40"] == ("ss", -40)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(CornerError, match="cannot read"):
+        corners(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("[[corner]\n", "not valid TOML"),
+    ('kind = "analog"\n', "no corners"),
+    ('[[corner]]\nname = "tt_85"\ntemp = 85\n', "no process"),
+])
+def test_garbled_limits_file_fails(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=reason):
+        corners(path)
+
+
+def test_deck_lines_name_the_kit_library():
+    assert deck_lines("ff", 85) == f".lib {model_library()} ff\n.temp 85\n"
+
+
+def test_kit_not_on_this_machine_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(CornerError, match="missing"):
+        model_library()
