@@ -73,12 +73,11 @@ def read_results(path, *labels):
 
 
 def sample(table, name, time):
-    if name not in table:
-        raise RowChangeError(f"no vector {name}")
-    scale = next(iter(table.values()))
+    vector = _vector(table, name)
+    scale = _scale(table)
     if not scale[0] <= time <= scale[-1]:
         raise RowChangeError(f"{name} is not recorded at {time:g}")
-    return float(np.interp(time, scale, table[name]))
+    return float(np.interp(time, scale, vector))
 
 
 def change_times(rows, period):
@@ -116,7 +115,7 @@ def _vector(table, name):
 
 
 def _window(table, start, stop):
-    scale = next(iter(table.values()))
+    scale = _scale(table)
     inside = (scale >= start) & (scale <= stop)
     if not inside.any():
         raise RowChangeError(f"no samples between {start:g} and {stop:g}")
@@ -125,15 +124,14 @@ def _window(table, start, stop):
 
 def slope_at_zero(table, name="v(col_out)"):
     """Slope of a DC sweep at the sweep's zero, as benches/dcgain.sp takes it."""
-    scale = next(iter(table.values()))
-    if name not in table:
-        raise RowChangeError(f"no vector {name}")
+    scale = _scale(table)
+    vector = _vector(table, name)
     if not scale[0] < 0 < scale[-1]:
         raise RowChangeError("the sweep does not cross zero")
     step = float(np.min(np.diff(scale)))
     if step <= 0:
         raise RowChangeError("the sweep repeats a point")
-    low, high = np.interp([-step, step], scale, table[name])
+    low, high = np.interp([-step, step], scale, vector)
     return (high - low) / (2 * step)
 
 
@@ -182,7 +180,8 @@ def settle_time(signal, base, change, stop, tolerance=SETTLE_TOLERANCE):
     if not inside.any():
         raise RowChangeError(f"no samples after the change at {change:g}")
     times = scale[inside]
-    residue = signal["v(col_out)"][inside] - np.interp(times, _scale(base), base["v(col_out)"])
+    residue = (_vector(signal, "v(col_out)")[inside]
+               - np.interp(times, _scale(base), _vector(base, "v(col_out)")))
     outside = np.nonzero(np.abs(residue) >= tolerance)[0]
     if len(outside) and outside[-1] == len(times) - 1:
         raise RowChangeError(f"col_out is not within {tolerance * 1e3:g} mV of the base by {stop:g}")
