@@ -161,7 +161,7 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - Sizing Cint_r to match the dark-current totals mismatches the selection step.
      - medium
      - Cint_r stays equal to Cint.
-     - Not yet covered (pending row plan:cell:blindref).
+     - Not yet covered (pending row plan:cell:pixel).
    * - 11
      - With a large Rch the late rows see dark current that ref does not hold, about 140 mV at col_out per pA at row 31 (hand estimate).
      - medium
@@ -176,7 +176,7 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - vant_ref carries the parked gates of 31 rows, about 143 pF a column.
      - low
      - vant_ref gets its own low-impedance driver, apart from M1r's trim.
-     - Not yet covered (pending row plan:cell:blindref).
+     - Not yet covered (pending row plan:cell:pixel).
    * - 14
      - The column current came out at 4.03 to 4.28 uA in its model, 0.72 uA from the limit.
      - low
