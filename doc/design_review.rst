@@ -155,8 +155,8 @@ A reviewer with only the specification, the plan and the changes note hunted fai
    * - 9
      - A gap of 1 us or more between rows moves pix - ref by 21 to 265 mV in the integrate state.
      - medium
-     - Rows change with a gap of 0.3 us or less, and a dump follows any longer gap and power-up.
-     - Not yet covered. The row decoder and scan are not built (pending rows plan:cell:row_decoder and plan:bench:scan).
+     - Rows now change make-before-break, so there is no gap. A dump follows power-up.
+     - At schematic level by the row-change study, where pix and ref of the selected pixel move together within 0.51 uV with make-before-break rows. The row decoder and scan are not built (pending rows plan:cell:row_decoder and plan:bench:scan).
    * - 10
      - Sizing Cint_r to match the dark-current totals mismatches the selection step.
      - medium
