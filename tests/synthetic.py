@@ -1,0 +1,71 @@
+import math
+from dataclasses import dataclass, field
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+
+@dataclass
+class Geometry:
+    w: float
+    l: float
+    vt0: float
+    n: float
+    n_body: float
+    ispec: float
+    va_weak: float
+    va_strong: float
+
+    def va(self, current, m=1):
+        ic = current / (m * self.ispec)
+        share = min(max((math.log10(ic) + 1) / 2, 0.0), 1.0)
+        return self.va_weak + share * (self.va_strong - self.va_weak)
+
+
+@dataclass
+class Polarity:
+    kind: str
+    vt0: float
+    ispec_square: float
+    va_per_um: float
+    avt: float = 4.8e-3
+    abeta: float = 0.01
+    kf: float = 3e-10
+    af: float = 1.0
+    extracted: dict = field(default_factory=dict)
+
+    def geometry(self, w, l):
+        key = (w, l)
+        if key not in self.extracted:
+            self.extracted[key] = Geometry(w, l, self.vt0, 1.3, 1.25, self.ispec_square * w / l,
+                                           self.va_per_um * l, 2 * self.va_per_um * l)
+        return self.extracted[key]
+
+    def flicker(self, l, ic):
+        return self.kf, self.af
+
+    def cgg(self, l, vgs, state):
+        return 2.0e-15 if state == "saturated" else 3.0e-15
+
+    def cap(self, v):
+        return 8.0e-15
+
+
+@dataclass
+class CornerModel:
+    name: str
+    temp_c: float
+    nfet: Polarity
+    pfet: Polarity
+    process: str = "tt"
+
+    @property
+    def ut(self):
+        return BOLTZMANN_OVER_CHARGE * (self.temp_c + 273.15)
+
+
+def corner(name="tt_27", temp_c=27.0, shift=0.0):
+    """A plain EKV model with round numbers near the kit's, for tests that need
+    no ngspice."""
+    return CornerModel(name, temp_c,
+                       Polarity("nfet", 0.55 + shift, 0.45e-6, 8.0),
+                       Polarity("pfet", 0.80 + shift, 0.10e-6, 3.0, avt=8.5e-3))
