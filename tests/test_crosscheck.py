@@ -1,0 +1,441 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tairo import crosscheck
+from tairo.crosscheck import CrosscheckError, TOLERANCES
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "crosscheck"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def core_devices():
+    _, devices = crosscheck.read_core(CASES)
+    return devices
+
+
+def corner(name="tt_m40", **figures):
+    devices = {"M3": {"id": 1.5e-6, "gm_id": 26.1, "vgs": 0.512},
+               "M6": {"id": 1.5e-6, "gm_id": 14.0, "vgs": 1.26}}
+    found = {"corner": name, "devices": devices, "gain_db": 41.8, "col_n": 1.21}
+    found.update(figures)
+    return found
+
+
+def failed(rows):
+    return [(row.item, row.quantity) for row in rows if not row.passed]
+
+
+# COMPARISON
+VALUES = {"id": 1.5e-6, "gm_id": 26.1, "vgs": 0.512, "gain_db": 41.8, "col_n": 1.21,
+          "noise_uvrms": 180.0}
+
+
+def place(found, quantity, value):
+    if quantity in crosscheck.QUANTITIES:
+        found["devices"]["M3"][quantity] = value
+    else:
+        found[quantity] = value
+
+
+@pytest.mark.parametrize("quantity", list(VALUES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_tolerance_holds_inside_and_fails_past(quantity, sign):
+    value = VALUES[quantity]
+    tolerance = TOLERANCES[quantity]
+    limit = tolerance.limit * (value if tolerance.relative else 1)
+    predicted = corner(noise_uvrms=180.0)
+    place(predicted, quantity, value)
+    item = "M3" if quantity in crosscheck.QUANTITIES else "core"
+    for share, passes in ((0.99, True), (1.01, False)):
+        measured = copy.deepcopy(predicted)
+        place(measured, quantity, value + sign * share * limit)
+        rows = crosscheck.compare(predicted, measured)
+        assert failed(rows) == ([] if passes else [(item, quantity)])
+
+
+def test_relative_error_is_against_the_model():
+    predicted = corner()
+    measured = copy.deepcopy(predicted)
+    measured["devices"]["M3"]["id"] = 1.65e-6
+    row = next(row for row in crosscheck.compare(predicted, measured)
+               if (row.item, row.quantity) == ("M3", "id"))
+    assert row.error == pytest.approx(0.10)
+    assert row.model == 1.5e-6 and row.ngspice == 1.65e-6
+
+
+@pytest.mark.parametrize("side", ["predicted", "measured"])
+def test_missing_device_quantity_fails_on_either_side(side):
+    sides = {"predicted": corner(), "measured": corner()}
+    del sides[side]["devices"]["M6"]["gm_id"]
+    rows = crosscheck.compare(sides["predicted"], sides["measured"])
+    assert failed(rows) == [("M6", "gm_id")]
+    row = next(row for row in rows if not row.passed)
+    assert math.isinf(row.error)
+
+
+@pytest.mark.parametrize("side", ["predicted", "measured"])
+def test_missing_device_fails_on_either_side(side):
+    sides = {"predicted": corner(), "measured": corner()}
+    del sides[side]["devices"]["M6"]
+    rows = crosscheck.compare(sides["predicted"], sides["measured"])
+    assert failed(rows) == [("M6", "id"), ("M6", "gm_id"), ("M6", "vgs")]
+
+
+@pytest.mark.parametrize("side", ["predicted", "measured"])
+@pytest.mark.parametrize("figure", ["gain_db", "col_n", "noise_uvrms"])
+def test_missing_figure_fails_on_either_side(side, figure):
+    sides = {"predicted": corner(noise_uvrms=180.0), "measured": corner(noise_uvrms=180.0)}
+    del sides[side][figure]
+    assert failed(crosscheck.compare(sides["predicted"], sides["measured"])) == [("core", figure)]
+
+
+def test_noise_is_compared_only_where_given():
+    rows = crosscheck.compare(corner(), corner())
+    assert "noise_uvrms" not in [row.quantity for row in rows]
+    assert all(row.passed for row in rows)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.5e-6", None, True])
+def test_value_that_is_not_a_finite_number_fails(value):
+    measured = corner()
+    measured["devices"]["M3"]["vgs"] = value
+    assert failed(crosscheck.compare(corner(), measured)) == [("M3", "vgs")]
+
+
+def test_device_that_is_not_an_object_fails():
+    measured = corner()
+    measured["devices"]["M6"] = 1.5e-6
+    assert failed(crosscheck.compare(corner(), measured)) == [("M6", "id"), ("M6", "gm_id"),
+                                                              ("M6", "vgs")]
+
+
+def test_corners_must_agree():
+    with pytest.raises(CrosscheckError, match="ff_85"):
+        crosscheck.compare(corner("tt_m40"), corner("ff_85"))
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.5, 0.8, "M6"), (0.8, 0.5, "M3")])
+def test_worst_row_in_both_orders(first, second, expected):
+    predicted = corner()
+    measured = copy.deepcopy(predicted)
+    # Shares of the 30 mV tolerance
+    measured["devices"]["M3"]["vgs"] += first * 0.030
+    measured["devices"]["M6"]["vgs"] += second * 0.030
+    row = crosscheck.worst(crosscheck.compare(predicted, measured))
+    assert (row.item, row.quantity) == (expected, "vgs")
+
+
+def test_worst_row_is_a_missing_one():
+    predicted = corner()
+    measured = copy.deepcopy(predicted)
+    measured["devices"]["M6"]["vgs"] += 0.029
+    del measured["devices"]["M3"]["id"]
+    row = crosscheck.worst(crosscheck.compare(predicted, measured))
+    assert (row.item, row.quantity) == ("M3", "id")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CrosscheckError):
+        crosscheck.worst([])
+
+
+# READING NGSPICE
+def test_reads_the_operating_point():
+    printed = crosscheck.read_printed(case("op_tt_m40.txt"))
+    found = crosscheck.operating_point("tt_m40", printed, core_devices())
+    assert set(found["devices"]) == set(crosscheck.INSTANCES)
+    assert found["gain_db"] == pytest.approx(42.7568, abs=1e-4)
+    assert found["col_n"] == pytest.approx(1.32352, abs=1e-5)
+    m3 = found["devices"]["M3"]
+    assert m3["id"] == pytest.approx(1.3515980008e-06)
+    assert m3["gm_id"] == pytest.approx(4.1577028842e-05 / 1.3515980008e-06)
+    # Ma conducts from col_out into gs, so its physical source is its drain terminal
+    ma = found["devices"]["Ma"]
+    assert ma["vgs"] == pytest.approx(1.0993, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("op_garbled.txt", "not a number"),
+    ("op_missing.txt", "no gain_db"),
+    ("op_not_finite.txt", "not finite"),
+])
+def test_garbled_or_missing_output_fails(name, reason):
+    with pytest.raises(CrosscheckError, match=reason):
+        printed = crosscheck.read_printed(case(name))
+        crosscheck.operating_point("tt_m40", printed, core_devices())
+
+
+def test_empty_output_fails():
+    with pytest.raises(CrosscheckError, match="no supply_current|no id_"):
+        crosscheck.operating_point("tt_m40", crosscheck.read_printed(""), core_devices())
+
+
+def test_name_printed_twice_with_two_values_fails():
+    with pytest.raises(CrosscheckError, match="twice"):
+        crosscheck.read_printed("gain_db = 41.8\ngain_db = 42.0\n")
+
+
+def test_currents_per_finger_fail_the_supply_sum():
+    # M6 and M7 have two fingers; one finger's current each leaves the supply short
+    text = case("op_tt_m40.txt")
+    for key in ("xm6", "xm7"):
+        line = next(line for line in text.splitlines() if line.startswith(f"id_{key} ="))
+        value = float(line.split("=")[1])
+        text = text.replace(line, f"id_{key} = {value / 2:.10e}")
+    with pytest.raises(CrosscheckError, match="carry"):
+        crosscheck.operating_point("tt_m40", crosscheck.read_printed(text), core_devices())
+
+
+def test_device_without_current_fails():
+    text = case("op_tt_m40.txt").replace("id_xma = 9.1578385857e-09", "id_xma = 0")
+    with pytest.raises(CrosscheckError, match="Ma carries no current"):
+        crosscheck.operating_point("tt_m40", crosscheck.read_printed(text), core_devices())
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nError: no such vector\n", "no such vector"),
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nnoise simulation(s) aborted\n", "aborted"),
+    ("Circuit: crosscheck\n", "no analysis"),
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", "not at the corner"),
+])
+def test_log_of_a_failed_run_fails(log, reason):
+    with pytest.raises(CrosscheckError, match=reason):
+        crosscheck.check_log(log, -40.0)
+
+
+def test_reads_the_noise():
+    printed = crosscheck.read_printed(case("noise_tt_m40.txt"))
+    spectrum = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
+    found = crosscheck.noise_figures("tt_m40", printed, spectrum)
+    assert found["noise_uvrms"] == pytest.approx(1841.625, abs=1e-3)
+    assert found["density_1hz"] == pytest.approx(7.2886211965e-05)
+    assert found["density_10khz"] == pytest.approx(4.8177521176e-06)
+    pair = math.hypot(8.5852757795e-04, 8.8901085230e-04) * 1e6
+    assert found["pair_uvrms"] == pytest.approx(pair)
+    assert found["pair_uvrms"] < found["noise_uvrms"]
+
+
+def test_noise_without_a_device_total_fails():
+    text = "\n".join(line for line in case("noise_tt_m40.txt").splitlines()
+                     if not line.startswith("onoise_total.m.xcore.xm7.msky130_fd_pr__pfet_01v8 ="))
+    spectrum = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
+    with pytest.raises(CrosscheckError, match="0 noise totals for M7"):
+        crosscheck.noise_figures("tt_m40", crosscheck.read_printed(text), spectrum)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    ("frequency onoise_spectrum\n1 1e-5\n10 abc\n", "not a number"),
+    ("frequency inoise_spectrum\n1 1e-5\n10 1e-6\n", "not frequency and onoise_spectrum"),
+    ("frequency onoise_spectrum\n10 1e-5\n1 1e-6\n", "rising"),
+    ("frequency onoise_spectrum\n1 1e-5\n10 0\n", "not positive"),
+])
+def test_garbled_spectrum_fails(tmp_path, text, reason):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(text)
+    with pytest.raises(CrosscheckError, match=reason):
+        crosscheck.read_spectrum(path)
+
+
+def test_spectrum_short_of_a_density_frequency_fails():
+    printed = crosscheck.read_printed(case("noise_tt_m40.txt"))
+    frequency, density = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
+    with pytest.raises(CrosscheckError, match="does not reach 10000 Hz"):
+        crosscheck.noise_figures("tt_m40", printed, (frequency[:70], density[:70]))
+
+
+# NETLIST AND RUNS
+def test_core_maps_every_device():
+    ports, devices = crosscheck.read_core(CASES)
+    assert ports == "vdd vss pix ref row ibias_col col_n col_out vkeep tail".split()
+    assert devices["Mt"].instance == "XM12" and not devices["Mt"].pfet
+    assert devices["Ma"].pfet and devices["Ma"].drain == "col_out"
+    assert crosscheck.core_instance(ports) == \
+        "Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n"
+
+
+def test_core_instance_follows_the_port_order():
+    ports = "vss vdd pix ref row ibias_col col_n col_out vkeep tail".split()
+    assert crosscheck.core_instance(ports).startswith("Xcore vss vdd ")
+
+
+def test_netlist_without_a_mapped_device_fails(tmp_path):
+    text = case("readout_core.spice")
+    (tmp_path / "readout_core.spice").write_text(
+        "\n".join(line for line in text.splitlines() if not line.startswith("XM12 ")))
+    with pytest.raises(CrosscheckError, match="no instance XM12 for Mt"):
+        crosscheck.read_core(tmp_path)
+
+
+def test_core_with_a_port_the_bench_does_not_drive_fails(tmp_path):
+    text = case("readout_core.spice").replace("vkeep tail\n", "vkeep tail vcas\n", 1)
+    (tmp_path / "readout_core.spice").write_text(text)
+    ports, _ = crosscheck.read_core(tmp_path)
+    with pytest.raises(CrosscheckError, match="vcas"):
+        crosscheck.core_instance(ports)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CrosscheckError, match="cannot read"):
+        crosscheck.read_core(tmp_path)
+
+
+def test_kit_not_on_this_machine_fails_before_any_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK", "nokit")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+    monkeypatch.setattr(subprocess, "run", no_run)
+    for step in (crosscheck.measure, crosscheck.noise):
+        with pytest.raises(CrosscheckError, match="missing"):
+            step("tt_m40", tmp_path / "run", CASES)
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CrosscheckError, match="not a corner"):
+        crosscheck.corner_setting("tt_27")
+
+
+def test_corner_sets_the_supply_and_temperature():
+    setting = crosscheck.corner_setting("ff_85")
+    assert setting.temp == 85
+    assert ".temp 85\n" in setting.lines and ".param vdd=1.8\n" in setting.lines
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck.shutil, "which", lambda name: None)
+    with pytest.raises(CrosscheckError, match="ngspice is not on PATH"):
+        crosscheck.run_deck(tmp_path, "op", "title\n.end\n", -40.0)
+
+
+def test_failed_run_fails(tmp_path):
+    deck = "broken deck\nX1 a b no_such_cell\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(CrosscheckError, match="ngspice exited"):
+        crosscheck.run_deck(tmp_path, "op", deck, 27.0)
+    assert (tmp_path / "op.log").is_file()
+
+
+# PREDICTIONS AND COMMAND
+def write_predictions(path, entries):
+    path.write_text(json.dumps(entries))
+    return path
+
+
+def test_reads_predictions(tmp_path):
+    path = write_predictions(tmp_path / "p.json", [corner("tt_m40"), corner("ff_85", noise_uvrms=190.0)])
+    found = crosscheck.load_predictions(path)
+    assert list(found) == ["tt_m40", "ff_85"]
+    assert found["ff_85"]["noise_uvrms"] == 190.0
+
+
+@pytest.mark.parametrize("entries, reason", [
+    ("[", "not valid JSON"),
+    ({}, "not a list"),
+    ([], "not a list"),
+    ([corner("tt_27")], "not one of"),
+    ([corner(), corner()], "twice"),
+    ([corner(gain_db="41.8")], "not a finite number"),
+    ([corner(col_n=float("nan"))], "not a finite number"),
+    ([corner(gain=41.8)], "unknown keys"),
+    ([corner(devices=[1, 2])], "devices is not an object"),
+    ([corner(devices={"M3": {"id": 1e-6, "gm": 2e-5}})], "unknown keys"),
+])
+def test_garbled_predictions_fail(tmp_path, entries, reason):
+    path = tmp_path / "p.json"
+    path.write_text(entries if isinstance(entries, str) else json.dumps(entries))
+    with pytest.raises(CrosscheckError, match=reason):
+        crosscheck.load_predictions(path)
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(CrosscheckError, match="cannot read"):
+        crosscheck.load_predictions(tmp_path / "absent.json")
+
+
+def stand_in(monkeypatch, measured):
+    """The command with each corner's measurement taken from a mapping."""
+    monkeypatch.setattr(crosscheck, "read_core", lambda netlist=None: ([], {}))
+
+    def check_corner(name, prediction, runs=None, netlist=None):
+        if isinstance(measured[name], Exception):
+            raise measured[name]
+        return crosscheck.compare(prediction, measured[name]), None
+    monkeypatch.setattr(crosscheck, "check_corner", check_corner)
+
+
+def test_command_passes_and_writes_the_table(monkeypatch, tmp_path, capsys):
+    path = write_predictions(tmp_path / "p.json", [corner("tt_m40"), corner("ff_85")])
+    stand_in(monkeypatch, {"tt_m40": corner("tt_m40"), "ff_85": corner("ff_85")})
+    table = tmp_path / "table.rst"
+    assert crosscheck.main(["--predictions", str(path), "--table", str(table)]) == 0
+    assert "16 of 16 rows pass" in capsys.readouterr().out
+    text = table.read_text()
+    assert text.startswith(".. list-table::")
+    assert text.count("   * - ") == 17
+
+
+def test_command_fails_on_a_failed_row(monkeypatch, tmp_path, capsys):
+    path = write_predictions(tmp_path / "p.json", [corner("tt_m40"), corner("ff_85")])
+    stand_in(monkeypatch, {"tt_m40": corner("tt_m40"), "ff_85": corner("ff_85", gain_db=42.4)})
+    assert crosscheck.main(["--predictions", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL" in out and "worst: ff_85 core gain_db" in out
+
+
+def test_command_fails_when_a_corner_cannot_run(monkeypatch, tmp_path, capsys):
+    path = write_predictions(tmp_path / "p.json", [corner("tt_m40"), corner("ff_85")])
+    stand_in(monkeypatch, {"tt_m40": corner("tt_m40"), "ff_85": CrosscheckError("ngspice exited 1")})
+    table = tmp_path / "table.rst"
+    assert crosscheck.main(["--predictions", str(path), "--table", str(table)]) == 2
+    assert "ff_85: ngspice exited 1" in capsys.readouterr().err
+    assert not table.exists()
+
+
+def test_command_runs_only_the_corners_asked(monkeypatch, tmp_path, capsys):
+    path = write_predictions(tmp_path / "p.json", [corner("tt_m40"), corner("ff_85")])
+    stand_in(monkeypatch, {"tt_m40": corner("tt_m40"), "ff_85": CrosscheckError("not to be run")})
+    assert crosscheck.main(["--predictions", str(path), "--corners", "tt_m40"]) == 0
+    assert crosscheck.main(["--predictions", str(path), "--corners", "ss_85"]) == 2
+    assert "predicts no ss_85" in capsys.readouterr().err
+
+
+# SCHEMATIC CORE
+@pytest.fixture(scope="module")
+def netlist():
+    """The netlist of the current schematic, built as make netlist does."""
+    result = subprocess.run([sys.executable, "-m", "tairo.build", "netlist"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "netlist"
+
+
+def test_operating_point_of_the_schematic_core(netlist, tmp_path):
+    found = crosscheck.measure("tt_m40", tmp_path, netlist)
+    devices = found["devices"]
+    assert set(devices) == set(crosscheck.INSTANCES)
+    assert devices["M3"]["id"] == pytest.approx(devices["Mt"]["id"] / 2, rel=0.01)
+    assert devices["M3"]["id"] == pytest.approx(devices["M4"]["id"], rel=1e-3)
+    assert devices["Mb"]["id"] == pytest.approx(1.5e-6, rel=1e-3)
+    assert 35 < found["gain_db"] < 50
+    assert 1.0 < found["col_n"] < 1.4
+    assert 20 < devices["M3"]["gm_id"] < 40
+    assert all(0.3 < quantities["vgs"] < 1.5 for quantities in devices.values())
+
+
+def test_noise_of_the_schematic_core(netlist, tmp_path):
+    found = crosscheck.noise("tt_m40", tmp_path, netlist)
+    assert found["density_1hz"] > found["density_100hz"] > found["density_10khz"] > 0
+    parts = math.sqrt(sum(found[part] ** 2 for part in crosscheck.NOISE_PARTS))
+    assert parts < found["noise_uvrms"]
+    assert found["pair_uvrms"] > found["resistors_uvrms"]
