@@ -1,0 +1,874 @@
+import argparse
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from tairo import corners as corner_table
+from tairo import wrdata
+
+BOLTZMANN_EV = 8.617333262e-5
+VDD = 1.8
+DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+# One finger each, (w, l) in um
+GEOMETRIES = {
+    "nfet": ((50, 8), (50, 12), (50, 16), (50, 20), (2, 4), (10, 1), (4, 0.5), (10, 2), (10, 8),
+             (30, 10), (0.55, 20)),
+    "pfet": ((20, 20), (8, 20), (4, 2)),
+}
+# The smaller pair first; pol.avt and pol.abeta are the larger pair's
+MISMATCH_GEOMETRIES = {"nfet": ((4, 2), (50, 8)), "pfet": ((4, 2), (20, 20))}
+MISMATCH_PAIRS = 60
+MISMATCH_SEED = 130
+PAIR_CANDIDATES = ((50, 8), (50, 12), (50, 16), (50, 20))
+MOS_CAPACITOR = (30, 10)
+CGG_SOURCE = 0.25
+CGG_DRAIN = 0.4
+CGG_VGS = tuple(round(0.3 + 0.02 * step, 3) for step in range(31))
+CAP_GATE = tuple(round(0.05 * step, 3) for step in range(37))
+CGG_STATES = ("saturated", "linear")
+
+# EKV fit over IC 0.01 to 10, which holds the readout's devices. Outside it the kit leaves a
+# constant-n EKV. Above IC 10 mobility reduction lifts the n that matches its gm/Id from about
+# 1.45 to between 1.8 and 2.2 at IC 100, and below IC 0.01 the pfet's slope factor falls from
+# about 2.2 to between 1.3 and 1.7 at IC 1e-4.
+FIT_IC = (0.01, 10.0)
+FIT_VDS = 0.9
+LIFT = 0.3
+SATURATED_VDS = 0.6
+WEAK_IC = 0.1
+STRONG_IC = 10.0
+CHECK_IC = (0.1, 1.0, 10.0)
+SWEEP_STEP = 0.005
+# Ten times ngspice's abstol; smaller currents are not resolved
+CURRENT_FLOOR = 1e-11
+MISMATCH_VGS = (0.2, 1.2)
+MISMATCH_STEP = 0.0025
+# The pfet diodes of the mismatch deck sit this far above the nfet diodes' Vgs
+MISMATCH_PFET_OFFSET = 0.4
+# Holds each bias diode's gate at AC ground, so that the diode's own noise stays off the device
+GATE_HOLD_FARAD = 1e3
+FORMAT = 1
+RUN_TIMEOUT_S = 900
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# EKV
+def _ic_positive(current, m, ispec):
+    if not current > 0 or not m > 0:
+        raise ModelError(f"current {current} A and m {m} must both be positive")
+    return current / (m * ispec)
+
+
+@dataclass(frozen=True)
+class Geometry:
+    kind: str
+    w: float
+    l: float
+    vt0: float
+    n: float
+    n_body: float
+    ispec: float
+    va_weak: float
+    va_strong: float
+    ut: float
+    flicker_points: tuple = ()
+
+    @property
+    def ispec_square(self):
+        return self.ispec * self.l / self.w
+
+    def ic(self, current, m=1):
+        return _ic_positive(current, m, self.ispec)
+
+    def gm_id(self, current, m=1):
+        root = math.sqrt(self.ic(current, m))
+        return (1 - math.exp(-root)) / (root * self.n * self.ut)
+
+    def vgs(self, current, vsb=0.0, m=1):
+        root = math.sqrt(self.ic(current, m))
+        return (self.vt0 + (self.n_body - 1) * vsb
+                + 2 * self.n * self.ut * math.log(math.expm1(root)))
+
+    def va(self, current, m=1):
+        """Early voltage, linear in log IC between IC 0.1 and 10 and held at the end values
+        outside them."""
+        position = (math.log10(self.ic(current, m)) - math.log10(WEAK_IC)) / (
+            math.log10(STRONG_IC) - math.log10(WEAK_IC))
+        position = min(max(position, 0.0), 1.0)
+        return self.va_weak + (self.va_strong - self.va_weak) * position
+
+
+def vg_curve(vg, vt0, n, ispec, ut):
+    """EKV drain current against gate voltage, source at the bulk."""
+    root = np.logaddexp(0.0, (np.asarray(vg, dtype=float) - vt0) / (2 * n * ut))
+    return ispec * root ** 2
+
+
+def fit_ekv(vg, current, ut, window=FIT_IC):
+    """vt0, n and ispec of Id = ispec ln^2(1 + exp((Vg - vt0) / (2 n ut))) fitted in log Id
+    over the points whose IC lies in the window. Returns (vt0, n, ispec, rms log error)."""
+    vg = np.asarray(vg, dtype=float)
+    current = np.asarray(current, dtype=float)
+    usable = current > CURRENT_FLOOR
+    if usable.sum() < 10:
+        raise ModelError(f"fewer than ten currents above {CURRENT_FLOOR} A to fit")
+    vg, current = vg[usable], current[usable]
+    order = np.argsort(vg)
+    vg, current = vg[order], current[order]
+    log_current = np.log(current)
+
+    # Start from the steepest slope and the current where gm/Id has halved
+    slope = np.gradient(log_current, vg)
+    steepest = int(np.argmax(slope))
+    n = 1 / (ut * slope[steepest])
+    past = np.nonzero((np.arange(len(vg)) > steepest) & (slope < slope[steepest] / 2))[0]
+    if not n > 0.5 or len(past) == 0:
+        raise ModelError("the sweep has no weak-inversion slope to start the fit from")
+    # gm/Id halves near IC = 2.5
+    ispec = current[past[0]] / 2.5
+    vt0 = float(np.interp(np.log(math.log(2) ** 2 * ispec), log_current, vg))
+    start = np.array([vt0, n, math.log(ispec)])
+
+    def residual(parameters, points):
+        model = vg_curve(vg[points], parameters[0], parameters[1], math.exp(parameters[2]), ut)
+        return np.log(model) - log_current[points]
+
+    def fit_window(log_ispec, guess):
+        ic = current / math.exp(log_ispec)
+        points = (ic >= window[0]) & (ic <= window[1])
+        if points.sum() < 8:
+            raise ModelError(f"only {points.sum()} points in IC {window[0]} to {window[1]}")
+        result = least_squares(residual, guess, args=(points,), x_scale=[0.1, 0.1, 1.0])
+        if not result.success:
+            raise ModelError(f"EKV fit did not converge ({result.message})")
+        return result.x, points
+
+    # The window is set by the fitted ispec itself. Where the kit's slope factor drifts across
+    # the window, as the pfet's does, plain iteration swings between two windows, and we then
+    # bisect in log ispec for the window that returns its own ispec.
+    rising = falling = None
+    log_ispec = start[2]
+    for _ in range(12):
+        fitted, chosen = fit_window(log_ispec, start)
+        step = fitted[2] - log_ispec
+        if abs(step) < 1e-4:
+            start = fitted
+            break
+        if step > 0:
+            rising = (log_ispec, fitted, chosen)
+        else:
+            falling = (log_ispec, fitted, chosen)
+        start = fitted
+        log_ispec = fitted[2]
+        if rising and falling:
+            for _ in range(40):
+                if abs(rising[0] - falling[0]) < 1e-4:
+                    break
+                middle = 0.5 * (rising[0] + falling[0])
+                fitted, points = fit_window(middle, start)
+                if fitted[2] > middle:
+                    rising = (middle, fitted, points)
+                else:
+                    falling = (middle, fitted, points)
+            start, chosen = rising[1], rising[2]
+            break
+    else:
+        raise ModelError("EKV fit window did not settle")
+    rms = float(np.sqrt(np.mean(residual(start, chosen) ** 2)))
+    vt0, n, ispec = float(start[0]), float(start[1]), float(math.exp(start[2]))
+    if not (n > 0.5 and ispec > 0 and math.isfinite(vt0)):
+        raise ModelError(f"EKV fit gave vt0 {vt0}, n {n}, ispec {ispec}")
+    return vt0, n, ispec, rms
+
+
+def vg_at_current(vg, current, target):
+    """Gate voltage at which a rising current curve reaches target, by interpolation in log Id."""
+    vg = np.asarray(vg, dtype=float)
+    current = np.asarray(current, dtype=float)
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ModelError(f"the sweep does not cross {target:.3e} A")
+    index = above[0]
+    low, high = current[index - 1], current[index]
+    if not low > 0:
+        raise ModelError(f"the sweep does not cross {target:.3e} A from a positive current")
+    share = math.log(target / low) / math.log(high / low)
+    return float(vg[index - 1] + share * (vg[index] - vg[index - 1]))
+
+
+# FLICKER
+def _interpolate_log_ic(points, ic):
+    """(kf, af) at ic from points ((ic, kf, af), ...): log kf and af linear in log IC,
+    held at the end values outside the extracted range."""
+    points = sorted(points)
+    if not points:
+        raise ModelError("no flicker points")
+    if not ic > 0:
+        raise ModelError(f"IC {ic} must be positive")
+    if ic <= points[0][0]:
+        return points[0][1], points[0][2]
+    if ic >= points[-1][0]:
+        return points[-1][1], points[-1][2]
+    for (low_ic, low_kf, low_af), (high_ic, high_kf, high_af) in zip(points, points[1:]):
+        if low_ic <= ic <= high_ic:
+            share = math.log(ic / low_ic) / math.log(high_ic / low_ic)
+            kf = math.exp(math.log(low_kf) + share * (math.log(high_kf) - math.log(low_kf)))
+            return kf, low_af + share * (high_af - low_af)
+    raise ModelError(f"IC {ic} not bracketed")
+
+
+# POLARITY AND CORNER
+@dataclass(frozen=True)
+class Polarity:
+    kind: str
+    geometries: tuple
+    avt: float
+    abeta: float
+    mismatch: tuple = ()
+    cgg_table: tuple = ()
+    cap_table: tuple = ()
+
+    def geometry(self, w, l):
+        for geometry in self.geometries:
+            if math.isclose(geometry.w, w, rel_tol=1e-9) and math.isclose(geometry.l, l, rel_tol=1e-9):
+                return geometry
+        raise ModelError(f"{self.kind} {w}/{l} was not extracted")
+
+    def flicker(self, l, ic):
+        """(kf, af) of the extracted L nearest to l in log L, taking the widest device at that
+        L (a tie in log L goes to the longer L), interpolated in log IC."""
+        if not l > 0:
+            raise ModelError(f"L {l} must be positive")
+        candidates = [geometry for geometry in self.geometries if geometry.flicker_points]
+        if not candidates:
+            raise ModelError(f"{self.kind} has no flicker data")
+        chosen = min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
+        return _interpolate_log_ic(chosen.flicker_points, ic)
+
+    def cgg(self, l, vgs, state):
+        """Gate capacitance per um^2 of a W = 50 pair candidate, source 0.25 V above the bulk."""
+        if self.kind != "nfet" or not self.cgg_table:
+            raise ModelError(f"cgg is extracted for the nfet only, not the {self.kind}")
+        if state not in CGG_STATES:
+            raise ModelError(f"state {state!r} is not one of {CGG_STATES}")
+        for length, curves in self.cgg_table:
+            if math.isclose(length, l, rel_tol=1e-9):
+                return _interpolate_inside(CGG_VGS, curves[CGG_STATES.index(state)], vgs, "vgs")
+        raise ModelError(f"cgg was not extracted at L = {l}")
+
+    def cap(self, v):
+        """MOS capacitor per um^2, gate at v, source, drain and bulk at 0."""
+        if self.kind != "nfet" or not self.cap_table:
+            raise ModelError(f"the MOS capacitor is extracted for the nfet only, not the {self.kind}")
+        return _interpolate_inside(CAP_GATE, self.cap_table, v, "gate voltage")
+
+
+def _interpolate_inside(grid, values, x, what):
+    if not grid[0] - 1e-9 <= x <= grid[-1] + 1e-9:
+        raise ModelError(f"{what} {x} V is outside the extracted {grid[0]} to {grid[-1]} V")
+    return float(np.interp(x, grid, values))
+
+
+@dataclass(frozen=True)
+class CornerModel:
+    name: str
+    process: str
+    temp_c: float
+    ut: float
+    nfet: Polarity
+    pfet: Polarity
+    checks: tuple = ()
+    seconds: float = 0.0
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_EV * (temp_c + 273.15)
+
+
+# NGSPICE RUNS
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+FAILURE = re.compile(r"^\s*(error|fatal)|could not find a valid modelname|simulation interrupted",
+                     re.IGNORECASE)
+
+
+def _tag(kind, index):
+    return f"{kind[0]}{index}"
+
+
+def _fit_geometries(kind):
+    """The extracted geometries, then the mismatch geometries that are not among them."""
+    extra = [geometry for geometry in MISMATCH_GEOMETRIES[kind] if geometry not in GEOMETRIES[kind]]
+    return list(GEOMETRIES[kind]) + extra
+
+
+def _instance(name, drain, gate, source, bulk, kind, w, l):
+    return f"X{name} {drain} {gate} {source} {bulk} {DEVICES[kind]} w={w} l={l} mult=1"
+
+
+def _header(title, library_lines):
+    return [title, library_lines.rstrip("\n"), f"Vdd vdd 0 {VDD}"]
+
+
+def _control(commands):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands,
+            ".endc", ".end"]
+
+
+def sweep_deck(library_lines):
+    """EKV and body-effect sweeps. The swept voltage is the gate-to-bulk magnitude of both
+    polarities."""
+    lines = _header("kit model gate sweeps", library_lines)
+    lines += [
+        "Vg gn 0 0", f"Bgp gp 0 v = {VDD} - v(gn)",
+        f"Vdn dn 0 {FIT_VDS}", f"Vdnl dnl 0 {LIFT + FIT_VDS}", f"Vsnl snl 0 {LIFT}",
+        f"Vdp dp 0 {VDD - FIT_VDS}", f"Vdpl dpl 0 {VDD - LIFT - FIT_VDS}", f"Vspl spl 0 {VDD - LIFT}",
+    ]
+    vectors = []
+    for kind in DEVICES:
+        for index, (w, l) in enumerate(_fit_geometries(kind)):
+            tag = _tag(kind, index)
+            if kind == "nfet":
+                lines += [f"Vs{tag} s{tag} 0 0", _instance(tag, "dn", "gn", f"s{tag}", "0", kind, w, l),
+                          f"Vs{tag}l s{tag}l snl 0", _instance(f"{tag}l", "dnl", "gn", f"s{tag}l", "0", kind, w, l)]
+            else:
+                lines += [f"Vs{tag} vdd s{tag} 0", _instance(tag, "dp", "gp", f"s{tag}", "vdd", kind, w, l),
+                          f"Vs{tag}l spl s{tag}l 0", _instance(f"{tag}l", "dpl", "gp", f"s{tag}l", "vdd", kind, w, l)]
+            vectors += [f"i(Vs{tag})", f"i(Vs{tag}l)"]
+    lines += _control([f"dc Vg 0 {VDD} {SWEEP_STEP}", "wrdata sweep.txt " + " ".join(vectors)])
+    return "\n".join(lines) + "\n", vectors
+
+
+def mismatch_deck(library_lines):
+    """Diodes of every mismatch pair on one swept gate, each instance drawing its own numbers."""
+    lines = _header("kit model mismatch pairs", library_lines)
+    lines += [f".option seed={MISMATCH_SEED}", f"Vg gn 0 {MISMATCH_VGS[0]}",
+              f"Bgp gp 0 v = {VDD} - v(gn) - {MISMATCH_PFET_OFFSET}"]
+    vectors = []
+    for kind in DEVICES:
+        for index, (w, l) in enumerate(MISMATCH_GEOMETRIES[kind]):
+            for device in range(2 * MISMATCH_PAIRS):
+                tag = f"{kind[0]}{index}_{device}"
+                if kind == "nfet":
+                    lines += [f"Vs{tag} s{tag} 0 0", _instance(tag, "gn", "gn", f"s{tag}", "0", kind, w, l)]
+                else:
+                    lines += [f"Vs{tag} vdd s{tag} 0", _instance(tag, "gp", "gp", f"s{tag}", "vdd", kind, w, l)]
+                vectors.append(f"i(Vs{tag})")
+    lines += _control([f"dc Vg {MISMATCH_VGS[0]} {MISMATCH_VGS[1]} {MISMATCH_STEP}",
+                       "wrdata mismatch.txt " + " ".join(vectors)])
+    return "\n".join(lines) + "\n", vectors
+
+
+def _bias_name(kind, index, ic):
+    return f"{_tag(kind, index)}_{CHECK_IC.index(ic)}"
+
+
+def bias_deck(library_lines, ispecs):
+    """Diodes at set currents, the devices they bias at |Vds| = 0.6 V, the gate-capacitance
+    devices and the MOS capacitor. ispecs maps (kind, index) to the fitted ispec."""
+    lines = _header("kit model bias points", library_lines)
+    lines += [f"Vdn dn 0 {SATURATED_VDS} ac 1", f"Vdp dp 0 {VDD - SATURATED_VDS}"]
+    scalars = []
+    devices = []
+    for kind in DEVICES:
+        model = DEVICES[kind]
+        for index, (w, l) in enumerate(GEOMETRIES[kind]):
+            for ic in CHECK_IC:
+                name = _bias_name(kind, index, ic)
+                current = ic * ispecs[(kind, index)]
+                if kind == "nfet":
+                    lines += [f"I{name} vdd g{name} {current:.6e}",
+                              _instance(f"d{name}", f"g{name}", f"g{name}", "0", "0", kind, w, l),
+                              f"C{name} g{name} 0 {GATE_HOLD_FARAD}"]
+                else:
+                    lines += [f"I{name} g{name} 0 {current:.6e}",
+                              _instance(f"d{name}", f"g{name}", f"g{name}", "vdd", "vdd", kind, w, l),
+                              f"C{name} g{name} vdd {GATE_HOLD_FARAD}"]
+                scalars += [(f"vg_{name}", f"v(g{name})"),
+                            (f"did_{name}", f"@m.xd{name}.m{model}[id]"),
+                            (f"dgm_{name}", f"@m.xd{name}.m{model}[gm]")]
+                if ic == CHECK_IC[1]:
+                    continue
+                if kind == "nfet":
+                    lines += [f"Vm{name} dn u{name} 0",
+                              _instance(f"u{name}", f"u{name}", f"g{name}", "0", "0", kind, w, l)]
+                else:
+                    lines += [f"Vm{name} u{name} dp 0",
+                              _instance(f"u{name}", f"u{name}", f"g{name}", "vdd", "vdd", kind, w, l)]
+                scalars += [(f"uid_{name}", f"@m.xu{name}.m{model}[id]"),
+                            (f"ugm_{name}", f"@m.xu{name}.m{model}[gm]"),
+                            (f"ugds_{name}", f"@m.xu{name}.m{model}[gds]")]
+                devices.append((name, model))
+
+    # Every device's drain current reaches out through a chain of unit transresistances
+    for position, (name, _) in enumerate(devices):
+        below = "0" if position == 0 else f"sum{position - 1}"
+        node = "out" if position == len(devices) - 1 else f"sum{position}"
+        lines.append(f"H{name} {node} {below} Vm{name} 1")
+
+    lines += [f"Vcs cs 0 {CGG_SOURCE}", f"Vcd cd 0 {CGG_SOURCE + CGG_DRAIN}"]
+    capacitances = []
+    for length_index, (w, l) in enumerate(PAIR_CANDIDATES):
+        for state in CGG_STATES:
+            drain = "cd" if state == "saturated" else "cs"
+            for step, vgs in enumerate(CGG_VGS):
+                name = f"c{length_index}{state[0]}{step}"
+                lines += [f"V{name} g{name} 0 dc {CGG_SOURCE + vgs:.4f} ac 1",
+                          _instance(name, drain, f"g{name}", "cs", "0", "nfet", w, l)]
+                capacitances.append(name)
+    for step, gate in enumerate(CAP_GATE):
+        name = f"k{step}"
+        lines += [f"V{name} g{name} 0 dc {gate:.4f} ac 1",
+                  _instance(name, "0", f"g{name}", "0", "0", "nfet", *MOS_CAPACITOR)]
+        capacitances.append(name)
+
+    commands = ["op"]
+    commands += [f"let {name} = {expression}" for name, expression in scalars]
+    names = [name for name, _ in scalars]
+    for start in range(0, len(names), 12):
+        commands.append(f"print {' '.join(names[start:start + 12])} {'>' if start == 0 else '>>'} op.txt")
+    # ngspice makes one point of "ac lin 2"
+    commands += ["ac lin 3 1k 3k"]
+    commands += [f"let cap_{name} = -imag(i(V{name})) / (2 * pi * real(frequency))" for name in capacitances]
+    commands.append("wrdata cgg.txt " + " ".join(f"cap_{name}" for name in capacitances))
+    flicker = [f"onoise.m.xu{name}.m{model}.1overf" for name, model in devices]
+    commands += ["noise v(out) Vdn dec 1 1 100 1", "setplot noise1",
+                 "wrdata noise.txt " + " ".join(flicker)]
+    lines += _control(commands)
+    return "\n".join(lines) + "\n", names, capacitances, flicker
+
+
+def run_ngspice(folder, deck, outputs):
+    """Runs one deck in folder with one thread. Stale outputs are removed first."""
+    if shutil.which("ngspice") is None:
+        raise ModelError("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"ngspice did not finish in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {result.returncode}"
+        raise ModelError(f"ngspice failed in {folder}: {reason} (see ngspice.log there)")
+
+
+def read_table(path, vectors):
+    """A wrdata file whose columns after the scale are exactly vectors, in order."""
+    names, data = wrdata.read(path, ModelError)
+    if [name.lower() for name in names[1:]] != [name.lower() for name in vectors]:
+        raise ModelError(f"{path}: columns are not the {len(vectors)} vectors asked for")
+    return data[:, 0], data[:, 1:]
+
+
+def read_scalars(path, names):
+    """Lines 'name = number' from ngspice print, every line parsed, every name present."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise ModelError(f"{path}: cannot read ({failure.strerror})") from None
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not text") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ModelError(f"{path}: line {number} is not 'name = number': {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: line {number} is not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: line {number} is not finite")
+        found[match.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise ModelError(f"{path}: {len(missing)} values missing, first {missing[0]}")
+    return {name: found[name.lower()] for name in names}
+
+
+# EXTRACTION STEPS
+def _corner(name):
+    try:
+        table = corner_table.corners()
+        if name not in table:
+            raise ModelError(f"corner {name!r} is not one of {list(table)}")
+        process, temp_c = table[name]
+        nominal = corner_table.deck_lines(process, temp_c)
+        mismatch = corner_table.deck_lines(f"{process}_mm", temp_c)
+    except corner_table.CornerError as error:
+        raise ModelError(str(error)) from None
+    return process, float(temp_c), nominal, mismatch
+
+
+def fit_sweeps(vg, currents, ut):
+    """Per (kind, index) of the fit geometries: vt0, n, ispec, rms log error and n_body."""
+    found = {}
+    column = 0
+    for kind in DEVICES:
+        for index, (w, l) in enumerate(_fit_geometries(kind)):
+            grounded = np.abs(currents[:, column])
+            lifted = np.abs(currents[:, column + 1])
+            column += 2
+            try:
+                vt0, n, ispec, rms = fit_ekv(vg, grounded, ut)
+                target = WEAK_IC * ispec
+                n_body = (vg_at_current(vg, lifted, target) - vg_at_current(vg, grounded, target)) / LIFT
+            except ModelError as error:
+                raise ModelError(f"{kind} {w}/{l}: {error}") from None
+            found[(kind, index)] = {"vt0": vt0, "n": n, "ispec": ispec, "fit_rms": rms, "n_body": n_body}
+    return found
+
+
+def mismatch_figures(vg_nfet, currents, ispecs):
+    """avt, abeta and their sigmas per mismatch geometry from the diode sweeps. ispecs maps
+    (kind, (w, l)) to the nominal ispec."""
+    results = {}
+    column = 0
+    for kind in DEVICES:
+        vg = vg_nfet if kind == "nfet" else vg_nfet + MISMATCH_PFET_OFFSET
+        results[kind] = []
+        for w, l in MISMATCH_GEOMETRIES[kind]:
+            block = np.abs(currents[:, column:column + 2 * MISMATCH_PAIRS])
+            column += 2 * MISMATCH_PAIRS
+            ispec = ispecs[(kind, (w, l))]
+            try:
+                offsets, betas = _pair_figures(vg, block, ispec)
+            except ModelError as error:
+                raise ModelError(f"mismatch {kind} {w}/{l}: {error}") from None
+            area = math.sqrt(w * l)
+            sigma_vgs = float(np.std(offsets, ddof=1))
+            sigma_beta = float(np.std(betas, ddof=1))
+            results[kind].append({"w": w, "l": l, "pairs": MISMATCH_PAIRS, "ispec": ispec,
+                                  "sigma_dvgs": sigma_vgs, "sigma_dbeta": sigma_beta,
+                                  "avt": sigma_vgs * area, "abeta": sigma_beta * area})
+    return results
+
+
+def _pair_figures(vg, block, ispec):
+    offsets, betas = [], []
+    for pair in range(block.shape[1] // 2):
+        first, second = block[:, 2 * pair], block[:, 2 * pair + 1]
+        resolved = np.nonzero((first > CURRENT_FLOOR) & (second > CURRENT_FLOOR))[0]
+        if len(resolved) < 2 or np.any(np.diff(resolved) != 1) or resolved[-1] != len(vg) - 1:
+            raise ModelError(f"pair {pair} is not resolved above {CURRENT_FLOOR} A to the end of the sweep")
+        vg_pair, first, second = vg[resolved], first[resolved], second[resolved]
+        offset = (vg_at_current(vg_pair, first, WEAK_IC * ispec)
+                  - vg_at_current(vg_pair, second, WEAK_IC * ispec))
+        log_mean = 0.5 * (np.log(first) + np.log(second))
+        if np.any(np.diff(log_mean) <= 0):
+            raise ModelError(f"pair {pair} current does not rise over the sweep")
+        common = vg_at_current(vg_pair, np.exp(log_mean), STRONG_IC * ispec)
+        gm_id = float(np.interp(common, vg_pair, np.gradient(log_mean, vg_pair)))
+        ratio = float(np.interp(common, vg_pair, np.log(first)) - np.interp(common, vg_pair, np.log(second)))
+        offsets.append(offset)
+        # The Vt part of the current difference is gm/Id times the offset found in weak inversion
+        betas.append(ratio + gm_id * offset)
+    return np.array(offsets), np.array(betas)
+
+
+def bias_figures(values, capacitance, flicker_data):
+    """Early voltages, flicker points, the op check rows, the cgg curves and the MOS capacitor."""
+    per_geometry = {}
+    checks = []
+    flicker_column = 0
+    for kind in DEVICES:
+        for index, (w, l) in enumerate(GEOMETRIES[kind]):
+            entry = {"va": {}, "flicker": []}
+            for ic in CHECK_IC:
+                name = _bias_name(kind, index, ic)
+                gate = values[f"vg_{name}"]
+                vgs = gate if kind == "nfet" else VDD - gate
+                checks.append({"kind": kind, "w": w, "l": l, "bias": "diode", "ic": ic,
+                               "current": abs(values[f"did_{name}"]), "vgs": vgs,
+                               "gm_id": values[f"dgm_{name}"] / abs(values[f"did_{name}"])})
+                if ic == CHECK_IC[1]:
+                    continue
+                current = abs(values[f"uid_{name}"])
+                gm = values[f"ugm_{name}"]
+                gds = values[f"ugds_{name}"]
+                if not (current > 0 and gm > 0 and gds > 0):
+                    raise ModelError(f"{kind} {w}/{l} at IC {ic}: id {current}, gm {gm}, gds {gds}")
+                checks.append({"kind": kind, "w": w, "l": l, "bias": "saturated", "ic": ic,
+                               "current": current, "vgs": vgs, "gm_id": gm / current})
+                entry["va"][ic] = current / gds
+                spectrum = flicker_data[:, flicker_column]
+                flicker_column += 1
+                if np.any(spectrum <= 0):
+                    raise ModelError(f"{kind} {w}/{l} at IC {ic}: no flicker noise")
+                density = (spectrum / gm) ** 2
+                entry["flicker"].append({"ic": ic, "kf": float(density[0] * w * l),
+                                         "af": float(math.log10(density[0] / density[-1]) / 2)})
+            per_geometry[(kind, index)] = entry
+
+    row = capacitance[0]
+    candidates = len(PAIR_CANDIDATES) * len(CGG_STATES) * len(CGG_VGS)
+    if np.any(row <= 0):
+        raise ModelError("a gate capacitance is not positive")
+    cgg = []
+    position = 0
+    for w, l in PAIR_CANDIDATES:
+        curves = []
+        for _ in CGG_STATES:
+            curves.append([float(value) / (w * l) for value in row[position:position + len(CGG_VGS)]])
+            position += len(CGG_VGS)
+        cgg.append({"l": l, "saturated": curves[0], "linear": curves[1]})
+    area = MOS_CAPACITOR[0] * MOS_CAPACITOR[1]
+    cap = [float(value) / area for value in row[candidates:]]
+    return per_geometry, checks, cgg, cap
+
+
+# EXTRACTION
+def run_sweeps(library_lines, folder, ut):
+    text, vectors = sweep_deck(library_lines)
+    run_ngspice(folder, text, ["sweep.txt"])
+    vg, currents = read_table(Path(folder) / "sweep.txt", vectors)
+    return fit_sweeps(vg, currents, ut)
+
+
+def run_mismatch(library_lines, folder):
+    """Gate voltages and the currents of every mismatch diode, one column a device."""
+    text, vectors = mismatch_deck(library_lines)
+    run_ngspice(folder, text, ["mismatch.txt"])
+    return read_table(Path(folder) / "mismatch.txt", vectors)
+
+
+def run_bias(library_lines, folder, fits):
+    folder = Path(folder)
+    ispecs = {(kind, index): fits[(kind, index)]["ispec"]
+              for kind in DEVICES for index in range(len(GEOMETRIES[kind]))}
+    text, names, capacitances, flicker = bias_deck(library_lines, ispecs)
+    run_ngspice(folder, text, ["op.txt", "cgg.txt", "noise.txt"])
+    values = read_scalars(folder / "op.txt", names)
+    _, capacitance = read_table(folder / "cgg.txt", [f"cap_{name}" for name in capacitances])
+    frequency, noise = read_table(folder / "noise.txt", flicker)
+    if not np.allclose(frequency[[0, -1]], [1.0, 100.0]):
+        raise ModelError(f"{folder}/noise.txt: frequencies are not 1 Hz to 100 Hz")
+    return bias_figures(values, capacitance, noise)
+
+
+def mismatch_lines(corner):
+    """The deck lines of the corner's mismatch library section."""
+    return _corner(corner)[3]
+
+
+def extract(corner, run_dir, jobs=2):
+    """Extracts the model of one corner with ngspice runs in run_dir, writes run_dir/model.json
+    and returns the CornerModel. jobs is the number of ngspice runs at once, one or two."""
+    began = time.monotonic()
+    process, temp_c, nominal, mismatch = _corner(corner)
+    if shutil.which("ngspice") is None:
+        raise ModelError("ngspice is not on the PATH")
+    if jobs not in (1, 2):
+        raise ModelError(f"jobs must be 1 or 2, not {jobs}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "model.json").unlink(missing_ok=True)
+    ut = thermal_voltage(temp_c)
+
+    if jobs == 2:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            pending = pool.submit(run_mismatch, mismatch, run_dir / "mismatch")
+            fits = run_sweeps(nominal, run_dir / "sweep", ut)
+            per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", fits)
+            vg_pairs, pair_currents = pending.result()
+    else:
+        fits = run_sweeps(nominal, run_dir / "sweep", ut)
+        per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", fits)
+        vg_pairs, pair_currents = run_mismatch(mismatch, run_dir / "mismatch")
+
+    ispecs = {(kind, geometry): fits[(kind, index)]["ispec"]
+              for kind in DEVICES for index, geometry in enumerate(_fit_geometries(kind))}
+    mismatch_results = mismatch_figures(vg_pairs, pair_currents, ispecs)
+
+    data = {"format": FORMAT, "name": corner, "process": process, "temp_c": temp_c, "ut": ut,
+            "library": nominal.split()[1], "seed": MISMATCH_SEED}
+    for kind in DEVICES:
+        geometries = []
+        for index, (w, l) in enumerate(GEOMETRIES[kind]):
+            fit = fits[(kind, index)]
+            entry = per_geometry[(kind, index)]
+            geometries.append({"w": w, "l": l, "vt0": fit["vt0"], "n": fit["n"], "n_body": fit["n_body"],
+                               "ispec": fit["ispec"], "fit_rms": fit["fit_rms"],
+                               "va_weak": entry["va"][WEAK_IC], "va_strong": entry["va"][STRONG_IC],
+                               "flicker": entry["flicker"]})
+        larger = mismatch_results[kind][-1]
+        data[kind] = {"geometries": geometries, "mismatch": mismatch_results[kind],
+                      "avt": larger["avt"], "abeta": larger["abeta"]}
+    data["nfet"]["cgg"] = {"vgs": list(CGG_VGS), "curves": cgg}
+    data["nfet"]["cap"] = {"v": list(CAP_GATE), "c": cap}
+    data["checks"] = checks
+    data["seconds"] = round(time.monotonic() - began, 1)
+    (run_dir / "model.json").write_text(json.dumps(data, indent=1) + "\n")
+    return from_data(data, run_dir / "model.json")
+
+
+# JSON
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise ModelError(f"{path}: cannot read ({failure.strerror})") from None
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not text") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not valid JSON ({error})") from None
+    return from_data(data, path)
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def from_data(data, source="model data"):
+    try:
+        if data["format"] != FORMAT:
+            raise ModelError(f"{source}: format {data['format']!r}, expected {FORMAT}")
+        ut = _number(data["ut"], "ut")
+        polarities = {}
+        for kind in DEVICES:
+            section = data[kind]
+            geometries = []
+            for entry in section["geometries"]:
+                values = {key: _number(entry[key], f"{kind} {key}")
+                          for key in ("w", "l", "vt0", "n", "n_body", "ispec", "va_weak", "va_strong")}
+                points = tuple((_number(point["ic"], "flicker ic"), _number(point["kf"], "kf"),
+                                _number(point["af"], "af")) for point in entry["flicker"])
+                if values["ispec"] <= 0 or values["n"] <= 0 or any(point[1] <= 0 for point in points):
+                    raise ModelError(f"{source}: {kind} {values['w']}/{values['l']} has a value out of range")
+                geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, **values))
+            if not geometries:
+                raise ModelError(f"{source}: {kind} has no geometries")
+            cgg_table, cap_table = (), ()
+            if kind == "nfet":
+                if [round(_number(v, "cgg vgs"), 6) for v in section["cgg"]["vgs"]] != list(CGG_VGS):
+                    raise ModelError(f"{source}: cgg grid differs from {CGG_VGS[0]} to {CGG_VGS[-1]} V")
+                cgg_table = tuple(
+                    (_number(curve["l"], "cgg l"),
+                     tuple(tuple(_number(v, "cgg") for v in curve[state]) for state in CGG_STATES))
+                    for curve in section["cgg"]["curves"])
+                if any(len(values) != len(CGG_VGS) for _, curves in cgg_table for values in curves):
+                    raise ModelError(f"{source}: a cgg curve has the wrong length")
+                if [round(_number(v, "cap v"), 6) for v in section["cap"]["v"]] != list(CAP_GATE):
+                    raise ModelError(f"{source}: MOS capacitor grid differs")
+                cap_table = tuple(_number(v, "cap") for v in section["cap"]["c"])
+                if len(cap_table) != len(CAP_GATE):
+                    raise ModelError(f"{source}: MOS capacitor curve has the wrong length")
+            polarities[kind] = Polarity(
+                kind=kind, geometries=tuple(geometries),
+                avt=_number(section["avt"], f"{kind} avt"), abeta=_number(section["abeta"], f"{kind} abeta"),
+                mismatch=tuple(dict(entry) for entry in section["mismatch"]),
+                cgg_table=cgg_table, cap_table=cap_table)
+        return CornerModel(name=str(data["name"]), process=str(data["process"]),
+                           temp_c=_number(data["temp_c"], "temp_c"), ut=ut,
+                           nfet=polarities["nfet"], pfet=polarities["pfet"],
+                           checks=tuple(dict(row) for row in data.get("checks", [])),
+                           seconds=float(data.get("seconds", 0.0)))
+    except ModelError:
+        raise
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"{source}: garbled model ({type(error).__name__}: {error})") from None
+
+
+# CHECK AGAINST THE OP
+def check_errors(model):
+    """Rows of the ngspice op of single devices against geom.vgs() and geom.gm_id():
+    (kind, w, l, bias, ic, vgs error in V, gm/Id error as a fraction)."""
+    rows = []
+    for check in model.checks:
+        geometry = getattr(model, check["kind"]).geometry(check["w"], check["l"])
+        vgs = geometry.vgs(check["current"])
+        gm_id = geometry.gm_id(check["current"])
+        rows.append((check["kind"], check["w"], check["l"], check["bias"], check["ic"],
+                     vgs - check["vgs"], gm_id / check["gm_id"] - 1))
+    return rows
+
+
+def worst(rows, column):
+    """The row with the largest magnitude in column."""
+    if not rows:
+        raise ModelError("no rows to pick the worst from")
+    return max(rows, key=lambda row: abs(row[column]))
+
+
+# COMMAND
+def _format_table(models):
+    lines = ["corner kind w/l vt0_V n n_body ispec_sq_nA va_weak_V va_strong_V kf_0.1 af_0.1 kf_10 af_10"]
+    for model in models:
+        for kind in DEVICES:
+            for geometry in getattr(model, kind).geometries:
+                (_, kf_weak, af_weak), (_, kf_strong, af_strong) = sorted(geometry.flicker_points)
+                lines.append(
+                    f"{model.name} {kind} {geometry.w:g}/{geometry.l:g} {geometry.vt0:.4f} {geometry.n:.4f} "
+                    f"{geometry.n_body:.4f} {geometry.ispec_square * 1e9:.2f} "
+                    f"{geometry.va_weak:.2f} {geometry.va_strong:.2f} {kf_weak:.3e} {af_weak:.3f} "
+                    f"{kf_strong:.3e} {af_strong:.3f}")
+    lines.append("corner kind w/l pairs sigma_dvgs_mV avt_mVum sigma_dbeta_pct abeta_pctum")
+    for model in models:
+        for kind in DEVICES:
+            for entry in getattr(model, kind).mismatch:
+                lines.append(f"{model.name} {kind} {entry['w']:g}/{entry['l']:g} {entry['pairs']} "
+                             f"{entry['sigma_dvgs'] * 1e3:.3f} {entry['avt'] * 1e3:.3f} "
+                             f"{entry['sigma_dbeta'] * 100:.4f} {entry['abeta'] * 100:.4f}")
+    lines.append("corner kind bias worst_vgs_mV at worst_gm_id_pct at")
+    for model in models:
+        rows = check_errors(model)
+        for kind in DEVICES:
+            for bias in ("diode", "saturated"):
+                chosen = [row for row in rows if row[0] == kind and row[3] == bias]
+                by_vgs, by_gm = worst(chosen, 5), worst(chosen, 6)
+                lines.append(f"{model.name} {kind} {bias} {by_vgs[5] * 1e3:+.1f} "
+                             f"{by_vgs[1]:g}/{by_vgs[2]:g}@IC{by_vgs[4]:g} {by_gm[6] * 100:+.1f} "
+                             f"{by_gm[1]:g}/{by_gm[2]:g}@IC{by_gm[4]:g}")
+    lines.append("corner seconds")
+    lines += [f"{model.name} {model.seconds:.1f}" for model in models]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.kit_model")
+    parser.add_argument("corners", nargs="*", help="corners of signoff/column.limits.toml, all by default")
+    parser.add_argument("--runs", default="build/kit_model", help="one run folder per corner under this")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once per corner, 1 or 2")
+    args = parser.parse_args(argv)
+    try:
+        names = args.corners or list(corner_table.corners())
+        models = [extract(name, Path(args.runs) / name, jobs=args.jobs) for name in names]
+    except (ModelError, corner_table.CornerError) as error:
+        print(f"kit_model: {error}", file=sys.stderr)
+        return 1
+    print(_format_table(models))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
