@@ -1,9 +1,20 @@
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all study sizing crosscheck netlist layout signoff test clean
 
 all: netlist layout
+
+# The sizing study writes build/sizing. make sizing also installs its sizes as
+# design/sizes.toml, which signoff's [[rebuilt]] holds equal to a fresh study.
+study:
+	$(PYTHON) -m tairo.sizing --jobs $(JOBS)
+
+sizing:
+	$(PYTHON) -m tairo.sizing --jobs $(JOBS) --install
+
+crosscheck: study netlist
+	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst
 
 netlist:
 	$(PYTHON) -m tairo.build netlist
@@ -12,7 +23,7 @@ layout:
 	$(PYTHON) -m tairo.build layout --jobs $(JOBS)
 
 # Both configurations run even when the first fails
-signoff: netlist layout
+signoff: study netlist layout
 	status=0; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \

@@ -29,6 +29,19 @@ def corners(path=LIMITS):
     return found
 
 
+# The plan's room-temperature point, beside the specification's corners, where
+# the sizing study compares its noise with a .noise run
+ROOM = {"tt_27": ("tt", 27)}
+ROOM_VDD = 1.8
+
+
+def study_corners(path=LIMITS):
+    """The specification's corners and the room-temperature point."""
+    found = corners(path)
+    found.update(ROOM)
+    return found
+
+
 def model_library():
     """The kit's combined model library for ngspice."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")

@@ -85,7 +85,7 @@ def corner_setting(corner, limits=corners_module.LIMITS):
     """Deck lines that put a run at a corner of the specification (the kit's
     library, the temperature and the supply), and its temperature."""
     try:
-        found = corners_module.corners(limits)
+        found = corners_module.study_corners(limits)
         if corner not in found:
             raise CrosscheckError(f"{corner} is not a corner of {limits}; known are {list(found)}")
         process, temp = found[corner]
@@ -96,6 +96,8 @@ def corner_setting(corner, limits=corners_module.LIMITS):
 
 
 def supply(corner, limits=corners_module.LIMITS):
+    if corner in corners_module.ROOM:
+        return corners_module.ROOM_VDD
     data = tomllib.loads(Path(limits).read_text())
     for entry in data.get("corner", []):
         if entry.get("name") == corner:
@@ -478,7 +480,7 @@ def load_predictions(path, corners=None):
         raise CrosscheckError(f"{path}: cannot read ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise CrosscheckError(f"{path}: not valid JSON ({error})") from None
-    known = list(corners_module.corners()) if corners is None else list(corners)
+    known = list(corners_module.study_corners()) if corners is None else list(corners)
     if not isinstance(data, list) or not data:
         raise CrosscheckError(f"{path}: not a list of corners")
     found = {}

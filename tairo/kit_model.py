@@ -514,7 +514,7 @@ def read_scalars(path, names):
 # EXTRACTION STEPS
 def _corner(name):
     try:
-        table = corner_table.corners()
+        table = corner_table.study_corners()
         if name not in table:
             raise ModelError(f"corner {name!r} is not one of {list(table)}")
         process, temp_c = table[name]

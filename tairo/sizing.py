@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import math
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import corners as corners_module
+from . import corners as corners_module, kit_model
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sizing"
@@ -63,7 +64,8 @@ FIXED = {
 PAIR_LENGTHS = (8.0, 12.0, 16.0, 20.0)
 PAIR_WIDTHS = tuple(float(w) for w in range(20, 101, 5))
 PAIR_FINGERS = 8
-LOAD_DIODE_WIDTHS = tuple(x / 2 for x in range(8, 33))
+LOAD_WIDTHS = (20.0, 30.0, 40.0, 50.0, 60.0, 80.0)
+LOAD_DIODE_WIDTHS = tuple(x / 2 for x in range(8, 81))
 BIAS_CURRENTS_UA = tuple(round(0.05 * k, 2) for k in range(20, 61))
 CAPACITOR_FINGERS = tuple(range(4, 41))
 
@@ -389,58 +391,78 @@ def gains(models, design):
 
 
 def choose_load_diode(models, design):
-    """The widest load diode, so the least gain, that keeps the target at every corner."""
-    for width in reversed(LOAD_DIODE_WIDTHS):
-        found = gains(models, dict(design, load_diode_w=width))
-        if min(found) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB:
-            return width
-    raise SizingError("no load diode width gives the target gain")
+    """The widest load diode, so the least gain, that keeps the target at every
+    corner. The gain falls as the diode widens, so the grid is bisected."""
+    def enough(index):
+        found = gains(models, dict(design, load_diode_w=LOAD_DIODE_WIDTHS[index]))
+        return min(found) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
+
+    low, high = 0, len(LOAD_DIODE_WIDTHS) - 1
+    if not enough(low):
+        raise SizingError("no load diode width gives the target gain")
+    if enough(high):
+        return LOAD_DIODE_WIDTHS[high]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if enough(middle):
+            low = middle
+        else:
+            high = middle
+    return LOAD_DIODE_WIDTHS[low]
 
 
 def choose_bias(models, design):
     """The largest bias current, so the shortest row time, that keeps the column
-    current 10 % under its limit at every corner."""
-    best = None
-    for current in BIAS_CURRENTS_UA:
-        found = [operating_point(m, dict(design, ibias_ua=current)).figures["column_current"]
-                 for m in models]
-        if max(found) <= COLUMN_CURRENT_MOST_UA * 1e-6:
-            best = current
-    if best is None:
+    current 10 % under its limit at every corner. The current rises with the
+    bias, so the grid is bisected."""
+    def within(index):
+        trial = dict(design, ibias_ua=BIAS_CURRENTS_UA[index])
+        found = [operating_point(m, trial).figures["column_current"] for m in models]
+        return max(found) <= COLUMN_CURRENT_MOST_UA * 1e-6
+
+    low, high = 0, len(BIAS_CURRENTS_UA) - 1
+    if not within(low):
         raise SizingError("no bias current keeps the column current margin")
-    return best
+    if within(high):
+        return BIAS_CURRENTS_UA[high]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if within(middle):
+            low = middle
+        else:
+            high = middle
+    return BIAS_CURRENTS_UA[low]
 
 
 def screen(models, design):
     """Noise, offset and frame rate of every pair and capacitor candidate, as rows
     (design, worst noise, worst offset in mV, least frame rate, area)."""
     rows = []
-    for pair_l in PAIR_LENGTHS:
-        for pair_w in PAIR_WIDTHS:
-            trial = dict(design, pair_l=pair_l, pair_w=pair_w)
-            try:
-                trial["load_diode_w"] = choose_load_diode(models, trial)
-                trial["ibias_ua"] = choose_bias(models, trial)
-                # The load's early voltage moves the gain a little with the tail
-                trial["load_diode_w"] = choose_load_diode(models, trial)
-                points = [operating_point(m, trial) for m in models]
-                if not meets(points):
-                    continue
-            except SizingError:
+    for load_w, pair_l, pair_w in itertools.product(LOAD_WIDTHS, PAIR_LENGTHS, PAIR_WIDTHS):
+        trial = dict(design, load_w=load_w, pair_l=pair_l, pair_w=pair_w)
+        try:
+            trial["load_diode_w"] = choose_load_diode(models, trial)
+            trial["ibias_ua"] = choose_bias(models, trial)
+            # The load's early voltage moves the gain a little with the tail
+            trial["load_diode_w"] = choose_load_diode(models, trial)
+            points = [operating_point(m, trial) for m in models]
+            if not meets(points):
                 continue
-            offsets = [offset_sigma(m, trial, p)["total"] for m, p in zip(models, points)]
-            densities = [noise_densities(m, p) for m, p in zip(models, points)]
-            for fingers in CAPACITOR_FINGERS:
-                noise, frame = 0.0, math.inf
-                for model, point, density in zip(models, points, densities):
-                    capacitance = column_capacitance(model, fingers, point.nodes["col_n"])
-                    noise = max(noise, integrate(density, point.figures["rout"], capacitance)["total"])
-                    row_time = point.figures["rout"] * capacitance * math.log(ROW_SWING_V / SETTLE_V)
-                    frame = min(frame, 1 / (ROWS * (row_time + COLUMNS * PIXEL_READ_S)))
-                final = dict(trial, capacitor_fingers=fingers)
-                rows.append((final, noise, max(offsets) * 1e3, frame, area_of(final)))
-                if frame < FRAME_RATE_LEAST:
-                    break
+        except SizingError:
+            continue
+        offsets = [offset_sigma(m, trial, p)["total"] for m, p in zip(models, points)]
+        densities = [noise_densities(m, p) for m, p in zip(models, points)]
+        for fingers in CAPACITOR_FINGERS:
+            noise, frame = 0.0, math.inf
+            for model, point, density in zip(models, points, densities):
+                capacitance = column_capacitance(model, fingers, point.nodes["col_n"])
+                noise = max(noise, integrate(density, point.figures["rout"], capacitance)["total"])
+                row_time = point.figures["rout"] * capacitance * math.log(ROW_SWING_V / SETTLE_V)
+                frame = min(frame, 1 / (ROWS * (row_time + COLUMNS * PIXEL_READ_S)))
+            final = dict(trial, capacitor_fingers=fingers)
+            rows.append((final, noise, max(offsets) * 1e3, frame, area_of(final)))
+            if frame < FRAME_RATE_LEAST:
+                break
     return rows
 
 
@@ -605,10 +627,11 @@ def report(design, points, met, steps, models, extra=()):
          f"{m.nfet.geometry(50.0, design['pair_l']).ispec * design['pair_l'] / 50.0 * 1e9:.1f}",
          f"{m.pfet.geometry(20.0, FIXED['load']['finger_l']).ispec * 1e9:.1f}",
          f"{m.nfet.avt * 1e3:.2f}", f"{m.pfet.avt * 1e3:.2f}"] for m in models]))
-    out.append(table("Operating point", ["corner", "gain dB", "icol uA", "tail uA", "sink nA",
+    out.append(table("Operating point", ["corner", "gain dB", "icol uA", "tail uA", "load uA", "sink nA",
                                          "gm/Id M3", "IC M3", "IC M7", "col_n V", "cs V", "tail V"], [
         [p.corner, f"{p.figures['gain_db']:.2f}", f"{p.figures['column_current'] * 1e6:.3f}",
-         f"{p.figures['i_tail'] * 1e6:.3f}", f"{p.figures['i_sink'] * 1e9:.2f}",
+         f"{p.figures['i_tail'] * 1e6:.3f}", f"{p.devices['M7']['id'] * 1e6:.3f}",
+         f"{p.figures['i_sink'] * 1e9:.2f}",
          f"{p.devices['M3']['gm_id']:.2f}", f"{p.devices['M3']['ic']:.3f}",
          f"{p.devices['M7']['ic']:.2f}", f"{p.nodes['col_n']:.3f}", f"{p.nodes['cs']:.3f}",
          f"{p.nodes['tail']:.3f}"] for p in everything]))
@@ -655,11 +678,10 @@ def report(design, points, met, steps, models, extra=()):
 
 # COMMAND
 def extract_all(names, out, jobs):
-    from . import kit_model
     out.mkdir(parents=True, exist_ok=True)
 
     def one(name):
-        return kit_model.extract(name, out / name)
+        return kit_model.extract(name, out / name, jobs=1)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, names))
@@ -680,7 +702,7 @@ def main(argv=None):
         design, points, met, steps = size(corner_models)
         room_point = evaluate(room, design)
         noisiest, _ = worst(points, lambda p: p.noise["total"])
-    except (SizingError, corners_module.CornerError) as error:
+    except (SizingError, kit_model.ModelError, corners_module.CornerError) as error:
         sys.exit(f"error: {error}")
     text = sizes_text(design)
     (out / "sizes.toml").write_text(text)
