@@ -1,6 +1,6 @@
 import pytest
 
-from tairo.corners import CornerError, corners, deck_lines, model_library
+from tairo.corners import CornerError, corners, deck_lines, model_library, study_corners
 
 
 def test_reads_the_six_corners_of_the_specification():
@@ -34,3 +34,9 @@ def test_kit_not_on_this_machine_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(CornerError, match="missing"):
         model_library()
+
+
+def test_room_point_joins_the_specification_corners():
+    found = study_corners()
+    assert found["tt_27"] == ("tt", 27)
+    assert set(corners()) < set(found)

@@ -304,7 +304,7 @@ def test_kit_not_on_this_machine_fails_before_any_run(monkeypatch, tmp_path):
 
 def test_unknown_corner_fails():
     with pytest.raises(CrosscheckError, match="not a corner"):
-        crosscheck.corner_setting("tt_27")
+        crosscheck.corner_setting("tt_40")
 
 
 def test_corner_sets_the_supply_and_temperature():
@@ -343,7 +343,7 @@ def test_reads_predictions(tmp_path):
     ("[", "not valid JSON"),
     ({}, "not a list"),
     ([], "not a list"),
-    ([corner("tt_27")], "not one of"),
+    ([corner("tt_40")], "not one of"),
     ([corner(), corner()], "twice"),
     ([corner(gain_db="41.8")], "not a finite number"),
     ([corner(col_n=float("nan"))], "not a finite number"),

@@ -279,7 +279,7 @@ def test_kit_not_on_this_machine_fails_before_any_run(tmp_path, monkeypatch):
 
 def test_corner_not_in_the_specification_fails(tmp_path):
     with pytest.raises(ModelError, match="not one of"):
-        kit_model.extract("tt_27", tmp_path / "run")
+        kit_model.extract("tt_40", tmp_path / "run")
 
 
 def test_ngspice_failure_is_caught(tmp_path):
