@@ -97,13 +97,18 @@ class Device:
         g = self.geometry
         return g.vt0 + (g.n_body - 1) * vs + 2 * g.n * self.ut * math.log(math.expm1(math.sqrt(ic)))
 
-    def gm_id(self, current):
-        ic = current / self.ispec
-        root = math.sqrt(ic)
-        return -math.expm1(-root) / (root * self.geometry.n * self.ut)
+    def scaled(self, current):
+        """The current of one finger of the model's geometry at the same density."""
+        return current * self.geometry.w / (self.w * self.m)
 
-    def va(self, current):
-        return self.geometry.va(current * self.geometry.w / self.w / self.m)
+    def gm_id(self, current):
+        return self.geometry.gm_id(self.scaled(current))
+
+    def gms_gm(self, current):
+        return self.geometry.gms_gm(self.scaled(current))
+
+    def va(self, current, vds=0.6):
+        return self.geometry.va(self.scaled(current), vds=vds)
 
     def ic(self, current):
         return current / self.ispec
@@ -163,7 +168,7 @@ def device_set(model, design):
 
 def clm(device, current, vds):
     """Current scale for channel-length modulation, against the fit at 0.9 V."""
-    return 1 + (vds - 0.9) / device.va(current)
+    return 1 + (vds - 0.9) / device.va(current, vds)
 
 
 def solve(function, low, high, what):
@@ -212,11 +217,11 @@ def operating_point(model, design):
     gs = col_n - d["Ma"].saturated_vgs(i_sink / 2, vdd - col_n)
     if gs < 0.1:
         raise SizingError(f"{model.name}: the node gs is at {gs:.3f} V, too low for the sink stack")
-    # Gain: the diodes' source conductance over two, doubled by the level loop,
+    # Gain: a diode's source conductance over two, doubled by the level loop,
     # which hands col_n's share to col_out through the tail
     gm3 = d["M3"].gm_id(i_half) * i_half
-    g_diode = d["Ma"].gm_id(i_sink / 2) * d["Ma"].geometry.n * (i_sink / 2)
-    g_out = i_load / d["M7"].va(i_load)
+    g_diode = d["Ma"].gm_id(i_sink / 2) * d["Ma"].gms_gm(i_sink / 2) * (i_sink / 2)
+    g_out = i_load / d["M7"].va(i_load, vdd - col_n)
     conductance = g_diode + g_out
     gain = gm3 / conductance
     devices = {
@@ -270,7 +275,7 @@ def noise_densities(model, point):
     f = FREQUENCIES
     rout = point.figures["rout"]
     d = point.parts
-    white = 0.0
+    white = {"pair": 0.0, "load": 0.0}
     flicker = {"pair": np.zeros_like(f), "load": np.zeros_like(f)}
     for name, part in (("M3", "pair"), ("M4", "pair"), ("M6", "load"), ("M7", "load"),
                        ("Ma", "load"), ("Mn", "load")):
@@ -278,9 +283,11 @@ def noise_densities(model, point):
         device = d[name]
         gm = values["gm_id"] * values["id"]
         ic = values["ic"]
-        # Channel noise from 2qI in weak inversion to 4kT (2/3) n gm in strong
+        # Channel noise from 2qI in weak inversion to 4kT (2/3) n gm in strong,
+        # written with the inversion coefficient so that no slope factor enters
         gamma = 0.5 + (2 / 3 - 0.5) * ic / (1 + ic)
-        white += 4 * kt * device.geometry.n * gamma * gm
+        root = math.sqrt(ic)
+        white[part] += 4 * kt * gamma * values["id"] * -math.expm1(-root) / (root * model.ut)
         polarity = model.nfet if name in ("M3", "M4") else model.pfet
         kf, af = polarity.flicker(device.geometry.l, ic)
         area = device.w * device.geometry.l * device.m
@@ -289,7 +296,8 @@ def noise_densities(model, point):
     # M1 and M1r in the dump state, on the pair's gates
     detector = 2 * 4 * kt * RCH_OHM * gain ** 2
     return {
-        "white": np.full_like(f, white * rout ** 2),
+        "white_pair": np.full_like(f, white["pair"] * rout ** 2),
+        "white_load": np.full_like(f, white["load"] * rout ** 2),
         "pair_flicker": flicker["pair"] * rout ** 2,
         "load_flicker": flicker["load"] * rout ** 2,
         "detector": np.full_like(f, detector),
@@ -303,6 +311,7 @@ def integrate(densities, rout, capacitance):
     out = {name: math.sqrt(np.trapezoid(density * response, f)) * 1e6
            for name, density in densities.items()}
     out["total"] = math.sqrt(sum(value ** 2 for value in out.values()))
+    out["white"] = math.hypot(out["white_pair"], out["white_load"])
     total = sum(densities.values()) * response
     for frequency in (1.0, 100.0, 1e4):
         out[f"density_{frequency:g}hz"] = math.sqrt(float(np.interp(frequency, f, total)))
@@ -636,9 +645,12 @@ def report(design, points, met, steps, models, extra=()):
          f"{p.devices['M7']['ic']:.2f}", f"{p.nodes['col_n']:.3f}", f"{p.nodes['cs']:.3f}",
          f"{p.nodes['tail']:.3f}"] for p in everything]))
     out.append(table("Noise at col_out, 1 Hz to 100 kHz, uVrms", ["corner", "white", "pair flicker",
-                                                                   "load flicker", "M1 and M1r", "total"], [
+                                                                   "load flicker", "M1 and M1r", "total",
+                                                                   "M3 with M4", "load and diodes"], [
         [p.corner] + [f"{p.noise[k]:.1f}" for k in ("white", "pair_flicker", "load_flicker",
-                                                    "detector", "total")] for p in everything]))
+                                                    "detector", "total")]
+        + [f"{math.hypot(p.noise['white_pair'], p.noise['pair_flicker']):.1f}",
+           f"{math.hypot(p.noise['white_load'], p.noise['load_flicker']):.1f}"] for p in everything]))
     out.append(table("Offset sigma referred to the input, uV", ["corner", "pair", "load", "diodes", "total",
                                                                 "3 sigma at col_out mV"], [
         [p.corner] + [f"{p.offset[k] * 1e6:.1f}" for k in ("pair", "load", "diode", "total")]

@@ -14,10 +14,20 @@ class Geometry:
     ispec: float
     va_weak: float
     va_strong: float
+    kelvin: float = 300.15
 
-    def va(self, current, m=1):
-        ic = current / (m * self.ispec)
-        share = min(max((math.log10(ic) + 1) / 2, 0.0), 1.0)
+    def ic(self, current, m=1):
+        return current / (m * self.ispec)
+
+    def gm_id(self, current, m=1):
+        root = math.sqrt(self.ic(current, m))
+        return -math.expm1(-root) / (root * self.n * BOLTZMANN_OVER_CHARGE * self.kelvin)
+
+    def gms_gm(self, current, m=1):
+        return self.n_body
+
+    def va(self, current, m=1, vds=0.6):
+        share = min(max((math.log10(self.ic(current, m)) + 1) / 2, 0.0), 1.0)
         return self.va_weak + share * (self.va_strong - self.va_weak)
 
 
@@ -31,13 +41,14 @@ class Polarity:
     abeta: float = 0.01
     kf: float = 3e-10
     af: float = 1.0
+    kelvin: float = 300.15
     extracted: dict = field(default_factory=dict)
 
     def geometry(self, w, l):
         key = (w, l)
         if key not in self.extracted:
             self.extracted[key] = Geometry(w, l, self.vt0, 1.3, 1.25, self.ispec_square * w / l,
-                                           self.va_per_um * l, 2 * self.va_per_um * l)
+                                           self.va_per_um * l, 2 * self.va_per_um * l, self.kelvin)
         return self.extracted[key]
 
     def flicker(self, l, ic):
@@ -66,6 +77,7 @@ class CornerModel:
 def corner(name="tt_27", temp_c=27.0, shift=0.0):
     """A plain EKV model with round numbers near the kit's, for tests that need
     no ngspice."""
+    kelvin = temp_c + 273.15
     return CornerModel(name, temp_c,
-                       Polarity("nfet", 0.55 + shift, 0.45e-6, 8.0),
-                       Polarity("pfet", 0.80 + shift, 0.10e-6, 3.0, avt=8.5e-3))
+                       Polarity("nfet", 0.55 + shift, 0.45e-6, 8.0, kelvin=kelvin),
+                       Polarity("pfet", 0.80 + shift, 0.10e-6, 3.0, avt=8.5e-3, kelvin=kelvin))

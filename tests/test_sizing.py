@@ -32,11 +32,11 @@ def test_gain_against_hand_calculation():
     ic3 = (tail / 2) / (0.45e-6 * 50.0 / 8.0 * 8)
     gm3 = (tail / 2) * (1 - math.exp(-math.sqrt(ic3))) / (math.sqrt(ic3) * n * ut)
     ica = (sink / 2) / (0.10e-6 * 4.0 / 2.0)
-    # Source conductance of one diode over two, doubled by the level loop
-    conductance = (sink / 2) * (1 - math.exp(-math.sqrt(ica))) / (math.sqrt(ica) * ut)
+    # Source conductance of one diode (n_body gm) over two, doubled by the level loop
+    conductance = 1.25 * (sink / 2) * (1 - math.exp(-math.sqrt(ica))) / (math.sqrt(ica) * n * ut)
     assert point.figures["gain"] == pytest.approx(gm3 / conductance, rel=0.01)
-    # Far from a factor of two, and the weak-inversion limit It / (n Is)
-    assert point.figures["gain"] == pytest.approx(tail / (n * sink), rel=0.15)
+    # Near the weak-inversion limit It / (n_body Is)
+    assert point.figures["gain"] == pytest.approx(tail / (1.25 * sink), rel=0.15)
 
 
 def test_offset_against_hand_calculation():
