@@ -28,7 +28,7 @@ GEOMETRIES = {
 }
 # The smaller pair first; pol.avt and pol.abeta are the larger pair's
 MISMATCH_GEOMETRIES = {"nfet": ((4, 2), (50, 8)), "pfet": ((4, 2), (20, 20))}
-MISMATCH_PAIRS = 60
+MISMATCH_PAIRS = 200
 MISMATCH_SEED = 130
 PAIR_CANDIDATES = ((50, 8), (50, 12), (50, 16), (50, 20))
 MOS_CAPACITOR = (30, 10)
@@ -48,17 +48,28 @@ LIFT = 0.3
 SATURATED_VDS = 0.6
 WEAK_IC = 0.1
 STRONG_IC = 10.0
-CHECK_IC = (0.1, 1.0, 10.0)
+# Measured gm/Id, gms/gm and Vgs at |Vds| = 0.6 V
+TABLE_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0)
+# Geometric midpoints of the table, where its interpolation is checked
+BETWEEN_IC = (0.017, 0.055, 0.17, 0.55, 1.7, 5.5)
+BIAS_IC = TABLE_IC + BETWEEN_IC
+VA_IC = (0.1, 1.0, 10.0)
+VA_VDS = (0.3, 0.45, 0.6, 0.9)
+FLICKER_IC = (WEAK_IC, STRONG_IC)
 SWEEP_STEP = 0.005
 # Ten times ngspice's abstol; smaller currents are not resolved
 CURRENT_FLOOR = 1e-11
-MISMATCH_VGS = (0.2, 1.2)
-MISMATCH_STEP = 0.0025
-# The pfet diodes of the mismatch deck sit this far above the nfet diodes' Vgs
-MISMATCH_PFET_OFFSET = 0.4
+# The mismatch diodes take the nominal ispec times a master current of these IC in turn. The
+# second of each pair gives gm/Id.
+MASTER_UNIT = 1e-6
+MISMATCH_STEP = 1.05
+MISMATCH_LEVELS = (WEAK_IC, WEAK_IC * MISMATCH_STEP, STRONG_IC, STRONG_IC * MISMATCH_STEP)
 # Holds each bias diode's gate at AC ground, so that the diode's own noise stays off the device
 GATE_HOLD_FARAD = 1e3
-FORMAT = 1
+# Loop gain of the probe that sets a gate for a current at a fixed drain voltage
+PROBE_GAIN = 1e6
+PROBE_VDS_ERROR = 1e-4
+FORMAT = 2
 RUN_TIMEOUT_S = 900
 
 
@@ -66,11 +77,35 @@ class ModelError(RuntimeError):
     pass
 
 
-# EKV
+# EKV AND TABLES
 def _ic_positive(current, m, ispec):
     if not current > 0 or not m > 0:
         raise ModelError(f"current {current} A and m {m} must both be positive")
     return current / (m * ispec)
+
+
+def ekv_shape(ic):
+    """gm n ut / Id of the EKV model, (1 - exp(-sqrt(IC))) / sqrt(IC)."""
+    root = math.sqrt(ic)
+    return -math.expm1(-root) / root
+
+
+def _bracket(grid, x):
+    """(index, share) with x = grid[index] + share * (grid[index + 1] - grid[index]) on a rising
+    grid, share held at 0 or 1 outside it."""
+    if len(grid) < 2:
+        raise ModelError(f"a table of {len(grid)} points cannot be interpolated")
+    if x <= grid[0]:
+        return 0, 0.0
+    if x >= grid[-1]:
+        return len(grid) - 2, 1.0
+    index = int(np.searchsorted(grid, x, side="right")) - 1
+    return index, (x - grid[index]) / (grid[index + 1] - grid[index])
+
+
+def _along(grid, values, x):
+    index, share = _bracket(grid, x)
+    return values[index] + share * (values[index + 1] - values[index])
 
 
 @dataclass(frozen=True)
@@ -86,6 +121,10 @@ class Geometry:
     va_strong: float
     ut: float
     flicker_points: tuple = ()
+    # (ic, gm_id, gms_gm, vgs) of the saturated device, rising in ic
+    table: tuple = ()
+    # (ic, vds, va) on a full grid of ic and vds
+    va_table: tuple = ()
 
     @property
     def ispec_square(self):
@@ -94,22 +133,59 @@ class Geometry:
     def ic(self, current, m=1):
         return _ic_positive(current, m, self.ispec)
 
-    def gm_id(self, current, m=1):
-        root = math.sqrt(self.ic(current, m))
-        return (1 - math.exp(-root)) / (root * self.n * self.ut)
+    def _table_column(self, column):
+        if len(self.table) < 2:
+            raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no gm/Id table")
+        return [math.log(point[0]) for point in self.table], [point[column] for point in self.table]
 
-    def vgs(self, current, vsb=0.0, m=1):
+    def ekv_gm_id(self, current, m=1):
+        """gm/Id of the EKV fit, one slope factor n at every IC."""
+        return ekv_shape(self.ic(current, m)) / (self.n * self.ut)
+
+    def slope(self, current, m=1):
+        """Local slope factor, the n that gives the measured gm/Id in the EKV expression. It is
+        linear in log IC between the table points and held at the end values outside them."""
+        ic = self.ic(current, m)
+        grid, gm_id = self._table_column(1)
+        slopes = [ekv_shape(point[0]) / (self.ut * value) for point, value in zip(self.table, gm_id)]
+        return _along(grid, slopes, math.log(ic))
+
+    def gm_id(self, current, m=1):
+        """Measured gm/Id of the saturated device. Outside the table the slope factor is held,
+        so gm/Id keeps the EKV shape there."""
+        return ekv_shape(self.ic(current, m)) / (self.ut * self.slope(current, m))
+
+    def gms_gm(self, current, m=1):
+        """(gm + gmbs + gds) / gm of the saturated device, linear in log IC, held outside."""
+        grid, values = self._table_column(2)
+        return _along(grid, values, math.log(self.ic(current, m)))
+
+    def ekv_vgs(self, current, vsb=0.0, m=1):
+        """Vgs of the EKV fit, at |Vds| = 0.9 V."""
         root = math.sqrt(self.ic(current, m))
         return (self.vt0 + (self.n_body - 1) * vsb
                 + 2 * self.n * self.ut * math.log(math.expm1(root)))
 
-    def va(self, current, m=1):
-        """Early voltage, linear in log IC between IC 0.1 and 10 and held at the end values
-        outside them."""
-        position = (math.log10(self.ic(current, m)) - math.log10(WEAK_IC)) / (
-            math.log10(STRONG_IC) - math.log10(WEAK_IC))
-        position = min(max(position, 0.0), 1.0)
-        return self.va_weak + (self.va_strong - self.va_weak) * position
+    def vgs(self, current, vsb=0.0, m=1):
+        """Vgs of the EKV fit plus its difference from the measured Vgs of the saturated device,
+        that difference linear in log IC between the table points and held outside them."""
+        ic = self.ic(current, m)
+        grid, measured = self._table_column(3)
+        differences = [value - self.ekv_vgs(point[0] * self.ispec) for point, value in zip(self.table, measured)]
+        return self.ekv_vgs(current, vsb, m) + _along(grid, differences, math.log(ic))
+
+    def va(self, current, m=1, vds=SATURATED_VDS):
+        """Early voltage Id / gds, linear in log IC and in |Vds| between the table points and held
+        at the end values outside them."""
+        if not self.va_table:
+            raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no early-voltage table")
+        ics = sorted({point[0] for point in self.va_table})
+        voltages = sorted({point[1] for point in self.va_table})
+        values = {(point[0], point[1]): point[2] for point in self.va_table}
+        index, share = _bracket([math.log(ic) for ic in ics], math.log(self.ic(current, m)))
+        rows = [_along(voltages, [values[(ic, voltage)] for voltage in voltages], vds)
+                for ic in ics[index:index + 2]]
+        return rows[0] + share * (rows[1] - rows[0])
 
 
 def vg_curve(vg, vt0, n, ispec, ut):
@@ -352,68 +428,81 @@ def sweep_deck(library_lines):
     return "\n".join(lines) + "\n", vectors
 
 
-def mismatch_deck(library_lines):
-    """Diodes of every mismatch pair on one swept gate, each instance drawing its own numbers."""
+def mismatch_deck(library_lines, ispecs):
+    """Every device of the mismatch pairs as a diode with its own copy of one master current,
+    each instance drawing its own numbers. ispecs maps (kind, (w, l)) to the nominal ispec.
+    Returns the deck and the gate nodes, one a device."""
     lines = _header("kit model mismatch pairs", library_lines)
-    lines += [f".option seed={MISMATCH_SEED}", f"Vg gn 0 {MISMATCH_VGS[0]}",
-              f"Bgp gp 0 v = {VDD} - v(gn) - {MISMATCH_PFET_OFFSET}"]
-    vectors = []
+    steps = ", ".join(f"{position}, {value:g}" for position, value in enumerate(MISMATCH_LEVELS))
+    lines += [f".option seed={MISMATCH_SEED}", "Vlevel level 0 0",
+              f"Bmaster 0 master i = {MASTER_UNIT} * pwl(v(level), {steps})", "Vmaster master 0 0"]
+    nodes = []
     for kind in DEVICES:
         for index, (w, l) in enumerate(MISMATCH_GEOMETRIES[kind]):
+            gain = ispecs[(kind, (w, l))] / MASTER_UNIT
             for device in range(2 * MISMATCH_PAIRS):
                 tag = f"{kind[0]}{index}_{device}"
                 if kind == "nfet":
-                    lines += [f"Vs{tag} s{tag} 0 0", _instance(tag, "gn", "gn", f"s{tag}", "0", kind, w, l)]
+                    lines += [f"F{tag} vdd g{tag} Vmaster {gain:.9e}",
+                              _instance(tag, f"g{tag}", f"g{tag}", "0", "0", kind, w, l)]
                 else:
-                    lines += [f"Vs{tag} vdd s{tag} 0", _instance(tag, "gp", "gp", f"s{tag}", "vdd", kind, w, l)]
-                vectors.append(f"i(Vs{tag})")
-    lines += _control([f"dc Vg {MISMATCH_VGS[0]} {MISMATCH_VGS[1]} {MISMATCH_STEP}",
-                       "wrdata mismatch.txt " + " ".join(vectors)])
-    return "\n".join(lines) + "\n", vectors
+                    lines += [f"F{tag} g{tag} 0 Vmaster {gain:.9e}",
+                              _instance(tag, f"g{tag}", f"g{tag}", "vdd", "vdd", kind, w, l)]
+                nodes.append(f"g{tag}")
+    # wrdata with the 1600 names takes longer than the sweep, so it writes all vectors
+    lines += _control([f"dc Vlevel 0 {len(MISMATCH_LEVELS) - 1} 1", "wrdata mismatch.txt all"])
+    return "\n".join(lines) + "\n", nodes
 
 
-def _bias_name(kind, index, ic):
-    return f"{_tag(kind, index)}_{CHECK_IC.index(ic)}"
+def _bias_name(kind, index, step):
+    return f"{_tag(kind, index)}_{step}"
 
 
 def bias_deck(library_lines, ispecs):
-    """Diodes at set currents, the devices they bias at |Vds| = 0.6 V, the gate-capacitance
-    devices and the MOS capacitor. ispecs maps (kind, index) to the fitted ispec."""
+    """Diodes at set currents and the devices they bias at |Vds| = 0.6 V, then at the other
+    drain voltages of the early-voltage table, the gate-capacitance devices and the MOS
+    capacitor. ispecs maps (kind, index) to the fitted ispec."""
     lines = _header("kit model bias points", library_lines)
     lines += [f"Vdn dn 0 {SATURATED_VDS} ac 1", f"Vdp dp 0 {VDD - SATURATED_VDS}"]
+    others = [vds for vds in VA_VDS if vds != SATURATED_VDS]
+    for position, vds in enumerate(others):
+        lines += [f"Vdn{position} dn{position} 0 {vds}", f"Vdp{position} dp{position} 0 {VDD - vds}"]
     scalars = []
     devices = []
     for kind in DEVICES:
         model = DEVICES[kind]
         for index, (w, l) in enumerate(GEOMETRIES[kind]):
-            for ic in CHECK_IC:
-                name = _bias_name(kind, index, ic)
+            for step, ic in enumerate(BIAS_IC):
+                name = _bias_name(kind, index, step)
                 current = ic * ispecs[(kind, index)]
-                if kind == "nfet":
-                    lines += [f"I{name} vdd g{name} {current:.6e}",
-                              _instance(f"d{name}", f"g{name}", f"g{name}", "0", "0", kind, w, l),
-                              f"C{name} g{name} 0 {GATE_HOLD_FARAD}"]
-                else:
-                    lines += [f"I{name} g{name} 0 {current:.6e}",
-                              _instance(f"d{name}", f"g{name}", f"g{name}", "vdd", "vdd", kind, w, l),
-                              f"C{name} g{name} vdd {GATE_HOLD_FARAD}"]
+                rail = "0" if kind == "nfet" else "vdd"
+                feed = f"vdd g{name}" if kind == "nfet" else f"g{name} 0"
+                lines += [f"I{name} {feed} {current:.6e}",
+                          _instance(f"d{name}", f"g{name}", f"g{name}", rail, rail, kind, w, l),
+                          f"C{name} g{name} {rail} {GATE_HOLD_FARAD}"]
                 scalars += [(f"vg_{name}", f"v(g{name})"),
                             (f"did_{name}", f"@m.xd{name}.m{model}[id]"),
                             (f"dgm_{name}", f"@m.xd{name}.m{model}[gm]")]
-                if ic == CHECK_IC[1]:
-                    continue
-                if kind == "nfet":
-                    lines += [f"Vm{name} dn u{name} 0",
-                              _instance(f"u{name}", f"u{name}", f"g{name}", "0", "0", kind, w, l)]
+                # Only the flicker devices reach the noise output, through a sense source each
+                if ic in FLICKER_IC:
+                    drain = f"u{name}"
+                    lines.append(f"Vm{name} dn {drain} 0" if kind == "nfet" else f"Vm{name} {drain} dp 0")
+                    devices.append((name, model))
                 else:
-                    lines += [f"Vm{name} u{name} dp 0",
-                              _instance(f"u{name}", f"u{name}", f"g{name}", "vdd", "vdd", kind, w, l)]
-                scalars += [(f"uid_{name}", f"@m.xu{name}.m{model}[id]"),
-                            (f"ugm_{name}", f"@m.xu{name}.m{model}[gm]"),
-                            (f"ugds_{name}", f"@m.xu{name}.m{model}[gds]")]
-                devices.append((name, model))
+                    drain = "dn" if kind == "nfet" else "dp"
+                lines.append(_instance(f"u{name}", drain, f"g{name}", rail, rail, kind, w, l))
+                scalars += [(f"{quantity}_{name}", f"@m.xu{name}.m{model}[{part}]")
+                            for quantity, part in (("uid", "id"), ("ugm", "gm"), ("ugmbs", "gmbs"),
+                                                   ("ugds", "gds"))]
+                if ic not in VA_IC:
+                    continue
+                for position, _ in enumerate(others):
+                    drain = f"dn{position}" if kind == "nfet" else f"dp{position}"
+                    lines.append(_instance(f"v{name}_{position}", drain, f"g{name}", rail, rail, kind, w, l))
+                    scalars += [(f"vid_{name}_{position}", f"@m.xv{name}_{position}.m{model}[id]"),
+                                (f"vgds_{name}_{position}", f"@m.xv{name}_{position}.m{model}[gds]")]
 
-    # Every device's drain current reaches out through a chain of unit transresistances
+    # Every flicker device's drain current reaches out through a chain of unit transresistances
     for position, (name, _) in enumerate(devices):
         below = "0" if position == 0 else f"sum{position - 1}"
         node = "out" if position == len(devices) - 1 else f"sum{position}"
@@ -435,20 +524,28 @@ def bias_deck(library_lines, ispecs):
                   _instance(name, "0", f"g{name}", "0", "0", "nfet", *MOS_CAPACITOR)]
         capacitances.append(name)
 
-    commands = ["op"]
-    commands += [f"let {name} = {expression}" for name, expression in scalars]
-    names = [name for name, _ in scalars]
-    for start in range(0, len(names), 12):
-        commands.append(f"print {' '.join(names[start:start + 12])} {'>' if start == 0 else '>>'} op.txt")
+    # Looking up 1500 values one by one after the op takes longer than the runs, so the deck
+    # saves only what is read and prints the whole op plot. The flicker parts must be saved by
+    # name too, or .save drops them from the noise plot.
+    flicker = [f"onoise.m.xu{name}.m{model}.1overf" for name, model in devices]
+    saved = [expression for _, expression in scalars]
+    saved += [f"i(V{name})" for name in capacitances] + flicker
+    lines += [".save " + " ".join(saved[start:start + 10]) for start in range(0, len(saved), 10)]
+    commands = ["op", "print all > op.txt"]
     # ngspice makes one point of "ac lin 2"
     commands += ["ac lin 3 1k 3k"]
     commands += [f"let cap_{name} = -imag(i(V{name})) / (2 * pi * real(frequency))" for name in capacitances]
     commands.append("wrdata cgg.txt " + " ".join(f"cap_{name}" for name in capacitances))
-    flicker = [f"onoise.m.xu{name}.m{model}.1overf" for name, model in devices]
     commands += ["noise v(out) Vdn dec 1 1 100 1", "setplot noise1",
                  "wrdata noise.txt " + " ".join(flicker)]
     lines += _control(commands)
-    return "\n".join(lines) + "\n", names, capacitances, flicker
+    return "\n".join(lines) + "\n", scalars, capacitances, flicker
+
+
+def _printed(expression):
+    """The name under which print all shows a saved vector."""
+    match = re.fullmatch(r"v\((\S+)\)", expression)
+    return match.group(1) if match else expression
 
 
 def run_ngspice(folder, deck, outputs):
@@ -544,85 +641,87 @@ def fit_sweeps(vg, currents, ut):
     return found
 
 
-def mismatch_figures(vg_nfet, currents, ispecs):
-    """avt, abeta and their sigmas per mismatch geometry from the diode sweeps. ispecs maps
-    (kind, (w, l)) to the nominal ispec."""
+def mismatch_figures(gates, ispecs):
+    """avt, abeta and their sigmas per mismatch geometry from the diodes' gate voltages, one row
+    a level of MISMATCH_LEVELS and one column a device. ispecs maps (kind, (w, l)) to the
+    nominal ispec."""
+    gates = np.asarray(gates, dtype=float)
+    devices = sum(len(MISMATCH_GEOMETRIES[kind]) for kind in DEVICES) * 2 * MISMATCH_PAIRS
+    if gates.shape != (len(MISMATCH_LEVELS), devices):
+        raise ModelError(f"the mismatch table is {gates.shape}, not {len(MISMATCH_LEVELS)} levels "
+                         f"of {devices} devices")
     results = {}
     column = 0
     for kind in DEVICES:
-        vg = vg_nfet if kind == "nfet" else vg_nfet + MISMATCH_PFET_OFFSET
         results[kind] = []
         for w, l in MISMATCH_GEOMETRIES[kind]:
-            block = np.abs(currents[:, column:column + 2 * MISMATCH_PAIRS])
+            block = gates[:, column:column + 2 * MISMATCH_PAIRS]
             column += 2 * MISMATCH_PAIRS
-            ispec = ispecs[(kind, (w, l))]
-            try:
-                offsets, betas = _pair_figures(vg, block, ispec)
-            except ModelError as error:
-                raise ModelError(f"mismatch {kind} {w}/{l}: {error}") from None
+            low, _, high, step = block if kind == "nfet" else VDD - block
+            rise = step - high
+            if np.any(rise <= 0):
+                raise ModelError(f"mismatch {kind} {w}/{l}: a diode's Vgs does not rise with its current")
+            gm_id = math.log(MISMATCH_STEP) / rise
+            offsets = low[0::2] - low[1::2]
+            # The current ratio at a common gate is gm/Id times the Vgs difference at IC 10, and
+            # its Vt part is gm/Id times the offset found in weak inversion
+            betas = 0.5 * (gm_id[0::2] + gm_id[1::2]) * (offsets - (high[0::2] - high[1::2]))
             area = math.sqrt(w * l)
             sigma_vgs = float(np.std(offsets, ddof=1))
             sigma_beta = float(np.std(betas, ddof=1))
-            results[kind].append({"w": w, "l": l, "pairs": MISMATCH_PAIRS, "ispec": ispec,
+            results[kind].append({"w": w, "l": l, "pairs": MISMATCH_PAIRS, "ispec": ispecs[(kind, (w, l))],
                                   "sigma_dvgs": sigma_vgs, "sigma_dbeta": sigma_beta,
                                   "avt": sigma_vgs * area, "abeta": sigma_beta * area})
     return results
 
 
-def _pair_figures(vg, block, ispec):
-    offsets, betas = [], []
-    for pair in range(block.shape[1] // 2):
-        first, second = block[:, 2 * pair], block[:, 2 * pair + 1]
-        resolved = np.nonzero((first > CURRENT_FLOOR) & (second > CURRENT_FLOOR))[0]
-        if len(resolved) < 2 or np.any(np.diff(resolved) != 1) or resolved[-1] != len(vg) - 1:
-            raise ModelError(f"pair {pair} is not resolved above {CURRENT_FLOOR} A to the end of the sweep")
-        vg_pair, first, second = vg[resolved], first[resolved], second[resolved]
-        offset = (vg_at_current(vg_pair, first, WEAK_IC * ispec)
-                  - vg_at_current(vg_pair, second, WEAK_IC * ispec))
-        log_mean = 0.5 * (np.log(first) + np.log(second))
-        if np.any(np.diff(log_mean) <= 0):
-            raise ModelError(f"pair {pair} current does not rise over the sweep")
-        common = vg_at_current(vg_pair, np.exp(log_mean), STRONG_IC * ispec)
-        gm_id = float(np.interp(common, vg_pair, np.gradient(log_mean, vg_pair)))
-        ratio = float(np.interp(common, vg_pair, np.log(first)) - np.interp(common, vg_pair, np.log(second)))
-        offsets.append(offset)
-        # The Vt part of the current difference is gm/Id times the offset found in weak inversion
-        betas.append(ratio + gm_id * offset)
-    return np.array(offsets), np.array(betas)
-
-
-def bias_figures(values, capacitance, flicker_data):
-    """Early voltages, flicker points, the op check rows, the cgg curves and the MOS capacitor."""
+def bias_figures(values, capacitance, flicker_data, ispecs):
+    """The gm/Id and early-voltage tables, flicker points, the op check rows, the cgg curves and
+    the MOS capacitor. ispecs maps (kind, index) to the fitted ispec."""
     per_geometry = {}
     checks = []
     flicker_column = 0
+    others = [vds for vds in VA_VDS if vds != SATURATED_VDS]
     for kind in DEVICES:
         for index, (w, l) in enumerate(GEOMETRIES[kind]):
-            entry = {"va": {}, "flicker": []}
-            for ic in CHECK_IC:
-                name = _bias_name(kind, index, ic)
+            entry = {"table": [], "va": [], "flicker": []}
+            where = f"{kind} {w}/{l}"
+            for step, ic in enumerate(BIAS_IC):
+                name = _bias_name(kind, index, step)
                 gate = values[f"vg_{name}"]
                 vgs = gate if kind == "nfet" else VDD - gate
-                checks.append({"kind": kind, "w": w, "l": l, "bias": "diode", "ic": ic,
-                               "current": abs(values[f"did_{name}"]), "vgs": vgs,
-                               "gm_id": values[f"dgm_{name}"] / abs(values[f"did_{name}"])})
-                if ic == CHECK_IC[1]:
-                    continue
+                diode = abs(values[f"did_{name}"])
                 current = abs(values[f"uid_{name}"])
-                gm = values[f"ugm_{name}"]
-                gds = values[f"ugds_{name}"]
-                if not (current > 0 and gm > 0 and gds > 0):
-                    raise ModelError(f"{kind} {w}/{l} at IC {ic}: id {current}, gm {gm}, gds {gds}")
+                gm, gmbs, gds = (values[f"{part}_{name}"] for part in ("ugm", "ugmbs", "ugds"))
+                if not (diode > 0 and current > 0 and gm > 0 and gmbs >= 0 and gds > 0):
+                    raise ModelError(f"{where} at IC {ic}: id {current}, gm {gm}, gmbs {gmbs}, gds {gds}")
+                checks.append({"kind": kind, "w": w, "l": l, "bias": "diode", "ic": ic,
+                               "current": diode, "vgs": vgs, "gm_id": values[f"dgm_{name}"] / diode})
                 checks.append({"kind": kind, "w": w, "l": l, "bias": "saturated", "ic": ic,
                                "current": current, "vgs": vgs, "gm_id": gm / current})
-                entry["va"][ic] = current / gds
-                spectrum = flicker_data[:, flicker_column]
-                flicker_column += 1
-                if np.any(spectrum <= 0):
-                    raise ModelError(f"{kind} {w}/{l} at IC {ic}: no flicker noise")
-                density = (spectrum / gm) ** 2
-                entry["flicker"].append({"ic": ic, "kf": float(density[0] * w * l),
-                                         "af": float(math.log10(density[0] / density[-1]) / 2)})
+                if ic in TABLE_IC:
+                    entry["table"].append({"ic": current / ispecs[(kind, index)], "gm_id": gm / current,
+                                           "gms_gm": (gm + gmbs + gds) / gm, "vgs": vgs})
+                if ic in VA_IC:
+                    entry["va"].append({"ic": ic, "vds": SATURATED_VDS, "va": current / gds})
+                    for position, vds in enumerate(others):
+                        drained = abs(values[f"vid_{name}_{position}"])
+                        conductance = values[f"vgds_{name}_{position}"]
+                        if not (drained > 0 and conductance > 0):
+                            raise ModelError(f"{where} at IC {ic}, |Vds| {vds} V: id {drained}, gds {conductance}")
+                        entry["va"].append({"ic": ic, "vds": vds, "va": drained / conductance})
+                if ic in FLICKER_IC:
+                    spectrum = flicker_data[:, flicker_column]
+                    flicker_column += 1
+                    if np.any(spectrum <= 0):
+                        raise ModelError(f"{where} at IC {ic}: no flicker noise")
+                    density = (spectrum / gm) ** 2
+                    entry["flicker"].append({"ic": ic, "kf": float(density[0] * w * l),
+                                             "af": float(math.log10(density[0] / density[-1]) / 2)})
+            entry["va"].sort(key=lambda point: (point["ic"], point["vds"]))
+            rising = [point["ic"] for point in entry["table"]]
+            if any(high <= low for low, high in zip(rising, rising[1:])):
+                raise ModelError(f"{where}: the saturated current does not rise with the diode's")
             per_geometry[(kind, index)] = entry
 
     row = capacitance[0]
@@ -650,30 +749,46 @@ def run_sweeps(library_lines, folder, ut):
     return fit_sweeps(vg, currents, ut)
 
 
-def run_mismatch(library_lines, folder):
-    """Gate voltages and the currents of every mismatch diode, one column a device."""
-    text, vectors = mismatch_deck(library_lines)
-    run_ngspice(folder, text, ["mismatch.txt"])
-    return read_table(Path(folder) / "mismatch.txt", vectors)
-
-
-def run_bias(library_lines, folder, fits):
+def run_mismatch(library_lines, folder, ispecs):
+    """Gate voltages of every mismatch diode at the MISMATCH_LEVELS, one column a device."""
     folder = Path(folder)
-    ispecs = {(kind, index): fits[(kind, index)]["ispec"]
-              for kind in DEVICES for index in range(len(GEOMETRIES[kind]))}
-    text, names, capacitances, flicker = bias_deck(library_lines, ispecs)
+    text, nodes = mismatch_deck(library_lines, ispecs)
+    run_ngspice(folder, text, ["mismatch.txt"])
+    return read_mismatch(folder / "mismatch.txt", nodes)
+
+
+def read_mismatch(path, nodes):
+    """The columns of the gate nodes from a wrdata file of all vectors, one row a master level."""
+    names, data = wrdata.read(path, ModelError)
+    columns = {name.lower(): position for position, name in enumerate(names)}
+    missing = [node for node in nodes if node.lower() not in columns]
+    if missing:
+        raise ModelError(f"{path}: {len(missing)} gate nodes missing, first {missing[0]}")
+    if len(data) != len(MISMATCH_LEVELS) or not np.allclose(data[:, 0], range(len(MISMATCH_LEVELS))):
+        raise ModelError(f"{path}: the sweep is not the {len(MISMATCH_LEVELS)} master levels")
+    return data[:, [columns[node.lower()] for node in nodes]]
+
+
+def run_bias(library_lines, folder, ispecs):
+    folder = Path(folder)
+    text, scalars, capacitances, flicker = bias_deck(library_lines, ispecs)
     run_ngspice(folder, text, ["op.txt", "cgg.txt", "noise.txt"])
-    values = read_scalars(folder / "op.txt", names)
+    found = read_scalars(folder / "op.txt", [_printed(expression) for _, expression in scalars])
+    values = {name: found[_printed(expression)] for name, expression in scalars}
     _, capacitance = read_table(folder / "cgg.txt", [f"cap_{name}" for name in capacitances])
     frequency, noise = read_table(folder / "noise.txt", flicker)
     if not np.allclose(frequency[[0, -1]], [1.0, 100.0]):
         raise ModelError(f"{folder}/noise.txt: frequencies are not 1 Hz to 100 Hz")
-    return bias_figures(values, capacitance, noise)
+    return bias_figures(values, capacitance, noise, ispecs)
 
 
 def mismatch_lines(corner):
     """The deck lines of the corner's mismatch library section."""
     return _corner(corner)[3]
+
+
+def _va_at(points, ic):
+    return next(point["va"] for point in points if point["ic"] == ic and point["vds"] == SATURATED_VDS)
 
 
 def extract(corner, run_dir, jobs=2):
@@ -690,20 +805,20 @@ def extract(corner, run_dir, jobs=2):
     (run_dir / "model.json").unlink(missing_ok=True)
     ut = thermal_voltage(temp_c)
 
-    if jobs == 2:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            pending = pool.submit(run_mismatch, mismatch, run_dir / "mismatch")
-            fits = run_sweeps(nominal, run_dir / "sweep", ut)
-            per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", fits)
-            vg_pairs, pair_currents = pending.result()
-    else:
-        fits = run_sweeps(nominal, run_dir / "sweep", ut)
-        per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", fits)
-        vg_pairs, pair_currents = run_mismatch(mismatch, run_dir / "mismatch")
-
+    fits = run_sweeps(nominal, run_dir / "sweep", ut)
+    bias_ispecs = {(kind, index): fits[(kind, index)]["ispec"]
+                   for kind in DEVICES for index in range(len(GEOMETRIES[kind]))}
     ispecs = {(kind, geometry): fits[(kind, index)]["ispec"]
               for kind in DEVICES for index, geometry in enumerate(_fit_geometries(kind))}
-    mismatch_results = mismatch_figures(vg_pairs, pair_currents, ispecs)
+    if jobs == 2:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            pending = pool.submit(run_mismatch, mismatch, run_dir / "mismatch", ispecs)
+            per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", bias_ispecs)
+            gates = pending.result()
+    else:
+        per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", bias_ispecs)
+        gates = run_mismatch(mismatch, run_dir / "mismatch", ispecs)
+    mismatch_results = mismatch_figures(gates, ispecs)
 
     data = {"format": FORMAT, "name": corner, "process": process, "temp_c": temp_c, "ut": ut,
             "library": nominal.split()[1], "seed": MISMATCH_SEED}
@@ -714,8 +829,8 @@ def extract(corner, run_dir, jobs=2):
             entry = per_geometry[(kind, index)]
             geometries.append({"w": w, "l": l, "vt0": fit["vt0"], "n": fit["n"], "n_body": fit["n_body"],
                                "ispec": fit["ispec"], "fit_rms": fit["fit_rms"],
-                               "va_weak": entry["va"][WEAK_IC], "va_strong": entry["va"][STRONG_IC],
-                               "flicker": entry["flicker"]})
+                               "va_weak": _va_at(entry["va"], WEAK_IC), "va_strong": _va_at(entry["va"], STRONG_IC),
+                               "flicker": entry["flicker"], "table": entry["table"], "va_table": entry["va"]})
         larger = mismatch_results[kind][-1]
         data[kind] = {"geometries": geometries, "mismatch": mismatch_results[kind],
                       "avt": larger["avt"], "abeta": larger["abeta"]}
@@ -749,10 +864,36 @@ def _number(value, where):
     return float(value)
 
 
+def _gm_table(points, where):
+    table = tuple(tuple(_number(point[key], f"{where} table {key}") for key in ("ic", "gm_id", "gms_gm", "vgs"))
+                  for point in points)
+    if len(table) < 2:
+        raise ModelError(f"{where}: the gm/Id table has {len(table)} points")
+    if any(ic <= 0 or gm_id <= 0 or gms_gm < 1 for ic, gm_id, gms_gm, _ in table):
+        raise ModelError(f"{where}: a gm/Id table value is out of range")
+    if any(high[0] <= low[0] for low, high in zip(table, table[1:])):
+        raise ModelError(f"{where}: the gm/Id table does not rise in IC")
+    return table
+
+
+def _va_table(points, where):
+    table = tuple(tuple(_number(point[key], f"{where} va_table {key}") for key in ("ic", "vds", "va"))
+                  for point in points)
+    ics = sorted({point[0] for point in table})
+    voltages = sorted({point[1] for point in table})
+    if (len(ics) < 2 or len(voltages) < 2 or len(table) != len(ics) * len(voltages)
+            or len({point[:2] for point in table}) != len(table)):
+        raise ModelError(f"{where}: the early-voltage table is not a full grid of IC and |Vds|")
+    if any(ic <= 0 or va <= 0 for ic, _, va in table):
+        raise ModelError(f"{where}: an early-voltage table value is out of range")
+    return table
+
+
 def from_data(data, source="model data"):
     try:
         if data["format"] != FORMAT:
-            raise ModelError(f"{source}: format {data['format']!r}, expected {FORMAT}")
+            raise ModelError(f"{source}: format {data['format']!r}, expected {FORMAT}; "
+                             "extract the model again")
         ut = _number(data["ut"], "ut")
         polarities = {}
         for kind in DEVICES:
@@ -765,7 +906,11 @@ def from_data(data, source="model data"):
                                 _number(point["af"], "af")) for point in entry["flicker"])
                 if values["ispec"] <= 0 or values["n"] <= 0 or any(point[1] <= 0 for point in points):
                     raise ModelError(f"{source}: {kind} {values['w']}/{values['l']} has a value out of range")
-                geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, **values))
+                where = f"{source}: {kind} {values['w']:g}/{values['l']:g}"
+                table = _gm_table(entry["table"], where)
+                va_table = _va_table(entry["va_table"], where)
+                geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, table=table,
+                                           va_table=va_table, **values))
             if not geometries:
                 raise ModelError(f"{source}: {kind} has no geometries")
             cgg_table, cap_table = (), ()
@@ -801,15 +946,16 @@ def from_data(data, source="model data"):
 
 # CHECK AGAINST THE OP
 def check_errors(model):
-    """Rows of the ngspice op of single devices against geom.vgs() and geom.gm_id():
-    (kind, w, l, bias, ic, vgs error in V, gm/Id error as a fraction)."""
+    """Rows of the ngspice op of single devices against geom.vgs() and geom.gm_id(), then
+    against the EKV fit alone: (kind, w, l, bias, ic, vgs error in V, gm/Id error as a fraction,
+    EKV vgs error, EKV gm/Id error)."""
     rows = []
     for check in model.checks:
         geometry = getattr(model, check["kind"]).geometry(check["w"], check["l"])
-        vgs = geometry.vgs(check["current"])
-        gm_id = geometry.gm_id(check["current"])
+        current = check["current"]
         rows.append((check["kind"], check["w"], check["l"], check["bias"], check["ic"],
-                     vgs - check["vgs"], gm_id / check["gm_id"] - 1))
+                     geometry.vgs(current) - check["vgs"], geometry.gm_id(current) / check["gm_id"] - 1,
+                     geometry.ekv_vgs(current) - check["vgs"], geometry.ekv_gm_id(current) / check["gm_id"] - 1))
     return rows
 
 
@@ -820,8 +966,119 @@ def worst(rows, column):
     return max(rows, key=lambda row: abs(row[column]))
 
 
+# PROBE
+@dataclass(frozen=True)
+class Probe:
+    """One device of the kit at a set current. vds is |Vds| in V, or None for a diode, and vsb
+    lifts the source above the bulk. A current given as IC (ic True) is taken on the model's
+    ispec of the geometry."""
+    kind: str
+    w: float
+    l: float
+    current: float
+    vds: float = None
+    vsb: float = 0.0
+    ic: bool = False
+
+    @property
+    def label(self):
+        current = f"{self.current:g}ic" if self.ic else f"{self.current:g}"
+        drain = "diode" if self.vds is None else f"{self.vds:g}"
+        return f"{self.kind}:{self.w:g}/{self.l:g}:{current}:{drain}:{self.vsb:g}"
+
+
+def parse_probe(text):
+    """KIND:W/L:CURRENT[:VDS[:VSB]], CURRENT in A or with a trailing ic, VDS a number or diode,
+    0.6 V when left out."""
+    fields = text.strip().split(":")
+    try:
+        if not 3 <= len(fields) <= 5 or fields[0] not in DEVICES:
+            raise ValueError
+        w, l = (float(value) for value in fields[1].split("/"))
+        ic = fields[2].lower().endswith("ic")
+        current = float(fields[2][:-2] if ic else fields[2])
+        vds = SATURATED_VDS if len(fields) < 4 else None if fields[3] == "diode" else float(fields[3])
+        vsb = float(fields[4]) if len(fields) == 5 else 0.0
+    except ValueError:
+        raise ModelError(f"probe {text!r} is not KIND:W/L:CURRENT[:VDS[:VSB]]") from None
+    values = (w, l, current) + (() if vds is None else (vds,))
+    if not all(math.isfinite(value) and value > 0 for value in values) or not 0 <= vsb < VDD:
+        raise ModelError(f"probe {text!r} has a value out of range")
+    return Probe(fields[0], w, l, current, vds, vsb, ic)
+
+
+def probe_deck(library_lines, probes, currents):
+    """Each probe device with its current fed into the drain. A diode takes its gate from the
+    drain. Otherwise a high-gain source drives the gate until the drain sits |Vds| from the
+    source, so a device in triode is set by current as well."""
+    lines = _header("kit model probes", library_lines)
+    names = []
+    for index, (point, current) in enumerate(zip(probes, currents)):
+        tag = f"p{index}"
+        model = DEVICES[point.kind]
+        if point.kind == "nfet":
+            rail = "0"
+            lines += [f"Vs{tag} s{tag} 0 {point.vsb}", f"I{tag} vdd d{tag} {current:.6e}"]
+        else:
+            rail = "vdd"
+            lines += [f"Vs{tag} vdd s{tag} {point.vsb}", f"I{tag} d{tag} 0 {current:.6e}"]
+        if point.vds is None:
+            gate = f"d{tag}"
+        else:
+            gate = f"g{tag}"
+            target = f"Vr{tag} r{tag} s{tag} {point.vds}" if point.kind == "nfet" else f"Vr{tag} s{tag} r{tag} {point.vds}"
+            lines += [target, f"E{tag} g{tag} s{tag} d{tag} r{tag} {PROBE_GAIN:g}"]
+        lines.append(_instance(tag, f"d{tag}", gate, f"s{tag}", rail, point.kind, w=point.w, l=point.l))
+        names += [f"v({gate})", f"v(s{tag})", f"v(d{tag})"]
+        names += [f"@m.x{tag}.m{model}[{part}]" for part in ("id", "gm", "gmbs", "gds")]
+    lines += [".save " + " ".join(names[start:start + 10]) for start in range(0, len(names), 10)]
+    lines += _control(["op", "print all > probe.txt"])
+    return "\n".join(lines) + "\n", names
+
+
+def probe(corner, folder, probes, model):
+    """The kit's Vgs, |Vds|, gm/Id, (gm + gmbs + gds) / gm and Id / gds at each probe, with the
+    model's figures beside them. model gives the ispec of a probe set by IC."""
+    if not probes:
+        raise ModelError("no probes")
+    library = _corner(corner)[2]
+    currents = [point.current * getattr(model, point.kind).geometry(point.w, point.l).ispec if point.ic
+                else point.current for point in probes]
+    text, names = probe_deck(library, probes, currents)
+    folder = Path(folder)
+    run_ngspice(folder, text, ["probe.txt"])
+    found = read_scalars(folder / "probe.txt", [_printed(name) for name in names])
+    rows = []
+    for index, (point, current) in enumerate(zip(probes, currents)):
+        gate, source, drain, drained, gm, gmbs, gds = (found[_printed(name)] for name in names[7 * index:7 * index + 7])
+        drained = abs(drained)
+        if not (drained > 0 and gm > 0 and gds > 0):
+            raise ModelError(f"probe {point.label}: id {drained} A, gm {gm}, gds {gds}")
+        if point.vds is not None and abs(abs(drain - source) - point.vds) > PROBE_VDS_ERROR:
+            raise ModelError(f"probe {point.label}: the gate loop left |Vds| at {abs(drain - source):.4f} V")
+        geometry = getattr(model, point.kind).geometry(point.w, point.l)
+        kit = {"vgs": abs(gate - source), "vds": abs(drain - source), "gm_id": gm / drained,
+               "gms_gm": (gm + gmbs + gds) / gm, "va": drained / gds}
+        predicted = {"vgs": geometry.vgs(current, vsb=point.vsb), "vds": kit["vds"],
+                     "gm_id": geometry.gm_id(current), "gms_gm": geometry.gms_gm(current),
+                     "va": geometry.va(current, vds=kit["vds"])}
+        rows.append({"probe": point, "current": current, "ic": geometry.ic(current), "kit": kit,
+                     "model": predicted})
+    return rows
+
+
 # COMMAND
-def _format_table(models):
+CHECK_BANDS = ((0.01, 0.1), (0.1, 1.0), (1.0, 10.0))
+
+
+def band_rows(rows, band):
+    """Check rows whose nominal IC lies in the band, the upper end included only for the last."""
+    low, high = band
+    last = band == CHECK_BANDS[-1]
+    return [row for row in rows if low <= row[4] < high or (last and row[4] == high)]
+
+
+def _format_table(models, probed=()):
     lines = ["corner kind w/l vt0_V n n_body ispec_sq_nA va_weak_V va_strong_V kf_0.1 af_0.1 kf_10 af_10"]
     for model in models:
         for kind in DEVICES:
@@ -832,6 +1089,23 @@ def _format_table(models):
                     f"{geometry.n_body:.4f} {geometry.ispec_square * 1e9:.2f} "
                     f"{geometry.va_weak:.2f} {geometry.va_strong:.2f} {kf_weak:.3e} {af_weak:.3f} "
                     f"{kf_strong:.3e} {af_strong:.3f}")
+    lines.append("corner kind w/l quantity " + " ".join(f"IC{ic:g}" for ic in TABLE_IC))
+    for model in models:
+        for kind in DEVICES:
+            for geometry in getattr(model, kind).geometries:
+                label = f"{model.name} {kind} {geometry.w:g}/{geometry.l:g}"
+                lines.append(f"{label} gm_id " + " ".join(f"{point[1]:.2f}" for point in geometry.table))
+                lines.append(f"{label} slope " + " ".join(
+                    f"{geometry.slope(point[0] * geometry.ispec):.3f}" for point in geometry.table))
+                lines.append(f"{label} gms_gm " + " ".join(f"{point[2]:.3f}" for point in geometry.table))
+    grid = sorted({point[:2] for model in models[:1] for point in model.nfet.geometries[0].va_table})
+    lines.append("corner kind w/l va_V " + " ".join(f"IC{ic:g}@{vds:g}V" for ic, vds in grid))
+    for model in models:
+        for kind in DEVICES:
+            for geometry in getattr(model, kind).geometries:
+                values = {point[:2]: point[2] for point in geometry.va_table}
+                lines.append(f"{model.name} {kind} {geometry.w:g}/{geometry.l:g} "
+                             + " ".join(f"{values[key]:.2f}" for key in grid))
     lines.append("corner kind w/l pairs sigma_dvgs_mV avt_mVum sigma_dbeta_pct abeta_pctum")
     for model in models:
         for kind in DEVICES:
@@ -839,16 +1113,28 @@ def _format_table(models):
                 lines.append(f"{model.name} {kind} {entry['w']:g}/{entry['l']:g} {entry['pairs']} "
                              f"{entry['sigma_dvgs'] * 1e3:.3f} {entry['avt'] * 1e3:.3f} "
                              f"{entry['sigma_dbeta'] * 100:.4f} {entry['abeta'] * 100:.4f}")
-    lines.append("corner kind bias worst_vgs_mV at worst_gm_id_pct at")
+    lines.append("corner kind bias IC_band worst_vgs_mV at worst_gm_id_pct at "
+                 "ekv_worst_vgs_mV at ekv_worst_gm_id_pct at")
     for model in models:
         rows = check_errors(model)
         for kind in DEVICES:
             for bias in ("diode", "saturated"):
-                chosen = [row for row in rows if row[0] == kind and row[3] == bias]
-                by_vgs, by_gm = worst(chosen, 5), worst(chosen, 6)
-                lines.append(f"{model.name} {kind} {bias} {by_vgs[5] * 1e3:+.1f} "
-                             f"{by_vgs[1]:g}/{by_vgs[2]:g}@IC{by_vgs[4]:g} {by_gm[6] * 100:+.1f} "
-                             f"{by_gm[1]:g}/{by_gm[2]:g}@IC{by_gm[4]:g}")
+                for band in CHECK_BANDS:
+                    chosen = band_rows([row for row in rows if row[0] == kind and row[3] == bias], band)
+                    cells = []
+                    for column, scale in ((5, 1e3), (6, 100), (7, 1e3), (8, 100)):
+                        row = worst(chosen, column)
+                        cells.append(f"{row[column] * scale:+.1f} {row[1]:g}/{row[2]:g}@IC{row[4]:g}")
+                    lines.append(f"{model.name} {kind} {bias} {band[0]:g}-{band[1]:g} " + " ".join(cells))
+    if probed:
+        lines.append("corner probe IC |Vds|_V vgs_model vgs_kit gm_id_model gm_id_kit gms_gm_model "
+                     "gms_gm_kit va_model va_kit")
+        for name, rows in probed:
+            for row in rows:
+                model, kit = row["model"], row["kit"]
+                lines.append(f"{name} {row['probe'].label} {row['ic']:.4f} {kit['vds']:.3f} "
+                             f"{model['vgs']:.4f} {kit['vgs']:.4f} {model['gm_id']:.2f} {kit['gm_id']:.2f} "
+                             f"{model['gms_gm']:.3f} {kit['gms_gm']:.3f} {model['va']:.2f} {kit['va']:.2f}")
     lines.append("corner seconds")
     lines += [f"{model.name} {model.seconds:.1f}" for model in models]
     return "\n".join(lines)
@@ -859,14 +1145,20 @@ def main(argv=None):
     parser.add_argument("corners", nargs="*", help="corners of signoff/column.limits.toml, all by default")
     parser.add_argument("--runs", default="build/kit_model", help="one run folder per corner under this")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once per corner, 1 or 2")
+    parser.add_argument("--probe", action="append", default=[], metavar="KIND:W/L:CURRENT[:VDS[:VSB]]",
+                        help="a device of the kit to set against the model, CURRENT in A or as 0.65ic, "
+                             "VDS in V or diode; repeatable")
     args = parser.parse_args(argv)
     try:
+        probes = [parse_probe(text) for text in args.probe]
         names = args.corners or list(corner_table.corners())
         models = [extract(name, Path(args.runs) / name, jobs=args.jobs) for name in names]
+        probed = [(model.name, probe(model.name, Path(args.runs) / model.name / "probe", probes, model))
+                  for model in models] if probes else []
     except (ModelError, corner_table.CornerError) as error:
         print(f"kit_model: {error}", file=sys.stderr)
         return 1
-    print(_format_table(models))
+    print(_format_table(models, probed))
     return 0
 
 

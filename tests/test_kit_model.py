@@ -9,11 +9,29 @@ from tairo import kit_model
 from tairo.kit_model import Geometry, ModelError, Polarity
 
 UT = kit_model.thermal_voltage(27)
+TABLE_IC = (0.01, 0.1, 1.0, 10.0)
+VA_IC = (0.1, 10.0)
+VA_VDS = (0.3, 0.6)
+
+
+def ekv_table(n=1.4, vt0=0.5, ut=UT, slopes=None, gms=(1.3, 1.28, 1.26, 1.25)):
+    """A gm/Id table of an EKV device, or of one whose slope factor takes the given values."""
+    slopes = slopes or (n,) * len(TABLE_IC)
+    return tuple((ic, kit_model.ekv_shape(ic) / (slope * ut), ratio,
+                  vt0 + 2 * n * ut * math.log(math.expm1(math.sqrt(ic))))
+                 for ic, slope, ratio in zip(TABLE_IC, slopes, gms))
+
+
+def va_table(values=((4.0, 5.0), (10.0, 15.0))):
+    """(ic, vds, va) with values[ic index][vds index]."""
+    return tuple((ic, vds, values[row][column]) for row, ic in enumerate(VA_IC)
+                 for column, vds in enumerate(VA_VDS))
 
 
 def geometry(w=10.0, l=2.0, flicker_points=(), vt0=0.5, n=1.4, ispec=1e-6, **changes):
     values = dict(kind="nfet", w=w, l=l, vt0=vt0, n=n, n_body=1.2, ispec=ispec,
-                  va_weak=5.0, va_strong=15.0, ut=UT, flicker_points=flicker_points)
+                  va_weak=5.0, va_strong=15.0, ut=UT, flicker_points=flicker_points,
+                  table=ekv_table(n, vt0), va_table=va_table())
     values.update(changes)
     return Geometry(**values)
 
@@ -26,6 +44,7 @@ def polarity(*geometries):
 def test_gm_id_at_ic_1_is_the_hand_figure():
     device = geometry()
     assert device.gm_id(1e-6) == pytest.approx((1 - 1 / math.e) / (1.4 * UT), rel=1e-12)
+    assert device.ekv_gm_id(1e-6) == pytest.approx((1 - 1 / math.e) / (1.4 * UT), rel=1e-12)
 
 
 def test_vgs_at_ic_1_is_the_hand_figure():
@@ -50,14 +69,69 @@ def test_current_and_m_must_be_positive(current, m):
         geometry().gm_id(current, m)
 
 
+# TABLES
+@pytest.mark.parametrize("low, high", [(1.5, 2.0), (2.0, 1.5)])
+def test_slope_takes_the_neighbours_in_log_ic(low, high):
+    device = geometry(table=ekv_table(slopes=(1.3, low, high, 1.7)))
+    middle = math.sqrt(0.1 * 1.0)
+    assert device.slope(middle * 1e-6) == pytest.approx((low + high) / 2)
+    assert device.gm_id(middle * 1e-6) == pytest.approx(kit_model.ekv_shape(middle) / (UT * (low + high) / 2))
+    assert device.gm_id(1e-6) == pytest.approx(kit_model.ekv_shape(1.0) / (UT * high))
+    # A quarter of the way in log IC from IC 1 to IC 10
+    assert device.slope(10 ** 0.25 * 1e-6) == pytest.approx(high + (1.7 - high) / 4)
+
+
+@pytest.mark.parametrize("weak, strong", [(1.3, 1.7), (1.7, 1.3)])
+def test_just_outside_the_table_holds_the_end_value(weak, strong):
+    device = geometry(table=ekv_table(slopes=(weak, 1.5, 1.5, strong), gms=(weak, 1.2, 1.2, strong)))
+    for ic, end in ((0.0099, weak), (1e-5, weak), (10.1, strong), (1e3, strong)):
+        assert device.slope(ic * 1e-6) == pytest.approx(end)
+        assert device.gms_gm(ic * 1e-6) == pytest.approx(end)
+    # Outside the table gm/Id keeps the EKV shape with the end slope factor
+    assert device.gm_id(10.1e-6) == pytest.approx(kit_model.ekv_shape(10.1) / (UT * strong))
+
+
+@pytest.mark.parametrize("low, high", [(1.2, 1.4), (1.4, 1.2)])
+def test_source_conductance_is_linear_in_log_ic(low, high):
+    device = geometry(table=ekv_table(gms=(1.3, low, high, 1.25)))
+    assert device.gms_gm(math.sqrt(0.1) * 1e-6) == pytest.approx((low + high) / 2)
+    assert device.gms_gm(1e-6, m=1) == pytest.approx(high)
+
+
+def test_vgs_follows_the_measured_table():
+    table = ekv_table()
+    lifted = tuple((ic, gm_id, gms, vgs + (0.01 if ic == 1.0 else 0.0)) for ic, gm_id, gms, vgs in table)
+    device = geometry(table=lifted)
+    assert device.vgs(1e-6) == pytest.approx(device.ekv_vgs(1e-6) + 0.01, abs=1e-12)
+    assert device.vgs(math.sqrt(10) * 1e-6) == pytest.approx(device.ekv_vgs(math.sqrt(10) * 1e-6) + 0.005)
+    assert device.vgs(100e-6) == pytest.approx(device.ekv_vgs(100e-6), abs=1e-12)
+
+
 @pytest.mark.parametrize("weak, strong", [(5.0, 15.0), (15.0, 5.0)])
 def test_early_voltage_follows_log_ic_and_holds_outside(weak, strong):
-    device = geometry(va_weak=weak, va_strong=strong)
+    device = geometry(va_table=va_table(((weak - 1, weak), (strong - 1, strong))))
     assert device.va(0.1e-6) == pytest.approx(weak)
     assert device.va(10e-6) == pytest.approx(strong)
     assert device.va(1e-6) == pytest.approx((weak + strong) / 2)
-    assert device.va(0.01e-6) == pytest.approx(weak)
-    assert device.va(100e-6) == pytest.approx(strong)
+    assert device.va(0.099e-6) == pytest.approx(weak)
+    assert device.va(10.1e-6) == pytest.approx(strong)
+
+
+@pytest.mark.parametrize("short, long", [(4.0, 8.0), (8.0, 4.0)])
+def test_early_voltage_is_linear_in_drain_voltage_and_holds_outside(short, long):
+    device = geometry(va_table=va_table(((short, long), (2 * short, 2 * long))))
+    assert device.va(0.1e-6, vds=0.45) == pytest.approx((short + long) / 2)
+    assert device.va(0.1e-6, vds=0.29) == pytest.approx(short)
+    assert device.va(0.1e-6, vds=0.61) == pytest.approx(long)
+    assert device.va(1e-6, vds=0.3) == pytest.approx(1.5 * short)
+    assert device.va(1e-6, vds=0.45) == pytest.approx(0.75 * (short + long))
+
+
+def test_a_geometry_without_tables_fails():
+    device = geometry(table=(), va_table=())
+    for call in (device.gm_id, device.slope, device.gms_gm, device.vgs, device.va):
+        with pytest.raises(ModelError, match="table"):
+            call(1e-6)
 
 
 # FIT
@@ -172,6 +246,89 @@ def test_worst_of_nothing_fails():
         kit_model.worst([], 1)
 
 
+@pytest.mark.parametrize("rows, expected", [([("n", 1, 1, "diode", 0.1, 0.0, 0.01), ("n", 1, 1, "diode", 0.055, 0.0, 0.03)], 0.01),
+                                            ([("n", 1, 1, "diode", 0.055, 0.0, 0.03), ("n", 1, 1, "diode", 0.1, 0.0, 0.01)], 0.01)])
+def test_a_check_at_a_band_edge_goes_to_the_upper_band(rows, expected):
+    first, second, third = kit_model.CHECK_BANDS
+    assert kit_model.worst(kit_model.band_rows(rows, second), 6)[6] == expected
+    assert kit_model.worst(kit_model.band_rows(rows, first), 6)[6] == 0.03
+    assert kit_model.band_rows([("n", 1, 1, "diode", 10.0, 0.0, 0.0)], third)
+    assert not kit_model.band_rows([("n", 1, 1, "diode", 10.01, 0.0, 0.0)], third)
+
+
+# MISMATCH
+def mismatch_gates(offsets, strong_offsets, gm_id=10.0):
+    """Diode gate voltages of every mismatch device, the first device of each pair moved by the
+    given offsets at IC 0.1 and at IC 10."""
+    pairs = kit_model.MISMATCH_PAIRS
+    columns = []
+    for kind in kit_model.DEVICES:
+        for _ in kit_model.MISMATCH_GEOMETRIES[kind]:
+            for pair in range(pairs):
+                for first in (True, False):
+                    weak = 0.5 + (offsets[pair] if first else 0.0)
+                    strong = 0.8 + (strong_offsets[pair] if first else 0.0)
+                    levels = np.array([weak, weak + 0.001, strong, strong + math.log(1.05) / gm_id])
+                    columns.append(levels if kind == "nfet" else kit_model.VDD - levels)
+    return np.array(columns).T
+
+
+def mismatch_ispecs():
+    return {(kind, geometry): 1e-6 for kind in kit_model.DEVICES for geometry in kit_model.MISMATCH_GEOMETRIES[kind]}
+
+
+def test_mismatch_figures_of_known_offsets():
+    pairs = kit_model.MISMATCH_PAIRS
+    offsets = np.where(np.arange(pairs) % 2 == 0, 1e-3, -1e-3)
+    found = kit_model.mismatch_figures(mismatch_gates(offsets, offsets - 2e-5 * np.sign(offsets)), mismatch_ispecs())
+    sigma = float(np.std(offsets, ddof=1))
+    for kind in kit_model.DEVICES:
+        for entry, (w, l) in zip(found[kind], kit_model.MISMATCH_GEOMETRIES[kind]):
+            assert entry["sigma_dvgs"] == pytest.approx(sigma, rel=1e-9)
+            assert entry["avt"] == pytest.approx(sigma * math.sqrt(w * l), rel=1e-9)
+            # gm/Id 10 /V times the 20 uV left at IC 10
+            assert entry["sigma_dbeta"] == pytest.approx(10 * 2e-5 * sigma / 1e-3, rel=1e-6)
+
+
+def test_mismatch_table_of_the_wrong_shape_fails():
+    gates = mismatch_gates(np.zeros(kit_model.MISMATCH_PAIRS), np.zeros(kit_model.MISMATCH_PAIRS))
+    with pytest.raises(ModelError, match="levels"):
+        kit_model.mismatch_figures(gates[:, :-1], mismatch_ispecs())
+    with pytest.raises(ModelError, match="levels"):
+        kit_model.mismatch_figures(gates[:3], mismatch_ispecs())
+
+
+def test_mismatch_diode_that_does_not_rise_fails():
+    gates = mismatch_gates(np.zeros(kit_model.MISMATCH_PAIRS), np.zeros(kit_model.MISMATCH_PAIRS))
+    gates[3, 0] = gates[2, 0]
+    with pytest.raises(ModelError, match="does not rise"):
+        kit_model.mismatch_figures(gates, mismatch_ispecs())
+
+
+# PROBES
+def test_probe_text_is_read():
+    found = kit_model.parse_probe("pfet:4/2:8.6e-9")
+    assert (found.kind, found.w, found.l, found.current, found.vds, found.vsb, found.ic) == (
+        "pfet", 4.0, 2.0, 8.6e-9, kit_model.SATURATED_VDS, 0.0, False)
+    found = kit_model.parse_probe("pfet:20/20:0.65ic:0.44:0.3")
+    assert (found.current, found.ic, found.vds, found.vsb) == (0.65, True, 0.44, 0.3)
+    assert kit_model.parse_probe("nfet:4/0.5:3.7e-6:diode").vds is None
+    assert kit_model.parse_probe(found.label) == found
+
+
+@pytest.mark.parametrize("text", ["", "pfet:4/2", "mosfet:4/2:1e-9", "pfet:4:1e-9", "pfet:4/2:-1e-9",
+                                  "pfet:4/2:1e-9:0", "pfet:4/2:1e-9:0.6:1.8", "pfet:4/2:1e-9:0.6:-0.1",
+                                  "pfet:4/2:1e-9:0.6:0:1", "pfet:4/2:nan", "pfet:4/2:1e-9:triode"])
+def test_garbled_probe_text_fails(text):
+    with pytest.raises(ModelError, match="probe"):
+        kit_model.parse_probe(text)
+
+
+def test_probe_of_nothing_fails(tmp_path):
+    with pytest.raises(ModelError, match="no probes"):
+        kit_model.probe("tt_m40", tmp_path, [], model=None)
+
+
 # FILES
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
@@ -180,11 +337,15 @@ def test_load_of_a_missing_file_fails(tmp_path):
 
 def minimal_data():
     curve = [1e-15] * len(kit_model.CGG_VGS)
+    ut = kit_model.thermal_voltage(-40)
+    table = [{"ic": ic, "gm_id": gm_id, "gms_gm": gms, "vgs": vgs}
+             for ic, gm_id, gms, vgs in ekv_table(vt0=0.6, ut=ut)]
     entry = {"w": 10, "l": 2, "vt0": 0.6, "n": 1.4, "n_body": 1.2, "ispec": 1e-6, "va_weak": 5,
-             "va_strong": 15, "flicker": [{"ic": 0.1, "kf": 3e-10, "af": 0.84}, {"ic": 10, "kf": 3e-10, "af": 0.84}]}
+             "va_strong": 15, "flicker": [{"ic": 0.1, "kf": 3e-10, "af": 0.84}, {"ic": 10, "kf": 3e-10, "af": 0.84}],
+             "table": table, "va_table": [{"ic": ic, "vds": vds, "va": va} for ic, vds, va in va_table()]}
     section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4}
     data = {"format": kit_model.FORMAT, "name": "tt_m40", "process": "tt", "temp_c": -40,
-            "ut": kit_model.thermal_voltage(-40), "nfet": dict(section), "pfet": dict(section)}
+            "ut": ut, "nfet": dict(section), "pfet": dict(section)}
     data["nfet"]["cgg"] = {"vgs": list(kit_model.CGG_VGS), "curves": [{"l": 8, "saturated": curve, "linear": curve}]}
     data["nfet"]["cap"] = {"v": list(kit_model.CAP_GATE), "c": [1e-15] * len(kit_model.CAP_GATE)}
     return data
@@ -194,7 +355,11 @@ def test_load_reads_a_written_model(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(minimal_data()))
     model = kit_model.load(path)
-    assert model.nfet.geometry(10, 2).vgs(1e-6) == pytest.approx(0.6 + 2 * 1.4 * model.ut * math.log(math.e - 1))
+    device = model.nfet.geometry(10, 2)
+    assert device.vgs(1e-6) == pytest.approx(0.6 + 2 * 1.4 * model.ut * math.log(math.e - 1))
+    assert device.gm_id(1e-6) == pytest.approx((1 - 1 / math.e) / (1.4 * model.ut))
+    assert device.gms_gm(1e-6) == pytest.approx(1.26)
+    assert device.va(10e-6, vds=0.45) == pytest.approx(12.5)
     assert model.pfet.kind == "pfet"
 
 
@@ -202,6 +367,29 @@ def garble(change):
     data = minimal_data()
     change(data)
     return json.dumps(data)
+
+
+def first_geometry(data):
+    return data["nfet"]["geometries"][0]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: first_geometry(data).pop("table"), "table"),
+    (lambda data: first_geometry(data).pop("va_table"), "va_table"),
+    (lambda data: first_geometry(data).update(table=first_geometry(data)["table"][:1]), "1 points"),
+    (lambda data: first_geometry(data)["table"].reverse(), "does not rise"),
+    (lambda data: first_geometry(data)["table"][0].update(gms_gm=0.9), "out of range"),
+    (lambda data: first_geometry(data)["va_table"].pop(), "full grid"),
+    (lambda data: first_geometry(data)["va_table"][-1].update(vds=0.3), "full grid"),
+    (lambda data: first_geometry(data)["va_table"][0].update(va=-1), "out of range"),
+    (lambda data: data.update(format=1), "extract the model again"),
+], ids=["no table", "no va table", "one point", "falling", "gms below gm", "short grid", "repeated vds",
+        "negative va", "old format"])
+def test_load_of_a_model_without_its_tables_fails(tmp_path, change, message):
+    path = tmp_path / "model.json"
+    path.write_text(garble(change))
+    with pytest.raises(ModelError, match=message):
+        kit_model.load(path)
 
 
 @pytest.mark.parametrize("text", [
@@ -300,17 +488,45 @@ def test_extract_at_tt_m40(tmp_path):
         for device in polarity.geometries:
             assert 1.1 < device.n < 2.2 and 1.1 < device.n_body < 1.4
             assert 0 < device.va_weak and 0 < device.va_strong
-    # The kit's sigma of delvto gives 1.77 mV for a 4/2 nfet pair; sixty pairs read it within 20 %
+    # The kit's sigma of delvto gives 1.77 mV for a 4/2 nfet pair; 200 pairs read 1.51 mV
+    assert model.nfet.mismatch[0]["pairs"] == kit_model.MISMATCH_PAIRS
     assert model.nfet.mismatch[0]["sigma_dvgs"] == pytest.approx(1.77e-3, rel=0.2)
     assert model.nfet.cgg(8, 0.9, "linear") > model.nfet.cgg(8, 0.3, "saturated")
     kf, af = model.nfet.flicker(20, 1.0)
     # 0.55 uV/rtHz at 1 Hz for 1000 um^2 in the plan
     assert math.sqrt(kf / 1000) == pytest.approx(0.55e-6, rel=0.15)
+
+    # Tables of the gain-setting diode, whose slope factor the single-n fit misses by 15 % at IC 0.01
+    diode = model.pfet.geometry(4, 2)
+    assert [point[0] for point in diode.table] == pytest.approx(kit_model.TABLE_IC, rel=0.1)
+    assert len(diode.va_table) == len(kit_model.VA_IC) * len(kit_model.VA_VDS)
+    assert diode.gm_id(8.6e-9) == pytest.approx(21.1, rel=0.03)
+    assert diode.ekv_gm_id(8.6e-9) > 1.1 * diode.gm_id(8.6e-9)
+    assert 2.0 < diode.slope(8.6e-9) < 2.4
+    assert 1.2 < diode.gms_gm(8.6e-9) < 1.35
+    load = model.pfet.geometry(20, 20)
+    current = 0.65 * load.ispec
+    assert load.va(current, vds=0.3) < load.va(current, vds=0.44) < load.va(current, vds=0.45)
+    assert load.va_weak == load.va(0.1 * load.ispec)
+
+    # The kit at points between the table's, and a probe that holds |Vds| by its gate
+    rows = kit_model.probe("tt_m40", tmp_path / "probe", [kit_model.parse_probe("pfet:20/20:0.65ic:0.44"),
+                                                          kit_model.parse_probe("pfet:4/2:8.6e-9:diode")], model)
+    assert rows[0]["kit"]["vds"] == pytest.approx(0.44, abs=1e-4)
+    for row in rows:
+        assert row["model"]["gm_id"] == pytest.approx(row["kit"]["gm_id"], rel=0.03)
+        assert row["model"]["gms_gm"] == pytest.approx(row["kit"]["gms_gm"], rel=0.03)
+        assert row["model"]["vgs"] == pytest.approx(row["kit"]["vgs"], abs=0.005)
+        assert row["model"]["va"] == pytest.approx(row["kit"]["va"], rel=0.15)
+
     again = kit_model.load(tmp_path / "tt_m40" / "model.json")
     assert again == model
     # The seed gives the same draws twice
-    first = kit_model.read_table(tmp_path / "tt_m40" / "mismatch" / "mismatch.txt",
-                                 kit_model.mismatch_deck(kit_model.mismatch_lines("tt_m40"))[1])
-    second = kit_model.run_mismatch(kit_model.mismatch_lines("tt_m40"), tmp_path / "again")
-    assert np.array_equal(first[1], second[1])
-    assert np.std(first[1][-1, 0::2] / first[1][-1, 1::2]) > 0
+    ispecs = {(kind, (entry["w"], entry["l"])): entry["ispec"]
+              for kind in kit_model.DEVICES for entry in getattr(model, kind).mismatch}
+    lines = kit_model.mismatch_lines("tt_m40")
+    first = kit_model.read_mismatch(tmp_path / "tt_m40" / "mismatch" / "mismatch.txt",
+                                    kit_model.mismatch_deck(lines, ispecs)[1])
+    second = kit_model.run_mismatch(lines, tmp_path / "again", ispecs)
+    assert np.array_equal(first, second)
+    assert np.std(first[0, 0::2] - first[0, 1::2]) > 0
