@@ -451,8 +451,9 @@ def compare(predicted, measured, tolerances=TOLERANCES):
         model = _quantities(model_devices.get(device))
         found = _quantities(found_devices.get(device))
         for quantity in QUANTITIES:
+            tolerance = tolerances.get((device, quantity), tolerances[quantity])
             rows.append(_row(corner, device, quantity, model.get(quantity), found.get(quantity),
-                             tolerances[quantity]))
+                             tolerance))
     figures = list(FIGURES)
     if NOISE_FIGURE in predicted or NOISE_FIGURE in measured:
         figures.append(NOISE_FIGURE)

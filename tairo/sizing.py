@@ -93,9 +93,7 @@ class Device:
 
     def saturated_vgs(self, current, vs):
         """Vgs at a current, saturated, with the source vs above the bulk."""
-        ic = current / self.ispec
-        g = self.geometry
-        return g.vt0 + (g.n_body - 1) * vs + 2 * g.n * self.ut * math.log(math.expm1(math.sqrt(ic)))
+        return self.geometry.vgs(self.scaled(current), vsb=vs)
 
     def scaled(self, current):
         """The current of one finger of the model's geometry at the same density."""
@@ -106,6 +104,9 @@ class Device:
 
     def gms_gm(self, current):
         return self.geometry.gms_gm(self.scaled(current))
+
+    def slope(self, current):
+        return self.geometry.slope(self.scaled(current))
 
     def va(self, current, vds=0.6):
         return self.geometry.va(self.scaled(current), vds=vds)
@@ -168,7 +169,7 @@ def device_set(model, design):
 
 def clm(device, current, vds):
     """Current scale for channel-length modulation, against the fit at 0.9 V."""
-    return 1 + (vds - 0.9) / device.va(current, vds)
+    return 1 + (vds - 0.9) / device.va(current, (vds + 0.9) / 2)
 
 
 def solve(function, low, high, what):
@@ -359,7 +360,7 @@ def offset_sigma(model, design, point):
     # A diode mismatch moves the share of the sink, which the loop doubles
     ma = d["Ma"]
     diode_vt = model.pfet.avt / math.sqrt(ma.w * ma.geometry.l)
-    diode = point.figures["i_sink"] * diode_vt / (2 * ma.geometry.n * model.ut) / gm3
+    diode = point.figures["i_sink"] / 2 * point.devices["Ma"]["gm_id"] * diode_vt / gm3
     total = math.sqrt(pair ** 2 + load ** 2 + diode ** 2)
     return {"pair": pair, "load": load, "diode": diode, "total": total}
 

@@ -26,6 +26,14 @@ class Geometry:
     def gms_gm(self, current, m=1):
         return self.n_body
 
+    def slope(self, current, m=1):
+        return self.n
+
+    def vgs(self, current, vsb=0.0, m=1):
+        root = math.sqrt(self.ic(current, m))
+        return (self.vt0 + (self.n_body - 1) * vsb
+                + 2 * self.n * BOLTZMANN_OVER_CHARGE * self.kelvin * math.log(math.expm1(root)))
+
     def va(self, current, m=1, vds=0.6):
         share = min(max((math.log10(self.ic(current, m)) + 1) / 2, 0.0), 1.0)
         return self.va_weak + share * (self.va_strong - self.va_weak)
