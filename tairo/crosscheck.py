@@ -36,7 +36,7 @@ class Tolerance(NamedTuple):
     relative: bool
 
 
-# Starting tolerances, to be set from the sizing model's accuracy
+# Tolerances of the sizing model against ngspice, as doc/sizing.rst states them
 TOLERANCES = {
     "id": Tolerance(0.10, True),
     "gm_id": Tolerance(0.10, True),
@@ -44,6 +44,9 @@ TOLERANCES = {
     "gain_db": Tolerance(0.5, False),
     "col_n": Tolerance(0.030, False),
     NOISE_FIGURE: Tolerance(0.30, True),
+    # M5 is a switch in triode. The model's tables are of saturated devices, and
+    # its EKV current leaves out the mobility reduction at Vgs near 0.85 V.
+    ("M5", "gm_id"): Tolerance(0.25, True),
 }
 
 # Noise bench elements standing in for the pixel's detector channel in the dump state and its Cint

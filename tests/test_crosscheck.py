@@ -63,6 +63,22 @@ def test_each_tolerance_holds_inside_and_fails_past(quantity, sign):
         assert failed(rows) == ([] if passes else [(item, quantity)])
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_switch_has_its_own_gm_id_tolerance(sign):
+    predicted = corner()
+    predicted["devices"]["M5"] = {"id": 3.5e-6, "gm_id": 9.0, "vgs": 0.85}
+    limit = TOLERANCES[("M5", "gm_id")].limit * 9.0
+    assert TOLERANCES[("M5", "gm_id")].limit > TOLERANCES["gm_id"].limit
+    for share, passes in ((0.99, True), (1.01, False)):
+        measured = copy.deepcopy(predicted)
+        measured["devices"]["M5"]["gm_id"] = 9.0 + sign * share * limit
+        assert failed(crosscheck.compare(predicted, measured)) == ([] if passes else [("M5", "gm_id")])
+    # The pair keeps the general tolerance
+    measured = copy.deepcopy(predicted)
+    measured["devices"]["M3"]["gm_id"] = 26.1 * 1.12
+    assert failed(crosscheck.compare(predicted, measured)) == [("M3", "gm_id")]
+
+
 def test_relative_error_is_against_the_model():
     predicted = corner()
     measured = copy.deepcopy(predicted)
