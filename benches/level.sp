@@ -2,7 +2,8 @@ ringing of the level loop after a kick on col_n
 * A 100 nA pulse of 1 us lifts col_n by a few millivolts. ring_pct is the
 * largest swing below the starting level after the pulse, over the peak.
 * In the schematic study 60 degrees of phase margin gave 6 to 7 %, 48 degrees
-* gave 23 % and 37 degrees gave 34 to 38 %.
+* gave 23 % and 37 degrees gave 34 to 38 %. The column capacitor Ccol on
+* col_out is drawn in the core.
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/pixel_pair.spice
 Vdd vdd 0 {vdd}
@@ -14,7 +15,6 @@ Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
 Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
-Ccol col_out 0 40p
 * The 31 unselected rows of the column, row lines low and keepers on
 Xidle1 col_out col_n tail pix ref vss vkeep vss pixel_pair
 Xidle2 col_out col_n tail pix ref vss vkeep vss pixel_pair

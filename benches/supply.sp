@@ -1,6 +1,6 @@
 supply rejection of the column output
-* col_out carries the column capacitor of the plan, 40 pF. The rejection is
-* output-referred, col_out against vdd.
+* The column capacitor Ccol is drawn in the core, so the bench puts no load on
+* col_out. The rejection is output-referred, col_out against vdd.
 .include $ROOT/build/netlist/bias.spice
 Vdd vdd 0 dc {vdd} ac 1
 Vss vss 0 0
@@ -11,7 +11,6 @@ Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
 Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
-Ccol col_out 0 40p
 .control
 ac dec 20 10 10meg
 let rejection = -db(v(col_out))

@@ -10,6 +10,8 @@ The pair M3/M4 compares pix with ref and steers the tail current between the two
 
 M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor Mc on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n.
 
+The column capacitor Ccol (the device Mcol) is an nfet MOS capacitor with its gate on col_out and its source, drain and body on vss. It band-limits col_out and so sets the white noise and the row settling time. col_out stays above 0.95 V, so its channel is inverted over the whole window and its capacitance moves by only 4 % across it. Its 16 fingers of 50/20 (16,000 um2) are provisional until the sizing study sets Ccol near 130 pF.
+
 With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 18 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current over UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and n, and not the temperature. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
 
 .. list-table::
@@ -48,6 +50,9 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
    * - Mc
      - 8 fingers of 30/10
      - MOS capacitor on col_n, about 20 pF
+   * - Mcol
+     - 16 fingers of 50/20
+     - Column capacitor Ccol on col_out, 122 to 124 pF at 1.2 V
    * - Ma, Mn
      - 4/2
      - pfet diodes from col_out and col_n into gs
@@ -59,8 +64,9 @@ The biases are in the same file. The row line sits at vcas (1.1 V) when selected
 
 The sizes live in design/sizes.toml, which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
-The layout has four rows in their own tap rings. They are the MOS capacitor, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so Ccol's fingers of L = 20 um get a stripe on both sides. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
 
+- Ccol's row is 353 um wide, about twice the others, and sets the cell's width. Shared with Mc, the row would be 94 um wider, which costs more area (82,000 against 78,000 um2) than the ring and gap of a row of its own.
 - The bias row holds Mg and the column mirror in one array of 2/4 fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
 - Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
 - The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
@@ -139,6 +145,45 @@ The figures are from ``signoff run signoff/column.toml`` on the RC-extracted lay
 The gain lies inside the design target of 41 to 43 dB at every corner. It is lowest at 85 C and highest at -40 C, a spread of 0.96 dB. Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to 3.0 to 4.6 dB, and leaving a quarter of the MOS capacitor makes the loop ring by 46 to 53 %.
 
 At schematic level the level loop has 72.35 to 72.74 degrees of phase margin and a unity-gain frequency of 118 to 150 kHz with all 32 rows attached. The 31 idle rows cost 0.15 to 0.40 degrees, all of it from their keepers. These figures are from ``python3 study/level_loop/run.py`` (study/level_loop, REPORT.md there).
+
+With the drawn column capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above was taken with an ideal 40 pF on col_out in the supply and level benches, before Ccol was drawn in the core, and it stands until the next full run. The benches now put nothing on col_out. Ccol is 122.2 to 124.1 pF at col_out = 1.2 V over the six corners, and 119.2 to 125.3 pF over the window from 0.95 to 1.45 V, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance``, output in study/column_capacitor/results.txt).
+
+We ran the benches with ``signoff sim signoff/column.toml op dcgain supply level --corner tt_m40,ff_85`` on the RC-extracted layout, and at all six corners with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted, tt_m40
+     - Extracted, ff_85
+     - Schematic, six corners
+   * - readout_gain
+     - 42.74 dB
+     - 41.79 dB
+     - 41.81 to 42.77 dB
+   * - column_current
+     - 3.31 uA
+     - 3.46 uA
+     - 3.32 to 3.47 uA
+   * - core_supply_rejection (own)
+     - 55.6 dB
+     - 59.1 dB
+     - 55.8 to 59.5 dB
+   * - level_ringing (own)
+     - no figure, see below
+     - 0.13 %
+     - 0.12 to 0.14 %
+   * - balance_level (own)
+     - 1.32 V
+     - 1.08 V
+     - 1.08 to 1.36 V
+
+The gain, the column current and the balance level do not depend on a capacitor and are unchanged. The supply rejection at 1 kHz rises by about 7 dB and the ringing falls to a third. Both follow the capacitance on col_out, because the same schematic benches on the core before this change, with the ideal 40 pF, give 49.3 and 52.3 dB and 0.37 and 0.36 % at tt_m40 and ff_85. The pole of col_out, Rout Ccol, falls from about 1.2 kHz to 0.4 kHz, so more of what vdd puts on col_out is filtered at 1 kHz.
+
+The extracted core is now much slower to simulate. Its netlist has 55,000 resistors on vss against 5,700 before, and Ccol's row alone, extracted with the same Magic commands, gives 26,000 against 6,500 for Mc's row. The dcgain bench took 13 to 21 minutes a corner against 1.5 to 2 in the last full run. The level bench took 29 minutes at ff_85 and did not finish at tt_m40 within signoff's 30 minutes, so that row has no extracted figure there.
 
 Gain setting
 ------------

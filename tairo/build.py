@@ -51,6 +51,7 @@ def xschem_sizes(sizes):
     """Tcl variables that the schematics read through tcleval()."""
     pair, load, mirror = sizes["pair"], sizes["load"], sizes["mirror"]
     tail, shifter, compensation = sizes["tail"], sizes["shifter"], sizes["compensation"]
+    column = sizes["column_capacitor"]
     # Each device is written as fingers of one width with mult, as drawn, because
     # the kit's models bin and simulate a finger of W/nf differently from a
     # separate finger.
@@ -93,6 +94,9 @@ def xschem_sizes(sizes):
         "compensation_w": compensation["finger_w"],
         "compensation_l": compensation["finger_l"],
         "compensation_m": compensation["fingers"],
+        "column_capacitor_w": column["finger_w"],
+        "column_capacitor_l": column["finger_l"],
+        "column_capacitor_m": column["fingers"],
     }
     lines = ["# Written by tairo.build from design/sizes.toml"]
     lines += [f"set ::{key} {value:g}" for key, value in values.items()]

@@ -17,6 +17,7 @@ TAP_SPACE = 400
 # Magic's latch-up rule LU.2 wants every diffusion within 15 um of a tap. Rows
 # of fingers taller than this get tap stripes between fingers.
 TAP_STRIPE_HEIGHT = 20.0
+LATCHUP_REACH = 15000
 # Over-run of a bus beyond the outer fingers, room for trunks
 BUS_OVERRUN = 1200
 
@@ -117,7 +118,13 @@ class Row:
     def _place(self):
         self.shapes = [FingerShape(f.kind, nm(f.w), nm(f.l)) for f in self.fingers]
         if not self.taps_every and max(f.w for f in self.fingers) > TAP_STRIPE_HEIGHT:
-            self.taps_every = 2
+            # A stripe every two fingers leaves each finger a tap on one side
+            # only, which a long finger's far edge does not reach.
+            half = max(s.diff_half_width for s in self.shapes)
+            if half + TAP_SPACE >= LATCHUP_REACH:
+                raise LayoutError(f"L = {max(f.l for f in self.fingers)} um: a finger this long "
+                                  "is out of a tap's reach from both sides")
+            self.taps_every = 2 if 2 * half + TAP_SPACE < LATCHUP_REACH else 1
         self.centres = []
         self.stripes = []
         x = self.x

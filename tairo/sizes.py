@@ -20,6 +20,7 @@ SCHEMA = {
              "fingers": int, "dummies": int, "pattern": str, "diode_w": float},
     "gain_setting": {"diode_w": float, "diode_l": float, "sink_fingers": int},
     "compensation": {"finger_w": float, "finger_l": float, "fingers": int},
+    "column_capacitor": {"finger_w": float, "finger_l": float, "fingers": int},
 }
 
 # Dummy counts may be zero

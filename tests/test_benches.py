@@ -97,3 +97,12 @@ def test_level_reads_no_ringing_when_overdamped(tmp_path):
 def test_bench_without_the_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("dcgain", "", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain"])
+def test_no_core_bench_adds_a_column_capacitor(name):
+    # Ccol is drawn in the core, so a second one on col_out would count twice
+    for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            assert "col_out" not in words[1:3], line

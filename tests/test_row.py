@@ -45,3 +45,25 @@ def test_link_on_a_gate_fails():
     fingers[0].gate = "a"
     with pytest.raises(LayoutError, match="gate"):
         Row(fingers, "vss", links=["a"])
+
+
+def tall(l, count=4):
+    return [Finger("n", 50.0, l, "g", "vss", "vss") for _ in range(count)]
+
+
+@pytest.mark.parametrize("l, every", [(14.0, 2), (14.05, 1), (20.0, 1)])
+def test_long_fingers_get_a_tap_stripe_on_both_sides(l, every):
+    # A finger with a stripe on one side reaches it while L + 0.98 um < 15 um
+    row = Row(tall(l), "vss")
+    assert row.taps_every == every
+    assert len(row.stripes) == 3 // every
+
+
+def test_short_tall_fingers_share_a_stripe_by_two():
+    assert Row(tall(10.0), "vss").taps_every == 2
+
+
+def test_finger_out_of_reach_from_both_sides_fails():
+    assert Row(tall(28.6), "vss").taps_every == 1
+    with pytest.raises(LayoutError, match="out of a tap's reach"):
+        Row(tall(28.7), "vss")

@@ -68,3 +68,41 @@ def test_zero_dummies_allowed(tmp_path):
 def test_unknown_key_fails(tmp_path):
     with pytest.raises(SizesError, match="unknown keys"):
         sizes.load(edited(tmp_path, "[shifter]\n", "[shifter]\nwidth = 3.0\n"))
+
+
+COLUMN_CAPACITOR = "[column_capacitor]\nfinger_w = 50.0\nfinger_l = 20.0\nfingers = 16\n"
+
+
+def test_column_capacitor_is_read():
+    column = sizes.load()["column_capacitor"]
+    assert column["fingers"] * column["finger_w"] * column["finger_l"] == pytest.approx(16000)
+
+
+@pytest.mark.parametrize("key", ["finger_w", "finger_l", "fingers"])
+def test_column_capacitor_key_missing_fails(tmp_path, key):
+    lines = [line for line in COLUMN_CAPACITOR.splitlines(keepends=True)
+             if not line.startswith(key + " ")]
+    with pytest.raises(SizesError, match=rf"\[column_capacitor\] {key} is missing"):
+        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, "".join(lines)))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("fingers = 16", "fingers = 0"),
+    ("fingers = 16", "fingers = -16"),
+    ("finger_w = 50.0", "finger_w = 0.0"),
+    ("finger_l = 20.0", "finger_l = -20.0"),
+])
+def test_column_capacitor_non_positive_fails(tmp_path, old, new):
+    text = COLUMN_CAPACITOR.replace(old, new)
+    with pytest.raises(SizesError, match=r"\[column_capacitor\] .* must be positive"):
+        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, text))
+
+
+def test_column_capacitor_section_missing_fails(tmp_path):
+    with pytest.raises(SizesError, match=r"\[column_capacitor\] is missing"):
+        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, ""))
+
+
+def test_one_column_capacitor_finger_is_allowed(tmp_path):
+    text = COLUMN_CAPACITOR.replace("fingers = 16", "fingers = 1")
+    assert sizes.load(edited(tmp_path, COLUMN_CAPACITOR, text))["column_capacitor"]["fingers"] == 1

@@ -100,6 +100,18 @@ C {lab_pin.sym} -280 -180 0 1 {name=l_M17_D sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 -150 0 0 {name=l_M17_G sig_type=std_logic lab=col_n}
 C {lab_pin.sym} -280 -120 0 1 {name=l_M17_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -150 0 1 {name=l_M17_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=Mcol
+W="tcleval($::column_capacitor_w)"
+L="tcleval($::column_capacitor_l)"
+nf=1
+mult="tcleval($::column_capacitor_m)"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 70 0 1 {name=l_Mcol_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 100 0 0 {name=l_Mcol_G sig_type=std_logic lab=col_out}
+C {lab_pin.sym} -280 130 0 1 {name=l_Mcol_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 100 0 1 {name=l_Mcol_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M5
 W="tcleval($::switch_w)"
 L="tcleval($::switch_l)"

@@ -69,6 +69,12 @@ def capacitor_fingers(sizes):
             for _ in range(compensation["fingers"])]
 
 
+def column_capacitor_fingers(sizes):
+    column = sizes["column_capacitor"]
+    return [Finger("n", column["finger_w"], column["finger_l"], "col_out", "vss", "vss")
+            for _ in range(column["fingers"])]
+
+
 def pair_fingers(sizes):
     pair, cascode = sizes["pair"], sizes["cascode"]
     order = sequence(pair["fingers"], pair["dummies"], pair["pattern"])
@@ -109,7 +115,11 @@ def stacked(fingers, ring_net, bottom, **options):
 
 
 def readout_core(sizes, name="readout_core"):
-    capacitor = stacked(capacitor_fingers(sizes), "vss", 0,
+    # Ccol has a row of its own. Shared with Mc, the row would grow by all of
+    # Mc's width, which costs more area than Mc's own ring and gap.
+    column = stacked(column_capacitor_fingers(sizes), "vss", 0,
+                     gate_order=["col_out"], diff_order=["vss"])
+    capacitor = stacked(capacitor_fingers(sizes), "vss", column.ring_outer[3] + ROW_GAP,
                         gate_order=["col_n"], diff_order=["vss"])
     _, stack_inner = stack_nets(sizes["gain_setting"]["sink_fingers"])
     bias = stacked(bias_fingers(sizes), "vss", capacitor.ring_outer[3] + ROW_GAP,
@@ -122,7 +132,7 @@ def readout_core(sizes, name="readout_core"):
     load = stacked(load_fingers(sizes), "vdd", pair.ring_outer[3] + ROW_GAP,
                    gate_order=["load_gate", "gs", "vdd"],
                    diff_order=["vdd", "col_out", "col_n", "gs", "load_gate"])
-    rows = [capacitor, bias, pair, load]
+    rows = [column, capacitor, bias, pair, load]
     drawing = Drawing(name)
     for row in rows:
         row.draw(drawing)

@@ -23,7 +23,7 @@ The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit
 
 ## Design
 
-The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
+The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, the column capacitor Ccol (a MOS capacitor on col_out), and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
 
 | Port | Direction | Description |
 |---|---|---|
