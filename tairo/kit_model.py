@@ -17,6 +17,7 @@ from tairo import corners as corner_table
 from tairo import wrdata
 
 BOLTZMANN_EV = 8.617333262e-5
+CHARGE = 1.602176634e-19
 VDD = 1.8
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
@@ -69,7 +70,7 @@ GATE_HOLD_FARAD = 1e3
 # Loop gain of the probe that sets a gate for a current at a fixed drain voltage
 PROBE_GAIN = 1e6
 PROBE_VDS_ERROR = 1e-4
-FORMAT = 2
+FORMAT = 3
 RUN_TIMEOUT_S = 900
 
 
@@ -121,6 +122,7 @@ class Geometry:
     va_strong: float
     ut: float
     flicker_points: tuple = ()
+    white_points: tuple = ()
     # (ic, gm_id, gms_gm, vgs) of the saturated device, rising in ic
     table: tuple = ()
     # (ic, vds, va) on a full grid of ic and vds
@@ -335,6 +337,16 @@ class Polarity:
         chosen = min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
         return _interpolate_log_ic(chosen.flicker_points, ic)
 
+    def white(self, l, ic):
+        """Channel thermal noise over 2qI, of the same geometry that flicker() takes."""
+        if not l > 0:
+            raise ModelError(f"L {l} must be positive")
+        candidates = [geometry for geometry in self.geometries if geometry.white_points]
+        if not candidates:
+            raise ModelError(f"{self.kind} has no thermal noise data")
+        chosen = min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
+        return _interpolate_log_ic(chosen.white_points, ic)[0]
+
     def cgg(self, l, vgs, state):
         """Gate capacitance per um^2 of a W = 50 pair candidate, source 0.25 V above the bulk."""
         if self.kind != "nfet" or not self.cgg_table:
@@ -528,8 +540,9 @@ def bias_deck(library_lines, ispecs):
     # saves only what is read and prints the whole op plot. The flicker parts must be saved by
     # name too, or .save drops them from the noise plot.
     flicker = [f"onoise.m.xu{name}.m{model}.1overf" for name, model in devices]
+    thermal = [f"onoise.m.xu{name}.m{model}.id" for name, model in devices]
     saved = [expression for _, expression in scalars]
-    saved += [f"i(V{name})" for name in capacitances] + flicker
+    saved += [f"i(V{name})" for name in capacitances] + flicker + thermal
     lines += [".save " + " ".join(saved[start:start + 10]) for start in range(0, len(saved), 10)]
     commands = ["op", "print all > op.txt"]
     # ngspice makes one point of "ac lin 2"
@@ -537,9 +550,9 @@ def bias_deck(library_lines, ispecs):
     commands += [f"let cap_{name} = -imag(i(V{name})) / (2 * pi * real(frequency))" for name in capacitances]
     commands.append("wrdata cgg.txt " + " ".join(f"cap_{name}" for name in capacitances))
     commands += ["noise v(out) Vdn dec 1 1 100 1", "setplot noise1",
-                 "wrdata noise.txt " + " ".join(flicker)]
+                 "wrdata noise.txt " + " ".join(flicker + thermal)]
     lines += _control(commands)
-    return "\n".join(lines) + "\n", scalars, capacitances, flicker
+    return "\n".join(lines) + "\n", scalars, capacitances, flicker + thermal
 
 
 def _printed(expression):
@@ -675,7 +688,7 @@ def mismatch_figures(gates, ispecs):
     return results
 
 
-def bias_figures(values, capacitance, flicker_data, ispecs):
+def bias_figures(values, capacitance, flicker_data, ispecs, thermal=None):
     """The gm/Id and early-voltage tables, flicker points, the op check rows, the cgg curves and
     the MOS capacitor. ispecs maps (kind, index) to the fitted ispec."""
     per_geometry = {}
@@ -716,8 +729,15 @@ def bias_figures(values, capacitance, flicker_data, ispecs):
                     if np.any(spectrum <= 0):
                         raise ModelError(f"{where} at IC {ic}: no flicker noise")
                     density = (spectrum / gm) ** 2
-                    entry["flicker"].append({"ic": ic, "kf": float(density[0] * w * l),
-                                             "af": float(math.log10(density[0] / density[-1]) / 2)})
+                    point = {"ic": ic, "kf": float(density[0] * w * l),
+                             "af": float(math.log10(density[0] / density[-1]) / 2)}
+                    if thermal is None:
+                        raise ModelError(f"{where} at IC {ic}: no thermal noise")
+                    channel = thermal[:, flicker_column - 1]
+                    if np.any(channel <= 0):
+                        raise ModelError(f"{where} at IC {ic}: no thermal noise")
+                    point["white"] = float(np.mean(channel ** 2) / (2 * CHARGE * current))
+                    entry["flicker"].append(point)
             entry["va"].sort(key=lambda point: (point["ic"], point["vds"]))
             rising = [point["ic"] for point in entry["table"]]
             if any(high <= low for low, high in zip(rising, rising[1:])):
@@ -779,7 +799,9 @@ def run_bias(library_lines, folder, ispecs):
     frequency, noise = read_table(folder / "noise.txt", flicker)
     if not np.allclose(frequency[[0, -1]], [1.0, 100.0]):
         raise ModelError(f"{folder}/noise.txt: frequencies are not 1 Hz to 100 Hz")
-    return bias_figures(values, capacitance, noise, ispecs)
+    # The flicker columns come first, then the channel thermal parts in the same order
+    half = noise.shape[1] // 2
+    return bias_figures(values, capacitance, noise[:, :half], ispecs, thermal=noise[:, half:])
 
 
 def mismatch_lines(corner):
@@ -904,12 +926,16 @@ def from_data(data, source="model data"):
                           for key in ("w", "l", "vt0", "n", "n_body", "ispec", "va_weak", "va_strong")}
                 points = tuple((_number(point["ic"], "flicker ic"), _number(point["kf"], "kf"),
                                 _number(point["af"], "af")) for point in entry["flicker"])
+                white = tuple((_number(point["ic"], "flicker ic"), _number(point["white"], "white"), 0.0)
+                              for point in entry["flicker"])
+                if any(point[1] <= 0 for point in white):
+                    raise ModelError(f"{source}: {kind} {values['w']}/{values['l']} has a thermal noise out of range")
                 if values["ispec"] <= 0 or values["n"] <= 0 or any(point[1] <= 0 for point in points):
                     raise ModelError(f"{source}: {kind} {values['w']}/{values['l']} has a value out of range")
                 where = f"{source}: {kind} {values['w']:g}/{values['l']:g}"
                 table = _gm_table(entry["table"], where)
                 va_table = _va_table(entry["va_table"], where)
-                geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, table=table,
+                geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, white_points=white, table=table,
                                            va_table=va_table, **values))
             if not geometries:
                 raise ModelError(f"{source}: {kind} has no geometries")

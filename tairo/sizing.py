@@ -284,12 +284,9 @@ def noise_densities(model, point):
         device = d[name]
         gm = values["gm_id"] * values["id"]
         ic = values["ic"]
-        # Channel noise from 2qI in weak inversion to 4kT (2/3) n gm in strong,
-        # written with the inversion coefficient so that no slope factor enters
-        gamma = 0.5 + (2 / 3 - 0.5) * ic / (1 + ic)
-        root = math.sqrt(ic)
-        white[part] += 4 * kt * gamma * values["id"] * -math.expm1(-root) / (root * model.ut)
         polarity = model.nfet if name in ("M3", "M4") else model.pfet
+        # Channel noise as the kit gives it, a multiple of 2qI
+        white[part] += polarity.white(device.geometry.l, ic) * 2 * CHARGE * values["id"]
         kf, af = polarity.flicker(device.geometry.l, ic)
         area = device.w * device.geometry.l * device.m
         flicker[part] = flicker[part] + gm ** 2 * kf / area / f ** af

@@ -62,6 +62,9 @@ class Polarity:
     def flicker(self, l, ic):
         return self.kf, self.af
 
+    def white(self, l, ic):
+        return 1.0
+
     def cgg(self, l, vgs, state):
         return 2.0e-15 if state == "saturated" else 3.0e-15
 

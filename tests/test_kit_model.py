@@ -341,7 +341,9 @@ def minimal_data():
     table = [{"ic": ic, "gm_id": gm_id, "gms_gm": gms, "vgs": vgs}
              for ic, gm_id, gms, vgs in ekv_table(vt0=0.6, ut=ut)]
     entry = {"w": 10, "l": 2, "vt0": 0.6, "n": 1.4, "n_body": 1.2, "ispec": 1e-6, "va_weak": 5,
-             "va_strong": 15, "flicker": [{"ic": 0.1, "kf": 3e-10, "af": 0.84}, {"ic": 10, "kf": 3e-10, "af": 0.84}],
+             "va_strong": 15,
+             "flicker": [{"ic": 0.1, "kf": 3e-10, "af": 0.84, "white": 1.5},
+                         {"ic": 10, "kf": 3e-10, "af": 0.84, "white": 1.3}],
              "table": table, "va_table": [{"ic": ic, "vds": vds, "va": va} for ic, vds, va in va_table()]}
     section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4}
     data = {"format": kit_model.FORMAT, "name": "tt_m40", "process": "tt", "temp_c": -40,
@@ -363,6 +365,21 @@ def test_load_reads_a_written_model(tmp_path):
     assert model.pfet.kind == "pfet"
 
 
+@pytest.mark.parametrize("weak, strong", [(1.5, 1.3), (1.3, 1.5)])
+def test_thermal_noise_interpolates_in_log_ic(tmp_path, weak, strong):
+    data = minimal_data()
+    points = first_geometry(data)["flicker"]
+    points[0]["white"], points[1]["white"] = weak, strong
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    model = kit_model.load(path)
+    assert model.nfet.white(2, 0.1) == pytest.approx(weak)
+    assert model.nfet.white(2, 10) == pytest.approx(strong)
+    assert model.nfet.white(2, 1.0) == pytest.approx(math.sqrt(weak * strong))
+    assert model.nfet.white(2, 0.001) == pytest.approx(weak)
+    assert model.nfet.white(2, 1000) == pytest.approx(strong)
+
+
 def garble(change):
     data = minimal_data()
     change(data)
@@ -382,9 +399,11 @@ def first_geometry(data):
     (lambda data: first_geometry(data)["va_table"].pop(), "full grid"),
     (lambda data: first_geometry(data)["va_table"][-1].update(vds=0.3), "full grid"),
     (lambda data: first_geometry(data)["va_table"][0].update(va=-1), "out of range"),
-    (lambda data: data.update(format=1), "extract the model again"),
+    (lambda data: data.update(format=2), "extract the model again"),
+    (lambda data: first_geometry(data)["flicker"][0].pop("white"), "white"),
+    (lambda data: first_geometry(data)["flicker"][0].update(white=0.0), "thermal noise out of range"),
 ], ids=["no table", "no va table", "one point", "falling", "gms below gm", "short grid", "repeated vds",
-        "negative va", "old format"])
+        "negative va", "old format", "no thermal noise", "zero thermal noise"])
 def test_load_of_a_model_without_its_tables_fails(tmp_path, change, message):
     path = tmp_path / "model.json"
     path.write_text(garble(change))
@@ -495,6 +514,10 @@ def test_extract_at_tt_m40(tmp_path):
     kf, af = model.nfet.flicker(20, 1.0)
     # 0.55 uV/rtHz at 1 Hz for 1000 um^2 in the plan
     assert math.sqrt(kf / 1000) == pytest.approx(0.55e-6, rel=0.15)
+    # The kit's channel noise in weak inversion, against 2qI: about 1.5 for the
+    # nfet and 0.5 for the pfet, as a .noise of single devices also gave
+    assert 1.2 < model.nfet.white(20, 0.1) < 1.8
+    assert 0.3 < model.pfet.white(20, 0.1) < 0.7
 
     # Tables of the gain-setting diode, whose slope factor the single-n fit misses by 15 % at IC 0.01
     diode = model.pfet.geometry(4, 2)

@@ -63,14 +63,19 @@ def test_ktc_against_hand_calculation():
 
 
 def test_white_noise_against_the_floor():
-    """With the flicker off, the white part sits under sqrt(2 n A kT / C), the
-    plan's floor for four devices in weak inversion."""
+    """With the flicker off and the kit's thermal noise at 2qI, the white part is
+    the shot noise of M3, M4, M6, M7, Ma and Mn on Rout, over the noise
+    bandwidth 1 / (4 Rout Ccol). It lies near the plan's floor sqrt(2 n A kT / C)."""
     model = flat_model()
     model.nfet.kf = model.pfet.kf = 0.0
     point = sizing.evaluate(model, DESIGN)
+    rout, capacitance = point.figures["rout"], point.figures["ccol"]
+    currents = sum(point.devices[name]["id"] for name in ("M3", "M4", "M6", "M7", "Ma", "Mn"))
+    hand = math.sqrt(2 * 1.602176634e-19 * currents * rout ** 2 / (4 * rout * capacitance)) * 1e6
+    assert point.noise["white"] == pytest.approx(hand, rel=0.02)
     kt = 1.380649e-23 * 300.15
-    floor = math.sqrt(2 * 1.3 * point.figures["gain"] * kt / point.figures["ccol"]) * 1e6
-    assert 0.6 * floor < point.noise["white"] < 1.05 * floor
+    floor = math.sqrt(2 * 1.3 * point.figures["gain"] * kt / capacitance) * 1e6
+    assert 0.9 * floor < point.noise["white"] < 1.2 * floor
     assert point.noise["pair_flicker"] == 0.0
 
 
