@@ -534,6 +534,11 @@ SECTIONS = [
     ("column_capacitor", "Ccol, the nfet MOS capacitor on col_out"),
 ]
 
+KEY_COMMENTS = {
+    ("bias", "vcas"): "Row line level when selected, on the gates of M5, M3c and M4c",
+    ("bias", "vkeep"): "Gate of the keepers",
+}
+
 KEY_ORDER = {
     "bias": ["vdd", "vant", "ibias_col_ua", "vcas", "vkeep"],
     "pair": ["finger_w", "finger_l", "fingers", "dummies", "pattern"],
@@ -571,6 +576,8 @@ def sizes_text(design):
         table = tables[name]
         order = KEY_ORDER.get(name, list(table))
         for key in order:
+            if (name, key) in KEY_COMMENTS:
+                lines.append(f"# {KEY_COMMENTS[(name, key)]}")
             lines.append(f"{key} = {value_text(table[key])}")
     return "\n".join(lines) + "\n"
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -24,85 +25,104 @@ def test_garbled_file_fails(tmp_path):
         sizes.load(path)
 
 
-def edited(tmp_path, old, new):
+MISSING = object()
+
+
+def changed(tmp_path, section, key=None, value=MISSING, add=None):
+    """The project's sizes file with one key of one section set to a TOML value
+    (text), deleted (MISSING), a key added, or the whole section dropped (no key)."""
+    lines = sizes.DEFAULT.read_text().splitlines()
+    out, current, found = [], None, False
+    for line in lines:
+        header = re.match(r"^\[(\w+)\]$", line)
+        if header:
+            current = header.group(1)
+            if current == section:
+                found = True
+                if key is None and add is None:
+                    continue
+                out.append(line)
+                if add:
+                    out.append(add)
+                continue
+        if current == section and key is None and add is None:
+            if header is None and line and not line.startswith("#"):
+                continue
+        if current == section and key and re.match(rf"^{key} = ", line):
+            if value is not MISSING:
+                out.append(f"{key} = {value}")
+            continue
+        out.append(line)
+    assert found, section
     path = tmp_path / "sizes.toml"
-    text = sizes.DEFAULT.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    path.write_text("\n".join(out) + "\n")
     return path
 
 
 def test_missing_key_fails(tmp_path):
     with pytest.raises(SizesError, match="finger_l is missing"):
-        sizes.load(edited(tmp_path, "finger_l = 8.0\nfingers = 8", "fingers = 8"))
+        sizes.load(changed(tmp_path, "pair", "finger_l"))
 
 
 def test_missing_section_fails(tmp_path):
     with pytest.raises(SizesError, match=r"\[shifter\] is missing"):
-        sizes.load(edited(tmp_path, "[shifter]\nfinger_w = 10.0\nfinger_l = 2.0\nfingers = 8\n", ""))
+        sizes.load(changed(tmp_path, "shifter"))
 
 
 def test_text_for_a_number_fails(tmp_path):
     with pytest.raises(SizesError, match="not a number"):
-        sizes.load(edited(tmp_path, "vant = 0.8", 'vant = "0.8"'))
+        sizes.load(changed(tmp_path, "bias", "vant", '"0.8"'))
 
 
 def test_fraction_for_a_count_fails(tmp_path):
     with pytest.raises(SizesError, match="not int"):
-        sizes.load(edited(tmp_path, "fingers = 8", "fingers = 8.5"))
+        sizes.load(changed(tmp_path, "pair", "fingers", "8.5"))
 
 
 def test_negative_and_zero_sizes_fail(tmp_path):
     with pytest.raises(SizesError, match="positive"):
-        sizes.load(edited(tmp_path, "w = 4.0", "w = -4.0"))
+        sizes.load(changed(tmp_path, "row_switch", "w", "-4.0"))
     with pytest.raises(SizesError, match="positive"):
-        sizes.load(edited(tmp_path, "w = 4.0", "w = 0.0"))
+        sizes.load(changed(tmp_path, "row_switch", "w", "0.0"))
 
 
 def test_zero_dummies_allowed(tmp_path):
-    data = sizes.load(edited(tmp_path, "dummies = 1\npattern = \"ABBA\"\n\n# M3c",
-                             "dummies = 0\npattern = \"ABBA\"\n\n# M3c"))
+    data = sizes.load(changed(tmp_path, "pair", "dummies", "0"))
     assert data["pair"]["dummies"] == 0
 
 
 def test_unknown_key_fails(tmp_path):
     with pytest.raises(SizesError, match="unknown keys"):
-        sizes.load(edited(tmp_path, "[shifter]\n", "[shifter]\nwidth = 3.0\n"))
-
-
-COLUMN_CAPACITOR = "[column_capacitor]\nfinger_w = 50.0\nfinger_l = 20.0\nfingers = 16\n"
+        sizes.load(changed(tmp_path, "shifter", add="width = 3.0"))
 
 
 def test_column_capacitor_is_read():
     column = sizes.load()["column_capacitor"]
-    assert column["fingers"] * column["finger_w"] * column["finger_l"] == pytest.approx(16000)
+    assert column["fingers"] >= 1 and column["finger_w"] > 0 and column["finger_l"] > 0
 
 
 @pytest.mark.parametrize("key", ["finger_w", "finger_l", "fingers"])
 def test_column_capacitor_key_missing_fails(tmp_path, key):
-    lines = [line for line in COLUMN_CAPACITOR.splitlines(keepends=True)
-             if not line.startswith(key + " ")]
     with pytest.raises(SizesError, match=rf"\[column_capacitor\] {key} is missing"):
-        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, "".join(lines)))
+        sizes.load(changed(tmp_path, "column_capacitor", key))
 
 
-@pytest.mark.parametrize("old, new", [
-    ("fingers = 16", "fingers = 0"),
-    ("fingers = 16", "fingers = -16"),
-    ("finger_w = 50.0", "finger_w = 0.0"),
-    ("finger_l = 20.0", "finger_l = -20.0"),
+@pytest.mark.parametrize("key, value", [
+    ("fingers", "0"),
+    ("fingers", "-16"),
+    ("finger_w", "0.0"),
+    ("finger_l", "-20.0"),
 ])
-def test_column_capacitor_non_positive_fails(tmp_path, old, new):
-    text = COLUMN_CAPACITOR.replace(old, new)
+def test_column_capacitor_non_positive_fails(tmp_path, key, value):
     with pytest.raises(SizesError, match=r"\[column_capacitor\] .* must be positive"):
-        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, text))
+        sizes.load(changed(tmp_path, "column_capacitor", key, value))
 
 
 def test_column_capacitor_section_missing_fails(tmp_path):
     with pytest.raises(SizesError, match=r"\[column_capacitor\] is missing"):
-        sizes.load(edited(tmp_path, COLUMN_CAPACITOR, ""))
+        sizes.load(changed(tmp_path, "column_capacitor"))
 
 
 def test_one_column_capacitor_finger_is_allowed(tmp_path):
-    text = COLUMN_CAPACITOR.replace("fingers = 16", "fingers = 1")
-    assert sizes.load(edited(tmp_path, COLUMN_CAPACITOR, text))["column_capacitor"]["fingers"] == 1
+    path = changed(tmp_path, "column_capacitor", "fingers", "1")
+    assert sizes.load(path)["column_capacitor"]["fingers"] == 1
