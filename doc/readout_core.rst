@@ -173,7 +173,7 @@ We ran the benches with ``signoff sim signoff/column.toml op dcgain supply level
      - 59.1 dB
      - 55.8 to 59.5 dB
    * - level_ringing (own)
-     - no figure, see below
+     - timed out, see below
      - 0.13 %
      - 0.12 to 0.14 %
    * - balance_level (own)
@@ -183,7 +183,7 @@ We ran the benches with ``signoff sim signoff/column.toml op dcgain supply level
 
 The gain, the column current and the balance level do not depend on a capacitor and are unchanged. The supply rejection at 1 kHz rises by about 7 dB and the ringing falls to a third. Both follow the capacitance on col_out, because the same schematic benches on the core before this change, with the ideal 40 pF, give 49.3 and 52.3 dB and 0.37 and 0.36 % at tt_m40 and ff_85. The pole of col_out, Rout Ccol, falls from about 1.2 kHz to 0.4 kHz, so more of what vdd puts on col_out is filtered at 1 kHz.
 
-The extracted core is now much slower to simulate. Its netlist has 55,000 resistors on vss against 5,700 before, and Ccol's row alone, extracted with the same Magic commands, gives 26,000 against 6,500 for Mc's row. The dcgain bench took 13 to 21 minutes a corner against 1.5 to 2 in the last full run. The level bench took 29 minutes at ff_85 and did not finish at tt_m40 within signoff's 30 minutes, so that row has no extracted figure there.
+The extracted core is now much slower to simulate. Its netlist has 55,000 resistors on vss against 5,700 before, and Ccol's row alone, extracted with the same Magic commands, gives 26,000 against 6,500 for Mc's row. The dcgain bench took 13 to 21 minutes a corner against 1.5 to 2 in the last full run. The level bench took 29 minutes at ff_85 and did not finish at tt_m40 within signoff's 30 minutes, so signoff has no extracted figure there. The deck that signoff wrote for tt_m40, run in ngspice by itself, took 32 minutes and printed a ringing of 0.12 %, which is not a sign-off figure.
 
 Gain setting
 ------------
