@@ -18,6 +18,10 @@ TAP_SPACE = 400
 # of fingers taller than this get tap stripes between fingers.
 TAP_STRIPE_HEIGHT = 20.0
 LATCHUP_REACH = 15000
+# Contacted pieces of the tap rings and stripes
+CONTACT_RUN = 1000
+CONTACT_PITCH = 10000
+GRID_STEP = 10
 # Over-run of a bus beyond the outer fingers, room for trunks
 BUS_OVERRUN = 1200
 
@@ -198,7 +202,8 @@ class Row:
         for x in self.stripes:
             drawing.rect(tap, x - half, y1, x + half, y2)
             drawing.rect("locali", x - half, y1, x + half, y2)
-            drawing.rect(contact, x - half + inset, self.y + 300, x + half - inset, self.device_top - 300)
+            for low, high in segments(self.y + 300, self.device_top - 300):
+                drawing.rect(contact, x - half + inset, low, x + half - inset, high)
 
     def _gate(self, drawing, finger, shape, x, origin_y):
         pad_bottom = origin_y + shape.pad_bottom
@@ -238,17 +243,34 @@ class Row:
         for sx1, sy1, sx2, sy2 in sides:
             horizontal = (sx2 - sx1) > (sy2 - sy1)
             if horizontal:
-                box = (sx1 + inset + 300, sy1 + inset, sx2 - inset - 300, sy2 - inset)
+                boxes = [(low, sy1 + inset, high, sy2 - inset)
+                         for low, high in segments(sx1 + inset + 300, sx2 - inset - 300)]
             else:
-                box = (sx1 + inset, sy1 + inset + 300, sx2 - inset, sy2 - inset - 300)
-            drawing.rect(contact, *box)
-            drawing.rect("viali", *box)
+                boxes = [(sx1 + inset, low, sx2 - inset, high)
+                         for low, high in segments(sy1 + inset + 300, sy2 - inset - 300)]
+            for box in boxes:
+                drawing.rect(contact, *box)
+                drawing.rect("viali", *box)
 
     def tap(self, drawing, x):
         """Tie the ring to a trunk at x on both rails."""
         for y in self.ring_rails():
             drawing.via1(x, y)
             drawing.via2(x, y)
+
+
+def segments(low, high):
+    """Contacted pieces of a tap from low to high: CONTACT_RUN long every
+    CONTACT_PITCH, with one at each end. A tap contacted along its whole length
+    gave the RC extraction tens of thousands of resistors on vss, which slowed
+    every bench on the extracted core tenfold."""
+    if high - low <= 2 * CONTACT_RUN:
+        return [(low, high)]
+    count = max(1, round((high - low) / CONTACT_PITCH))
+    step = (high - low - CONTACT_RUN) / count
+    starts = [low + round(step * index / GRID_STEP) * GRID_STEP for index in range(count)]
+    starts.append(high - CONTACT_RUN)
+    return [(start, start + CONTACT_RUN) for start in starts]
 
 
 def trunk(drawing, net, x, rows, reach=()):

@@ -448,10 +448,14 @@ def screen(models, design):
     for load_w, pair_l, pair_w in itertools.product(LOAD_WIDTHS, PAIR_LENGTHS, PAIR_WIDTHS):
         trial = dict(design, load_w=load_w, pair_l=pair_l, pair_w=pair_w)
         try:
-            trial["load_diode_w"] = choose_load_diode(models, trial)
-            trial["ibias_ua"] = choose_bias(models, trial)
-            # The load's early voltage moves the gain a little with the tail
-            trial["load_diode_w"] = choose_load_diode(models, trial)
+            # The load's early voltage moves the gain a little with the tail, and
+            # the diode moves the current, so the two are chosen in turn
+            for _ in range(4):
+                before = (trial["load_diode_w"], trial["ibias_ua"])
+                trial["load_diode_w"] = choose_load_diode(models, trial)
+                trial["ibias_ua"] = choose_bias(models, trial)
+                if (trial["load_diode_w"], trial["ibias_ua"]) == before:
+                    break
             points = [operating_point(m, trial) for m in models]
             if not meets(points):
                 continue

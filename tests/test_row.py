@@ -1,7 +1,7 @@
 import pytest
 
 from tairo.layout import Drawing, LayoutError
-from tairo.row import Finger, Row
+from tairo.row import CONTACT_PITCH, CONTACT_RUN, Finger, Row, segments
 
 
 def stack(nets, gate="g"):
@@ -67,3 +67,22 @@ def test_finger_out_of_reach_from_both_sides_fails():
     assert Row(tall(28.6), "vss").taps_every == 1
     with pytest.raises(LayoutError, match="out of a tap's reach"):
         Row(tall(28.7), "vss")
+
+
+# CONTACTED PIECES OF TAPS
+def test_short_tap_is_contacted_whole():
+    assert segments(0, 1500) == [(0, 1500)]
+
+
+def test_long_tap_is_contacted_at_both_ends_and_along():
+    pieces = segments(0, 100000)
+    assert pieces[0][0] == 0 and pieces[-1][1] == 100000
+    assert all(high - low == CONTACT_RUN for low, high in pieces)
+    gaps = [next_low - high for (_, high), (next_low, _) in zip(pieces, pieces[1:])]
+    assert max(gaps) <= CONTACT_PITCH
+    assert all(gap >= 0 for gap in gaps)
+
+
+def test_tap_just_over_two_runs_gets_two_pieces():
+    pieces = segments(0, 2 * CONTACT_RUN + 10)
+    assert len(pieces) == 2 and pieces[0][0] == 0 and pieces[-1][1] == 2 * CONTACT_RUN + 10
