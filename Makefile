@@ -6,7 +6,8 @@ JOBS ?= 2
 all: netlist layout
 
 # The sizing study writes build/sizing. make sizing also installs its sizes as
-# design/sizes.toml, which signoff's [[rebuilt]] holds equal to a fresh study.
+# design/sizes.toml, and the cross-check's summary is committed as
+# doc/sizing_crosscheck.rst. signoff's [[rebuilt]] holds both equal to fresh ones.
 study:
 	$(PYTHON) -m tairo.sizing --jobs $(JOBS)
 
@@ -14,7 +15,7 @@ sizing:
 	$(PYTHON) -m tairo.sizing --jobs $(JOBS) --install
 
 crosscheck: study netlist
-	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst
+	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst --summary build/sizing/crosscheck_summary.rst
 
 netlist:
 	$(PYTHON) -m tairo.build netlist
@@ -23,7 +24,7 @@ layout:
 	$(PYTHON) -m tairo.build layout --jobs $(JOBS)
 
 # Both configurations run even when the first fails
-signoff: study netlist layout
+signoff: crosscheck layout
 	status=0; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \

@@ -163,3 +163,11 @@ def test_unmet_noise_keeps_the_quietest():
     design, points, met, steps = sizing.size(models)
     assert not met
     assert points[0].noise["total"] > sizing.NOISE_MOST_UVRMS
+
+
+def test_kit_not_on_this_machine_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(SystemExit) as stop:
+        sizing.main(["--out", str(tmp_path), "--jobs", "1"])
+    assert "nokit" in str(stop.value)
+    assert not (tmp_path / "sizes.toml").exists()
