@@ -3,7 +3,9 @@ ringing of the level loop after a kick on col_n
 * largest swing below the starting level after the pulse, over the peak.
 * In the schematic study 60 degrees of phase margin gave 6 to 7 %, 48 degrees
 * gave 23 % and 37 degrees gave 34 to 38 %. The column capacitor Ccol on
-* col_out is drawn in the core.
+* col_out is drawn in the core. A largest step of 50 ns read the ringing within
+* 0.002 points of a 10 ns step at three corners of the schematic, in a third of
+* the time.
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/pixel_pair.spice
 Vdd vdd 0 {vdd}
@@ -49,7 +51,7 @@ Xidle30 col_out col_n tail pix ref vss vkeep vss pixel_pair
 Xidle31 col_out col_n tail pix ref vss vkeep vss pixel_pair
 Ikick 0 col_n pulse(0 100n 20u 10n 10n 1u 1)
 .control
-tran 10n 60u 0 10n
+tran 10n 60u 0 50n
 meas tran base find v(col_n) at=19u
 let deviation = v(col_n) - base
 meas tran peak max deviation from=20u to=60u

@@ -10,9 +10,9 @@ The pair M3/M4 compares pix with ref and steers the tail current between the two
 
 M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor Mc on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n.
 
-The column capacitor Ccol (the device Mcol) is an nfet MOS capacitor with its gate on col_out and its source, drain and body on vss. It band-limits col_out and so sets the white noise and the row settling time. col_out stays above 0.95 V, so its channel is inverted over the whole window and its capacitance moves by only 4 % across it. Its 16 fingers of 50/20 (16,000 um2) are provisional until the sizing study sets Ccol near 130 pF.
+The column capacitor Ccol (the device Mcol) is an nfet MOS capacitor with its gate on col_out and its source, drain and body on vss. It band-limits col_out and so sets the white noise and the row settling time. col_out stays above 0.95 V, so its channel is inverted over the whole window and its capacitance moves by only 4 % across it. The sizing study (doc/sizing.rst) sets it at 14 fingers of 50/20, 107 to 110 pF, against the frame rate.
 
-With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 18 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current over UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and n, and not the temperature. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
+With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 22 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current times n over n UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and the body factor, and not the temperature. The level loop doubles the conductance that col_out sees, because it hands the share of col_n to col_out through the tail. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - Size (um)
      - Function
    * - M3, M4
-     - 8 fingers of 50/8 a side, one dummy at each end, ABBA
+     - 8 fingers of 95/20 a side, one dummy at each end, ABBA
      - Readout pair, gates on pix and ref
    * - M3c, M4c
      - 10/1
@@ -36,10 +36,10 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - 10/8
      - Tail, driven by the level loop
    * - M6, M7
-     - 2 fingers of 20/20 each, ABBA with a dummy at each end
+     - 2 fingers of 80/20 each, ABBA with a dummy at each end
      - Load current sources on col_n and col_out
    * - Mp
-     - 8/20
+     - 30/20
      - Diode that M6 and M7 mirror, fed by Mq
    * - M8
      - 8 fingers of 10/2
@@ -51,8 +51,8 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - 8 fingers of 30/10
      - MOS capacitor on col_n, about 20 pF
    * - Mcol
-     - 16 fingers of 50/20
-     - Column capacitor Ccol on col_out, 122 to 124 pF at 1.2 V
+     - 14 fingers of 50/20
+     - Column capacitor Ccol on col_out, 107 to 110 pF at col_n
    * - Ma, Mn
      - 4/2
      - pfet diodes from col_out and col_n into gs
@@ -62,7 +62,7 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
 
 The biases are in the same file. The row line sits at vcas (1.1 V) when selected and at vss otherwise, and vkeep is 0.65 V.
 
-The sizes live in design/sizes.toml, which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
+The sizes live in design/sizes.toml, which the sizing study writes (doc/sizing.rst) and which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
 The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so Ccol's fingers of L = 20 um get a stripe on both sides. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
 
@@ -95,7 +95,7 @@ Ports
      - Row select, active high
    * - ibias_col
      - bias
-     - 1.5 uA into the column mirror's diode
+     - 1.75 uA into the column mirror's diode
    * - col_n
      - analog
      - Balance node, held by the level loop

@@ -56,7 +56,10 @@ FIXED = {
     "shifter": {"finger_w": 10.0, "finger_l": 2.0, "fingers": 8},
     "load": {"finger_l": 20.0, "fingers": 2, "dummies": 1, "pattern": "ABBA"},
     "gain_setting": {"diode_w": 4.0, "diode_l": 2.0, "sink_fingers": 16},
-    "compensation": {"finger_w": 30.0, "finger_l": 10.0, "fingers": 8},
+    # The level bench sets this, not the model: with the pair of 15,200 um2 a device
+    # the tail pole falls, and 8 fingers rang by 41 %, 16 by 10.5 % and 24 by 1.7
+    # to 1.8 % at schematic level (signoff sim level --schematic)
+    "compensation": {"finger_w": 30.0, "finger_l": 10.0, "fingers": 24},
     "column_capacitor": {"finger_w": 50.0, "finger_l": 20.0},
 }
 
