@@ -326,26 +326,23 @@ class Polarity:
                 return geometry
         raise ModelError(f"{self.kind} {w}/{l} was not extracted")
 
-    def flicker(self, l, ic):
-        """(kf, af) of the extracted L nearest to l in log L, taking the widest device at that
-        L (a tie in log L goes to the longer L), interpolated in log IC."""
+    def _nearest(self, l, points, what):
+        """The extracted geometry nearest to l in log L that has the points, the
+        widest at that L; a tie in log L goes to the longer L."""
         if not l > 0:
             raise ModelError(f"L {l} must be positive")
-        candidates = [geometry for geometry in self.geometries if geometry.flicker_points]
+        candidates = [geometry for geometry in self.geometries if getattr(geometry, points)]
         if not candidates:
-            raise ModelError(f"{self.kind} has no flicker data")
-        chosen = min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
-        return _interpolate_log_ic(chosen.flicker_points, ic)
+            raise ModelError(f"{self.kind} has no {what} data")
+        return min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
+
+    def flicker(self, l, ic):
+        """(kf, af) of the nearest extracted geometry, interpolated in log IC."""
+        return _interpolate_log_ic(self._nearest(l, "flicker_points", "flicker").flicker_points, ic)
 
     def white(self, l, ic):
         """Channel thermal noise over 2qI, of the same geometry that flicker() takes."""
-        if not l > 0:
-            raise ModelError(f"L {l} must be positive")
-        candidates = [geometry for geometry in self.geometries if geometry.white_points]
-        if not candidates:
-            raise ModelError(f"{self.kind} has no thermal noise data")
-        chosen = min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
-        return _interpolate_log_ic(chosen.white_points, ic)[0]
+        return _interpolate_log_ic(self._nearest(l, "white_points", "thermal noise").white_points, ic)[0]
 
     def cgg(self, l, vgs, state):
         """Gate capacitance per um^2 of a W = 50 pair candidate, source 0.25 V above the bulk."""

@@ -400,48 +400,42 @@ def gains(models, design):
     return [operating_point(m, design).figures["gain_db"] for m in models]
 
 
-def choose_load_diode(models, design):
-    """The widest load diode, so the least gain, that keeps the target at every
-    corner. The gain falls as the diode widens, so the grid is bisected."""
-    def enough(index):
-        found = gains(models, dict(design, load_diode_w=LOAD_DIODE_WIDTHS[index]))
-        return min(found) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
-
-    low, high = 0, len(LOAD_DIODE_WIDTHS) - 1
-    if not enough(low):
-        raise SizingError("no load diode width gives the target gain")
-    if enough(high):
-        return LOAD_DIODE_WIDTHS[high]
+def last_passing(grid, passes, what):
+    """The last value of a grid that passes, where passing holds up to a point
+    and then fails, found by bisection."""
+    low, high = 0, len(grid) - 1
+    if not passes(grid[low]):
+        raise SizingError(f"no {what}")
+    if passes(grid[high]):
+        return grid[high]
     while high - low > 1:
         middle = (low + high) // 2
-        if enough(middle):
+        if passes(grid[middle]):
             low = middle
         else:
             high = middle
-    return LOAD_DIODE_WIDTHS[low]
+    return grid[low]
+
+
+def choose_load_diode(models, design):
+    """The widest load diode, so the least gain, that keeps the target at every
+    corner. The gain falls as the diode widens."""
+    def enough(width):
+        found = gains(models, dict(design, load_diode_w=width))
+        return min(found) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
+
+    return last_passing(LOAD_DIODE_WIDTHS, enough, "load diode width gives the target gain")
 
 
 def choose_bias(models, design):
     """The largest bias current, so the shortest row time, that keeps the column
-    current 10 % under its limit at every corner. The current rises with the
-    bias, so the grid is bisected."""
-    def within(index):
-        trial = dict(design, ibias_ua=BIAS_CURRENTS_UA[index])
+    current 10 % under its limit at every corner. The current rises with the bias."""
+    def within(current):
+        trial = dict(design, ibias_ua=current)
         found = [operating_point(m, trial).figures["column_current"] for m in models]
         return max(found) <= COLUMN_CURRENT_MOST_UA * 1e-6
 
-    low, high = 0, len(BIAS_CURRENTS_UA) - 1
-    if not within(low):
-        raise SizingError("no bias current keeps the column current margin")
-    if within(high):
-        return BIAS_CURRENTS_UA[high]
-    while high - low > 1:
-        middle = (low + high) // 2
-        if within(middle):
-            low = middle
-        else:
-            high = middle
-    return BIAS_CURRENTS_UA[low]
+    return last_passing(BIAS_CURRENTS_UA, within, "bias current keeps the column current margin")
 
 
 def screen(models, design):
