@@ -48,8 +48,8 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - 5, 1 and 1 fingers of 2/4
      - Column mirror, its diode on ibias_col, the sinks of Mp and M8
    * - Mc
-     - 8 fingers of 30/10
-     - MOS capacitor on col_n, about 20 pF
+     - 24 fingers of 30/10
+     - MOS capacitor on col_n, about 60 pF
    * - Mcol
      - 14 fingers of 50/20
      - Column capacitor Ccol on col_out, 107 to 110 pF at col_n
@@ -64,9 +64,9 @@ The biases are in the same file. The row line sits at vcas (1.1 V) when selected
 
 The sizes live in design/sizes.toml, which the sizing study writes (doc/sizing.rst) and which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
-The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so Ccol's fingers of L = 20 um get a stripe on both sides. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so fingers of L = 20 um (Ccol, the pair and the load) get a stripe on both sides. Rings and stripes are contacted in pieces of 1 um every 10 um, which keeps the extracted netlist small. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
 
-- Ccol's row is 353 um wide, about twice the others, and sets the cell's width. Shared with Mc, the row would be 94 um wider, which costs more area (82,000 against 78,000 um2) than the ring and gap of a row of its own.
+- The cell is 402 by 325 um at the study's sizes. Ccol has a row of its own, because a row shared with Mc would be wider than the cell and cost more area than a ring and a gap.
 - The bias row holds Mg and the column mirror in one array of 2/4 fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
 - Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
 - The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
@@ -112,7 +112,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, as run by ``.ci/run``. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core.
+The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
 
 .. list-table::
    :header-rows: 1
@@ -123,67 +123,32 @@ The figures are from ``signoff run signoff/column.toml`` on the RC-extracted lay
      - Greatest
    * - readout_gain
      - at least 40 dB
-     - 41.79 dB (ff_85)
-     - 42.76 dB (ff_m40)
+     - 41.66 dB (ss_85)
+     - 42.36 dB (ff_m40)
    * - column_current
      - at most 5 uA
-     - 3.31 uA (ff_m40)
-     - 3.47 uA (ss_85)
+     - 4.17 uA (ss_m40)
+     - 4.39 uA (ff_85)
    * - core_supply_rejection (own)
      - at least 40 dB at 1 kHz
-     - 48.7 dB (ss_m40)
-     - 51.9 dB (ff_85)
+     - 47.1 dB (ss_m40)
+     - 49.3 dB (ff_85)
    * - level_ringing (own)
      - at most 8 %
-     - 0.34 % (tt_85)
-     - 0.37 % (tt_m40)
+     - 1.70 % (tt_m40)
+     - 1.84 % (ss_85)
    * - balance_level (own)
      - 1.0 to 1.4 V
-     - 1.08 V (ff_85)
-     - 1.36 V (ss_m40)
+     - 1.12 V (ff_85)
+     - 1.38 V (ss_m40)
 
-The gain lies inside the design target of 41 to 43 dB at every corner. It is lowest at 85 C and highest at -40 C, a spread of 0.96 dB. Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to 3.0 to 4.6 dB, and leaving a quarter of the MOS capacitor makes the loop ring by 46 to 53 %.
+The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C. The column current keeps the sizing study's 10 % margin. Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to -0.5 to 1.0 dB, and leaving six of the 24 fingers of the MOS capacitor makes the loop ring by 60 to 61 %.
 
-At schematic level the level loop has 72.35 to 72.74 degrees of phase margin and a unity-gain frequency of 118 to 150 kHz with all 32 rows attached. The 31 idle rows cost 0.15 to 0.40 degrees, all of it from their keepers. These figures are from ``python3 study/level_loop/run.py`` (study/level_loop, REPORT.md there).
+Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
 
-With the drawn column capacitor
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The level loop's phase margin of 72 degrees (``python3 study/level_loop/run.py``, study/level_loop) was measured with the first-cut pair of 3,200 um2 a device and 8 compensation fingers. With the sized pair the tail's pole is lower, and the compensation capacitor has 24 fingers so that the loop rings by under 2 %. The loop gain was not probed again at these sizes.
 
-The table above was taken with an ideal 40 pF on col_out in the supply and level benches, before Ccol was drawn in the core, and it stands until the next full run. The benches now put nothing on col_out. Ccol is 122.2 to 124.1 pF at col_out = 1.2 V over the six corners, and 119.2 to 125.3 pF over the window from 0.95 to 1.45 V, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance``, output in study/column_capacitor/results.txt).
-
-We ran the benches with ``signoff sim signoff/column.toml op dcgain supply level --corner tt_m40,ff_85`` on the RC-extracted layout, and at all six corners with ``--schematic``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Extracted, tt_m40
-     - Extracted, ff_85
-     - Schematic, six corners
-   * - readout_gain
-     - 42.74 dB
-     - 41.79 dB
-     - 41.81 to 42.77 dB
-   * - column_current
-     - 3.31 uA
-     - 3.46 uA
-     - 3.32 to 3.47 uA
-   * - core_supply_rejection (own)
-     - 55.6 dB
-     - 59.1 dB
-     - 55.8 to 59.5 dB
-   * - level_ringing (own)
-     - timed out, see below
-     - 0.13 %
-     - 0.12 to 0.14 %
-   * - balance_level (own)
-     - 1.32 V
-     - 1.08 V
-     - 1.08 to 1.36 V
-
-The gain, the column current and the balance level do not depend on a capacitor and are unchanged. The supply rejection at 1 kHz rises by about 7 dB and the ringing falls to a third. Both follow the capacitance on col_out, because the same schematic benches on the core before this change, with the ideal 40 pF, give 49.3 and 52.3 dB and 0.37 and 0.36 % at tt_m40 and ff_85. The pole of col_out, Rout Ccol, falls from about 1.2 kHz to 0.4 kHz, so more of what vdd puts on col_out is filtered at 1 kHz.
-
-The extracted core is now much slower to simulate. Its netlist has 55,000 resistors on vss against 5,700 before, and Ccol's row alone, extracted with the same Magic commands, gives 26,000 against 6,500 for Mc's row. The dcgain bench took 13 to 21 minutes a corner against 1.5 to 2 in the last full run. The level bench took 29 minutes at ff_85 and did not finish at tt_m40 within signoff's 30 minutes, so signoff has no extracted figure there. The deck that signoff wrote for tt_m40, run in ngspice by itself, took 32 minutes and printed a ringing of 0.12 %, which is not a sign-off figure.
+The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/row.py, segments()), which leaves about 11,600 resistors. The whole spec check of the six corners then took 7 minutes on eight cores.
 
 Gain setting
 ------------

@@ -6,7 +6,7 @@ The sizing study sets the readout core's pair, load, tail and column capacitor f
 Design
 ------
 
-The study keeps the circuit of doc/readout_core.rst and the devices that earlier work settled (cascodes, keeper, M5, mirror unit, tail, M8, the gain-setting diodes and sink stack, the compensation capacitor, vcas and vkeep). It sizes the rest.
+The study keeps the circuit of doc/readout_core.rst and the devices that earlier work settled (cascodes, keeper, M5, mirror unit, tail, M8, the gain-setting diodes and sink stack, vcas and vkeep). It sizes the rest. The compensation capacitor Mc on col_n is set by the level bench, not by the model. With the larger pair the tail's pole fell, and 8 fingers of 30/10 rang by 41 % after a kick, 16 by 10.5 % and 24 by 1.7 to 1.8 % (``signoff sim signoff/column.toml level --schematic`` at tt_m40, ss_m40 and ff_85), so Mc has 24 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -259,18 +259,18 @@ We compared the model with a .noise of the schematic core (tairo/crosscheck.py, 
      - M6 with M7, .noise
    * - tt 27 C
      - 183.5 uVrms
-     - 190.9 uVrms
-     - 144.9 and 144.6 uVrms
-     - 107.3 uVrms
+     - 193.5 uVrms
+     - 144.9 and 144.5 uVrms
+     - 107.4 uVrms
    * - ff_85
      - 189.1 uVrms
-     - 197.9 uVrms
-     - 150.3 and 149.5 uVrms
+     - 200.8 uVrms
+     - 150.3 and 149.4 uVrms
      - 111.4 uVrms
 
-The model reads 4 to 5 % low. A first version of the model took the channel noise as 2qI and read 10 % low, which the comparison caught.
+The model reads 5 to 6 % low. The pair's part agrees within 1 %. The rest is noise of the tail, M8 and the mirror above the level loop's bandwidth, which the model takes as cancelled. It grew when the compensation capacitor went from 8 to 24 fingers (see below), which lowered the loop's bandwidth: with 8 fingers the .noise read 197.9 uVrms at ff_85 and the density at 10 kHz was 16 % lower. A first version of the model took the channel noise as 2qI and read 10 % low, which the comparison caught.
 
-The noise row is not shown met. The model puts the core at 189.1 uVrms at its worst corner, just inside its 190 uVrms target, but the .noise of the schematic reads 197.9 uVrms at col_out, which leaves 35 uVrms for the buffer and the mux. This is recorded as the first of the three attempts. The quietest candidate of the search, 8 fingers of 100/20 a side with the same load and Ccol, reads 188.1 uVrms in the model, so more pair area no longer helps. The white floor sets the rest, and it falls only with more Ccol, which lowers the frame rate under 15 per second, or with less gain.
+The noise row is not met. The model puts the core at 189.1 uVrms at its worst corner, just inside its 190 uVrms target, but the .noise of the schematic reads 200.8 uVrms at col_out before the buffer adds its own. This is recorded as the first of the three attempts. The quietest candidate of the search, 8 fingers of 100/20 a side with the same load and Ccol, reads 188.1 uVrms in the model, so more pair area no longer helps. The white floor sets the rest, and it falls only with more Ccol, which lowers the frame rate under 15 per second, or with less gain.
 
 Offset
 ------
@@ -428,7 +428,7 @@ All 331 rows pass. The table below gives each quantity's worst error over the se
 Known limits
 ------------
 
-- The model's noise reads 4 to 5 % under the .noise, and the noise row waits for the buffer's own bench.
+- The model's noise reads 5 to 6 % under the .noise, because it takes the level loop as cancelling the tail's noise at every frequency. The noise row waits for the buffer's own bench.
 - M1 and M1r enter as 3 kOhm resistors. The pixel cell will set Rch.
 - abeta is a residual. The kit's mismatch is a threshold shift alone, so the load's offset is its threshold mismatch times gm/Id.
 - The study decks under study/ that include the live netlist and add their own 40 pF (study/row_change and study/level_loop) would now count Ccol twice. Their recorded results are of the earlier core and were not run again.

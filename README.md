@@ -53,13 +53,13 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| readout_gain | at least 40 dB | 41.79 dB | 42.76 dB |
-| column_current | at most 5 uA | 3.31 uA | 3.47 uA |
-| core_supply_rejection (own) | at least 40 dB at 1 kHz | 48.7 dB | 51.9 dB |
-| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 0.34 % | 0.37 % |
-| balance_level (own) | 1.0 to 1.4 V | 1.08 V | 1.36 V |
-| pair_large_offset_sigma (own) | at most 0.15 mV | 0.074 mV | 0.074 mV |
-| pair_large_gm_id (own) | at least 20 /V | 21.6 /V | 31.3 /V |
+| readout_gain | at least 40 dB | 41.66 dB | 42.36 dB |
+| column_current | at most 5 uA | 4.17 uA | 4.39 uA |
+| core_supply_rejection (own) | at least 40 dB at 1 kHz | 47.1 dB | 49.3 dB |
+| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.70 % | 1.84 % |
+| balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
+| pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
+| pair_large_gm_id (own) | at least 20 /V | 21.4 /V | 30.8 /V |
 
 The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
 
