@@ -425,6 +425,13 @@ All 331 rows pass. The table below gives each quantity's worst error over the se
 
 .. include:: sizing_crosscheck.rst
 
+The core at these sizes
+-----------------------
+
+The readout core was rebuilt from the generated sizes, with Ccol drawn, and ``signoff run signoff/column.toml`` passes drc, lvs and pex and meets every row of the core after RC extraction at the six corners (doc/readout_core.rst, Results). The extracted gain is 41.66 to 42.36 dB against the model's 41.24 to 42.26 dB, and the column current 4.17 to 4.39 uA against 4.28 to 4.49 uA. Both faults are caught.
+
+The pair primitive at the core's size (pair_large in signoff/primitives.toml) gives an offset sigma of 38.5 uV over 40 mismatch samples of its extracted layout at tt_m40, against the model's 35.5 uV for the pair alone.
+
 Known limits
 ------------
 
