@@ -268,7 +268,7 @@ We compared the model with a .noise of the schematic core (tairo/crosscheck.py, 
      - 150.3 and 149.4 uVrms
      - 111.4 uVrms
 
-The model reads 5 to 6 % low. The pair's part agrees within 1 %. The rest is noise of the tail, M8 and the mirror above the level loop's bandwidth, which the model takes as cancelled. It grew when the compensation capacitor went from 8 to 24 fingers (see below), which lowered the loop's bandwidth: with 8 fingers the .noise read 197.9 uVrms at ff_85 and the density at 10 kHz was 16 % lower. A first version of the model took the channel noise as 2qI and read 10 % low, which the comparison caught.
+The model reads 5 to 6 % low. The pair's part agrees within 1 %. The rest of the .noise, about 66 uVrms at ff_85, comes from devices that the model takes as cancelled by the level loop (the tail, M8, the mirror and the sink). It grew when the compensation capacitor went from 8 to 24 fingers (see Design), which lowers the loop's bandwidth. With 8 fingers the .noise read 197.9 uVrms at ff_85 and its density at 10 kHz was 16 % lower. This points to those devices above the loop's bandwidth, but the .noise run's parts were not split further. A first version of the model took the channel noise as 2qI and read 10 % low, which the comparison caught.
 
 The noise row is not met. The model puts the core at 189.1 uVrms at its worst corner, just inside its 190 uVrms target, but the .noise of the schematic reads 200.8 uVrms at col_out before the buffer adds its own. This is recorded as the first of the three attempts. The quietest candidate of the search, 8 fingers of 100/20 a side with the same load and Ccol, reads 188.1 uVrms in the model, so more pair area no longer helps. The white floor sets the rest, and it falls only with more Ccol, which lowers the frame rate under 15 per second, or with less gain.
 
