@@ -55,7 +55,7 @@ tairo/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the par
    * - gm/Id, Vgs, (gm + gmbs + gds)/gm
      - Measured at IC 0.01 to 10 in seven steps, each device at 0.6 V of drain with its gate from a diode of the same geometry. The single-n EKV fit misses the pfet's slope factor, which runs from 1.5 to 2.4, by up to 17 %, so the study uses these tables
    * - Early voltage
-     - Id/gds at IC 0.1, 1 and 10 and |Vds| of 0.3, 0.45, 0.6 and 0.9 V
+     - Id/gds at IC 0.1, 1 and 10 and at a drain-source voltage of 0.3, 0.45, 0.6 and 0.9 V in magnitude
    * - Flicker kf, af
      - The device's own flicker part of a .noise, referred to the gate, at 1 Hz and 100 Hz, at IC 0.1 and 10
    * - Channel noise
