@@ -1,10 +1,7 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import corners as corners_module, wrdata
+from . import corners as corners_module, ngspice, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
@@ -69,9 +66,6 @@ SUPPLY_SHARE = 0.01
 SUPPLY_FLOOR = 1e-9
 
 RUN_TIMEOUT = 600
-# The init lines that signoff gives its sky130 benches
-SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-              "set ngbehavior=hsa"]
 
 
 class CrosscheckError(ValueError):
@@ -248,25 +242,11 @@ def noise_deck(corner, setting, netlist, ports):
 # RUNS
 def run_deck(run_dir, name, deck, temp):
     """Runs one deck in its folder and returns its log."""
-    if shutil.which("ngspice") is None:
-        raise CrosscheckError("ngspice is not on PATH")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    log_path = run_dir / f"{name}.log"
-    log_path.unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    (run_dir / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=environment,
-                                capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CrosscheckError(f"{run_dir / name}.sp: ngspice ran past {RUN_TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise CrosscheckError(f"{run_dir / name}.sp: ngspice exited {result.returncode}; see {log_path}")
-    check_log(log, temp, log_path)
+        log = ngspice.run(run_dir, deck, name=name, timeout=RUN_TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise CrosscheckError(str(error)) from None
+    check_log(log, temp, Path(run_dir) / f"{name}.log")
     return log
 
 

@@ -1,11 +1,11 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import ngspice
 from .corners import CornerError, corners, deck_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,17 +76,11 @@ def read(output):
 
 
 def simulate(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^error|could not find a valid modelname", log,
-                                           re.M | re.I):
-        raise CapacitanceError(f"ngspice failed in {folder}; see run.log there")
-    return read(result.stdout)
+    try:
+        log = ngspice.run(folder, text, timeout=300)
+    except ngspice.NgspiceError as error:
+        raise CapacitanceError(f"ngspice failed: {error}") from None
+    return read(log)
 
 
 def spread(values):

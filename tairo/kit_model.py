@@ -3,7 +3,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from tairo import corners as corner_table
-from tairo import wrdata
+from tairo import ngspice, wrdata
 
 BOLTZMANN_EV = 8.617333262e-5
 CHARGE = 1.602176634e-19
@@ -385,9 +384,6 @@ def thermal_voltage(temp_c):
 
 
 # NGSPICE RUNS
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-FAILURE = re.compile(r"^\s*(error|fatal)|could not find a valid modelname|simulation interrupted",
-                     re.IGNORECASE)
 
 
 def _tag(kind, index):
@@ -560,25 +556,10 @@ def _printed(expression):
 
 def run_ngspice(folder, deck, outputs):
     """Runs one deck in folder with one thread. Stale outputs are removed first."""
-    if shutil.which("ngspice") is None:
-        raise ModelError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice did not finish in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {result.returncode}"
-        raise ModelError(f"ngspice failed in {folder}: {reason} (see ngspice.log there)")
+        ngspice.run(folder, deck, outputs=outputs, timeout=RUN_TIMEOUT_S)
+    except ngspice.NgspiceError as error:
+        raise ModelError(f"ngspice failed: {error}") from None
 
 
 def read_table(path, vectors):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tairo import crosscheck, sizes
+from tairo import crosscheck, ngspice, sizes
 from tairo.crosscheck import CrosscheckError, TOLERANCES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -330,7 +330,7 @@ def test_corner_sets_the_supply_and_temperature():
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(crosscheck.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(CrosscheckError, match="ngspice is not on PATH"):
         crosscheck.run_deck(tmp_path, "op", "title\n.end\n", -40.0)
 
