@@ -9,8 +9,7 @@ class CornerError(ValueError):
     pass
 
 
-def corners(path=LIMITS):
-    """The specification's corners, name to (process, temperature), in its order."""
+def _entries(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -18,15 +17,34 @@ def corners(path=LIMITS):
         raise CornerError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("corner", [])
+    if not entries:
+        raise CornerError(f"{path}: no corners")
+    return entries
+
+
+def corners(path=LIMITS):
+    """The specification's corners, name to (process, temperature), in its order."""
     found = {}
-    for entry in data.get("corner", []):
+    for entry in _entries(path):
         try:
             found[entry["name"]] = (entry["process"], entry["temp"])
         except KeyError as error:
             raise CornerError(f"{path}: a corner has no {error.args[0]}") from None
-    if not found:
-        raise CornerError(f"{path}: no corners")
     return found
+
+
+def supply(name, path=LIMITS):
+    """The supply of a corner of the specification, or of the room-temperature point."""
+    if name in ROOM:
+        return ROOM_VDD
+    for entry in _entries(path):
+        if entry.get("name") == name:
+            value = entry.get("vdd")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise CornerError(f"{path}: corner {name} has no positive vdd")
+            return float(value)
+    raise CornerError(f"{path}: no corner {name}")
 
 
 # The plan's room-temperature point, beside the specification's corners, where

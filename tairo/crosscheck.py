@@ -3,7 +3,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
@@ -87,22 +86,10 @@ def corner_setting(corner, limits=corners_module.LIMITS):
             raise CrosscheckError(f"{corner} is not a corner of {limits}; known are {list(found)}")
         process, temp = found[corner]
         lines = corners_module.deck_lines(process, temp)
+        vdd = corners_module.supply(corner, limits)
     except corners_module.CornerError as error:
         raise CrosscheckError(str(error)) from None
-    return Setting(lines + f".param vdd={supply(corner, limits):g}\n", float(temp))
-
-
-def supply(corner, limits=corners_module.LIMITS):
-    if corner in corners_module.ROOM:
-        return corners_module.ROOM_VDD
-    data = tomllib.loads(Path(limits).read_text())
-    for entry in data.get("corner", []):
-        if entry.get("name") == corner:
-            value = entry.get("vdd")
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise CrosscheckError(f"{limits}: corner {corner} has no positive vdd")
-            return float(value)
-    raise CrosscheckError(f"{limits}: no corner {corner}")
+    return Setting(lines + f".param vdd={vdd:g}\n", float(temp))
 
 
 class Device(NamedTuple):

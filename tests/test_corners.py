@@ -1,6 +1,6 @@
 import pytest
 
-from tairo.corners import CornerError, corners, deck_lines, model_library, study_corners
+from tairo.corners import CornerError, corners, deck_lines, model_library, study_corners, supply
 
 
 def test_reads_the_six_corners_of_the_specification():
@@ -40,3 +40,20 @@ def test_room_point_joins_the_specification_corners():
     found = study_corners()
     assert found["tt_27"] == ("tt", 27)
     assert set(corners()) < set(found)
+
+
+def test_supply_of_a_corner_and_of_the_room_point():
+    assert supply("ss_m40") == 1.8
+    assert supply("tt_27") == 1.8
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('[[corner]]\nname = "tt_m40"\nprocess = "tt"\ntemp = -40\n', "no positive vdd"),
+    ('[[corner]]\nname = "tt_m40"\nprocess = "tt"\ntemp = -40\nvdd = 0\n', "no positive vdd"),
+    ('[[corner]]\nname = "ff_85"\nprocess = "ff"\ntemp = 85\nvdd = 1.8\n', "no corner tt_m40"),
+])
+def test_supply_missing_or_garbled_fails(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=reason):
+        supply("tt_m40", path)
