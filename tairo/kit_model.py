@@ -120,6 +120,7 @@ class Geometry:
     va_weak: float
     va_strong: float
     ut: float
+    # (ic, kf, af) and (ic, channel noise over 2qI)
     flicker_points: tuple = ()
     white_points: tuple = ()
     # (ic, gm_id, gms_gm, vgs) of the saturated device, rising in ic
@@ -288,24 +289,22 @@ def vg_at_current(vg, current, target):
 
 
 # FLICKER
-def _interpolate_log_ic(points, ic):
-    """(kf, af) at ic from points ((ic, kf, af), ...): log kf and af linear in log IC,
-    held at the end values outside the extracted range."""
+def _around(points, ic):
+    """The points (ic, ...) on each side of ic and the share of the way from the
+    lower to the upper in log IC, held at 0 or 1 outside them."""
     points = sorted(points)
     if not points:
-        raise ModelError("no flicker points")
+        raise ModelError("no noise points")
     if not ic > 0:
         raise ModelError(f"IC {ic} must be positive")
-    if ic <= points[0][0]:
-        return points[0][1], points[0][2]
-    if ic >= points[-1][0]:
-        return points[-1][1], points[-1][2]
-    for (low_ic, low_kf, low_af), (high_ic, high_kf, high_af) in zip(points, points[1:]):
-        if low_ic <= ic <= high_ic:
-            share = math.log(ic / low_ic) / math.log(high_ic / low_ic)
-            kf = math.exp(math.log(low_kf) + share * (math.log(high_kf) - math.log(low_kf)))
-            return kf, low_af + share * (high_af - low_af)
-    raise ModelError(f"IC {ic} not bracketed")
+    if len(points) == 1:
+        return points[0], points[0], 0.0
+    index, share = _bracket([math.log(point[0]) for point in points], math.log(ic))
+    return points[index], points[index + 1], share
+
+
+def _log_between(low, high, share):
+    return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
 
 
 # POLARITY AND CORNER
@@ -336,12 +335,15 @@ class Polarity:
         return min(candidates, key=lambda geometry: (abs(math.log(geometry.l / l)), -geometry.l, -geometry.w))
 
     def flicker(self, l, ic):
-        """(kf, af) of the nearest extracted geometry, interpolated in log IC."""
-        return _interpolate_log_ic(self._nearest(l, "flicker_points", "flicker").flicker_points, ic)
+        """(kf, af) of the nearest extracted geometry, log kf and af linear in log IC."""
+        low, high, share = _around(self._nearest(l, "flicker_points", "flicker").flicker_points, ic)
+        return _log_between(low[1], high[1], share), low[2] + share * (high[2] - low[2])
 
     def white(self, l, ic):
-        """Channel thermal noise over 2qI, of the same geometry that flicker() takes."""
-        return _interpolate_log_ic(self._nearest(l, "white_points", "thermal noise").white_points, ic)[0]
+        """Channel thermal noise over 2qI of the geometry that flicker() takes, its log
+        linear in log IC."""
+        low, high, share = _around(self._nearest(l, "white_points", "thermal noise").white_points, ic)
+        return _log_between(low[1], high[1], share)
 
     def cgg(self, l, vgs, state):
         """Gate capacitance per um^2 of a W = 50 pair candidate, source 0.25 V above the bulk."""
@@ -904,7 +906,7 @@ def from_data(data, source="model data"):
                           for key in ("w", "l", "vt0", "n", "n_body", "ispec", "va_weak", "va_strong")}
                 points = tuple((_number(point["ic"], "flicker ic"), _number(point["kf"], "kf"),
                                 _number(point["af"], "af")) for point in entry["flicker"])
-                white = tuple((_number(point["ic"], "flicker ic"), _number(point["white"], "white"), 0.0)
+                white = tuple((_number(point["ic"], "flicker ic"), _number(point["white"], "white"))
                               for point in entry["flicker"])
                 if any(point[1] <= 0 for point in white):
                     raise ModelError(f"{source}: {kind} {values['w']}/{values['l']} has a thermal noise out of range")
