@@ -14,6 +14,7 @@ from . import corners as corners_module, ngspice, wrdata
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
 RUNS = ROOT / "build" / "crosscheck"
+BENCHES = ROOT / "benches"
 CORE = "readout_core"
 
 # Device to its instance in build/netlist/readout_core.spice
@@ -142,19 +143,6 @@ def _joined(text):
     return lines
 
 
-def core_instance(ports):
-    """The core's instance line, each port on the bench net of the same name as
-    in benches/op.sp, so a new inner part such as Ccol needs no change here."""
-    known = {"vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out", "vkeep", "tail"}
-    unknown = [port for port in ports if port not in known]
-    if unknown:
-        raise CrosscheckError(f"{CORE} has ports the bench does not drive: {unknown}")
-    missing = sorted(known - set(ports))
-    if missing:
-        raise CrosscheckError(f"{CORE} lacks the ports {missing}")
-    return f"Xcore {' '.join(ports)} {CORE}\n"
-
-
 def _node(net, ports):
     return net if net in ports else f"xcore.{net}"
 
@@ -164,30 +152,25 @@ def _device_path(device):
 
 
 # DECKS
-def bench(setting, netlist, ports, title, sources):
-    """Common part of both decks: corner, biases, core and its drive at the
-    design's operating point as benches/op.sp sets it."""
+def bench_deck(name, setting, netlist):
+    """A deck of benches/ at a corner on the schematic core, as signoff runs it
+    on the extracted one, so the cross-check takes the signed-off operating point."""
+    path = BENCHES / f"{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CrosscheckError(f"{path}: cannot read ({error.strerror})") from None
     netlist = Path(netlist)
-    return (f"{title}\n"
-            + setting.lines
-            + f".include {netlist / 'bias.spice'}\n"
-            + f".include {netlist / f'{CORE}.spice'}\n"
-            + "Vdd vdd 0 {vdd}\n"
-            + "Vss vss 0 0\n"
-            + sources
-            + "Vrow row 0 {vcas}\n"
-            + "Vkeep vkeep 0 {vkeep}\n"
-            + "Vbias bias_supply 0 {vdd}\n"
-            + "Ibias bias_supply ibias_col {ibias_col}\n"
-            + core_instance(ports))
+    title, _, body = text.partition("\n")
+    if ".control\n" not in body:
+        raise CrosscheckError(f"{path}: no .control block")
+    body = body.replace("$ROOT/build/netlist", str(netlist))
+    return f"{title}\n{setting.lines}.include {netlist / f'{CORE}.spice'}\n{body}"
 
 
 def op_deck(corner, setting, netlist, ports, devices):
-    sources = ("Vpix pix_base 0 {vant}\n"
-               "Vdelta pix pix_base 0\n"
-               "Vref ref 0 {vant}\n")
-    control = [".control", "set num_threads=1", "op",
-               "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
+    """benches/dcgain.sp with the devices' op read before its gain sweep."""
+    control = ["op", "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
     names = ["supply_current", "col_n"]
     for device in devices.values():
         key = device.instance.lower()
@@ -198,23 +181,22 @@ def op_deck(corner, setting, netlist, ports, devices):
             control.append(f"let {terminal}_{key} = v({_node(getattr(device, terminal), ports)})")
             names.append(f"{terminal}_{key}")
     control += [f"print {name}" for name in names]
-    # Gain as benches/dcgain.sp takes it
-    control += ["dc Vdelta -1m 1m 50u",
-                "let slope = deriv(v(col_out))",
-                "meas dc slope_at find slope at=0",
-                "let gain_db = 20 * log10(abs(slope_at))",
-                "print gain_db",
-                ".endc", ".end"]
-    return bench(setting, netlist, ports, f"crosscheck operating point at {corner}",
-                 sources) + "\n".join(control) + "\n"
+    deck = bench_deck("dcgain", setting, netlist)
+    return deck.replace(".control\n", ".control\n" + "\n".join(control) + "\n", 1)
 
 
 def noise_deck(corner, setting, netlist, ports):
+    """benches/op.sp with pix and ref fed through the dump-state resistors, and a
+    .noise in place of its op."""
+    driven = "Vpix pix 0 {vant}\nVref ref 0 {vant}\n"
     sources = ("Vant vant 0 {vant} ac 1\n"
                f"Rpix vant pix {DUMP_RESISTANCE:g}\n"
                f"Rref vant ref {DUMP_RESISTANCE:g}\n"
                f"Cpix pix vss {INTEGRATION_CAPACITANCE:g}\n"
                f"Cref ref vss {INTEGRATION_CAPACITANCE:g}\n")
+    deck = bench_deck("op", setting, netlist)
+    if driven not in deck:
+        raise CrosscheckError("benches/op.sp no longer drives pix and ref from vant")
     control = [".control", "set num_threads=1",
                # The last argument makes ngspice keep every generator's contribution
                f"noise v(col_out) Vant dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} "
@@ -222,8 +204,8 @@ def noise_deck(corner, setting, netlist, ports):
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata spectrum.txt onoise_spectrum",
                "setplot noise2", "print all", ".endc", ".end"]
-    return bench(setting, netlist, ports, f"crosscheck noise at {corner}",
-                 sources) + "\n".join(control) + "\n"
+    deck = deck.replace(driven, sources)
+    return deck[:deck.index(".control\n")] + "\n".join(control) + "\n"
 
 
 # RUNS
@@ -241,8 +223,7 @@ def check_log(log, temp, where="ngspice log"):
     """Fails on an error that ngspice reports without an exit status, and on a
     run at another temperature than the corner's."""
     for line in log.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "aborted" in lowered or "no simulations run" in lowered:
+        if ngspice.FAILURE.search(line):
             raise CrosscheckError(f"{where}: {line.strip()}")
     temperatures = re.findall(r"^Doing analysis at TEMP = (\S+)", log, re.M)
     if not temperatures:

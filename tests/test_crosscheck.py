@@ -276,13 +276,36 @@ def test_core_maps_every_device():
     assert ports == "vdd vss pix ref row ibias_col col_n col_out vkeep tail".split()
     assert devices["Mt"].instance == "XM12" and not devices["Mt"].pfet
     assert devices["Ma"].pfet and devices["Ma"].drain == "col_out"
-    assert crosscheck.core_instance(ports) == \
-        "Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n"
 
 
-def test_core_instance_follows_the_port_order():
-    ports = "vss vdd pix ref row ibias_col col_n col_out vkeep tail".split()
-    assert crosscheck.core_instance(ports).startswith("Xcore vss vdd ")
+def test_decks_are_the_benches_at_the_corner(tmp_path):
+    setting = crosscheck.corner_setting("ff_85")
+    ports, devices = crosscheck.read_core(CASES)
+    op = crosscheck.op_deck("ff_85", setting, tmp_path, ports, devices)
+    assert op.startswith("readout gain at the design's operating point\n.lib ")
+    assert f".include {tmp_path / 'readout_core.spice'}\n" in op
+    assert f".include {tmp_path / 'bias.spice'}\n" in op and "$ROOT" not in op
+    # The op is read before the bench's own gain sweep
+    assert op.index("print id_xm3") < op.index("dc Vdelta -1m 1m 50u") < op.index("print gain_db")
+    noise = crosscheck.noise_deck("ff_85", setting, tmp_path, ports)
+    assert "Rpix vant pix 3000\n" in noise and "Vpix pix 0" not in noise
+    assert noise.count(".control") == 1 and "noise v(col_out) Vant" in noise
+
+
+def test_bench_without_a_control_block_fails(tmp_path, monkeypatch):
+    (tmp_path / "dcgain.sp").write_text("title\nR1 a 0 1k\n.end\n")
+    monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
+    with pytest.raises(CrosscheckError, match="no .control block"):
+        crosscheck.bench_deck("dcgain", crosscheck.corner_setting("tt_m40"), tmp_path)
+
+
+def test_op_bench_that_no_longer_drives_pix_fails(tmp_path, monkeypatch):
+    text = (crosscheck.BENCHES / "op.sp").read_text().replace("Vpix pix 0 {vant}", "Vpix pix 0 0.7")
+    (tmp_path / "op.sp").write_text(text)
+    monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
+    ports, _ = crosscheck.read_core(CASES)
+    with pytest.raises(CrosscheckError, match="no longer drives pix"):
+        crosscheck.noise_deck("tt_m40", crosscheck.corner_setting("tt_m40"), tmp_path, ports)
 
 
 def test_netlist_without_a_mapped_device_fails(tmp_path):
@@ -291,14 +314,6 @@ def test_netlist_without_a_mapped_device_fails(tmp_path):
         "\n".join(line for line in text.splitlines() if not line.startswith("XM12 ")))
     with pytest.raises(CrosscheckError, match="no instance XM12 for Mt"):
         crosscheck.read_core(tmp_path)
-
-
-def test_core_with_a_port_the_bench_does_not_drive_fails(tmp_path):
-    text = case("readout_core.spice").replace("vkeep tail\n", "vkeep tail vcas\n", 1)
-    (tmp_path / "readout_core.spice").write_text(text)
-    ports, _ = crosscheck.read_core(tmp_path)
-    with pytest.raises(CrosscheckError, match="vcas"):
-        crosscheck.core_instance(ports)
 
 
 def test_missing_netlist_fails(tmp_path):
