@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
+from .guard_ring import guard_ring
 from .pair import pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,10 @@ BUILD = ROOT / "build"
 
 # The primitive is signed off at a small size and at the size the core uses.
 PAIR_SMALL = dict(finger_w=2.0, finger_l=1.0, fingers=2, dummies=1, pattern="ABBA")
+# A psub ring of the rows' width close round one nfet, and a wider nwell ring
+# round a pfet in a box of a pfet row's size
+RING_PSUB = dict(kind="psub", inner_w=6.0, inner_h=6.0, width=0.41)
+RING_NWELL = dict(kind="nwell", inner_w=40.0, inner_h=20.0, width=0.61, device_w=4.0)
 
 
 def primitives(sizes):
@@ -23,6 +28,8 @@ def primitives(sizes):
     return {
         "pair_small": pair(name="pair_small", **PAIR_SMALL),
         "pair_large": pair(name="pair_large", **large),
+        "ring_psub": guard_ring(name="ring_psub", **RING_PSUB),
+        "ring_nwell": guard_ring(name="ring_nwell", **RING_NWELL),
     }
 
 

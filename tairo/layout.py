@@ -157,3 +157,17 @@ class Drawing:
             "quit -noprompt",
         ]
         return "\n".join(head + self.lines + tail) + "\n"
+
+
+@dataclass
+class Primitive:
+    """A drawn primitive: its layout, its ports and the SPICE of the same drawing.
+    `sequence` says how it was drawn, such as a pair's finger order."""
+    name: str
+    ports: list
+    drawing: Drawing
+    spice: str
+    sequence: str
+
+    def tcl(self, gds):
+        return self.drawing.tcl(gds)

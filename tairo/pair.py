@@ -1,23 +1,9 @@
-from dataclasses import dataclass
-
-from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, TRUNK_WIDTH
+from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive, TRUNK_WIDTH
 from .row import Finger, Row, trunk
 
 MAX_FINGERS = 8
 PORTS = ["drain_a", "drain_b", "gate_a", "gate_b", "source", "body"]
 TRUNK_PITCH = 1000
-
-
-@dataclass
-class Primitive:
-    name: str
-    ports: list
-    drawing: Drawing
-    spice: str
-    sequence: str
-
-    def tcl(self, gds):
-        return self.drawing.tcl(gds)
 
 
 def sequence(fingers, dummies, pattern):

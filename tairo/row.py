@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from .guard_ring import CONTACT_PITCH, CONTACT_RUN, CONTACT_WIDTH, KINDS, GuardRing, segments
 from .layout import (BUS_WIDTH, TRUNK_WIDTH, FingerShape, LayoutError, MIN_LENGTH,
                      MIN_WIDTH, MODEL, nm)
 
@@ -10,7 +11,6 @@ BUS_PITCH = 800
 BUS_CLEARANCE = 700
 RING_CLEARANCE = 900
 RING_WIDTH = 410
-CONTACT_WIDTH = 170
 # A tap stripe between two fingers: its width and its spacing to their diffusion
 TAP_WIDTH = 410
 TAP_SPACE = 400
@@ -18,10 +18,6 @@ TAP_SPACE = 400
 # of fingers taller than this get tap stripes between fingers.
 TAP_STRIPE_HEIGHT = 20.0
 LATCHUP_REACH = 15000
-# Contacted pieces of the tap rings and stripes
-CONTACT_RUN = 1000
-CONTACT_PITCH = 10000
-GRID_STEP = 10
 # Over-run of a bus beyond the outer fingers, room for trunks
 BUS_OVERRUN = 1200
 
@@ -157,9 +153,9 @@ class Row:
         lowest = min(self.diff_buses.values())
         inner = (self.bus_left - RING_CLEARANCE, lowest - BUS_WIDTH // 2 - RING_CLEARANCE,
                  self.bus_right + RING_CLEARANCE, highest + BUS_WIDTH // 2 + RING_CLEARANCE)
+        self.ring = GuardRing("psub" if self.kind == "n" else "nwell", inner, RING_WIDTH)
         self.ring_inner = inner
-        self.ring_outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH,
-                           inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+        self.ring_outer = self.ring.outer
 
     def buses(self):
         found = []
@@ -169,7 +165,7 @@ class Row:
 
     def ring_rails(self):
         """Middle lines of the ring's bottom and top sides, where trunks may tap it."""
-        return [self.ring_outer[1] + RING_WIDTH // 2, self.ring_outer[3] - RING_WIDTH // 2]
+        return self.ring.rails()
 
     @property
     def width(self):
@@ -194,7 +190,7 @@ class Row:
         self._stripes(drawing)
 
     def _stripes(self, drawing):
-        tap, contact = ("psubdiff", "psubdiffcont") if self.kind == "n" else ("nsubdiff", "nsubdiffcont")
+        tap, contact = KINDS[self.ring.kind]
         y1 = self.ring_inner[1] - RING_WIDTH // 2
         y2 = self.ring_inner[3] + RING_WIDTH // 2
         half = TAP_WIDTH // 2
@@ -228,49 +224,19 @@ class Row:
         drawing.rect("metal1", x1, self.y + 100, x2, self.y + min(left.w, right.w) - 100)
 
     def _ring(self, drawing):
-        x1, y1, x2, y2 = self.ring_outer
-        tap, contact = ("psubdiff", "psubdiffcont") if self.kind == "n" else ("nsubdiff", "nsubdiffcont")
-        if self.kind == "p":
-            grow = 400
-            drawing.rect("nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-        sides = [(x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2),
-                 (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2)]
-        inset = (RING_WIDTH - CONTACT_WIDTH) // 2
-        for sx1, sy1, sx2, sy2 in sides:
-            drawing.rect(tap, sx1, sy1, sx2, sy2)
-            drawing.rect("locali", sx1, sy1, sx2, sy2)
-            drawing.rect("metal1", sx1, sy1, sx2, sy2)
-        for sx1, sy1, sx2, sy2 in sides:
-            horizontal = (sx2 - sx1) > (sy2 - sy1)
-            if horizontal:
-                boxes = [(low, sy1 + inset, high, sy2 - inset)
-                         for low, high in segments(sx1 + inset + 300, sx2 - inset - 300)]
-            else:
-                boxes = [(sx1 + inset, low, sx2 - inset, high)
-                         for low, high in segments(sy1 + inset + 300, sy2 - inset - 300)]
-            for box in boxes:
-                drawing.rect(contact, *box)
-                drawing.rect("viali", *box)
+        self.ring.draw(drawing, contents=self.contents())
+
+    def contents(self):
+        """Box of the fingers and buses that the ring encloses."""
+        lowest = min(self.diff_buses.values()) - BUS_WIDTH // 2
+        highest = max(self.gate_buses.values()) + BUS_WIDTH // 2 if self.gate_buses else self.device_top
+        return (self.bus_left, lowest, self.bus_right, highest)
 
     def tap(self, drawing, x):
         """Tie the ring to a trunk at x on both rails."""
         for y in self.ring_rails():
             drawing.via1(x, y)
             drawing.via2(x, y)
-
-
-def segments(low, high):
-    """Contacted pieces of a tap from low to high: CONTACT_RUN long every
-    CONTACT_PITCH, with one at each end. A tap contacted along its whole length
-    gave the RC extraction tens of thousands of resistors on vss, which slowed
-    every bench on the extracted core tenfold."""
-    if high - low <= 2 * CONTACT_RUN:
-        return [(low, high)]
-    count = max(1, round((high - low) / CONTACT_PITCH))
-    step = (high - low - CONTACT_RUN) / count
-    starts = [low + round(step * index / GRID_STEP) * GRID_STEP for index in range(count)]
-    starts.append(high - CONTACT_RUN)
-    return [(start, start + CONTACT_RUN) for start in starts]
 
 
 def trunk(drawing, net, x, rows, reach=()):
