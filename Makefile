@@ -1,7 +1,9 @@
 PYTHON ?= python3
+# The layout rule check needs the klayout module
+PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all study sizing crosscheck netlist layout signoff test clean
+.PHONY: all study sizing crosscheck netlist layout rules signoff test clean
 
 all: netlist layout
 
@@ -22,6 +24,12 @@ netlist:
 
 layout:
 	$(PYTHON) -m tairo.build layout --jobs $(JOBS)
+
+# Tap rings and end dummies on every GDS of build/gds (doc/layout_rules.rst)
+rules:
+	@set -- build/gds/*.gds; \
+	if [ ! -f "$$1" ]; then echo "rules: no GDS in build/gds; run make layout first" >&2; exit 1; fi; \
+	$(PYTHON_EXE) -m tairo.layout_rules "$$@"
 
 # Both configurations run even when the first fails
 signoff: crosscheck layout
