@@ -264,6 +264,18 @@ C {lab_pin.sym} 920 -680 0 1 {name=l_Mn_D sig_type=std_logic lab=gs}
 C {lab_pin.sym} 880 -650 0 0 {name=l_Mn_G sig_type=std_logic lab=gs}
 C {lab_pin.sym} 920 -620 0 1 {name=l_Mn_S sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 920 -650 0 1 {name=l_Mn_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -650 0 0 {name=Mgd
+W="tcleval($::gain_diode_w)"
+L="tcleval($::gain_diode_l)"
+nf=1
+mult=2
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -680 0 1 {name=l_Mgd_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -650 0 0 {name=l_Mgd_G sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -620 0 1 {name=l_Mgd_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -650 0 1 {name=l_Mgd_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=Mg[15:0]
 W="tcleval($::diode_w)"
 L="tcleval($::mirror_l)"

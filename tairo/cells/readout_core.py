@@ -100,10 +100,11 @@ def load_fingers(sizes):
             finger.w = load["m6_finger_w"]
     # Mp, the diode that M6 and M7 mirror
     fingers.append(Finger("p", load["diode_w"], load["finger_l"], "load_gate", "vdd", "load_gate"))
-    # Ma and Mn, the diodes into gs
+    # Ma and Mn, the diodes into gs, between dummies
     gain = sizes["gain_setting"]
-    fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], "gs", "col_out", "gs"))
-    fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], "gs", "gs", "col_n"))
+    for gate, left, right in (("vdd", "vdd", "vdd"), ("gs", "col_out", "gs"),
+                              ("gs", "gs", "col_n"), ("vdd", "vdd", "vdd")):
+        fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], gate, left, right))
     return fingers
 
 
