@@ -31,9 +31,10 @@ rules:
 	if [ ! -f "$$1" ]; then echo "rules: no GDS in build/gds; run make layout first" >&2; exit 1; fi; \
 	$(PYTHON_EXE) -m tairo.layout_rules "$$@"
 
-# Both configurations run even when the first fails
+# The rule check and both configurations run even when one fails
 signoff: crosscheck layout
 	status=0; \
+	$(MAKE) rules || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \
 	exit $$status

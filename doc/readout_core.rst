@@ -54,7 +54,7 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - 14 fingers of 50/20
      - Column capacitor Ccol on col_out, 107 to 110 pF at col_n
    * - Ma, Mn
-     - 4/2
+     - 4/2, a dummy at each end
      - pfet diodes from col_out and col_n into gs
    * - Mg
      - 16 fingers of 2/4 in series
@@ -70,7 +70,8 @@ The layout has five rows in their own tap rings. From the bottom they are the co
 - The bias row holds Mg and the column mirror in one array of 2/4 fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
 - Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
 - The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
-- The pfet row puts Ma and Mn next to Mp.
+- The pfet row puts Ma and Mn next to Mp, with a dummy at each end, as the layout rule check asks of every matched row (doc/layout_rules.rst). The dummies have all their terminals on vdd, and the schematic holds them as Mgd.
+- Every row draws its tap ring through the guard ring primitive (doc/primitives.rst).
 
 Ports
 -----
