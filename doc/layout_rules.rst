@@ -1,7 +1,7 @@
 Layout rule check
 =================
 
-A removed guard ring or end dummy changes neither DRC, LVS nor the RC extraction, so signoff does not see it. Our own check, tairo/layout_rules.py, reads each GDS and flags a MOS device without the right closed tap ring and a matched row without a dummy at each end. It judges only what was drawn, from the layers of the GDS, and never reads the generators' data.
+Sign-off has no rule that asks for a tap ring round each device or a dummy at each end of a matched row. LVS drops dummies whose terminals are shorted, and DRC's latch-up rules ask only for a tap within reach of each diffusion. Our own check, tairo/layout_rules.py, reads each GDS and flags a MOS device without the right closed tap ring and a matched row without a dummy at each end. It judges only what was drawn, from the layers of the GDS, and never reads the generators' data.
 
 Running it
 ----------
