@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
+from .mim import mim_array, unit_spice
 from .pair import pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,14 @@ BUILD = ROOT / "build"
 
 # The primitive is signed off at a small size and at the size the core uses.
 PAIR_SMALL = dict(finger_w=2.0, finger_l=1.0, fingers=2, dummies=1, pattern="ABBA")
+
+# MiM arrays: a small one, Cint of the pixel (8 pF extracted at tt in two
+# columns, 40 um wide) and one of the kit's narrowest and longest units
+MIM_ARRAYS = {
+    "mim_small": dict(unit_w=5.0, unit_l=5.0, rows=2, columns=2),
+    "mim_cint": dict(unit_w=19.4, unit_l=24.4, rows=4, columns=2),
+    "mim_edge": dict(unit_w=2.0, unit_l=30.0, rows=1, columns=3),
+}
 
 
 def primitives(sizes):
@@ -23,6 +32,7 @@ def primitives(sizes):
     return {
         "pair_small": pair(name="pair_small", **PAIR_SMALL),
         "pair_large": pair(name="pair_large", **large),
+        **{name: mim_array(name=name, **shape) for name, shape in MIM_ARRAYS.items()},
     }
 
 
@@ -142,6 +152,10 @@ def netlist(sizes):
     print("netlist biases: build/netlist/bias.spice")
     (out / "pixel_pair.spice").write_text(pixel_pair(sizes))
     print("netlist pixel_pair: build/netlist/pixel_pair.spice")
+    units = ["* Written by tairo.build: one unit of each MiM array, for benches/mim.sp"]
+    units += [unit_spice(name, **shape) for name, shape in MIM_ARRAYS.items()]
+    (out / "mim_units.spice").write_text("\n".join(units))
+    print("netlist mim_units: build/netlist/mim_units.spice")
     for name, primitive in primitives(sizes).items():
         (out / f"{name}.spice").write_text(primitive.spice)
         print(f"netlist {name}: build/netlist/{name}.spice")

@@ -1,0 +1,207 @@
+MiM capacitor array
+===================
+
+``tairo.mim.mim_array(unit_w, unit_l, rows, columns, name)`` draws an array of sky130_fd_pr__cap_mim_m3_1 units and returns the Magic Tcl of the layout and the SPICE subcircuit of the same drawing. It is meant for Cint and Cint_r of the pixel.
+
+Design
+------
+
+Every unit is painted by us, not placed by Magic's device generator. A unit is a mimcap rectangle W wide (along x) and L long (along y), with a mimcap contact inside it and metal4 over the contact. All units sit on one metal3 rectangle, the common bottom plate. The top plates are joined on metal4 by 1 um bars through the middle of each row and each column. Magic extracts each painted mimcap as one sky130_fd_pr__cap_mim_m3_1 with W and L as drawn, top plate first, which is what ``signoff extract`` showed on a 2 x 3 array of 4 x 6 um units before we chose this drawing.
+
+The bottom plate carries a 1 um ledge of metal3 below the array, where the port bottom is labelled. A metal4 tab leaves the first column's bar above the array, where the port top is labelled. In the pixel the bottom plate goes to vss and the top plate to pix, so the metal3 plate's capacitance to the substrate (62 fF for Cint) lands on vss and pix sees only about 10 fF.
+
+We took the rules from Magic's full rules in sky130A.tech and the kit's KLayout deck sky130A_mr.drc. They are named constants in tairo/mim.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Rule
+   * - UNIT_SPACE
+     - 0.84 um
+     - capm.2a, mimcap to mimcap
+   * - PLATE_SURROUND
+     - 0.14 um
+     - capm.3, metal3 around mimcap
+   * - CONTACT_INSET
+     - 0.20 um
+     - the device generator's contact inset, which leaves the via3 cuts 0.26 um inside the mimcap (capm.4 asks 0.14 um)
+   * - CONTACT_TOP_SURROUND
+     - 0.005 um
+     - metal4 over the contact, as the device generator draws it
+   * - MIN_SIZE, MAX_SIZE
+     - 2 um, 30 um
+     - unit W and L, from the device generator's limits in sky130A.tcl
+
+The kit's model files bound neither W nor L, so the unit limits are those of the kit's device generator. A unit below 2 um or above 30 um, zero rows or columns, a count that is not a whole number, or a size off the 5 nm grid is a LayoutError.
+
+Parameters and ports
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - unit_w, unit_l
+     - Unit W (along x) and L (along y) in um, 2 to 30, on the 5 nm grid
+   * - rows, columns
+     - Units along y and along x, one or more
+   * - name
+     - Name of the cell and of the subcircuit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - top
+     - metal4
+     - Top plates of all units, the mimcap side of each device
+   * - bottom
+     - metal3
+     - The common bottom plate
+
+The SPICE holds one sky130_fd_pr__cap_mim_m3_1 per unit, ``X1 top bottom sky130_fd_pr__cap_mim_m3_1 w=W l=L``.
+
+Sizes signed off
+----------------
+
+The three arrays are listed in tairo/build.py (MIM_ARRAYS) and signed off in signoff/primitives.toml (drc, lvs with the ports top and bottom, pex with capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Rows x columns
+     - Drawn size
+     - Purpose
+   * - mim_small
+     - 5 x 5 um
+     - 2 x 2
+     - 11.12 x 13.12 um
+     - A small array
+   * - mim_cint
+     - 19.4 x 24.4 um
+     - 4 x 2
+     - 39.92 x 102.4 um
+     - Cint and Cint_r of the pixel, 8 pF extracted at tt
+   * - mim_edge
+     - 2 x 30 um
+     - 1 x 3
+     - 7.96 x 32.28 um
+     - The kit's narrowest and longest unit, which holds W and L apart in LVS
+
+The drawn size runs from the ledge to the tab. Magic's LVS reports the areas as 145.89, 4087.8 and 256.95 um2.
+
+Cint and the pixel pitch
+------------------------
+
+cap_mim_m3_1 gives 2 fF/um2, so 8 pF is about 4,000 um2 of plate. mim_cint draws 3,787 um2 of mimcap and reaches 8 pF at tt with the perimeter term and the extracted wiring. In two columns 40 um wide it is 102 um tall. The pixel's 80 um pitch with Cint and Cint_r side by side leaves each about 40 x 80 um. That holds three rows of 19.4 x 25.3 um units (39.92 x 79.86 um), which gave 6.23 pF at tt in ``signoff extract`` (5.97 pF by hand and 261 fF of wiring). The kit does not allow 8 pF of cap_mim_m3_1 in 40 x 80 um. It would take one of these:
+
+- Cint of 6.2 pF in 40 x 80 um. The sizing study carries Cint within 64 to 100 pF on pix, so the integrate time constant falls by about 2 to 3 %.
+- A cap_mim_m3_2 array (metal4 to metal5, also 2 fF/um2) stacked over each unit with its metal5 plate on vss, which would bring the height to about 52 um and would also shield pix. This primitive does not draw it, and we have not checked such a stack against the kit's rules.
+- Cint and Cint_r 102 um tall, and a pixel pitch above 80 um in that direction.
+
+The pixel cell must also keep other metal3 1.2 um from the plate (capm.2b_a in the kit's KLayout deck) and 1.34 um from the mimcap (capm.11 in Magic).
+
+Own rows
+--------
+
+One bench, benches/mim.sp, drives each array's top plate with 1 V of AC at 1 MHz and reads the current of a source that holds the bottom plate at ground. The capacitance is that current over 2 pi f. The same is done for one kit unit of each array's size, from build/netlist/mim_units.spice, and the array over the unit is the count of units that the drawing holds, wiring included. The bench also prints the capacitance per unit and the top plate's capacitance to the substrate, which have no rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Why
+   * - mim_cint_capacitance
+     - 6.8 to 9.2 pF
+     - The sizing study carries Cint at 8 pF, a tenth of the 64 to 100 pF on pix, so 15 % off moves the pixel's integrate time constant by under 2 %
+   * - mim_cint_units, mim_small_units, mim_edge_units
+     - 8, 4 and 3 units within half a unit
+     - A missing or an extra unit fails at every corner
+   * - mim_small_capacitance, mim_edge_capacitance
+     - 0.16 to 0.27 pF, 0.30 to 0.50 pF
+     - The kit model from its low to its high cap corner, 10 % wider for the wiring; no later cell uses these arrays
+
+The figures below are from ``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on the extracted layouts, after ``python3 -m tairo.build netlist`` and ``python3 -m tairo.build layout --jobs 2``. The kit's MiM model has no temperature term, so each figure is the same at -40 C and 85 C. tt takes the kit's typical capacitance, ss the high one and ff the low one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Cint (mim_cint), pF
+     - 8.016
+     - 8.974
+     - 7.112
+   * - Cint units
+     - 8.351
+     - 8.312
+     - 8.398
+   * - Small array, pF
+     - 0.2230
+     - 0.2562
+     - 0.1927
+   * - Small array units
+     - 4.204
+     - 4.176
+     - 4.238
+   * - Edge array, pF
+     - 0.4090
+     - 0.4744
+     - 0.3499
+   * - Edge array units
+     - 3.155
+     - 3.133
+     - 3.183
+
+Hand calculation
+----------------
+
+The combined library models a unit as C = ca (W + dw)(L + dw). This is an area term ca W L, a perimeter term of ca dw / 2 for each um of the unit's edge, and ca dw^2. At the typical corner ca is 2.0 fF/um2 and dw is 0.15 um, so the perimeter term is 0.15 fF/um. The high corner has 2.23 fF/um2 and 0.245 um, and the low corner 1.78 fF/um2 and 0.055 um. ``tairo.mim.by_hand`` reads ca and dw from the kit's parameters_cap files and multiplies the unit by the count. tests/test_mim.py holds it against the figures of the run above, recorded in tests/cases/primitives/mim_array.toml, within 8 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Corner
+     - By hand
+     - Extracted
+     - Wiring
+   * - mim_cint
+     - tt
+     - 7.679 pF
+     - 8.016 pF
+     - 337 fF, 4.4 %
+   * - mim_cint
+     - ss
+     - 8.637 pF
+     - 8.974 pF
+     - 337 fF, 3.9 %
+   * - mim_cint
+     - ff
+     - 6.775 pF
+     - 7.112 pF
+     - 337 fF, 5.0 %
+   * - mim_small
+     - tt
+     - 0.2122 pF
+     - 0.2230 pF
+     - 10.8 fF, 5.1 %
+   * - mim_edge
+     - tt
+     - 0.3889 pF
+     - 0.4090 pF
+     - 20.1 fF, 5.2 %
+
+The wiring is the same at every corner, because Magic extracts it once, and it is the top-to-bottom capacitor of the extracted netlist. Most of it is Magic's metal4 over metal3 at 84 aF/um2 (sky130A.tech), which it counts over the whole metal4 of each unit. For Cint that is 3,664 um2 of metal4 over the plate, or 308 fF, and the edges of the metal4 add the other 29 fF. For the small array it is 90 um2, or 7.6 fF of the 10.8 fF. In silicon the mimcap's own top plate lies between metal4 and the bottom plate, so we expect the real array to be nearer the hand figure. We sized Cint on the extracted figure all the same, since every later bench simulates that netlist.
+
+The kit's mismatch model gives a unit a sigma of 0.47 % over the square root of its area in um2. For Cint that is 0.008 % for each array and 0.011 % between Cint and Cint_r. Cint_r is about a ninth of Cref, so this is about 0.001 % of Cref, or 0.03 mV on col_out at 2.5 mV per 0.1 % (doc/readout_core.rst). The pixel's matching therefore rests on its drawing and not on the units.
