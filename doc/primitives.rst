@@ -93,9 +93,11 @@ The three arrays are listed in tairo/build.py (MIM_ARRAYS) and signed off in sig
      - 2 x 30 um
      - 1 x 3
      - 7.96 x 32.28 um
-     - The kit's narrowest and longest unit, which holds W and L apart in LVS
+     - The kit's narrowest and longest unit
 
 The drawn size runs from the ledge to the tab. Magic's LVS reports the areas as 145.89, 4087.8 and 256.95 um2.
+
+LVS merges the parallel units and compares their summed mimcap area, so it does not see the count or the shape of the units as long as the area agrees. Against the layout of mim_edge, a schematic with two of its three 2 x 30 um units failed and one with 2 x 31 um units failed, but one with 30 x 2 um units passed. The model is the same for W and L swapped, and the units rows of the bench below hold the count.
 
 Cint and the pixel pitch
 ------------------------
