@@ -8,6 +8,7 @@ from pathlib import Path
 from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
 from .guard_ring import guard_ring
+from .mim import mim_array, unit_spice
 from .pair import pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,14 @@ PAIR_SMALL = dict(finger_w=2.0, finger_l=1.0, fingers=2, dummies=1, pattern="ABB
 RING_PSUB = dict(kind="psub", inner_w=6.0, inner_h=6.0, width=0.41)
 RING_NWELL = dict(kind="nwell", inner_w=40.0, inner_h=20.0, width=0.61, device_w=4.0)
 
+# MiM arrays: a small one, Cint of the pixel (8 pF extracted at tt in two
+# columns, 40 um wide) and one of the kit's narrowest and longest units
+MIM_ARRAYS = {
+    "mim_small": dict(unit_w=5.0, unit_l=5.0, rows=2, columns=2),
+    "mim_cint": dict(unit_w=19.4, unit_l=24.4, rows=4, columns=2),
+    "mim_edge": dict(unit_w=2.0, unit_l=30.0, rows=1, columns=3),
+}
+
 
 def primitives(sizes):
     core = sizes["pair"]
@@ -30,6 +39,7 @@ def primitives(sizes):
         "pair_large": pair(name="pair_large", **large),
         "ring_psub": guard_ring(name="ring_psub", **RING_PSUB),
         "ring_nwell": guard_ring(name="ring_nwell", **RING_NWELL),
+        **{name: mim_array(name=name, **shape) for name, shape in MIM_ARRAYS.items()},
     }
 
 
@@ -149,6 +159,10 @@ def netlist(sizes):
     print("netlist biases: build/netlist/bias.spice")
     (out / "pixel_pair.spice").write_text(pixel_pair(sizes))
     print("netlist pixel_pair: build/netlist/pixel_pair.spice")
+    units = ["* Written by tairo.build: one unit of each MiM array, for benches/mim.sp"]
+    units += [unit_spice(name, **shape) for name, shape in MIM_ARRAYS.items()]
+    (out / "mim_units.spice").write_text("\n".join(units))
+    print("netlist mim_units: build/netlist/mim_units.spice")
     for name, primitive in primitives(sizes).items():
         (out / f"{name}.spice").write_text(primitive.spice)
         print(f"netlist {name}: build/netlist/{name}.spice")
