@@ -8,6 +8,7 @@ from pathlib import Path
 from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
 from .pair import pair
+from .switch import row_switch, signed_off as switch_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -23,6 +24,8 @@ def primitives(sizes):
     return {
         "pair_small": pair(name="pair_small", **PAIR_SMALL),
         "pair_large": pair(name="pair_large", **large),
+        # The row switch at the pixel's cascode pair, at M5 and as a pfet pair
+        **{name: row_switch(*shape, name=name) for name, shape in switch_cells(sizes).items()},
     }
 
 
