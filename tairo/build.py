@@ -10,6 +10,7 @@ from .cells.readout_core import readout_core
 from .guard_ring import guard_ring
 from .mim import mim_array, unit_spice
 from .pair import pair
+from .switch import row_switch, signed_off as switch_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -40,6 +41,8 @@ def primitives(sizes):
         "ring_psub": guard_ring(name="ring_psub", **RING_PSUB),
         "ring_nwell": guard_ring(name="ring_nwell", **RING_NWELL),
         **{name: mim_array(name=name, **shape) for name, shape in MIM_ARRAYS.items()},
+        # The row switch at the pixel's cascode pair, at M5 and as a pfet pair
+        **{name: row_switch(*shape, name=name) for name, shape in switch_cells(sizes).items()},
     }
 
 
