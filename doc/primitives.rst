@@ -454,7 +454,7 @@ Hand calculation
 
 The drain current of a MOS device is F(Vs) - F(Vd), a function of each end's level. Its on-resistance at Vds = 0 is therefore one over the source transconductance gms of the same device saturated at the same gate and source levels. In strong inversion gms is mu Cox W/L (Vgs - Vt), the usual triode form 1/(mu Cox W/L (Vgs - Vt - Vds/2)) at Vds = 0. In weak inversion it is near I/UT, the subthreshold form.
 
-``by_hand()`` in tairo/switch.py takes the kit model of tairo/kit_model.py at the corner, which extracts the 10/1 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at |Vds| = 0.6 V. ``python3 -m tairo.switch --models runs/kit_model --runs DIR`` prints the table below from the runs of ``python3 -m tairo.kit_model --runs runs/kit_model`` and the switch bench's logs of the sign-off run.
+``by_hand()`` in tairo/switch.py takes the kit model of tairo/kit_model.py at the corner, which extracts the 10/1 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at a drain-source voltage of 0.6 V. ``python3 -m tairo.switch --models runs/kit_model --runs DIR`` prints the table below from the runs of ``python3 -m tairo.kit_model --runs runs/kit_model`` and the switch bench's logs of the sign-off run.
 
 .. list-table:: On-resistance by hand and extracted (kOhm)
    :header-rows: 1
