@@ -315,7 +315,7 @@ The pair is drawn so that both devices reach their ports through the same metal.
 
 Parameters outside these ranges give a LayoutError that names the fault: a device count other than 1 or 2, a kind other than n or p, a size below the kit's minimum or off the 5 nm grid, and a width above 100 um.
 
-Fingers up to 20 um tall reach the ring's top and bottom sides, and a single finger has the ring beside both its diffusions, so these need no tap stripe at any length. Row puts its own stripes between taller fingers, every second finger while they are short enough, which leaves two tall fingers without one. From L = 12.32 um the diffusion between them is then more than 15 um from the ring, so the switch asks Row for a stripe between its two devices there. A 30/13 pair drawn without it fails Magic's LU.2, and with it passes drc and lvs in a run of these shapes alone, as do a 30/40 pfet pair, a 20/13 pair and a single 40/27 finger.
+Fingers up to 20 um tall reach the ring's top and bottom sides, and a single finger has the ring beside both its diffusions, so these need no tap stripe at any length. Row puts stripes between taller fingers, every second finger while the end fingers reach the ring beyond their outer side, which holds up to L = 12.3 um, and between every two fingers above that. A 30/13 pair drawn without a stripe fails Magic's LU.2, and with one passes drc and lvs in a run of these shapes alone, as do a 20/13 pair and a single 40/27 finger. Row refuses fingers longer than 28.6 um in tall rows, whose middle it takes to be out of a tap's reach from both sides.
 
 Signed-off sizes
 ~~~~~~~~~~~~~~~~

@@ -124,7 +124,9 @@ class Row:
             if half + TAP_SPACE >= LATCHUP_REACH:
                 raise LayoutError(f"L = {max(f.l for f in self.fingers)} um: a finger this long "
                                   "is out of a tap's reach from both sides")
-            self.taps_every = 2 if 2 * half + TAP_SPACE < LATCHUP_REACH else 1
+            # The end fingers have the ring on their outer side, further off than a stripe
+            end = BUS_OVERRUN + RING_CLEARANCE
+            self.taps_every = 2 if 2 * half + max(TAP_SPACE, end) < LATCHUP_REACH else 1
         self.centres = []
         self.stripes = []
         x = self.x

@@ -6,11 +6,10 @@ from pathlib import Path
 
 from . import kit_model, sizes as sizes_module
 from .corners import CornerError, corners as corner_table
-from .layout import (Drawing, FingerShape, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, TRUNK_WIDTH,
+from .layout import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, TRUNK_WIDTH,
                      nm)
 from .pair import Primitive
-from .row import (BUS_OVERRUN, FINGER_GAP, LATCHUP_REACH, RING_CLEARANCE, TAP_STRIPE_HEIGHT,
-                  Finger, Row, trunk)
+from .row import FINGER_GAP, Finger, Row, trunk
 
 # The kit's model bins of nfet_01v8 and pfet_01v8 end at W = 100 um a finger
 MAX_WIDTH = 100.0
@@ -20,8 +19,6 @@ PORTS = {1: ["drain", "source", "gate", "body"],
 # last, B the two between, so that both reach their ports through equal lengths
 # of strip and trunk.
 DIFF_ORDER = {1: ["source", "drain"], 2: ["source_a", "source_b", "drain_b", "drain_a"]}
-# From a row's outer fingers to the inner edge of its ring
-RING_REACH = BUS_OVERRUN + RING_CLEARANCE
 PORT_REACH = 1500
 BODY_SPACE = 1000
 
@@ -87,29 +84,12 @@ def switch_fingers(kind, w, l, devices, nets=None):
             for source, drain in device_nets(devices)]
 
 
-def taps_between(fingers):
-    """Row's taps_every for the switch: 1 where its two fingers need a tap stripe
-    between them, else 0, which leaves the choice to Row.
-
-    Row puts stripes between fingers taller than TAP_STRIPE_HEIGHT, every second
-    finger where they are short enough, so two such fingers get none. From
-    L = 12.32 um the diffusion between them is then more than 15 um from the
-    ring, which fails Magic's LU.2.
-    """
-    if len(fingers) < 2 or max(finger.w for finger in fingers) <= TAP_STRIPE_HEIGHT:
-        return 0
-    first = fingers[0]
-    half = FingerShape(first.kind, nm(first.w), nm(first.l)).diff_half_width
-    return 1 if 2 * half + RING_REACH >= LATCHUP_REACH else 0
-
-
 def row_switch(kind, w, l, devices, name="row_switch"):
     """One or two devices of finger W/L on one gate: Magic Tcl for the layout and
     the SPICE subcircuit of the same drawing."""
     fingers = switch_fingers(kind, w, l, devices)
     ports = PORTS[devices]
-    row = Row(fingers, ring_net="body", gate_order=["gate"], diff_order=DIFF_ORDER[devices],
-              taps_every=taps_between(fingers))
+    row = Row(fingers, ring_net="body", gate_order=["gate"], diff_order=DIFF_ORDER[devices])
     drawing = Drawing(name)
     row.draw(drawing)
     # TRUNKS AND PORTS

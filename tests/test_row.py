@@ -51,9 +51,9 @@ def tall(l, count=4):
     return [Finger("n", 50.0, l, "g", "vss", "vss") for _ in range(count)]
 
 
-@pytest.mark.parametrize("l, every", [(14.0, 2), (14.05, 1), (20.0, 1)])
+@pytest.mark.parametrize("l, every", [(12.3, 2), (12.35, 1), (14.0, 1), (20.0, 1)])
 def test_long_fingers_get_a_tap_stripe_on_both_sides(l, every):
-    # A finger with a stripe on one side reaches it while L + 0.98 um < 15 um
+    # An end finger reaches the ring beyond its outer side while L + 2.68 um < 15 um
     row = Row(tall(l), "vss")
     assert row.taps_every == every
     assert len(row.stripes) == 3 // every

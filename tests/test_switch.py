@@ -8,9 +8,10 @@ from tairo import sizes as sizes_module
 from tairo.build import primitives
 from tairo.kit_model import Geometry
 from tairo.layout import LayoutError
+from tairo.row import Row
 from tairo.switch import (DECK, DIFF_ORDER, HandError, LEVELS, MAX_WIDTH, bias, by_hand, main,
                           level, mismatch_by_hand, printed_figures, row_switch, run_figures, source_levels,
-                          switch_fingers, taps_between)
+                          switch_fingers)
 
 CASE = Path(__file__).parent / "cases" / "primitives" / "row_switch.toml"
 
@@ -92,17 +93,19 @@ def test_garbled_size_fails(w, l):
 
 def test_tall_long_pair_gets_a_tap_stripe_between_its_devices():
     # Two fingers taller than 20 um reach the ring across each other up to L = 12.3 um
-    assert taps_between(switch_fingers("n", 30.0, 12.3, 2)) == 0
-    assert taps_between(switch_fingers("n", 30.0, 12.32, 2)) == 1
-    assert row_switch("n", 30.0, 12.32, 2).drawing.devices == 2
+    assert Row(switch_fingers("n", 30.0, 12.3, 2), "body").stripes == []
+    assert len(Row(switch_fingers("n", 30.0, 12.35, 2), "body").stripes) == 1
+    assert row_switch("n", 30.0, 12.35, 2).drawing.devices == 2
     # Short fingers reach the ring's top and bottom, and one finger has it at both sides
-    assert taps_between(switch_fingers("n", 20.0, 13.0, 2)) == 0
-    assert taps_between(switch_fingers("n", 40.0, 27.0, 1)) == 0
+    assert Row(switch_fingers("n", 20.0, 13.0, 2), "body").stripes == []
+    assert Row(switch_fingers("n", 40.0, 27.0, 1), "body").stripes == []
 
 
-def test_tall_pair_with_a_stripe_draws_at_any_length():
-    # Each finger's diffusion then lies between the stripe and the ring
-    assert row_switch("n", 30.0, 40.0, 2).drawing.devices == 2
+def test_tall_pair_with_a_stripe_draws_up_to_the_rows_reach():
+    # Row refuses a finger whose middle is out of a tap's reach from both sides
+    assert row_switch("n", 30.0, 28.6, 2).drawing.devices == 2
+    with pytest.raises(LayoutError, match="out of a tap's reach"):
+        row_switch("n", 30.0, 28.7, 2)
 
 
 def test_build_signs_off_three_switches():
