@@ -23,7 +23,7 @@ The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit
 
 ## Design
 
-The first cells are the common-centroid differential pair and the readout core. The core is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, the column capacitor Ccol (a MOS capacitor on col_out), and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
+The first cell of the readout is the readout core. It is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, the column capacitor Ccol (a MOS capacitor on col_out), and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -45,7 +45,21 @@ The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from
 | `make sizing` | The same, and installs the sizes as design/sizes.toml |
 | `make crosscheck` | The study, then the cross-check, which fails on any value out of tolerance |
 
-The pair primitive has the ports drain_a, drain_b, gate_a, gate_b, source and body. It takes the finger width and length, one to eight fingers a side, dummies a side and a pattern of A and B that is tiled along the row and must put both sides on one centroid.
+## Primitives
+
+The five primitives of the plan are built, and each is signed off on its own in signoff/primitives.toml at two sizes or more. doc/primitives.rst describes each, with its own rows and their hand calculations.
+
+| Primitive | Function | Parameters | Ports | Signed-off cells |
+|---|---|---|---|---|
+| Common-centroid pair | tairo.pair.pair | finger W and L, 1 to 8 fingers a side, dummies a side, a pattern of A and B that puts both sides on one centroid | drain_a, drain_b, gate_a, gate_b, source, body | pair_small, pair_large |
+MIRROR_ROW
+| MiM capacitor array | tairo.mim.mim_array | unit W and L (2 to 30 um), rows, columns | top, bottom | mim_small, mim_cint, mim_edge |
+| Guard ring | tairo.guard_ring.guard_ring | kind (psub or nwell), inner box, width (0.41 um or more) | body (the ring), and drain, gate and source of the finger it guards | ring_psub, ring_nwell |
+| Row switch | tairo.switch.row_switch | kind (n or p), finger W and L, one or two devices on one gate | drain, source, gate, body for one device, and drain_a, source_a, drain_b, source_b, gate, body for two | row_switch_cascode, row_switch_m5, row_switch_pfet |
+
+The other generators draw their rings through tairo.guard_ring.GuardRing. LVS takes no cell without a device, so the guard ring is signed off round one finger of its kind.
+
+`make rules` runs our layout rule check (tairo/layout_rules.py, doc/layout_rules.rst) with $PYTHON_EXE on every GDS in build/gds. It reads the devices from the layout's layers and flags any MOS device outside a tap ring of its kind and any pair or mirror row without a dummy at each end. CI runs it after the layouts are built.
 
 ## Results
 
