@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
+from .mirror import bench_include, cascoded_mirror
 from .pair import pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,22 @@ def primitives(sizes):
     return {
         "pair_small": pair(name="pair_small", **PAIR_SMALL),
         "pair_large": pair(name="pair_large", **large),
+        **{name: cascoded_mirror(name=name, **parameters)
+           for name, (parameters, _) in mirror_cells(sizes).items()},
+    }
+
+
+# The mirror is signed off at the column mirror's unit and at a provisional
+# size for the buffer's folding sources, each with its bench levels.
+def mirror_cells(sizes):
+    unit = sizes["mirror"]
+    small = dict(kind="n", mirror_w=unit["finger_w"], mirror_l=unit["finger_l"],
+                 cascode_w=2.0, cascode_l=1.0, ratio=(4, 2), dummies=unit["dummies"])
+    large = dict(kind="p", mirror_w=20.0, mirror_l=2.0, cascode_w=20.0, cascode_l=1.0,
+                 ratio=(4, 8), dummies=1)
+    return {
+        "mirror_small": (small, dict(input_ua=sizes["bias"]["ibias_col_ua"], out=0.6, headroom=0.2)),
+        "mirror_large": (large, dict(input_ua=10.0, out=1.0, headroom=0.3)),
     }
 
 
@@ -142,6 +159,8 @@ def netlist(sizes):
     print("netlist biases: build/netlist/bias.spice")
     (out / "pixel_pair.spice").write_text(pixel_pair(sizes))
     print("netlist pixel_pair: build/netlist/pixel_pair.spice")
+    (out / "mirror_bench.spice").write_text(bench_include(mirror_cells(sizes)))
+    print("netlist mirror_bench: build/netlist/mirror_bench.spice")
     for name, primitive in primitives(sizes).items():
         (out / f"{name}.spice").write_text(primitive.spice)
         print(f"netlist {name}: build/netlist/{name}.spice")
