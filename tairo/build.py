@@ -9,6 +9,7 @@ from . import magic, sizes as sizes_module
 from .cells.readout_core import readout_core
 from .guard_ring import guard_ring
 from .mim import mim_array, unit_spice
+from .mirror import bench_include, cascoded_mirror
 from .pair import pair
 from .switch import row_switch, signed_off as switch_cells
 
@@ -43,6 +44,22 @@ def primitives(sizes):
         **{name: mim_array(name=name, **shape) for name, shape in MIM_ARRAYS.items()},
         # The row switch at the pixel's cascode pair, at M5 and as a pfet pair
         **{name: row_switch(*shape, name=name) for name, shape in switch_cells(sizes).items()},
+        **{name: cascoded_mirror(name=name, **parameters)
+           for name, (parameters, _) in mirror_cells(sizes).items()},
+    }
+
+
+# The mirror is signed off at the column mirror's unit and at a provisional
+# size for the buffer's folding sources, each with its bench levels.
+def mirror_cells(sizes):
+    unit = sizes["mirror"]
+    small = dict(kind="n", mirror_w=unit["finger_w"], mirror_l=unit["finger_l"],
+                 cascode_w=2.0, cascode_l=1.0, ratio=(4, 2), dummies=unit["dummies"])
+    large = dict(kind="p", mirror_w=20.0, mirror_l=2.0, cascode_w=20.0, cascode_l=1.0,
+                 ratio=(4, 8), dummies=1)
+    return {
+        "mirror_small": (small, dict(input_ua=sizes["bias"]["ibias_col_ua"], out=0.6, headroom=0.2)),
+        "mirror_large": (large, dict(input_ua=10.0, out=1.0, headroom=0.3)),
     }
 
 
@@ -166,6 +183,8 @@ def netlist(sizes):
     units += [unit_spice(name, **shape) for name, shape in MIM_ARRAYS.items()]
     (out / "mim_units.spice").write_text("\n".join(units))
     print("netlist mim_units: build/netlist/mim_units.spice")
+    (out / "mirror_bench.spice").write_text(bench_include(mirror_cells(sizes)))
+    print("netlist mirror_bench: build/netlist/mirror_bench.spice")
     for name, primitive in primitives(sizes).items():
         (out / f"{name}.spice").write_text(primitive.spice)
         print(f"netlist {name}: build/netlist/{name}.spice")

@@ -52,7 +52,7 @@ The five primitives of the plan are built, and each is signed off on its own in 
 | Primitive | Function | Parameters | Ports | Signed-off cells |
 |---|---|---|---|---|
 | Common-centroid pair | tairo.pair.pair | finger W and L, 1 to 8 fingers a side, dummies a side, a pattern of A and B that puts both sides on one centroid | drain_a, drain_b, gate_a, gate_b, source, body | pair_small, pair_large |
-MIRROR_ROW
+| Cascoded mirror | tairo.mirror.cascoded_mirror | kind (n or p), finger W and L of the mirror and of the cascode, ratio as input to output fingers (up to 16 each, not both odd), dummies at each end | in, out, bias (cascode gates), rail | mirror_small, mirror_large |
 | MiM capacitor array | tairo.mim.mim_array | unit W and L (2 to 30 um), rows, columns | top, bottom | mim_small, mim_cint, mim_edge |
 | Guard ring | tairo.guard_ring.guard_ring | kind (psub or nwell), inner box, width (0.41 um or more) | body (the ring), and drain, gate and source of the finger it guards | ring_psub, ring_nwell |
 | Row switch | tairo.switch.row_switch | kind (n or p), finger W and L, one or two devices on one gate | drain, source, gate, body for one device, and drain_a, source_a, drain_b, source_b, gate, body for two | row_switch_cascode, row_switch_m5, row_switch_pfet |
