@@ -49,6 +49,8 @@ LVS refuses a cell with no device, so the primitive as signed off guards one fin
      - 0.61 um
      - pfet 4/1
 
+Both pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS).
+
 The ring has no own row. It is one net in the extracted netlist, and the kit's models hold no substrate, so no bench can simulate what the ring collects. Its part in the design is judged by drc, in which the kit's latch-up rules want every diffusion within reach of a tap, and by the layout rule check below.
 
 Cascoded mirror
@@ -157,7 +159,7 @@ tairo.build writes the levels, the bias diodes and the replicas into build/netli
 Own rows
 ~~~~~~~~
 
-The figures are from ``signoff run signoff/primitives.toml -j 2`` (SIGNOFF PASS) on the RC-extracted layouts. The sigma rows are over 40 fixed-seed mismatch samples at tt_m40.
+The figures are from ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS), on the RC-extracted layouts. The sigma rows are over 40 fixed-seed mismatch samples at tt_m40.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +406,7 @@ One bench, benches/mim.sp, drives each array's top plate with 1 V of AC at 1 MHz
      - 0.16 to 0.27 pF, 0.30 to 0.50 pF
      - The kit model from its low to its high cap corner, 10 % wider for the wiring; no later cell uses these arrays
 
-The figures below are from ``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on the extracted layouts, after ``python3 -m tairo.build netlist`` and ``python3 -m tairo.build layout --jobs 2``. The kit's MiM model has no temperature term, so each figure is the same at -40 C and 85 C. tt takes the kit's typical capacitance, ss the high one and ff the low one.
+The figures below are from ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS), on the extracted layouts. The kit's MiM model has no temperature term, so each figure is the same at -40 C and 85 C. tt takes the kit's typical capacitance, ss the high one and ff the low one.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +566,7 @@ Signed-off sizes
      - 170.4
      - No use yet. A size that the kit model extracts, so that the hand figure has its values
 
-All three pass drc, lvs and pex in ``signoff run signoff/primitives.toml``, whose verdict was SIGNOFF PASS, with lock, lef, rebuilt, goals and faults not applicable in this tree.
+All three pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS).
 
 Bench
 ~~~~~
@@ -612,7 +614,7 @@ The cascodes' sources sit at 0.39 to 0.49 V, at the low end of the plan's 0.40 t
 Own rows
 ~~~~~~~~
 
-The figures are those of ``signoff run signoff/primitives.toml`` on the RC-extracted cells.
+The figures are those of ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS), on the RC-extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -734,3 +736,25 @@ The cascode's hand figure is within 4 % of the extracted one at every corner. M5
 The mismatch hand figure ``mismatch_by_hand()`` takes the kit model's avt (4.38 mV um for an nfet pair's Vgs difference) and abeta. The threshold part is gm/Id times the Vgs difference, and 10/1 at IC 0.19 gives 3.64 % at tt_m40, against 4.26 % from the 40 samples.
 
 tests/test_switch.py holds the hand figures against the sign-off figures recorded in tests/cases/primitives/row_switch.toml (tt_m40 and ss_85) within 30 %, which catches a factor of 2 either way.
+
+Faults
+------
+
+Three faults of signoff/primitives.toml guard the primitives. Each patch in tests/faults/ is applied to a copy of the project, which is rebuilt with ``python3 -m tairo.build layout`` and judged. All three were caught in ``signoff run signoff/primitives.toml`` at 30d5d91.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - cut_spacing
+     - two via1 contacts of the pair 0.3 um apart, which puts their cuts 0.15 um apart against the kit's 0.17 um
+     - drc, the KLayout deck's via.2 on pair_small, and Magic's via1 spacing rule
+   * - guard_ring_removed
+     - rows no longer draw their tap rings
+     - ``make rules``, which prints "is not enclosed by a psub tap ring"
+   * - dummy_removed
+     - the pair drops the dummies at the right end of its row
+     - ``make rules``, which prints "has no end dummy on its right"
+
