@@ -98,7 +98,7 @@ What it does not check
 Results
 -------
 
-We built the GDS with ``python3 -m tairo.build layout --jobs 2`` and ran ``python3 -m tairo.layout_rules build/gds/pair_small.gds build/gds/pair_large.gds build/gds/readout_core.gds``. Run times are those the check printed, from reading the GDS to the verdict, in three runs on a shared machine.
+At 30d5d91 we built every GDS with ``python3 -m tairo.build layout`` and ran ``make rules``. Every GDS passed. Each check took under 0.7 s, the readout core the longest.
 
 .. list-table::
    :header-rows: 1
@@ -108,24 +108,62 @@ We built the GDS with ``python3 -m tairo.build layout --jobs 2`` and ran ``pytho
      - Closed rings
      - Matched rows
      - Findings
-     - Run time
    * - pair_small
      - 6 nfets
      - 1
      - 1
      - none
-     - 0.01 to 0.02 s
    * - pair_large
      - 18 nfets
      - 1
      - 1
      - none
-     - 0.19 to 0.25 s
+   * - mirror_small
+     - 16 nfets
+     - 2
+     - 1
+     - none
+   * - mirror_large
+     - 28 pfets
+     - 2
+     - 1
+     - none
+   * - ring_psub
+     - 1 nfet
+     - 1
+     - 0
+     - none
+   * - ring_nwell
+     - 1 pfet
+     - 1
+     - 0
+     - none
+   * - row_switch_cascode
+     - 2 nfets
+     - 1
+     - 0
+     - none
+   * - row_switch_m5
+     - 1 nfet
+     - 1
+     - 0
+     - none
+   * - row_switch_pfet
+     - 2 pfets
+     - 1
+     - 0
+     - none
+   * - mim_small, mim_cint, mim_edge
+     - none
+     - 0
+     - 0
+     - none
    * - readout_core
-     - 94 nfets, 9 pfets
+     - 94 nfets, 11 pfets
      - 5
      - 4
-     - 2
-     - 0.46 to 0.69 s
+     - none
 
-Every device of the three GDS lies in a closed ring of its kind. In readout_core the check finds four matched rows. The pair row, the load row and the bias row's column mirror (with the series stack Mg beside it in one run) each have a dummy at both ends. The fourth is the pfet diodes Ma and Mn of the gain-setting conductance (W = 4 um, L = 2 um, at y = 240.65 um). They share the node gs and have different other sides (col_out and col_n), and they have no dummy at either end, so the check reports both ends.
+Every device lies in a closed ring of its kind. The mirrors' matched row is the mirror row; their cascode rows share no diffusion net between devices, so they are not matched rows, though they are drawn with dummies too. The switch's two devices share only their gate. In readout_core the four matched rows are the pair row, the load row, the bias row's column mirror (with the series stack Mg beside it in one run) and the gain-setting diodes Ma and Mn. Each has a dummy at both ends.
+
+The first run on readout_core, before Ma and Mn had dummies, flagged both ends of that row ("matched row of 2 pfets W=4 L=2 at y = 240.65 um has no end dummy on its left", and on its right). The diodes share gs and go to col_out and col_n, and the core now draws a dummy at each end of them.
