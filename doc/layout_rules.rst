@@ -164,6 +164,6 @@ At 30d5d91 we built every GDS with ``python3 -m tairo.build layout`` and ran ``m
      - 4
      - none
 
-Every device lies in a closed ring of its kind. The mirrors' matched row is the mirror row; their cascode rows share no diffusion net between devices, so they are not matched rows, though they are drawn with dummies too. The switch's two devices share only their gate. In readout_core the four matched rows are the pair row, the load row, the bias row's column mirror (with the series stack Mg beside it in one run) and the gain-setting diodes Ma and Mn. Each has a dummy at both ends.
+Every device lies in a closed ring of its kind. The mirrors' matched row is the mirror row. Their cascode rows share no diffusion net between devices, so they are not matched rows, though they are drawn with dummies too. The switch's two devices share only their gate. In readout_core the four matched rows are the pair row, the load row, the bias row's column mirror (with the series stack Mg beside it in one run) and the gain-setting diodes Ma and Mn. Each has a dummy at both ends.
 
 The first run on readout_core, before Ma and Mn had dummies, flagged both ends of that row ("matched row of 2 pfets W=4 L=2 at y = 240.65 um has no end dummy on its left", and on its right). The diodes share gs and go to col_out and col_n, and the core now draws a dummy at each end of them.
