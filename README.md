@@ -74,6 +74,12 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 | balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.4 /V | 30.8 /V |
+| mirror_small_ratio_error (own) | -1 to 1 % | -0.013 % | 0.004 % |
+| mirror_small_rout (own) | at least 100 MOhm | 604 MOhm | 860 MOhm |
+| mirror_large_rout (own) | at least 20 MOhm | 263 MOhm | 412 MOhm |
+| mim_cint_capacitance (own) | 6.8 to 9.2 pF | 7.11 pF | 8.97 pF |
+| row_switch_cascode_on_resistance (own) | at most 60 kOhm | 14.2 kOhm | 33.2 kOhm |
+| row_switch_m5_on_resistance (own) | at most 8 kOhm | 1.99 kOhm | 5.28 kOhm |
 
 The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
 
