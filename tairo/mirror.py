@@ -4,9 +4,9 @@ import re
 import tomllib
 from pathlib import Path
 
-from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, TRUNK_WIDTH
+from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL
 from .pair import Primitive
-from .row import Finger, Row, trunk
+from .row import Finger, Row, trunks
 
 PORTS = ["in", "out", "bias", "rail"]
 INNER = ["mid_in", "mid_out"]
@@ -123,14 +123,7 @@ def cascoded_mirror(kind, mirror_w, mirror_l, cascode_w, cascode_l, ratio, dummi
         row.draw(drawing)
     # TRUNKS AND PORTS
     start = max(row.bus_left for row in rows) + 300
-    top = upper.ring_outer[3] + PORT_REACH
-    for index, net in enumerate(PORTS + INNER):
-        x = start + index * TRUNK_PITCH
-        reach = [top] if net in PORTS else []
-        trunk(drawing, net, x, rows, reach=reach)
-        if net in PORTS:
-            half = TRUNK_WIDTH // 2
-            drawing.port(net, "metal3", x - half, top - half, x + half, top + half)
+    trunks(drawing, PORTS + INNER, PORTS, start, rows, upper.ring_outer[3] + PORT_REACH, TRUNK_PITCH)
     spice = spice_of(name, kind, mirror + cascode)
     return Primitive(name, list(PORTS), drawing, spice, order)
 

@@ -273,3 +273,14 @@ def trunk(drawing, net, x, rows, reach=()):
     half = TRUNK_WIDTH // 2
     drawing.rect("metal3", x - half, y1 - half, x + half, y2 + half)
     return y1 - half, y2 + half
+
+
+def trunks(drawing, nets, ports, start, rows, top, pitch=1000):
+    """Trunks for `nets` side by side from x = start, each through its buses and
+    rings. Those among `ports` run up to `top`, where their labels sit."""
+    half = TRUNK_WIDTH // 2
+    for index, net in enumerate(nets):
+        x = start + index * pitch
+        trunk(drawing, net, x, rows, reach=[top] if net in ports else [])
+        if net in ports:
+            drawing.port(net, "metal3", x - half, top - half, x + half, top + half)

@@ -1,6 +1,6 @@
-from ..layout import Drawing, TRUNK_WIDTH
+from ..layout import Drawing
 from ..pair import fingers_for, sequence
-from ..row import Finger, Row, trunk
+from ..row import Finger, Row, trunks
 
 PORTS = ["vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out", "vkeep", "tail"]
 ROW_GAP = 3000
@@ -139,12 +139,5 @@ def readout_core(sizes, name="readout_core"):
         row.draw(drawing)
     # TRUNKS
     nets = PORTS + ["cs", "tail_gate", "load_gate", "gs"]
-    top = load.ring_outer[3] + PORT_REACH
-    for index, net in enumerate(nets):
-        x = TRUNK_START + index * TRUNK_PITCH
-        reach = [top] if net in PORTS else []
-        trunk(drawing, net, x, rows, reach=reach)
-        if net in PORTS:
-            half = TRUNK_WIDTH // 2
-            drawing.port(net, "metal3", x - half, top - half, x + half, top + half)
+    trunks(drawing, nets, PORTS, TRUNK_START, rows, load.ring_outer[3] + PORT_REACH, TRUNK_PITCH)
     return drawing
