@@ -4,8 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout import Drawing, LayoutError, nm, snap
-from .pair import Primitive
+from .layout import Drawing, LayoutError, Primitive, nm, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ["top", "bottom"]

@@ -4,8 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL
-from .pair import Primitive
+from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive
 from .row import Finger, Row, trunks
 
 PORTS = ["in", "out", "bias", "rail"]

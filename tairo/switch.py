@@ -6,9 +6,8 @@ from pathlib import Path
 
 from . import kit_model, sizes as sizes_module
 from .corners import CornerError, corners as corner_table
-from .layout import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, TRUNK_WIDTH,
-                     nm)
-from .pair import Primitive
+from .layout import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive,
+                     TRUNK_WIDTH, nm)
 from .row import FINGER_GAP, Finger, Row, trunk
 
 # The kit's model bins of nfet_01v8 and pfet_01v8 end at W = 100 um a finger
