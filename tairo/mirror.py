@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive
-from .row import Finger, Row, trunks
+from .pair import spread
+from .row import Finger, stacked, trunks
 
 PORTS = ["in", "out", "bias", "rail"]
 INNER = ["mid_in", "mid_out"]
@@ -20,13 +21,6 @@ def _whole(value, what):
     if not isinstance(value, int) or isinstance(value, bool):
         raise LayoutError(f"{what} = {value!r} is not a whole number")
     return value
-
-
-def spread(counts):
-    """Letters spread evenly along a run, each at the middles of its equal shares."""
-    slots = sorted(((index + 0.5) / count, letter)
-                   for letter, count in counts.items() for index in range(count))
-    return "".join(letter for _, letter in slots)
 
 
 def pattern(ratio):
@@ -85,12 +79,6 @@ def row_fingers(order, kind, w, l, gate, lower, upper):
     return fingers
 
 
-def stacked(fingers, bottom, **options):
-    """A row on the rail whose ring's lower edge sits at `bottom`."""
-    probe = Row(fingers, "rail", **options)
-    return Row(fingers, "rail", y=bottom - probe.ring_outer[1], **options)
-
-
 def cascoded_mirror(kind, mirror_w, mirror_l, cascode_w, cascode_l, ratio, dummies, name="mirror"):
     """Wide-swing cascoded mirror: Magic Tcl for the layout and the SPICE
     subcircuit of the same drawing.
@@ -113,8 +101,8 @@ def cascoded_mirror(kind, mirror_w, mirror_l, cascode_w, cascode_l, ratio, dummi
                          {"A": "rail", "B": "rail"}, {"A": "mid_in", "B": "mid_out"})
     cascode = row_fingers(order, kind, cascode_w, cascode_l, "bias",
                           {"A": "mid_in", "B": "mid_out"}, {"A": "in", "B": "out"})
-    lower = stacked(mirror, 0, gate_order=["in", "rail"], diff_order=["rail", "mid_in", "mid_out"])
-    upper = stacked(cascode, lower.ring_outer[3] + ROW_GAP, gate_order=["bias", "rail"],
+    lower = stacked(mirror, "rail", 0, gate_order=["in", "rail"], diff_order=["rail", "mid_in", "mid_out"])
+    upper = stacked(cascode, "rail", lower.ring_outer[3] + ROW_GAP, gate_order=["bias", "rail"],
                     diff_order=["mid_in", "mid_out", "in", "out", "rail"])
     rows = [lower, upper]
     drawing = Drawing(name)

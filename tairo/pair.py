@@ -31,6 +31,13 @@ def sequence(fingers, dummies, pattern):
     return "D" * dummies + active + "D" * dummies
 
 
+def spread(counts):
+    """Letters spread evenly along a run, each at the middles of its equal shares."""
+    slots = sorted(((index + 0.5) / count, letter)
+                   for letter, count in counts.items() for index in range(count))
+    return "".join(letter for _, letter in slots)
+
+
 def fingers_for(order, kind, finger_w, finger_l, nets, dummy_gate):
     """One Finger per letter. Active fingers alternate their source side so that
     each side of the pair has fingers of both orientations."""

@@ -241,6 +241,12 @@ class Row:
             drawing.via2(x, y)
 
 
+def stacked(fingers, ring_net, bottom, **options):
+    """A row whose ring's lower edge sits at `bottom`."""
+    probe = Row(fingers, ring_net, **options)
+    return Row(fingers, ring_net, y=bottom - probe.ring_outer[1], **options)
+
+
 def trunk(drawing, net, x, rows, reach=()):
     """Run a metal3 trunk for `net` at x through every bus and ring of that net.
 

@@ -1,24 +1,12 @@
 from ..layout import Drawing
-from ..pair import fingers_for, sequence
-from ..row import Finger, Row, trunks
+from ..pair import fingers_for, sequence, spread
+from ..row import Finger, stacked, trunks
 
 PORTS = ["vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out", "vkeep", "tail"]
 ROW_GAP = 3000
 TRUNK_PITCH = 1000
 TRUNK_START = 2000
 PORT_REACH = 1500
-
-
-def spread(counts):
-    """Interleave device letters so that each is spread evenly along the row."""
-    total = sum(counts.values())
-    slots = []
-    for letter, count in counts.items():
-        for index in range(count):
-            slots.append(((index + 0.5) / count, letter))
-    slots.sort()
-    assert len(slots) == total
-    return "".join(letter for _, letter in slots)
 
 
 def alternate(count, kind, w, l, gate, source, drain):
@@ -106,13 +94,6 @@ def load_fingers(sizes):
                               ("gs", "gs", "col_n"), ("vdd", "vdd", "vdd")):
         fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], gate, left, right))
     return fingers
-
-
-def stacked(fingers, ring_net, bottom, **options):
-    """A row whose ring's lower edge sits at `bottom`."""
-    probe = Row(fingers, ring_net, **options)
-    offset = bottom - probe.ring_outer[1]
-    return Row(fingers, ring_net, y=offset, **options)
 
 
 def readout_core(sizes, name="readout_core"):
