@@ -34,17 +34,33 @@ def corners(path=LIMITS):
     return found
 
 
+def _entry(name, path):
+    for entry in _entries(path):
+        if entry.get("name") == name:
+            return entry
+    raise CornerError(f"{path}: no corner {name}")
+
+
 def supply(name, path=LIMITS):
     """The supply of a corner of the specification, or of the room-temperature point."""
     if name in ROOM:
         return ROOM_VDD
-    for entry in _entries(path):
-        if entry.get("name") == name:
-            value = entry.get("vdd")
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise CornerError(f"{path}: corner {name} has no positive vdd")
-            return float(value)
-    raise CornerError(f"{path}: no corner {name}")
+    value = _entry(name, path).get("vdd")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise CornerError(f"{path}: corner {name} has no positive vdd")
+    return float(value)
+
+
+CAP_CORNERS = ("typ", "high", "low")
+
+
+def cap(name, path=LIMITS):
+    """The kit's capacitor corner (typ, high or low) of a corner of the
+    specification. A corner that names none takes typ."""
+    value = _entry(name, path).get("cap", "typ")
+    if value not in CAP_CORNERS:
+        raise CornerError(f"{path}: corner {name} has cap = {value!r}, none of {', '.join(CAP_CORNERS)}")
+    return value
 
 
 # The plan's room-temperature point, beside the specification's corners, where

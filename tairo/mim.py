@@ -1,6 +1,5 @@
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +23,6 @@ CONTACT_TOP_SURROUND = 5
 JOIN_WIDTH = 1000       # metal4 bars that join the top plates
 PORT_LEDGE = 1000       # metal3 below the array and metal4 above it, for the labels
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
 CAP_FILES = {"typ": "nom", "high": "high", "low": "low"}
 
 
@@ -157,20 +155,6 @@ def model_parameters(cap, folder=None):
         raise ModelError(f"{path}: sw_cap_mim_ca = {values['ca']} or sw_cap_mim_dw = {values['dw']} "
                          "is out of any sense")
     return values["ca"] * 1e12, values["dw"] * 1e6
-
-
-def cap_corner(corner, path=LIMITS):
-    """The cap corner (typ, high or low) of a corner of the specification."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not valid TOML ({error})") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == corner:
-            return entry.get("cap", "typ")
-    raise ModelError(f"{path}: no corner {corner}")
 
 
 def by_hand(unit_w, unit_l, rows, columns, cap="typ", folder=None):

@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
-from tairo.corners import CornerError, corners, deck_lines, model_library, study_corners, supply
+from tairo.corners import (CornerError, cap, corners, deck_lines, model_library, study_corners,
+                           supply)
 
 
 def test_reads_the_six_corners_of_the_specification():
@@ -57,3 +60,26 @@ def test_supply_missing_or_garbled_fails(tmp_path, text, reason):
     path.write_text(text)
     with pytest.raises(CornerError, match=reason):
         supply("tt_m40", path)
+
+
+def test_cap_corners_of_the_specification():
+    assert [cap(name) for name in ("tt_m40", "ss_85", "ff_m40")] == ["typ", "high", "low"]
+    primitives = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
+    assert [cap(name, primitives) for name in ("tt_85", "ss_m40", "ff_85")] == ["typ", "high", "low"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('[[corner]]\nname = "tt_m40"\ncap = "nominal"\n', "none of typ"),
+    ('[[corner]]\nname = "ff_85"\ncap = "low"\n', "no corner tt_m40"),
+    ('[[corner]\nname = ', "not valid TOML"),
+])
+def test_cap_missing_or_garbled_fails(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=reason):
+        cap("tt_m40", path)
+
+
+def test_cap_of_a_missing_limits_file_fails(tmp_path):
+    with pytest.raises(CornerError, match="cannot read"):
+        cap("tt_m40", tmp_path / "absent.toml")

@@ -7,9 +7,12 @@ import pytest
 from tairo import magic
 from tairo.build import MIM_ARRAYS
 from tairo.layout import LayoutError, nm
+from tairo.corners import cap
 from tairo.mim import (MAX_SIZE, MIN_SIZE, ModelError, PLATE_SURROUND, UNIT_SPACE, by_hand,
-                       cap_corner, mim_array, model_parameters, unit_spice, units)
+                       mim_array, model_parameters, unit_spice, units)
 from tairo.sizing import CINT_F
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
 
 CASES = Path(__file__).resolve().parent / "cases" / "primitives"
 
@@ -170,19 +173,6 @@ def test_unknown_cap_corner_fails():
         model_parameters("nominal")
 
 
-def test_cap_corners_of_the_specification(tmp_path):
-    assert cap_corner("tt_m40") == "typ"
-    assert cap_corner("ss_85") == "high"
-    assert cap_corner("ff_m40") == "low"
-    with pytest.raises(ModelError, match="no corner"):
-        cap_corner("sf_27")
-    with pytest.raises(ModelError, match="cannot read"):
-        cap_corner("tt_m40", tmp_path / "absent.toml")
-    (tmp_path / "garbled.toml").write_text("[[corner]\nname = ")
-    with pytest.raises(ModelError, match="not valid TOML"):
-        cap_corner("tt_m40", tmp_path / "garbled.toml")
-
-
 # AGAINST THE SIGNOFF RUN
 def recorded():
     return tomllib.loads((CASES / "mim_array.toml").read_text())["figure"]
@@ -191,7 +181,7 @@ def recorded():
 @pytest.mark.parametrize("index", range(9))
 def test_hand_figure_against_the_signoff_run(index):
     case = recorded()[index]
-    hand = by_hand(**MIM_ARRAYS[case["cell"]], cap=cap_corner(case["corner"]))
+    hand = by_hand(**MIM_ARRAYS[case["cell"]], cap=cap(case["corner"], LIMITS))
     assert case["unit"] == "pF"
     # The extraction adds the metal4 over the plate, 3 to 6 %. Half the array,
     # or the figure of one unit taken for the whole, would not pass.
@@ -203,4 +193,4 @@ def test_recorded_run_covers_every_array_at_three_corners():
     cases = recorded()
     assert len(cases) == 9
     assert {case["cell"] for case in cases} == set(MIM_ARRAYS)
-    assert {cap_corner(case["corner"]) for case in cases} == {"typ", "high", "low"}
+    assert {cap(case["corner"], LIMITS) for case in cases} == {"typ", "high", "low"}
