@@ -234,22 +234,7 @@ def check_log(log, temp, where="ngspice log"):
 
 
 def read_printed(text, where="ngspice log"):
-    """The 'name = value' lines that ngspice prints, lower-case names. A name
-    printed twice with different values, or a value that is not a finite
-    number, fails."""
-    found = {}
-    for name, value in re.findall(r"^\s*([^\s=]+)\s*=\s*(\S+)\s*$", text, re.M):
-        name = name.lower()
-        try:
-            number = float(value)
-        except ValueError:
-            raise CrosscheckError(f"{where}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise CrosscheckError(f"{where}: {name} = {value} is not finite")
-        if name in found and found[name] != number:
-            raise CrosscheckError(f"{where}: {name} is printed twice with different values")
-        found[name] = number
-    return found
+    return ngspice.printed(text, where, CrosscheckError)
 
 
 def _take(printed, name, where):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -47,3 +48,22 @@ def run(folder, deck, name="deck", outputs=(), timeout=900):
     if missing:
         raise NgspiceError(f"{folder / name}.sp: wrote no {missing[0]}; see {log_path}")
     return log
+
+
+def printed(text, where="ngspice log", error=NgspiceError):
+    """The 'name = value' lines that ngspice prints, lower-case names. A name
+    printed twice with different values, or a value that is not a finite
+    number, raises `error`."""
+    found = {}
+    for name, value in re.findall(r"^\s*([^\s=]+)\s*=\s*(\S+)\s*$", text, re.M):
+        name = name.lower()
+        try:
+            number = float(value)
+        except ValueError:
+            raise error(f"{where}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise error(f"{where}: {name} = {value} is not finite")
+        if name in found and found[name] != number:
+            raise error(f"{where}: {name} is printed twice with different values")
+        found[name] = number
+    return found

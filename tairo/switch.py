@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit_model, sizes as sizes_module
+from . import kit_model, ngspice, sizes as sizes_module
 from .corners import CornerError, corners as corner_table
 from .layout import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive,
                      TRUNK_WIDTH, nm)
@@ -211,24 +211,13 @@ FIGURES = {"row_switch_cascode": "ron_cascode_a_ohm", "row_switch_m5": "ron_m5_o
            "row_switch_pfet": "ron_pfet_a_ohm"}
 
 
-def printed_figures(text):
-    """Figures that a bench printed as "name = number"."""
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, flags=re.MULTILINE):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise HandError(f"{name} = {value!r} is not a number") from None
-    return found
-
-
 def run_figures(folder, names):
     """Each corner's figures of the switch bench, from its run.log under folder."""
     found = {}
     for name in names:
         path = Path(folder) / name / "run.log"
         try:
-            printed = printed_figures(path.read_text())
+            printed = ngspice.printed(path.read_text(), path, HandError)
         except OSError as error:
             raise HandError(f"{path}: cannot read ({error.strerror})") from None
         missing = [figure for figure in FIGURES.values() if figure not in printed]

@@ -34,3 +34,21 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(NgspiceError, match="not on PATH"):
         ngspice.run(tmp_path, GOOD)
+
+
+# PRINTED FIGURES
+def test_printed_figures_are_read_with_lower_case_names():
+    text = "Doing analysis at TEMP = -40.000000\nRon_m5_ohm = 2.2e+03\nnoise\ngain_db = 41.8\n"
+    assert ngspice.printed(text) == {"ron_m5_ohm": 2200.0, "gain_db": 41.8}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("ron_m5_ohm = nope\n", "not a number"),
+    ("ron_m5_ohm = nan\n", "not finite"),
+    ("gain_db = 41.8\ngain_db = 42.0\n", "twice"),
+])
+def test_garbled_printed_figures_fail(text, reason):
+    with pytest.raises(NgspiceError, match=reason):
+        ngspice.printed(text)
+    with pytest.raises(KeyError, match=reason):
+        ngspice.printed(text, error=KeyError)

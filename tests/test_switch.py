@@ -10,7 +10,7 @@ from tairo.kit_model import Geometry
 from tairo.layout import LayoutError
 from tairo.row import Row
 from tairo.switch import (DECK, DIFF_ORDER, HandError, LEVELS, MAX_WIDTH, bias, by_hand, main,
-                          level, mismatch_by_hand, printed_figures, row_switch, run_figures, source_levels,
+                          level, mismatch_by_hand, row_switch, run_figures, source_levels,
                           switch_fingers)
 
 CASE = Path(__file__).parent / "cases" / "primitives" / "row_switch.toml"
@@ -132,12 +132,6 @@ def test_bench_levels_are_read_from_the_deck():
 def test_missing_or_garbled_levels_fail(text, match):
     with pytest.raises(HandError, match=match):
         source_levels(text)
-
-
-def test_printed_figures_read_and_garbled():
-    assert printed_figures("ron_m5_ohm = 2.2e+03\nnoise\n") == {"ron_m5_ohm": 2200.0}
-    with pytest.raises(HandError, match="not a number"):
-        printed_figures("ron_m5_ohm = nope\n")
 
 
 def test_missing_run_fails(tmp_path):
