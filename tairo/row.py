@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .guard_ring import CONTACT_PITCH, CONTACT_RUN, CONTACT_WIDTH, KINDS, GuardRing, segments
+from .guard_ring import CONTACT_WIDTH, KINDS, GuardRing, segments
 from .layout import (BUS_WIDTH, TRUNK_WIDTH, FingerShape, LayoutError, MIN_LENGTH,
                      MIN_WIDTH, MODEL, nm)
 

@@ -258,33 +258,28 @@ def test_truncated_file_fails(tmp_path, capsys):
     assert "ERROR" in out
 
 
-def test_empty_layout_fails(tmp_path, capsys):
-    layout = kdb.Layout()
-    layout.create_cell("empty")
-    path = tmp_path / "empty.gds"
+def cannot_check(layout, path, capsys, says):
     layout.write(str(path))
     status, out = run([path], capsys)
     assert status == 2
-    assert "no shapes on the layers the check reads" in out
+    assert says in out
+
+
+def test_empty_layout_fails(tmp_path, capsys):
+    layout = kdb.Layout()
+    layout.create_cell("empty")
+    cannot_check(layout, tmp_path / "empty.gds", capsys, "no shapes on the layers the check reads")
 
 
 def test_layout_without_cells_fails(tmp_path, capsys):
-    path = tmp_path / "no_cells.gds"
-    kdb.Layout().write(str(path))
-    status, out = run([path], capsys)
-    assert status == 2
-    assert "no top cell" in out
+    cannot_check(kdb.Layout(), tmp_path / "no_cells.gds", capsys, "no top cell")
 
 
 def test_layout_on_other_layers_only_fails(tmp_path, capsys):
     layout = kdb.Layout()
     cell = layout.create_cell("other")
     cell.shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 1000, 1000))
-    path = tmp_path / "other.gds"
-    layout.write(str(path))
-    status, out = run([path], capsys)
-    assert status == 2
-    assert "no shapes on the layers the check reads" in out
+    cannot_check(layout, tmp_path / "other.gds", capsys, "no shapes on the layers the check reads")
 
 
 def test_two_top_cells_fail(tmp_path, capsys):
@@ -292,11 +287,7 @@ def test_two_top_cells_fail(tmp_path, capsys):
     for name in ("first", "second"):
         cell = layout.create_cell(name)
         cell.shapes(layout.layer(*DRAWN["met1"])).insert(kdb.Box(0, 0, 1000, 1000))
-    path = tmp_path / "two.gds"
-    layout.write(str(path))
-    status, out = run([path], capsys)
-    assert status == 2
-    assert "2 top cells" in out
+    cannot_check(layout, tmp_path / "two.gds", capsys, "2 top cells")
 
 
 def test_finding_and_pass_give_one_status(tmp_path, capsys):

@@ -1,7 +1,8 @@
 import pytest
 
+from tairo.guard_ring import CONTACT_PITCH, CONTACT_RUN, segments
 from tairo.layout import Drawing, LayoutError
-from tairo.row import CONTACT_PITCH, CONTACT_RUN, Finger, Row, segments
+from tairo.row import Finger, Row
 
 
 def stack(nets, gate="g"):
