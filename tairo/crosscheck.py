@@ -168,7 +168,7 @@ def bench_deck(name, setting, netlist):
     return f"{title}\n{setting.lines}.include {netlist / f'{CORE}.spice'}\n{body}"
 
 
-def op_deck(corner, setting, netlist, ports, devices):
+def op_deck(setting, netlist, ports, devices):
     """benches/dcgain.sp with the devices' op read before its gain sweep."""
     control = ["op", "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
     names = ["supply_current", "col_n"]
@@ -185,7 +185,7 @@ def op_deck(corner, setting, netlist, ports, devices):
     return deck.replace(".control\n", ".control\n" + "\n".join(control) + "\n", 1)
 
 
-def noise_deck(corner, setting, netlist, ports):
+def noise_deck(setting, netlist):
     """benches/op.sp with pix and ref fed through the dump-state resistors, and a
     .noise in place of its op."""
     driven = "Vpix pix 0 {vant}\nVref ref 0 {vant}\n"
@@ -197,7 +197,7 @@ def noise_deck(corner, setting, netlist, ports):
     deck = bench_deck("op", setting, netlist)
     if driven not in deck:
         raise CrosscheckError("benches/op.sp no longer drives pix and ref from vant")
-    control = [".control", "set num_threads=1",
+    control = [".control",
                # The last argument makes ngspice keep every generator's contribution
                f"noise v(col_out) Vant dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} "
                f"{NOISE_STOP_HZ:g} 1",
@@ -278,7 +278,7 @@ def measure(corner, run_dir, netlist=NETLIST):
     """Operating point, gain and col_n of the schematic core at a corner."""
     setting = corner_setting(corner)
     ports, devices = read_core(netlist)
-    deck = op_deck(corner, setting, netlist, ports, devices)
+    deck = op_deck(setting, netlist, ports, devices)
     run_dir = Path(run_dir)
     log = run_deck(run_dir, "op", deck, setting.temp)
     where = str(run_dir / "op.log")
@@ -330,8 +330,9 @@ def noise(corner, run_dir, netlist=NETLIST):
     dump-state stand-ins. Integrated noise and the parts in uVrms, densities in
     V/rtHz."""
     setting = corner_setting(corner)
-    ports, _ = read_core(netlist)
-    deck = noise_deck(corner, setting, netlist, ports)
+    # The netlist must still hold every device that the parts are named by
+    read_core(netlist)
+    deck = noise_deck(setting, netlist)
     run_dir = Path(run_dir)
     (run_dir / "spectrum.txt").unlink(missing_ok=True)
     log = run_deck(run_dir, "noise", deck, setting.temp)

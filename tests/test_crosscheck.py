@@ -281,13 +281,13 @@ def test_core_maps_every_device():
 def test_decks_are_the_benches_at_the_corner(tmp_path):
     setting = crosscheck.corner_setting("ff_85")
     ports, devices = crosscheck.read_core(CASES)
-    op = crosscheck.op_deck("ff_85", setting, tmp_path, ports, devices)
+    op = crosscheck.op_deck(setting, tmp_path, ports, devices)
     assert op.startswith("readout gain at the design's operating point\n.lib ")
     assert f".include {tmp_path / 'readout_core.spice'}\n" in op
     assert f".include {tmp_path / 'bias.spice'}\n" in op and "$ROOT" not in op
     # The op is read before the bench's own gain sweep
     assert op.index("print id_xm3") < op.index("dc Vdelta -1m 1m 50u") < op.index("print gain_db")
-    noise = crosscheck.noise_deck("ff_85", setting, tmp_path, ports)
+    noise = crosscheck.noise_deck(setting, tmp_path)
     assert "Rpix vant pix 3000\n" in noise and "Vpix pix 0" not in noise
     assert noise.count(".control") == 1 and "noise v(col_out) Vant" in noise
 
@@ -303,9 +303,8 @@ def test_op_bench_that_no_longer_drives_pix_fails(tmp_path, monkeypatch):
     text = (crosscheck.BENCHES / "op.sp").read_text().replace("Vpix pix 0 {vant}", "Vpix pix 0 0.7")
     (tmp_path / "op.sp").write_text(text)
     monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
-    ports, _ = crosscheck.read_core(CASES)
     with pytest.raises(CrosscheckError, match="no longer drives pix"):
-        crosscheck.noise_deck("tt_m40", crosscheck.corner_setting("tt_m40"), tmp_path, ports)
+        crosscheck.noise_deck(crosscheck.corner_setting("tt_m40"), tmp_path)
 
 
 def test_netlist_without_a_mapped_device_fails(tmp_path):
