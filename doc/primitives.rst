@@ -379,7 +379,7 @@ Cint and the pixel pitch
 
 cap_mim_m3_1 gives 2 fF/um2, so 8 pF is about 4,000 um2 of plate. mim_cint draws 3,787 um2 of mimcap and reaches 8 pF at tt with the perimeter term and the extracted wiring. In two columns 40 um wide it is 102 um tall. The pixel's 80 um pitch with Cint and Cint_r side by side leaves each about 40 x 80 um. That holds three rows of 19.4 x 25.3 um units (39.92 x 79.86 um), which gave 6.23 pF at tt in ``signoff extract`` (5.97 pF by hand and 261 fF of wiring). The kit does not allow 8 pF of cap_mim_m3_1 in 40 x 80 um. It would take one of these:
 
-- Cint of 6.2 pF in 40 x 80 um. The sizing study carries Cint within 64 to 100 pF on pix, so the integrate time constant falls by about 2 to 3 %.
+- Cint of 6.2 pF in 40 x 80 um. The sizing study puts Cint + Cgg at 64 to 100 pF on pix, so the integrate time constant falls by about 2 to 3 %.
 - A cap_mim_m3_2 array (metal4 to metal5, also 2 fF/um2) stacked over each unit with its metal5 plate on vss, which would bring the height to about 52 um and would also shield pix. This primitive does not draw it, and we have not checked such a stack against the kit's rules.
 - Cint and Cint_r 102 um tall, and a pixel pitch above 80 um in that direction.
 
