@@ -85,3 +85,8 @@ Ports
 -----
 
 The core has two ports more than the plan's first core. vkeep is the gate of the keepers, and tail lets a bench hang the column's idle rows on the tail node.
+
+Faults of the primitives
+------------------------
+
+The plan puts every fault in signoff/column.toml. The three that guard the primitives, cut spacing, a removed guard ring and a removed dummy, are in signoff/primitives.toml instead, beside the cells they damage. The cut spacing fault lands in the pair primitive, which the column configuration does not list, so its drc item exists only there. The two layout rule check faults judge every GDS that the build writes, wherever they are listed.
