@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -172,6 +173,17 @@ def pixel_pair(sizes):
     return "\n".join(lines) + "\n"
 
 
+def check_strings(sizes, text):
+    """The schematic draws M6, M7 and Mp as fixed vectors of fingers in series,
+    so the sizes must give the same count."""
+    series = sizes["load"]["series"]
+    for device in ("M6", "M7", "M15"):
+        found = len(re.findall(rf"^XM{device[1:]}\[\d+\] ", text, re.M))
+        if found != series:
+            raise SystemExit(f"the schematic draws {found} fingers in series for {device}, "
+                             f"design/sizes.toml gives series = {series}")
+
+
 def netlist(sizes):
     out = BUILD / "netlist"
     out.mkdir(parents=True, exist_ok=True)
@@ -205,6 +217,8 @@ def netlist(sizes):
             raise SystemExit(f"xschem failed on {schematic.name}; see build/xschem/{schematic.stem}.log")
         if ".subckt" not in target.read_text():
             raise SystemExit(f"xschem wrote no subcircuit for {schematic.name}")
+        if schematic.stem == "readout_core":
+            check_strings(sizes, target.read_text())
         print(f"netlist {schematic.stem}: build/netlist/{target.name}")
 
 

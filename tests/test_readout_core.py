@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 from tairo import sizes
-from tairo.build import xschem_sizes
-from tairo.cells.readout_core import (PORTS, bias_fingers, column_capacitor_fingers, readout_core,
-                                      stack_nets)
+from tairo.build import check_strings, xschem_sizes
+from tairo.cells.readout_core import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
+                                      load_links, readout_core, stack_nets, string_nets)
 from tairo.layout import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,3 +85,68 @@ def test_schematic_draws_the_column_capacitor_from_the_sizes():
                       'mult="tcleval($::column_capacitor_m)"', "model=nfet_01v8"):
         assert attribute in block
     assert "name=l_Mcol_G sig_type=std_logic lab=col_out}" in text
+
+
+def test_string_runs_from_source_to_drain():
+    nets, inner = string_nets("m7", 4, "vdd", "col_out")
+    assert nets == ["vdd", "m7_1", "m7_2", "m7_3", "col_out"] and inner == nets[1:-1]
+    assert string_nets("m7", 1, "vdd", "col_out") == (["vdd", "col_out"], [])
+
+
+@pytest.mark.parametrize("series, strings", [(1, 2), (3, 2), (4, 4)])
+def test_load_row_draws_each_string(series, strings):
+    data = copy.deepcopy(sizes.load())
+    data["load"].update(series=series, fingers=strings)
+    fingers = load_fingers(data)
+    load = data["load"]
+    for device, drain, width in (("m7", "col_out", load["m7_finger_w"]),
+                                 ("m6", "col_n", load["m6_finger_w"])):
+        side = [f for f in fingers if f.gate == "load_gate"
+                and any(net == drain or net.startswith(device + "_") for net in (f.left, f.right))]
+        assert len(side) == series * strings
+        assert all(f.w == width for f in side)
+        ends = [net for f in side for net in (f.left, f.right) if net in ("vdd", drain)]
+        assert ends.count("vdd") == strings and ends.count(drain) == strings
+    diode = [f for f in fingers if f.w == load["diode_w"] and f.gate == "load_gate"]
+    assert len(diode) == series
+    dummies = [f for f in fingers if (f.gate, f.left, f.right) == ("vdd", "vdd", "vdd")]
+    assert len(dummies) == 2 * load["dummies"] + 2
+
+
+def test_strings_alternate_their_orientation():
+    data = copy.deepcopy(sizes.load())
+    data["load"].update(series=2, fingers=2)
+    fingers = [f for f in load_fingers(data) if f.gate == "load_gate"]
+    # The first string starts at vdd on its left, the second ends there
+    assert (fingers[0].left, fingers[1].right) == ("vdd", "col_out")
+    assert (fingers[2].left, fingers[3].right) == ("col_n", "vdd")
+
+
+def test_one_string_a_side_has_no_common_centroid():
+    data = copy.deepcopy(sizes.load())
+    data["load"].update(series=3, fingers=1)
+    with pytest.raises(LayoutError, match="centroids"):
+        load_fingers(data)
+
+
+def test_only_the_diode_string_is_linked():
+    data = copy.deepcopy(sizes.load())
+    data["load"].update(series=3, fingers=2)
+    assert load_links(data) == ["mp_1", "mp_2"]
+    data["load"]["series"] = 1
+    assert load_links(data) == []
+
+
+def test_schematic_and_sizes_must_agree_on_the_strings():
+    data = copy.deepcopy(sizes.load())
+    text = "".join(f"XM{device}[{index}] a b c d pfet\n"
+                   for device in ("6", "7", "15") for index in range(3))
+    data["load"]["series"] = 3
+    check_strings(data, text)
+    for wrong in (2, 4):
+        data["load"]["series"] = wrong
+        with pytest.raises(SystemExit, match="3 fingers in series"):
+            check_strings(data, text)
+    data["load"]["series"] = 3
+    with pytest.raises(SystemExit, match="0 fingers in series for M15"):
+        check_strings(data, text.replace("XM15", "XM16"))

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=M15[3:0]
 W="tcleval($::load_diode_w)"
 L="tcleval($::load_l)"
 nf=1
@@ -12,11 +12,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -370 0 1 {name=l_M15_D sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} -280 -370 0 1 {name=l_M15_D sig_type=std_logic lab=load_gate,mp[3:1]}
 C {lab_pin.sym} -320 -400 0 0 {name=l_M15_G sig_type=std_logic lab=load_gate}
-C {lab_pin.sym} -280 -430 0 1 {name=l_M15_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -430 0 1 {name=l_M15_S sig_type=std_logic lab=mp[3:1],vdd}
 C {lab_pin.sym} -280 -400 0 1 {name=l_M15_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6[3:0]
 W="tcleval($::m6_w)"
 L="tcleval($::load_l)"
 nf=1
@@ -24,11 +24,11 @@ mult="tcleval($::load_m)"
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -370 0 1 {name=l_M6_D sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 20 -370 0 1 {name=l_M6_D sig_type=std_logic lab=col_n,m6[3:1]}
 C {lab_pin.sym} -20 -400 0 0 {name=l_M6_G sig_type=std_logic lab=load_gate}
-C {lab_pin.sym} 20 -430 0 1 {name=l_M6_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -430 0 1 {name=l_M6_S sig_type=std_logic lab=m6[3:1],vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l_M6_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M7[3:0]
 W="tcleval($::m7_w)"
 L="tcleval($::load_l)"
 nf=1
@@ -36,9 +36,9 @@ mult="tcleval($::load_m)"
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -370 0 1 {name=l_M7_D sig_type=std_logic lab=col_out}
+C {lab_pin.sym} 320 -370 0 1 {name=l_M7_D sig_type=std_logic lab=col_out,m7[3:1]}
 C {lab_pin.sym} 280 -400 0 0 {name=l_M7_G sig_type=std_logic lab=load_gate}
-C {lab_pin.sym} 320 -430 0 1 {name=l_M7_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -430 0 1 {name=l_M7_S sig_type=std_logic lab=m7[3:1],vdd}
 C {lab_pin.sym} 320 -400 0 1 {name=l_M7_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M9
 W="tcleval($::load_dummy_w)"

@@ -76,24 +76,53 @@ def pair_fingers(sizes):
     return [m4c, m3c] + fingers
 
 
+def string_nets(device, count, source, drain):
+    """Nets of a string of fingers in series from source to drain, and its inner nets."""
+    inner = [f"{device}_{index}" for index in range(1, count)]
+    return [source] + inner + [drain], inner
+
+
+def string(kind, w, l, gate, nets, reverse):
+    """The fingers of one string, each joined to the next across the gap."""
+    sides = list(zip(nets, nets[1:]))
+    if reverse:
+        sides = [(right, left) for left, right in reversed(sides)]
+    return [Finger(kind, w, l, gate, left, right) for left, right in sides]
+
+
 def load_fingers(sizes):
+    """M6 and M7 in strings of fingers in series, common-centroid, then Mp as one
+    string, then Ma and Mn between dummies. The strings of a side join at their
+    inner nodes, as the schematic's fingers with mult do."""
     load = sizes["load"]
+    series = load["series"]
     order = sequence(load["fingers"], load["dummies"], load["pattern"])
-    nets = {"gate_a": "load_gate", "gate_b": "load_gate", "drain_a": "col_out",
-            "drain_b": "col_n", "source": "vdd"}
-    fingers = fingers_for(order, "p", load["m7_finger_w"], load["finger_l"], nets, "source")
-    # M6 is the B side, on col_n
-    for letter, finger in zip(order, fingers):
-        if letter == "B":
-            finger.w = load["m6_finger_w"]
+    sides = {"A": ("m7", load["m7_finger_w"], "col_out"), "B": ("m6", load["m6_finger_w"], "col_n")}
+    fingers = []
+    active = 0
+    for letter in order:
+        if letter == "D":
+            fingers.append(Finger("p", load["m7_finger_w"], load["finger_l"], "vdd", "vdd", "vdd"))
+            continue
+        device, w, drain = sides[letter]
+        nets, _ = string_nets(device, series, "vdd", drain)
+        fingers += string("p", w, load["finger_l"], "load_gate", nets, reverse=active % 2 == 1)
+        active += 1
     # Mp, the diode that M6 and M7 mirror
-    fingers.append(Finger("p", load["diode_w"], load["finger_l"], "load_gate", "vdd", "load_gate"))
+    nets, _ = string_nets("mp", series, "vdd", "load_gate")
+    fingers += string("p", load["diode_w"], load["finger_l"], "load_gate", nets, reverse=False)
     # Ma and Mn, the diodes into gs, between dummies
     gain = sizes["gain_setting"]
     for gate, left, right in (("vdd", "vdd", "vdd"), ("gs", "col_out", "gs"),
                               ("gs", "gs", "col_n"), ("vdd", "vdd", "vdd")):
         fingers.append(Finger("p", gain["diode_w"], gain["diode_l"], gate, left, right))
     return fingers
+
+
+def load_links(sizes):
+    """Mp's inner nets, which join two neighbouring fingers and nothing else. The
+    strings of M6 and M7 join theirs on buses."""
+    return string_nets("mp", sizes["load"]["series"], "vdd", "load_gate")[1]
 
 
 def readout_core(sizes, name="readout_core"):
@@ -113,7 +142,8 @@ def readout_core(sizes, name="readout_core"):
                    diff_order=["cs", "d3", "d4", "col_out", "col_n"])
     load = stacked(load_fingers(sizes), "vdd", pair.ring_outer[3] + ROW_GAP,
                    gate_order=["load_gate", "gs", "vdd"],
-                   diff_order=["vdd", "col_out", "col_n", "gs", "load_gate"])
+                   diff_order=["vdd", "col_out", "col_n", "gs", "load_gate"],
+                   links=load_links(sizes))
     rows = [column, capacitor, bias, pair, load]
     drawing = Drawing(name)
     for row in rows:
