@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all study sizing crosscheck netlist layout rules signoff test clean
+.PHONY: all study sizing crosscheck netlist layout core rules signoff test clean
 
 all: netlist layout
 
@@ -24,6 +24,10 @@ netlist:
 
 layout:
 	$(PYTHON) -m tairo.build layout --jobs $(JOBS)
+
+# The netlists and the readout core's layout alone, for the column's faults
+core: netlist
+	$(PYTHON) -m tairo.build layout --cells readout_core
 
 # Tap rings and end dummies on every GDS of build/gds (doc/layout_rules.rst)
 rules:

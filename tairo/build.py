@@ -70,9 +70,15 @@ def drawings(sizes):
     return found
 
 
-def layout(sizes, jobs):
+def layout(sizes, jobs, cells=None):
     gds = BUILD / "gds"
     gds.mkdir(parents=True, exist_ok=True)
+    found = drawings(sizes)
+    if cells:
+        unknown = [name for name in cells if name not in found]
+        if unknown:
+            raise SystemExit(f"no cell named {', '.join(unknown)}; known are {', '.join(found)}")
+        found = {name: found[name] for name in cells}
 
     def one(item):
         name, drawing = item
@@ -80,7 +86,7 @@ def layout(sizes, jobs):
         return name
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for name in pool.map(one, drawings(sizes).items()):
+        for name in pool.map(one, found.items()):
             print(f"layout {name}: build/gds/{name}.gds")
 
 
@@ -227,6 +233,7 @@ def main(argv=None):
     parser.add_argument("step", choices=["layout", "netlist", "all"])
     parser.add_argument("--sizes", default=str(sizes_module.DEFAULT))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cells", nargs="+", help="lay out these cells only")
     args = parser.parse_args(argv)
     try:
         sizes = sizes_module.load(args.sizes)
@@ -235,7 +242,7 @@ def main(argv=None):
     if args.step in ("netlist", "all"):
         netlist(sizes)
     if args.step in ("layout", "all"):
-        layout(sizes, args.jobs)
+        layout(sizes, args.jobs, args.cells)
 
 
 if __name__ == "__main__":

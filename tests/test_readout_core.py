@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from tairo import sizes
+from tairo import build
 from tairo.build import check_strings, xschem_sizes
 from tairo.cells.readout_core import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
                                       load_links, readout_core, stack_nets, string_nets)
@@ -150,3 +151,10 @@ def test_schematic_and_sizes_must_agree_on_the_strings():
     data["load"]["series"] = 3
     with pytest.raises(SystemExit, match="0 fingers in series for M15"):
         check_strings(data, text.replace("XM15", "XM16"))
+
+
+def test_layout_of_an_unknown_cell_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    with pytest.raises(SystemExit, match="no cell named readout_cor"):
+        build.layout(sizes.load(), 1, ["readout_cor"])
+    assert not list((tmp_path / "gds").iterdir())
