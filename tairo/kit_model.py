@@ -22,7 +22,7 @@ DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 # One finger each, (w, l) in um
 GEOMETRIES = {
-    "nfet": ((50, 8), (50, 12), (50, 16), (50, 20), (2, 4), (10, 1), (4, 0.5), (10, 2), (10, 8),
+    "nfet": ((50, 8), (50, 12), (50, 16), (50, 20), (2, 4), (10, 1), (20, 2), (4, 0.5), (10, 2), (10, 8),
              (30, 10), (0.55, 20)),
     "pfet": ((20, 20), (8, 20), (4, 2)),
 }
@@ -54,8 +54,20 @@ TABLE_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0)
 BETWEEN_IC = (0.017, 0.055, 0.17, 0.55, 1.7, 5.5)
 BIAS_IC = TABLE_IC + BETWEEN_IC
 VA_IC = (0.1, 1.0, 10.0)
-VA_VDS = (0.3, 0.45, 0.6, 0.9)
-FLICKER_IC = (WEAK_IC, STRONG_IC)
+# The gm/Id table is taken again with the source this far above the bulk, for the devices
+# whose source sits up (M8, the gain-setting diodes, the pair and its cascodes)
+LIFTED_VSB = 0.6
+# The sink stack of the core is this many fingers in series on the mirror's gate. The kit
+# gives such a stack 10 to 18 % less current than a sixteenth of one finger at the same gate
+# at IC 10, and 10 to 24 % more at IC 0.1, so the stack is measured at each L the mirror
+# unit may take.
+STACK_FINGERS = 16
+STACK_GEOMETRIES = ((2, 4), (10, 8), (50, 16))
+STACK_DRAIN = 0.3
+# The pair sits at 0.15 V or less of Vds at 85 C, where its gds is twice that at 0.3 V
+VA_VDS = (0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9)
+# The pfet's channel noise over 2qI peaks near IC 1, at 1.2 times its value at IC 0.1
+FLICKER_IC = TABLE_IC
 SWEEP_STEP = 0.005
 # Ten times ngspice's abstol; smaller currents are not resolved
 CURRENT_FLOOR = 1e-11
@@ -69,7 +81,7 @@ GATE_HOLD_FARAD = 1e3
 # Loop gain of the probe that sets a gate for a current at a fixed drain voltage
 PROBE_GAIN = 1e6
 PROBE_VDS_ERROR = 1e-4
-FORMAT = 3
+FORMAT = 4
 RUN_TIMEOUT_S = 900
 
 
@@ -127,6 +139,12 @@ class Geometry:
     table: tuple = ()
     # (ic, vds, va) on a full grid of ic and vds
     va_table: tuple = ()
+    # (ic, cgs, cgd, cgb) per um^2 of the saturated device, rising in ic
+    capacitance_table: tuple = ()
+    # The gm/Id table with the source LIFTED_VSB above the bulk
+    lifted_table: tuple = ()
+    # (ic, share): a stack's current over a STACK_FINGERS-th of one finger's at the same gate
+    stack_table: tuple = ()
 
     @property
     def ispec_square(self):
@@ -144,23 +162,46 @@ class Geometry:
         """gm/Id of the EKV fit, one slope factor n at every IC."""
         return ekv_shape(self.ic(current, m)) / (self.n * self.ut)
 
-    def slope(self, current, m=1):
-        """Local slope factor, the n that gives the measured gm/Id in the EKV expression. It is
-        linear in log IC between the table points and held at the end values outside them."""
-        ic = self.ic(current, m)
-        grid, gm_id = self._table_column(1)
-        slopes = [ekv_shape(point[0]) / (self.ut * value) for point, value in zip(self.table, gm_id)]
+    def _lift(self, vsb):
+        """The share of the way from the table to the lifted table, held at its ends."""
+        if vsb <= 0 or not self.lifted_table:
+            return 0.0
+        return min(vsb / LIFTED_VSB, 1.0)
+
+    def _slope_in(self, table, ic):
+        grid = [math.log(point[0]) for point in table]
+        slopes = [ekv_shape(point[0]) / (self.ut * point[1]) for point in table]
         return _along(grid, slopes, math.log(ic))
 
-    def gm_id(self, current, m=1):
+    def slope(self, current, m=1, vsb=0.0):
+        """Local slope factor, the n that gives the measured gm/Id in the EKV expression. It is
+        linear in log IC between the table points and held at the end values outside them, and
+        linear in the source's lift between the two tables."""
+        ic = self.ic(current, m)
+        self._table_column(1)
+        found = self._slope_in(self.table, ic)
+        share = self._lift(vsb)
+        if share:
+            found += share * (self._slope_in(self.lifted_table, ic) - found)
+        return found
+
+    def gm_id(self, current, m=1, vsb=0.0):
         """Measured gm/Id of the saturated device. Outside the table the slope factor is held,
         so gm/Id keeps the EKV shape there."""
-        return ekv_shape(self.ic(current, m)) / (self.ut * self.slope(current, m))
+        return ekv_shape(self.ic(current, m)) / (self.ut * self.slope(current, m, vsb))
 
-    def gms_gm(self, current, m=1):
-        """(gm + gmbs + gds) / gm of the saturated device, linear in log IC, held outside."""
+    def gms_gm(self, current, m=1, vsb=0.0):
+        """(gm + gmbs + gds) / gm of the saturated device, linear in log IC, held outside, and
+        linear in the source's lift between the two tables."""
         grid, values = self._table_column(2)
-        return _along(grid, values, math.log(self.ic(current, m)))
+        at = math.log(self.ic(current, m))
+        found = _along(grid, values, at)
+        share = self._lift(vsb)
+        if share:
+            lifted = _along([math.log(point[0]) for point in self.lifted_table],
+                            [point[2] for point in self.lifted_table], at)
+            found += share * (lifted - found)
+        return found
 
     def ekv_vgs(self, current, vsb=0.0, m=1):
         """Vgs of the EKV fit, at |Vds| = 0.9 V."""
@@ -175,6 +216,24 @@ class Geometry:
         grid, measured = self._table_column(3)
         differences = [value - self.ekv_vgs(point[0] * self.ispec) for point, value in zip(self.table, measured)]
         return self.ekv_vgs(current, vsb, m) + _along(grid, differences, math.log(ic))
+
+    def capacitances(self, current, m=1):
+        """(Cgs, Cgd, Cgb) per um^2 of the saturated device, each linear in log IC between the
+        table points and held outside them."""
+        if len(self.capacitance_table) < 2:
+            raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no capacitance table")
+        grid = [math.log(point[0]) for point in self.capacitance_table]
+        at = math.log(self.ic(current, m))
+        return tuple(_along(grid, [point[column] for point in self.capacitance_table], at)
+                     for column in (1, 2, 3))
+
+    def stack_share(self, current, m=1):
+        """The current of a stack of STACK_FINGERS fingers over a STACK_FINGERS-th of one
+        finger's at the same gate, current being one finger's, linear in log IC and held."""
+        if len(self.stack_table) < 2:
+            raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no stack table")
+        grid = [math.log(point[0]) for point in self.stack_table]
+        return _along(grid, [point[1] for point in self.stack_table], math.log(self.ic(current, m)))
 
     def va(self, current, m=1, vds=SATURATED_VDS):
         """Early voltage Id / gds, linear in log IC and in |Vds| between the table points and held
@@ -471,6 +530,8 @@ def bias_deck(library_lines, ispecs):
     capacitor. ispecs maps (kind, index) to the fitted ispec."""
     lines = _header("kit model bias points", library_lines)
     lines += [f"Vdn dn 0 {SATURATED_VDS} ac 1", f"Vdp dp 0 {VDD - SATURATED_VDS}"]
+    lines += [f"Vstack dstack 0 {STACK_DRAIN}", f"Vsln sln 0 {LIFTED_VSB}", f"Vdln dln 0 {LIFTED_VSB + SATURATED_VDS}",
+              f"Vslp slp 0 {VDD - LIFTED_VSB}", f"Vdlp dlp 0 {VDD - LIFTED_VSB - SATURATED_VDS}"]
     others = [vds for vds in VA_VDS if vds != SATURATED_VDS]
     for position, vds in enumerate(others):
         lines += [f"Vdn{position} dn{position} 0 {vds}", f"Vdp{position} dp{position} 0 {VDD - vds}"]
@@ -501,6 +562,25 @@ def bias_deck(library_lines, ispecs):
                 scalars += [(f"{quantity}_{name}", f"@m.xu{name}.m{model}[{part}]")
                             for quantity, part in (("uid", "id"), ("ugm", "gm"), ("ugmbs", "gmbs"),
                                                    ("ugds", "gds"))]
+                if ic in TABLE_IC:
+                    scalars += [(f"u{part}_{name}", f"@m.xu{name}.m{model}[{part}]")
+                                for part in ("cgs", "cgd", "cgb")]
+                    # The same current through a diode and a device with their sources lifted
+                    lifted, drain = ("sln", "dln") if kind == "nfet" else ("slp", "dlp")
+                    feed = f"vdd h{name}" if kind == "nfet" else f"h{name} 0"
+                    lines += [f"Il{name} {feed} {current:.6e}",
+                              _instance(f"h{name}", f"h{name}", f"h{name}", lifted, rail, kind, w, l),
+                              _instance(f"w{name}", drain, f"h{name}", lifted, rail, kind, w, l)]
+                    scalars += [(f"vh_{name}", f"v(h{name})")]
+                    if kind == "nfet" and (w, l) in STACK_GEOMETRIES:
+                        below = "0"
+                        for finger in range(STACK_FINGERS):
+                            top = "dstack" if finger == STACK_FINGERS - 1 else f"k{name}_{finger}"
+                            lines.append(_instance(f"k{name}_{finger}", top, f"g{name}", below, rail, kind, w, l))
+                            below = top
+                        scalars.append((f"kid_{name}", f"@m.xk{name}_{STACK_FINGERS - 1}.m{model}[id]"))
+                    scalars += [(f"w{part}_{name}", f"@m.xw{name}.m{model}[{part}]")
+                                for part in ("id", "gm", "gmbs", "gds")]
                 if ic not in VA_IC:
                     continue
                 for position, _ in enumerate(others):
@@ -677,7 +757,7 @@ def bias_figures(values, capacitance, flicker_data, ispecs, thermal=None):
     others = [vds for vds in VA_VDS if vds != SATURATED_VDS]
     for kind in DEVICES:
         for index, (w, l) in enumerate(GEOMETRIES[kind]):
-            entry = {"table": [], "va": [], "flicker": []}
+            entry = {"table": [], "va": [], "flicker": [], "capacitances": [], "lifted": [], "stack": []}
             where = f"{kind} {w}/{l}"
             for step, ic in enumerate(BIAS_IC):
                 name = _bias_name(kind, index, step)
@@ -695,6 +775,28 @@ def bias_figures(values, capacitance, flicker_data, ispecs, thermal=None):
                 if ic in TABLE_IC:
                     entry["table"].append({"ic": current / ispecs[(kind, index)], "gm_id": gm / current,
                                            "gms_gm": (gm + gmbs + gds) / gm, "vgs": vgs})
+                    # ngspice gives the transcapacitances as -dQg/dV. A short saturated device
+                    # shows a Cgd of about -0.2 % of its Cgs, which is taken as zero.
+                    found = {part: -values[f"u{part}_{name}"] / (w * l) for part in ("cgs", "cgd", "cgb")}
+                    if not (found["cgs"] > 0 and min(found["cgd"], found["cgb"]) > -0.01 * found["cgs"]):
+                        raise ModelError(f"{where} at IC {ic}: capacitances {found} per um^2")
+                    found = {part: max(value, 0.0) for part, value in found.items()}
+                    entry["capacitances"].append({"ic": current / ispecs[(kind, index)], **found})
+                    lifted = abs(values[f"wid_{name}"])
+                    gm_l, gmbs_l, gds_l = (values[f"w{part}_{name}"] for part in ("gm", "gmbs", "gds"))
+                    if not (lifted > 0 and gm_l > 0 and gmbs_l >= 0 and gds_l > 0):
+                        raise ModelError(f"{where} at IC {ic}, source lifted: id {lifted}, gm {gm_l}, "
+                                         f"gmbs {gmbs_l}, gds {gds_l}")
+                    if kind == "nfet" and (w, l) in STACK_GEOMETRIES:
+                        stacked = abs(values[f"kid_{name}"])
+                        if not stacked > 0:
+                            raise ModelError(f"{where} at IC {ic}: the stack carries {stacked} A")
+                        entry["stack"].append({"ic": diode / ispecs[(kind, index)],
+                                               "share": stacked * STACK_FINGERS / diode})
+                    gate = values[f"vh_{name}"]
+                    entry["lifted"].append({"ic": lifted / ispecs[(kind, index)], "gm_id": gm_l / lifted,
+                                            "gms_gm": (gm_l + gmbs_l + gds_l) / gm_l,
+                                            "vgs": gate - LIFTED_VSB if kind == "nfet" else VDD - LIFTED_VSB - gate})
                 if ic in VA_IC:
                     entry["va"].append({"ic": ic, "vds": SATURATED_VDS, "va": current / gds})
                     for position, vds in enumerate(others):
@@ -832,7 +934,9 @@ def extract(corner, run_dir, jobs=2):
             geometries.append({"w": w, "l": l, "vt0": fit["vt0"], "n": fit["n"], "n_body": fit["n_body"],
                                "ispec": fit["ispec"], "fit_rms": fit["fit_rms"],
                                "va_weak": _va_at(entry["va"], WEAK_IC), "va_strong": _va_at(entry["va"], STRONG_IC),
-                               "flicker": entry["flicker"], "table": entry["table"], "va_table": entry["va"]})
+                               "flicker": entry["flicker"], "table": entry["table"], "va_table": entry["va"],
+                               "capacitances": entry["capacitances"], "lifted": entry["lifted"],
+                               "stack": entry["stack"]})
         larger = mismatch_results[kind][-1]
         data[kind] = {"geometries": geometries, "mismatch": mismatch_results[kind],
                       "avt": larger["avt"], "abeta": larger["abeta"]}
@@ -891,6 +995,18 @@ def _va_table(points, where):
     return table
 
 
+def _capacitance_table(points, where):
+    table = tuple(tuple(_number(point[key], f"{where} capacitances {key}") for key in ("ic", "cgs", "cgd", "cgb"))
+                  for point in points)
+    if len(table) < 2:
+        raise ModelError(f"{where}: the capacitance table has {len(table)} points")
+    if any(ic <= 0 or cgs <= 0 or cgd < 0 or cgb < 0 for ic, cgs, cgd, cgb in table):
+        raise ModelError(f"{where}: a capacitance table value is out of range")
+    if any(high[0] <= low[0] for low, high in zip(table, table[1:])):
+        raise ModelError(f"{where}: the capacitance table does not rise in IC")
+    return table
+
+
 def from_data(data, source="model data"):
     try:
         if data["format"] != FORMAT:
@@ -915,8 +1031,16 @@ def from_data(data, source="model data"):
                 where = f"{source}: {kind} {values['w']:g}/{values['l']:g}"
                 table = _gm_table(entry["table"], where)
                 va_table = _va_table(entry["va_table"], where)
+                capacitance_table = _capacitance_table(entry["capacitances"], where)
+                lifted_table = _gm_table(entry["lifted"], f"{where} lifted")
+                stack_table = tuple((_number(point["ic"], f"{where} stack ic"),
+                                     _number(point["share"], f"{where} stack share"))
+                                    for point in entry["stack"])
+                if any(ic <= 0 or not 0 < share <= 1.5 for ic, share in stack_table):
+                    raise ModelError(f"{where}: a stack share is out of range")
                 geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, white_points=white, table=table,
-                                           va_table=va_table, **values))
+                                           va_table=va_table, capacitance_table=capacitance_table,
+                                           lifted_table=lifted_table, stack_table=stack_table, **values))
             if not geometries:
                 raise ModelError(f"{source}: {kind} has no geometries")
             cgg_table, cap_table = (), ()
@@ -1089,7 +1213,8 @@ def _format_table(models, probed=()):
     for model in models:
         for kind in DEVICES:
             for geometry in getattr(model, kind).geometries:
-                (_, kf_weak, af_weak), (_, kf_strong, af_strong) = sorted(geometry.flicker_points)
+                points = {point[0]: point for point in geometry.flicker_points}
+                (_, kf_weak, af_weak), (_, kf_strong, af_strong) = points[WEAK_IC], points[STRONG_IC]
                 lines.append(
                     f"{model.name} {kind} {geometry.w:g}/{geometry.l:g} {geometry.vt0:.4f} {geometry.n:.4f} "
                     f"{geometry.n_body:.4f} {geometry.ispec_square * 1e9:.2f} "
@@ -1104,6 +1229,9 @@ def _format_table(models, probed=()):
                 lines.append(f"{label} slope " + " ".join(
                     f"{geometry.slope(point[0] * geometry.ispec):.3f}" for point in geometry.table))
                 lines.append(f"{label} gms_gm " + " ".join(f"{point[2]:.3f}" for point in geometry.table))
+                lines.append(f"{label} white " + " ".join(f"{point[1]:.2f}" for point in geometry.white_points))
+                lines.append(f"{label} cgg_fF_um2 " + " ".join(
+                    f"{sum(point[1:]) * 1e15:.2f}" for point in geometry.capacitance_table))
     grid = sorted({point[:2] for model in models[:1] for point in model.nfet.geometries[0].va_table})
     lines.append("corner kind w/l va_V " + " ".join(f"IC{ic:g}@{vds:g}V" for ic, vds in grid))
     for model in models:

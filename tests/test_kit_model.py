@@ -129,9 +129,37 @@ def test_early_voltage_is_linear_in_drain_voltage_and_holds_outside(short, long)
 
 def test_a_geometry_without_tables_fails():
     device = geometry(table=(), va_table=())
-    for call in (device.gm_id, device.slope, device.gms_gm, device.vgs, device.va):
+    for call in (device.gm_id, device.slope, device.gms_gm, device.vgs, device.va, device.capacitances,
+                 device.stack_share):
         with pytest.raises(ModelError, match="table"):
             call(1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(1.3, 1.2), (1.2, 1.3)])
+def test_lifted_source_moves_along_to_the_lifted_table(low, high):
+    device = geometry(table=ekv_table(gms=(low,) * 4), lifted_table=ekv_table(gms=(high,) * 4, slopes=(1.2,) * 4))
+    lift = kit_model.LIFTED_VSB
+    assert device.gms_gm(1e-6) == pytest.approx(low)
+    assert device.gms_gm(1e-6, vsb=lift / 4) == pytest.approx(low + (high - low) / 4)
+    assert device.gms_gm(1e-6, vsb=2 * lift) == pytest.approx(high)
+    assert device.slope(1e-6, vsb=lift / 2) == pytest.approx((1.4 + 1.2) / 2)
+    # Without a lifted table the source's lift is not seen
+    assert geometry().gms_gm(1e-6, vsb=lift) == pytest.approx(1.26)
+
+
+@pytest.mark.parametrize("weak, strong", [(2e-15, 5e-15), (5e-15, 2e-15)])
+def test_capacitances_follow_log_ic_and_hold_outside(weak, strong):
+    device = geometry(capacitance_table=((0.1, weak, 0.0, weak / 2), (10.0, strong, 1e-16, strong / 2)))
+    assert device.capacitances(1e-6) == pytest.approx(((weak + strong) / 2, 0.5e-16, (weak + strong) / 4))
+    assert device.capacitances(1e-9)[0] == pytest.approx(weak)
+    assert device.capacitances(1e-3)[0] == pytest.approx(strong)
+
+
+@pytest.mark.parametrize("weak, strong", [(0.97, 0.89), (0.89, 0.97)])
+def test_stack_share_follows_log_ic(weak, strong):
+    device = geometry(stack_table=((0.1, weak), (10.0, strong)))
+    assert device.stack_share(1e-6) == pytest.approx((weak + strong) / 2)
+    assert device.stack_share(100e-6) == pytest.approx(strong)
 
 
 # FIT
@@ -344,7 +372,10 @@ def minimal_data():
              "va_strong": 15,
              "flicker": [{"ic": 0.1, "kf": 3e-10, "af": 0.84, "white": 1.5},
                          {"ic": 10, "kf": 3e-10, "af": 0.84, "white": 1.3}],
-             "table": table, "va_table": [{"ic": ic, "vds": vds, "va": va} for ic, vds, va in va_table()]}
+             "table": table, "va_table": [{"ic": ic, "vds": vds, "va": va} for ic, vds, va in va_table()],
+             "capacitances": [{"ic": ic, "cgs": 3e-15, "cgd": 1e-16, "cgb": 1e-15} for ic in TABLE_IC],
+             "lifted": [dict(point) for point in table],
+             "stack": [{"ic": ic, "share": 0.95} for ic in TABLE_IC]}
     section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4}
     data = {"format": kit_model.FORMAT, "name": "tt_m40", "process": "tt", "temp_c": -40,
             "ut": ut, "nfet": dict(section), "pfet": dict(section)}
@@ -393,16 +424,25 @@ def first_geometry(data):
 @pytest.mark.parametrize("change, message", [
     (lambda data: first_geometry(data).pop("table"), "table"),
     (lambda data: first_geometry(data).pop("va_table"), "va_table"),
+    (lambda data: first_geometry(data).pop("capacitances"), "capacitances"),
+    (lambda data: first_geometry(data)["capacitances"][0].update(cgs=0.0), "capacitance table value"),
+    (lambda data: first_geometry(data)["capacitances"].reverse(), "capacitance table does not rise"),
+    (lambda data: first_geometry(data).pop("lifted"), "lifted"),
+    (lambda data: first_geometry(data)["lifted"][0].update(gms_gm=0.5), "lifted: a gm/Id table value"),
+    (lambda data: first_geometry(data)["stack"][0].update(share=0.0), "stack share"),
+    (lambda data: first_geometry(data)["stack"][0].update(share="0.9"), "not a finite number"),
     (lambda data: first_geometry(data).update(table=first_geometry(data)["table"][:1]), "1 points"),
     (lambda data: first_geometry(data)["table"].reverse(), "does not rise"),
     (lambda data: first_geometry(data)["table"][0].update(gms_gm=0.9), "out of range"),
     (lambda data: first_geometry(data)["va_table"].pop(), "full grid"),
     (lambda data: first_geometry(data)["va_table"][-1].update(vds=0.3), "full grid"),
     (lambda data: first_geometry(data)["va_table"][0].update(va=-1), "out of range"),
-    (lambda data: data.update(format=2), "extract the model again"),
+    (lambda data: data.update(format=3), "extract the model again"),
     (lambda data: first_geometry(data)["flicker"][0].pop("white"), "white"),
     (lambda data: first_geometry(data)["flicker"][0].update(white=0.0), "thermal noise out of range"),
-], ids=["no table", "no va table", "one point", "falling", "gms below gm", "short grid", "repeated vds",
+], ids=["no table", "no va table", "no capacitances", "zero cgs", "falling capacitances", "no lifted table",
+        "lifted gms below gm", "zero stack share", "garbled stack share",
+        "one point", "falling", "gms below gm", "short grid", "repeated vds",
         "negative va", "old format", "no thermal noise", "zero thermal noise"])
 def test_load_of_a_model_without_its_tables_fails(tmp_path, change, message):
     path = tmp_path / "model.json"
@@ -527,6 +567,20 @@ def test_extract_at_tt_m40(tmp_path):
     assert diode.ekv_gm_id(8.6e-9) > 1.1 * diode.gm_id(8.6e-9)
     assert 2.0 < diode.slope(8.6e-9) < 2.4
     assert 1.2 < diode.gms_gm(8.6e-9) < 1.35
+    # A source lifted 0.6 V lowers the nfet's slope factor in weak inversion
+    follower = model.nfet.geometry(10, 2)
+    assert follower.gm_id(0.1 * follower.ispec, vsb=kit_model.LIFTED_VSB) > 1.03 * follower.gm_id(0.1 * follower.ispec)
+    assert follower.gms_gm(0.1 * follower.ispec, vsb=kit_model.LIFTED_VSB) < follower.gms_gm(0.1 * follower.ispec)
+    # A stack of 16 fingers carries less than a sixteenth of one finger in strong
+    # inversion, and more in weak inversion
+    long = model.nfet.geometry(50, 16)
+    assert 0.8 < long.stack_share(10 * long.ispec) < 0.95
+    assert 1.05 < long.stack_share(0.1 * long.ispec) < 1.3
+    assert model.nfet.geometry(10, 1).stack_table == ()
+    # Gate capacitances of the pair per um^2 in weak inversion, Cgs the largest
+    pair = model.nfet.geometry(50, 16)
+    cgs, cgd, cgb = pair.capacitances(0.05 * pair.ispec)
+    assert 1e-15 < cgs < 5e-15 and cgd < cgs and cgb < cgs
     load = model.pfet.geometry(20, 20)
     current = 0.65 * load.ispec
     assert load.va(current, vds=0.3) < load.va(current, vds=0.44) < load.va(current, vds=0.45)
