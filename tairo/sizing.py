@@ -3,14 +3,15 @@ import itertools
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import corners as corners_module, kit_model
+from . import column_noise, corners as corners_module, kit_model
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sizing"
@@ -27,7 +28,17 @@ class SizingError(RuntimeError):
 GAIN_LEAST_DB = 41.0            # design target at every corner, spec 40 dB
 GAIN_MODEL_MARGIN_DB = 0.2      # held above the target for the model's error
 COLUMN_CURRENT_MOST_UA = 4.5    # 10 % under the specification's 5 uA
-NOISE_MOST_UVRMS = 190.0        # col_out, leaving 62 uVrms of the 200 for the buffer
+# col_out, the own row column_noise's 170 uVrms less 5 held for extraction
+NOISE_MOST_UVRMS = 165.0
+# The plan's budget at 85 C: the pair about 150, the column's devices together 60 and
+# the cascodes 15, which leaves the buffer and the mux 50 inside the 200 of the noise row.
+# Of the column's 60 the load takes 50 and the mirror with the sink 20, which leaves the
+# fixed diodes and tail their 24 or so.
+BUDGETS_UVRMS = {"pair": 150.0, "column": 60.0, "load": 50.0, "mirror": 20.0, "cascodes": 15.0}
+COLUMN_GROUPS = ("load", "mirror", "diodes", "tail")
+# The model's tables end at IC 10
+LOAD_IC_MOST = 10.0
+COLUMN_WINDOW_V = (0.95, 1.45)
 OFFSET_SIGMA_MOST_MV = 0.45     # the plan's range budget, spec 3 mV
 FRAME_RATE_LEAST = 15.0         # the plan's lower figure for a 32 x 32 array
 ROWS = COLUMNS = 32
@@ -47,14 +58,12 @@ FOLLOWER_RANGE_V = (0.85, 1.50) # the buffer's planned range at ss -40 C
 FIXED = {
     "bias": {"vdd": 1.8, "vant": 0.8, "vcas": 1.1, "vkeep": 0.65},
     "pair": {"dummies": 1, "pattern": "ABBA"},
-    "cascode": {"w": 10.0, "l": 1.0},
     "keeper": {"w": 0.55, "l": 20.0},
     "row_switch": {"w": 4.0, "l": 0.5},
-    "mirror": {"finger_w": 2.0, "finger_l": 4.0, "diode_fingers": 5, "load_bias_fingers": 1,
-               "shifter_fingers": 1, "dummies": 1},
+    "mirror": {"diode_fingers": 5, "load_bias_fingers": 1, "shifter_fingers": 1, "dummies": 1},
     "tail": {"finger_w": 10.0, "finger_l": 8.0, "fingers": 1},
     "shifter": {"finger_w": 10.0, "finger_l": 2.0, "fingers": 8},
-    "load": {"finger_l": 20.0, "fingers": 2, "dummies": 1, "pattern": "ABBA"},
+    "load": {"finger_l": 20.0, "dummies": 1, "pattern": "ABBA"},
     "gain_setting": {"diode_w": 4.0, "diode_l": 2.0, "sink_fingers": 16},
     # The level bench sets this, not the model: with the pair of 15,200 um2 a device
     # the tail pole falls, and 8 fingers rang by 41 %, 16 by 10.5 % and 24 by 1.7
@@ -64,29 +73,44 @@ FIXED = {
 }
 
 # CHOICES SEARCHED
-PAIR_LENGTHS = (8.0, 12.0, 16.0, 20.0)
-PAIR_WIDTHS = tuple(float(w) for w in range(20, 101, 5))
+# The search starts here and takes the groups in turn: the load with the quietest
+# mirror and cascodes, then the mirror unit, the cascodes, and the pair with Ccol.
+START = {"pair_w": 95.0, "pair_l": 20.0, "load_w": 80.0, "load_series": 1, "load_fingers": 2,
+         "load_diode_w": 30.0, "ibias_ua": 1.75, "capacitor_fingers": 14,
+         "mirror_w": 8.0, "mirror_l": 16.0, "cascode_w": 20.0, "cascode_l": 2.0}
+LOAD_SERIES = (1, 2, 3, 4)
+LOAD_WIDTHS = (20.0, 30.0, 40.0, 60.0, 80.0)
+MIRROR_UNITS = ((2.0, 4.0), (4.0, 8.0), (8.0, 8.0), (4.0, 16.0), (8.0, 16.0))
+CASCODES = ((10.0, 1.0), (20.0, 2.0))
+PAIR_LENGTHS = (16.0, 20.0)
+PAIR_WIDTHS = tuple(float(w) for w in range(80, 141, 10))
 PAIR_FINGERS = 8
-LOAD_WIDTHS = (20.0, 30.0, 40.0, 50.0, 60.0, 80.0)
-LOAD_DIODE_WIDTHS = tuple(x / 2 for x in range(8, 81))
-BIAS_CURRENTS_UA = tuple(round(0.05 * k, 2) for k in range(20, 61))
-CAPACITOR_FINGERS = tuple(range(4, 41))
+# The load diode's width in steps of 0.1 um, from a sixteenth to a half of a load side
+LOAD_DIODE_STEP = 0.1
+LOAD_RATIOS = (2.0, 16.0)
+BIAS_CURRENTS_UA = tuple(round(0.05 * k, 2) for k in range(10, 81))
 
 
 # DEVICES
 @dataclass
 class Device:
-    """One device of the core: a finger geometry of the model, a drawn width and
-    a finger count. Voltages are magnitudes referred to the bulk, so a pfet's
-    are taken from vdd down."""
+    """One device of the core: a finger geometry of the model, a drawn width, the
+    number of parallel fingers or strings and the fingers in series in each string.
+    Voltages are magnitudes referred to the bulk, so a pfet's are taken from vdd down.
+    A string of fingers on one gate is taken as one finger of their total length."""
     geometry: object
     ut: float
     w: float
     m: int
+    series: int = 1
 
     @property
     def ispec(self):
-        return self.geometry.ispec * self.w / self.geometry.w * self.m
+        return self.geometry.ispec * self.w / self.geometry.w * self.m / self.series
+
+    @property
+    def area(self):
+        return self.w * self.geometry.l * self.m * self.series
 
     def current(self, vg, vs, vd):
         g = self.geometry
@@ -100,29 +124,43 @@ class Device:
 
     def scaled(self, current):
         """The current of one finger of the model's geometry at the same density."""
-        return current * self.geometry.w / (self.w * self.m)
+        return current * self.geometry.w * self.series / (self.w * self.m)
 
-    def gm_id(self, current):
-        return self.geometry.gm_id(self.scaled(current))
+    def gm_id(self, current, vsb=0.0):
+        return self.geometry.gm_id(self.scaled(current), vsb=vsb)
 
-    def gms_gm(self, current):
-        return self.geometry.gms_gm(self.scaled(current))
+    def gms_gm(self, current, vsb=0.0):
+        return self.geometry.gms_gm(self.scaled(current), vsb=vsb)
 
-    def slope(self, current):
-        return self.geometry.slope(self.scaled(current))
+    def slope(self, current, vsb=0.0):
+        return self.geometry.slope(self.scaled(current), vsb=vsb)
 
     def va(self, current, vds=0.6):
-        return self.geometry.va(self.scaled(current), vds=vds)
+        """Early voltage. A string's drain finger takes most of its Vds, and the fingers
+        below it cascode it, so a string's is its drain finger's times the count."""
+        finger = current * self.geometry.w / (self.w * self.m)
+        return self.geometry.va(finger, vds=vds) * self.series
+
+    def capacitances(self, current):
+        """(Cgs, Cgd, Cgb) of the saturated device in F."""
+        return tuple(value * self.area for value in self.geometry.capacitances(self.scaled(current)))
 
     def ic(self, current):
         return current / self.ispec
 
 
 def length_model(polarity, w, l):
+    """The extracted geometry w/l, or else the one of the same L nearest in W, which
+    a Device scales by its width."""
     try:
         return polarity.geometry(w, l)
     except Exception as error:
-        raise SizingError(f"the model has no {polarity.kind} {w:g}/{l:g}: {error}") from None
+        reason = error
+    same = [geometry for geometry in getattr(polarity, "geometries", ())
+            if math.isclose(geometry.l, l, rel_tol=1e-9)]
+    if not same:
+        raise SizingError(f"the model has no {polarity.kind} {w:g}/{l:g}: {reason}") from None
+    return min(same, key=lambda geometry: (abs(math.log(geometry.w / w)), -geometry.w))
 
 
 # OPERATING POINT
@@ -140,39 +178,50 @@ class Point:
 def device_set(model, design):
     """The core's devices at the model's corner."""
     n, p, ut = model.nfet, model.pfet, model.ut
-    fixed = FIXED
-    mirror = fixed["mirror"]
-    unit = length_model(n, mirror["finger_w"], mirror["finger_l"])
+    mirror, gain = FIXED["mirror"], FIXED["gain_setting"]
+    unit = length_model(n, design["mirror_w"], design["mirror_l"])
+    cascode = length_model(n, design["cascode_w"], design["cascode_l"])
     pair_geometry = length_model(n, 50.0, design["pair_l"])
-    load_geometry = length_model(p, 20.0, fixed["load"]["finger_l"])
-    diode_geometry = length_model(p, 8.0, fixed["load"]["finger_l"])
-    gain = fixed["gain_setting"]
+    load_geometry = length_model(p, 20.0, FIXED["load"]["finger_l"])
+    diode_geometry = length_model(p, 8.0, FIXED["load"]["finger_l"])
+    series = design["load_series"]
     return {
         "M3": Device(pair_geometry, ut, design["pair_w"], PAIR_FINGERS),
         "M4": Device(pair_geometry, ut, design["pair_w"], PAIR_FINGERS),
-        "M3c": Device(length_model(n, fixed["cascode"]["w"], fixed["cascode"]["l"]), ut, fixed["cascode"]["w"], 1),
-        "M4c": Device(length_model(n, fixed["cascode"]["w"], fixed["cascode"]["l"]), ut, fixed["cascode"]["w"], 1),
-        "M5": Device(length_model(n, fixed["row_switch"]["w"], fixed["row_switch"]["l"]), ut, fixed["row_switch"]["w"], 1),
-        "Mt": Device(length_model(n, fixed["tail"]["finger_w"], fixed["tail"]["finger_l"]), ut,
-                     fixed["tail"]["finger_w"], fixed["tail"]["fingers"]),
-        "M8": Device(length_model(n, fixed["shifter"]["finger_w"], fixed["shifter"]["finger_l"]), ut,
-                     fixed["shifter"]["finger_w"], fixed["shifter"]["fingers"]),
-        "M6": Device(load_geometry, ut, design["load_w"], fixed["load"]["fingers"]),
-        "M7": Device(load_geometry, ut, design["load_w"], fixed["load"]["fingers"]),
-        "Mp": Device(diode_geometry, ut, design["load_diode_w"], 1),
-        "Mb": Device(unit, ut, mirror["finger_w"], mirror["diode_fingers"]),
-        "Mq": Device(unit, ut, mirror["finger_w"], mirror["load_bias_fingers"]),
-        "Ms": Device(unit, ut, mirror["finger_w"], mirror["shifter_fingers"]),
+        "M3c": Device(cascode, ut, design["cascode_w"], 1),
+        "M4c": Device(cascode, ut, design["cascode_w"], 1),
+        "M5": Device(length_model(n, FIXED["row_switch"]["w"], FIXED["row_switch"]["l"]), ut,
+                     FIXED["row_switch"]["w"], 1),
+        "Mt": Device(length_model(n, FIXED["tail"]["finger_w"], FIXED["tail"]["finger_l"]), ut,
+                     FIXED["tail"]["finger_w"], FIXED["tail"]["fingers"]),
+        "M8": Device(length_model(n, FIXED["shifter"]["finger_w"], FIXED["shifter"]["finger_l"]), ut,
+                     FIXED["shifter"]["finger_w"], FIXED["shifter"]["fingers"]),
+        "M6": Device(load_geometry, ut, design["load_w"], design["load_fingers"], series),
+        "M7": Device(load_geometry, ut, design["load_w"], design["load_fingers"], series),
+        "Mp": Device(diode_geometry, ut, design["load_diode_w"], 1, series),
+        "Mb": Device(unit, ut, design["mirror_w"], mirror["diode_fingers"]),
+        "Mq": Device(unit, ut, design["mirror_w"], mirror["load_bias_fingers"]),
+        "Ms": Device(unit, ut, design["mirror_w"], mirror["shifter_fingers"]),
         "Ma": Device(length_model(p, gain["diode_w"], gain["diode_l"]), ut, gain["diode_w"], 1),
         "Mn": Device(length_model(p, gain["diode_w"], gain["diode_l"]), ut, gain["diode_w"], 1),
-        # The stack of series mirror fingers acts as one finger of their total length
-        "Mg": Device(unit, ut, mirror["finger_w"] / gain["sink_fingers"], 1),
+        "Mg": Device(unit, ut, design["mirror_w"], 1, gain["sink_fingers"]),
     }
 
 
 def clm(device, current, vds):
     """Current scale for channel-length modulation, against the fit at 0.9 V."""
     return 1 + (vds - 0.9) / device.va(current, (vds + 0.9) / 2)
+
+
+def slopes(device, vg, vs, vd, step=1e-5):
+    """gm, gmb and gds of the EKV current at terminal voltages referred to the bulk."""
+    def at(gate, source, drain):
+        return device.current(gate, source, drain)
+
+    gm = (at(vg + step, vs, vd) - at(vg - step, vs, vd)) / (2 * step)
+    gds = (at(vg, vs, vd + step) - at(vg, vs, vd - step)) / (2 * step)
+    source = -(at(vg, vs + step, vd) - at(vg, vs - step, vd)) / (2 * step)
+    return gm, max(source - gm - gds, 0.0), gds
 
 
 def solve(function, low, high, what):
@@ -197,10 +246,20 @@ def operating_point(model, design):
     for _ in range(3):
         i_q = unit * mirror["load_bias_fingers"] * clm(d["Mq"], i_q, vdd - v_load) / clm(d["Mb"], unit, v_bias)
         v_load = d["Mp"].saturated_vgs(i_q / clm(d["Mp"], i_q, v_load), 0.0)
-    i_sink = unit / FIXED["gain_setting"]["sink_fingers"]
-    # Level loop and load, iterated on col_n
+    if FIXED["gain_setting"]["sink_fingers"] != kit_model.STACK_FINGERS:
+        raise SizingError(f"the model measures stacks of {kit_model.STACK_FINGERS} fingers, "
+                          f"not the sink's {FIXED['gain_setting']['sink_fingers']}")
+    try:
+        stacking = d["Mg"].geometry.stack_share(d["Mb"].scaled(i_bias))
+    except kit_model.ModelError as error:
+        raise SizingError(f"{model.name}: {error}") from None
+    saturated_sink = unit / FIXED["gain_setting"]["sink_fingers"] * stacking
+    i_sink = saturated_sink
+    # Level loop and load, iterated on col_n. The sink stack's lower fingers sit in
+    # triode under gs, and a stack of narrow long fingers leaves saturation as a whole
+    # when gs is low, so its current is the mirror's copy times the EKV share left.
     col_n = 1.2
-    for _ in range(30):
+    for _ in range(40):
         ratio = d["M7"].w * d["M7"].m / d["Mp"].w
         i_load = i_q * ratio * clm(d["M7"], i_q * ratio, vdd - col_n) / clm(d["Mp"], i_q, v_load)
         i_tail = 2 * i_load - i_sink
@@ -208,9 +267,13 @@ def operating_point(model, design):
         i_s8 = i_s * clm(d["Ms"], i_s, v_tail_gate) / clm(d["Mb"], unit, v_bias)
         v_m8 = solve(lambda v: d["M8"].saturated_vgs(i_s8, v_tail_gate) - v, 0.0, vdd, "Vgs of M8")
         new = v_tail_gate + v_m8
-        if abs(new - col_n) < 1e-7:
+        gs = new - d["Ma"].saturated_vgs(i_sink / 2, vdd - new)
+        if gs < 0.1:
+            raise SizingError(f"{model.name}: the node gs is at {gs:.3f} V, too low for the sink stack")
+        sink = saturated_sink * d["Mg"].current(v_bias, 0.0, gs) / d["Mg"].current(v_bias, 0.0, vdd)
+        if abs(new - col_n) < 1e-7 and abs(sink - i_sink) < 1e-6 * saturated_sink:
             break
-        col_n = new
+        col_n, i_sink = new, sink
     else:
         raise SizingError(f"{model.name}: the level loop did not settle in the model")
     i_half = i_tail / 2
@@ -218,13 +281,11 @@ def operating_point(model, design):
     cs = solve(lambda v: vant - v - d["M3"].saturated_vgs(i_half, v), 0.0, vant, "the pair's common source")
     tail = solve(lambda v: d["M5"].current(vcas, v, cs) - i_tail, cs - 0.5, cs, "the tail node")
     drain = solve(lambda v: vcas - v - d["M3c"].saturated_vgs(i_half, v), cs, vcas, "the pair's drains")
-    gs = col_n - d["Ma"].saturated_vgs(i_sink / 2, vdd - col_n)
-    if gs < 0.1:
-        raise SizingError(f"{model.name}: the node gs is at {gs:.3f} V, too low for the sink stack")
     # Gain: a diode's source conductance over two, doubled by the level loop,
     # which hands col_n's share to col_out through the tail
-    gm3 = d["M3"].gm_id(i_half) * i_half
-    g_diode = d["Ma"].gm_id(i_sink / 2) * d["Ma"].gms_gm(i_sink / 2) * (i_sink / 2)
+    gm3 = d["M3"].gm_id(i_half, cs) * i_half
+    lift = vdd - col_n
+    g_diode = d["Ma"].gm_id(i_sink / 2, lift) * d["Ma"].gms_gm(i_sink / 2, lift) * (i_sink / 2)
     g_out = i_load / d["M7"].va(i_load, vdd - col_n)
     conductance = g_diode + g_out
     gain = gm3 / conductance
@@ -244,16 +305,21 @@ def operating_point(model, design):
         "Ms": (i_s8, v_bias, v_tail_gate, d["Ms"]),
         "Ma": (i_sink / 2, col_n - gs, col_n - gs, d["Ma"]),
         "Mn": (i_sink / 2, col_n - gs, col_n - gs, d["Mn"]),
+        "Mg": (i_sink, v_bias, gs, d["Mg"]),
     }
+    # M5 is a switch, and the sink stack's fingers sit in triode under gs
+    triode = {"M5": (vcas, tail, cs), "Mg": (v_bias, 0.0, gs)}
+    # Sources above the bulk
+    lifts = {"M3": cs, "M4": cs, "M3c": drain, "M4c": drain, "M8": v_tail_gate, "Ma": lift, "Mn": lift}
     point = Point(model.name, model.temp_c, ut)
     for name, (current, vgs, vds, device) in devices.items():
-        if name == "M5":
-            gm = (device.current(vcas + 1e-4, tail, cs) - device.current(vcas - 1e-4, tail, cs)) / 2e-4
-            gm_id = gm / current
+        vsb = lifts.get(name, 0.0)
+        point.devices[name] = {"id": current, "vgs": vgs, "vds": vds, "vsb": vsb, "ic": device.ic(current)}
+        if name in triode:
+            found = slopes(device, *triode[name])
+            point.devices[name].update(gm_id=found[0] / current, slopes=found)
         else:
-            gm_id = device.gm_id(current)
-        point.devices[name] = {"id": current, "gm_id": gm_id, "vgs": vgs, "vds": vds,
-                               "ic": device.ic(current)}
+            point.devices[name]["gm_id"] = device.gm_id(current, vsb)
     point.nodes = {"col_n": col_n, "cs": cs, "tail": tail, "drain": drain, "gs": gs,
                    "tail_gate": v_tail_gate, "load_gate": vdd - v_load, "ibias_col": v_bias}
     column_current = 2 * i_load + i_q + i_s8
@@ -266,57 +332,50 @@ def operating_point(model, design):
 
 
 # NOISE
-FREQUENCIES = np.logspace(math.log10(NOISE_BAND_HZ[0]), math.log10(NOISE_BAND_HZ[1]), 1001)
-
-
-def noise_densities(model, point):
-    """col_out noise densities in V^2/Hz before the column capacitor, split into
-    the parts of the plan. Every channel of M3, M4, M6, M7, Ma and Mn reaches
-    col_out whole, since the level loop turns col_n's current into the tail's and
-    so into M3's. The tail, M8, the mirror and the sink reach both sides alike
-    and cancel."""
-    kt = BOLTZMANN * (model.temp_c + 273.15)
-    f = FREQUENCIES
-    rout = point.figures["rout"]
-    d = point.parts
-    white = {"pair": 0.0, "load": 0.0}
-    flicker = {"pair": np.zeros_like(f), "load": np.zeros_like(f)}
-    for name, part in (("M3", "pair"), ("M4", "pair"), ("M6", "load"), ("M7", "load"),
-                       ("Ma", "load"), ("Mn", "load")):
-        values = point.devices[name]
-        device = d[name]
-        gm = values["gm_id"] * values["id"]
+def small_signal(model, point):
+    """Each device's conductances, capacitances and noise currents at its operating
+    point, for the noise network of tairo.column_noise."""
+    found = {}
+    for name, values in point.devices.items():
+        device = point.parts[name]
+        current = values["id"]
+        polarity = getattr(model, device.geometry.kind)
+        if "slopes" in values:
+            gm, gmb, gds = values["slopes"]
+        else:
+            gm = values["gm_id"] * current
+            gds = current / device.va(current, values["vds"])
+            gmb = max(device.gms_gm(current, values["vsb"]) * gm - gm - gds, 0.0)
+        cgs, cgd, cgb = device.capacitances(current)
         ic = values["ic"]
-        polarity = model.nfet if name in ("M3", "M4") else model.pfet
-        # Channel noise as the kit gives it, a multiple of 2qI
-        white[part] += polarity.white(device.geometry.l, ic) * 2 * CHARGE * values["id"]
-        kf, af = polarity.flicker(device.geometry.l, ic)
-        area = device.w * device.geometry.l * device.m
-        flicker[part] = flicker[part] + gm ** 2 * kf / area / f ** af
-    gain = point.figures["gain"]
-    # M1 and M1r in the dump state, on the pair's gates
-    detector = 2 * 4 * kt * RCH_OHM * gain ** 2
-    return {
-        "white_pair": np.full_like(f, white["pair"] * rout ** 2),
-        "white_load": np.full_like(f, white["load"] * rout ** 2),
-        "pair_flicker": flicker["pair"] * rout ** 2,
-        "load_flicker": flicker["load"] * rout ** 2,
-        "detector": np.full_like(f, detector),
-    }
+        length = device.geometry.l
+        kf, af = polarity.flicker(length, ic)
+        found[name] = column_noise.SmallSignal(
+            gm=gm, gmb=gmb, gds=gds, cgs=cgs, cgd=cgd, cgb=cgb,
+            # Channel noise as the kit gives it, a multiple of 2qI, and the flicker
+            # referred to the gate, over the area
+            channel=polarity.white(length, ic) * 2 * CHARGE * current,
+            flicker=gm ** 2 * kf / device.area, af=af)
+    return found
 
 
-def integrate(densities, rout, capacitance):
-    """Each part in uVrms over the band, with the single pole of Rout and Ccol."""
-    f = FREQUENCIES
-    response = 1 / (1 + (2 * math.pi * f * rout * capacitance) ** 2)
-    out = {name: math.sqrt(np.trapezoid(density * response, f)) * 1e6
-           for name, density in densities.items()}
-    out["total"] = math.sqrt(sum(value ** 2 for value in out.values()))
-    out["white"] = math.hypot(out["white_pair"], out["white_load"])
-    total = sum(densities.values()) * response
-    for frequency in (1.0, 100.0, 1e4):
-        out[f"density_{frequency:g}hz"] = math.sqrt(float(np.interp(frequency, f, total)))
-    return out
+def compensation_capacitance(model, col_n):
+    finger = FIXED["compensation"]
+    return model.nfet.cap(col_n) * finger["finger_w"] * finger["finger_l"] * finger["fingers"]
+
+
+def noise_network(model, point, ccol):
+    return column_noise.core_network(small_signal(model, point), model.temp_c, ccol,
+                                     compensation_capacitance(model, point.nodes["col_n"]),
+                                     dump=RCH_OHM, integration=CINT_F)
+
+
+def noise_parts(model, point, ccol):
+    """col_out noise over the band in uVrms, per device and group, and the total."""
+    try:
+        return column_noise.parts(noise_network(model, point, ccol))
+    except column_noise.NoiseError as error:
+        raise SizingError(f"{model.name}: {error}") from None
 
 
 # CAPACITANCES
@@ -353,7 +412,7 @@ def offset_sigma(model, design, point):
     pair_area = design["pair_w"] * design["pair_l"] * PAIR_FINGERS
     pair = model.nfet.avt / math.sqrt(pair_area)
     m7 = point.devices["M7"]
-    load_area = d["M7"].w * d["M7"].geometry.l * d["M7"].m
+    load_area = d["M7"].area
     load_current = math.hypot(m7["gm_id"] * model.pfet.avt, model.pfet.abeta) / math.sqrt(load_area)
     gm3 = point.figures["gm3"]
     load = load_current * m7["id"] / gm3
@@ -379,7 +438,7 @@ def evaluate(model, design):
         "room_above": FOLLOWER_RANGE_V[1] - col_n,
         "room_below": col_n - FOLLOWER_RANGE_V[0],
     })
-    point.noise = integrate(noise_densities(model, point), point.figures["rout"], capacitance)
+    point.noise = noise_parts(model, point, capacitance)
     point.offset = offset_sigma(model, design, point)
     point.capacitances = gate_capacitances(model, design, point)
     kt = BOLTZMANN * (model.temp_c + 273.15)
@@ -391,23 +450,61 @@ def evaluate(model, design):
 
 
 # SEARCH
+def saturation_voltage(ut, ic):
+    """|Vds| at which a device leaves saturation, 2 UT sqrt(IC + 1/4) + 3 UT."""
+    return 2 * ut * math.sqrt(ic + 0.25) + 3 * ut
+
+
+def shortfalls(points):
+    """The targets and bounds that a design's points miss, as plain phrases."""
+    missed = []
+    if min(p.figures["gain_db"] for p in points) < GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB:
+        missed.append("gain")
+    if max(p.figures["column_current"] for p in points) > COLUMN_CURRENT_MOST_UA * 1e-6:
+        missed.append("column current")
+    vdd = FIXED["bias"]["vdd"]
+    for p in points:
+        load = p.devices["M7"]
+        if max(load["ic"], p.devices["Mp"]["ic"]) > LOAD_IC_MOST:
+            missed.append(f"load IC at {p.corner}")
+        # The load stays saturated with col_out at the top of its window
+        if saturation_voltage(p.ut, load["ic"]) > vdd - COLUMN_WINDOW_V[1]:
+            missed.append(f"load room at {p.corner}")
+        if saturation_voltage(p.ut, p.devices["Mq"]["ic"]) > p.devices["Mq"]["vds"]:
+            missed.append(f"Mq room at {p.corner}")
+    return missed
+
+
 def meets(points):
-    return (min(p.figures["gain_db"] for p in points) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
-            and max(p.figures["column_current"] for p in points) <= COLUMN_CURRENT_MOST_UA * 1e-6)
+    return not shortfalls(points)
 
 
 def gains(models, design):
     return [operating_point(m, design).figures["gain_db"] for m in models]
 
 
-def last_passing(grid, passes, what):
-    """The last value of a grid that passes, where passing holds up to a point
-    and then fails, found by bisection."""
-    low, high = 0, len(grid) - 1
+def last_passing(grid, passes, what, start=0):
+    """The last value of a grid that passes, where passing holds over one stretch of
+    it. From the start index the search steps out in doubling steps, down and then up
+    until a value passes, then up until one fails, and bisects between the two."""
+    if not grid:
+        raise SizingError(f"no {what}: the grid is empty")
+    start = min(max(start, 0), len(grid) - 1)
+    low = start
     if not passes(grid[low]):
-        raise SizingError(f"no {what}")
-    if passes(grid[high]):
-        return grid[high]
+        tried = [start - 2 ** k for k in range(len(grid).bit_length() + 1) if start - 2 ** k >= 0]
+        tried += [0] if start > 0 else []
+        tried += [start + 2 ** k for k in range(len(grid).bit_length() + 1) if start + 2 ** k < len(grid)]
+        tried += [len(grid) - 1] if start < len(grid) - 1 else []
+        low = next((index for index in dict.fromkeys(tried) if passes(grid[index])), None)
+        if low is None:
+            raise SizingError(f"no {what}")
+    # One past the grid's end counts as failing
+    high, step = low + 1, 1
+    while high < len(grid) and passes(grid[high]):
+        low = high
+        step *= 2
+        high = min(low + step, len(grid))
     while high - low > 1:
         middle = (low + high) // 2
         if passes(grid[middle]):
@@ -417,96 +514,204 @@ def last_passing(grid, passes, what):
     return grid[low]
 
 
-def choose_load_diode(models, design):
-    """The widest load diode, so the least gain, that keeps the target at every
-    corner. The gain falls as the diode widens."""
-    def enough(width):
-        found = gains(models, dict(design, load_diode_w=width))
-        return min(found) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
-
-    return last_passing(LOAD_DIODE_WIDTHS, enough, "load diode width gives the target gain")
+def nearest(grid, value):
+    return min(range(len(grid)), key=lambda index: abs(grid[index] - value))
 
 
 def choose_bias(models, design):
     """The largest bias current, so the shortest row time, that keeps the column
-    current 10 % under its limit at every corner. The current rises with the bias."""
+    current 10 % under its limit at every corner. The current rises with the bias
+    nearly in proportion, so the search starts from that estimate."""
     def within(current):
         trial = dict(design, ibias_ua=current)
-        found = [operating_point(m, trial).figures["column_current"] for m in models]
+        try:
+            found = [operating_point(m, trial).figures["column_current"] for m in models]
+        except SizingError:
+            return False
         return max(found) <= COLUMN_CURRENT_MOST_UA * 1e-6
 
-    return last_passing(BIAS_CURRENTS_UA, within, "bias current keeps the column current margin")
+    start = nearest(BIAS_CURRENTS_UA, design["ibias_ua"])
+    try:
+        found = max(operating_point(m, design).figures["column_current"] for m in models)
+        start = nearest(BIAS_CURRENTS_UA, design["ibias_ua"] * COLUMN_CURRENT_MOST_UA * 1e-6 / found)
+    except SizingError:
+        pass
+    return last_passing(BIAS_CURRENTS_UA, within, "bias current keeps the column current margin", start)
 
 
-def screen(models, design):
-    """Noise, offset and frame rate of every pair and capacitor candidate, as rows
-    (design, worst noise, worst offset in mV, least frame rate, area)."""
-    rows = []
-    for load_w, pair_l, pair_w in itertools.product(LOAD_WIDTHS, PAIR_LENGTHS, PAIR_WIDTHS):
-        trial = dict(design, load_w=load_w, pair_l=pair_l, pair_w=pair_w)
+def load_diode_widths(design):
+    side = design["load_w"] * design["load_fingers"]
+    low = math.ceil(side / LOAD_RATIOS[1] / LOAD_DIODE_STEP)
+    high = math.floor(side / LOAD_RATIOS[0] / LOAD_DIODE_STEP)
+    return tuple(step * LOAD_DIODE_STEP for step in range(low, high + 1))
+
+
+def trim(models, design):
+    """The widest load diode, so the least gain, that keeps the gain target at every
+    corner with the bias at the column current's margin. The gain follows the ratio
+    of the load to the diode and hardly the bias, and falls as the diode widens."""
+    def biased(width):
+        trial = dict(design, load_diode_w=width)
+        trial["ibias_ua"] = choose_bias(models, trial)
+        return trial
+
+    def enough(width):
         try:
-            # The load's early voltage moves the gain a little with the tail, and
-            # the diode moves the current, so the two are chosen in turn
-            for _ in range(4):
-                before = (trial["load_diode_w"], trial["ibias_ua"])
-                trial["load_diode_w"] = choose_load_diode(models, trial)
-                trial["ibias_ua"] = choose_bias(models, trial)
-                if (trial["load_diode_w"], trial["ibias_ua"]) == before:
-                    break
-            points = [operating_point(m, trial) for m in models]
-            if not meets(points):
-                continue
+            return min(gains(models, biased(width))) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
         except SizingError:
-            continue
-        offsets = [offset_sigma(m, trial, p)["total"] for m, p in zip(models, points)]
-        densities = [noise_densities(m, p) for m, p in zip(models, points)]
-        for fingers in CAPACITOR_FINGERS:
-            noise, frame = 0.0, math.inf
-            for model, point, density in zip(models, points, densities):
-                capacitance = column_capacitance(model, fingers, point.nodes["col_n"])
-                noise = max(noise, integrate(density, point.figures["rout"], capacitance)["total"])
-                row_time = point.figures["rout"] * capacitance * math.log(ROW_SWING_V / SETTLE_V)
-                frame = min(frame, 1 / (ROWS * (row_time + COLUMNS * PIXEL_READ_S)))
-            final = dict(trial, capacitor_fingers=fingers)
-            rows.append((final, noise, max(offsets) * 1e3, frame, area_of(final)))
-            if frame < FRAME_RATE_LEAST:
-                break
-    return rows
+            return False
+
+    widths = load_diode_widths(design)
+    chosen = last_passing(widths, enough, "load diode width gives the target gain",
+                          nearest(widths, design["load_diode_w"]))
+    return biased(chosen)
 
 
-def size(models):
-    """Sizes for all corners: the design, its points, whether the noise is met,
-    and the steps taken."""
-    models = list(models)
-    design = {"pair_w": 50.0, "pair_l": 8.0, "load_w": 20.0, "load_diode_w": 8.0,
-              "ibias_ua": 1.5, "capacitor_fingers": 16}
-    steps = []
-    rows = screen(models, design)
-    passing = [r for r in rows if r[1] <= NOISE_MOST_UVRMS and r[2] <= OFFSET_SIGMA_MOST_MV
-               and r[3] >= FRAME_RATE_LEAST]
-    if passing:
-        chosen = min(passing, key=lambda r: (r[4], r[1]))
-        met = True
-    else:
-        usable = [r for r in rows if r[2] <= OFFSET_SIGMA_MOST_MV and r[3] >= FRAME_RATE_LEAST]
-        if not usable:
-            raise SizingError("no candidate keeps the offset and the frame rate")
-        chosen = min(usable, key=lambda r: (r[1], r[4]))
-        met = False
-    steps.append(f"{len(rows)} pair and capacitor candidates, {len(passing)} meet noise, "
-                 f"offset and frame rate")
-    design = chosen[0]
-    found = gains(models, design)
-    steps.append(f"load diode {design['load_diode_w']:g} um, bias {design['ibias_ua']:g} uA: "
-                 f"gain {min(found):.2f} to {max(found):.2f} dB")
-    return design, [evaluate(m, design) for m in models], met, steps
-
-
-def area_of(design):
+def column_fingers(model, point):
+    """The most Ccol fingers that keep the frame rate at one corner."""
     finger = FIXED["column_capacitor"]
-    load_area = design["load_w"] * FIXED["load"]["finger_l"] * FIXED["load"]["fingers"]
-    return (2 * design["pair_w"] * design["pair_l"] * PAIR_FINGERS + 2 * load_area
-            + design["capacitor_fingers"] * finger["finger_w"] * finger["finger_l"])
+    per_finger = model.nfet.cap(point.nodes["col_n"]) * finger["finger_w"] * finger["finger_l"]
+    row_time = 1 / (ROWS * FRAME_RATE_LEAST) - COLUMNS * PIXEL_READ_S
+    return int(row_time / (point.figures["rout"] * math.log(ROW_SWING_V / SETTLE_V) * per_finger))
+
+
+class Candidate(NamedTuple):
+    design: dict
+    points: tuple
+    missed: tuple
+
+
+def candidate(models, design):
+    """A design trimmed for gain and column current, with the most Ccol fingers that
+    keep the frame rate, evaluated at every corner. A design that the trims cannot
+    bring to its targets is returned with what it misses."""
+    try:
+        trimmed = trim(models, design)
+        found = [operating_point(m, trimmed) for m in models]
+        fingers = min(column_fingers(m, p) for m, p in zip(models, found))
+        if fingers < 1:
+            return Candidate(design, (), ("frame rate",))
+        trimmed["capacitor_fingers"] = fingers
+        points = tuple(evaluate(m, trimmed) for m in models)
+    except SizingError as error:
+        return Candidate(design, (), (str(error),))
+    return Candidate(trimmed, points, tuple(shortfalls(points)))
+
+
+def part(points, group):
+    """A noise part in uVrms at the noisiest corner; column is the column's devices together."""
+    members = COLUMN_GROUPS if group == "column" else (group,)
+    return max(math.sqrt(sum(p.noise["groups"][name] ** 2 for name in members)) for p in points)
+
+
+def quietest_within(rows, group, budget, area):
+    """Of the candidates that meet their targets, the one of least area whose part is
+    within its budget, else the one whose part is least. Returns it and whether the
+    budget is met."""
+    usable = [row for row in rows if not row.missed]
+    if not usable:
+        reasons = sorted({reason for row in rows for reason in row.missed})
+        raise SizingError(f"no candidate for the {group} meets its targets ({'; '.join(reasons)})")
+    within = [row for row in usable if part(row.points, group) <= budget]
+    if within:
+        return min(within, key=lambda row: (area(row.design), part(row.points, group))), True
+    return min(usable, key=lambda row: (part(row.points, group), area(row.design))), False
+
+
+_MODELS = None
+
+
+def _remember(models):
+    global _MODELS
+    _MODELS = models
+
+
+def _candidate(design):
+    return candidate(_MODELS, design)
+
+
+def candidates(models, designs, jobs=1):
+    """The candidates of many designs, in order, over jobs processes."""
+    if jobs <= 1:
+        return [candidate(models, design) for design in designs]
+    with ProcessPoolExecutor(max_workers=jobs, initializer=_remember, initargs=(models,)) as pool:
+        return list(pool.map(_candidate, designs))
+
+
+def size(models, jobs=1):
+    """Sizes for all corners: the design, its points, whether the noise is met, and
+    the steps taken. The column's devices are sized one group at a time against the
+    plan's budgets, then the pair and Ccol against the noise target."""
+    models = list(models)
+    design = dict(START)
+    steps = []
+    budgets_met = {}
+
+    def step(devices, group, variants, area):
+        rows = candidates(models, [dict(design, **change) for change in variants], jobs)
+        chosen, met = quietest_within(rows, group, BUDGETS_UVRMS[group], area)
+        budgets_met[devices] = met
+        steps.append(f"{devices}: {len(rows)} candidates, chosen {describe(chosen.design, devices)}, "
+                     f"{group} part {part(chosen.points, group):.1f} uVrms against {BUDGETS_UVRMS[group]:g}"
+                     + ("" if met else " (budget not met, the quietest taken)"))
+        return dict(chosen.design)
+
+    design = step("load", "load", [{"load_series": series, "load_w": width}
+                                   for series in LOAD_SERIES for width in LOAD_WIDTHS], load_area)
+    design = step("mirror", "mirror", [{"mirror_w": w, "mirror_l": l} for w, l in MIRROR_UNITS],
+                  mirror_area)
+    design = step("cascodes", "cascodes", [{"cascode_w": w, "cascode_l": l} for w, l in CASCODES],
+                  cascode_area)
+    rows = candidates(models, [dict(design, pair_w=w, pair_l=l) for l in PAIR_LENGTHS for w in PAIR_WIDTHS], jobs)
+    usable = [row for row in rows if not row.missed and row.points
+              and max(p.offset["total"] for p in row.points) * 1e3 <= OFFSET_SIGMA_MOST_MV]
+    if not usable:
+        raise SizingError("no pair candidate keeps the targets and the offset")
+    passing = [row for row in usable if max(p.noise["total"] for p in row.points) <= NOISE_MOST_UVRMS]
+    if passing:
+        chosen = min(passing, key=lambda row: (pair_area(row.design), max(p.noise["total"] for p in row.points)))
+    else:
+        chosen = min(usable, key=lambda row: (max(p.noise["total"] for p in row.points), pair_area(row.design)))
+    met = bool(passing)
+    steps.append(f"pair: {len(rows)} candidates, {len(passing)} meet {NOISE_MOST_UVRMS:g} uVrms, chosen "
+                 f"{describe(chosen.design, 'pair')} at {max(p.noise['total'] for p in chosen.points):.1f} uVrms")
+    design = chosen.design
+    found = [p.figures["gain_db"] for p in chosen.points]
+    steps.append(f"load diode {design['load_diode_w']:g} um, bias {design['ibias_ua']:g} uA, "
+                 f"Ccol {design['capacitor_fingers']} fingers: gain {min(found):.2f} to {max(found):.2f} dB")
+    return design, list(chosen.points), met, steps
+
+
+def describe(design, devices):
+    group = devices
+    if group == "load":
+        return (f"load {design['load_fingers']} strings of {design['load_series']} x "
+                f"{design['load_w']:g}/{FIXED['load']['finger_l']:g} a side")
+    if group == "mirror":
+        return f"mirror unit {design['mirror_w']:g}/{design['mirror_l']:g}"
+    if group == "cascodes":
+        return f"cascodes {design['cascode_w']:g}/{design['cascode_l']:g}"
+    return f"pair {design['pair_w']:g}/{design['pair_l']:g} x {PAIR_FINGERS}"
+
+
+def load_area(design):
+    strings = 2 * design["load_fingers"] * design["load_w"] + design["load_diode_w"]
+    return strings * design["load_series"] * FIXED["load"]["finger_l"]
+
+
+def mirror_area(design):
+    mirror = FIXED["mirror"]
+    units = (mirror["diode_fingers"] + mirror["load_bias_fingers"] + mirror["shifter_fingers"]
+             + FIXED["gain_setting"]["sink_fingers"])
+    return units * design["mirror_w"] * design["mirror_l"]
+
+
+def cascode_area(design):
+    return 2 * design["cascode_w"] * design["cascode_l"]
+
+
+def pair_area(design):
+    return 2 * design["pair_w"] * design["pair_l"] * PAIR_FINGERS
 
 
 # OUTPUT
@@ -526,7 +731,9 @@ SECTIONS = [
                "# feeds the load diode Mp, and the sink Ms that biases M8"),
     ("tail", "Mt, tail of the pair, driven by the level loop"),
     ("shifter", "M8, nfet follower from col_n to the tail gate"),
-    ("load", "M6 (col_n side) and M7 (col_out side), pfet current sources mirroring Mp"),
+    ("load", "M6 (col_n side) and M7 (col_out side), pfet current sources mirroring Mp. Each\n"
+             "# is fingers parallel strings of series fingers of finger_l, and Mp one string of\n"
+             "# series fingers of diode_w, so that M6 and M7 mirror it at equal length"),
     ("gain_setting", "Differential conductance between col_out and col_n: pfet diodes Ma (col_out)\n"
                      "# and Mn (col_n) into the node gs, which a series stack of column-mirror fingers\n"
                      "# sinks. The schematic draws the stack as a vector of sink_fingers devices, and\n"
@@ -536,6 +743,7 @@ SECTIONS = [
 ]
 
 KEY_COMMENTS = {
+    ("load", "series"): "Fingers in series in each string of M6, M7 and Mp",
     ("bias", "vcas"): "Row line level when selected, on the gates of M5, M3c and M4c",
     ("bias", "vkeep"): "Gate of the keepers",
 }
@@ -543,7 +751,8 @@ KEY_COMMENTS = {
 KEY_ORDER = {
     "bias": ["vdd", "vant", "ibias_col_ua", "vcas", "vkeep"],
     "pair": ["finger_w", "finger_l", "fingers", "dummies", "pattern"],
-    "load": ["m6_finger_w", "m7_finger_w", "finger_l", "fingers", "dummies", "pattern", "diode_w"],
+    "mirror": ["finger_w", "finger_l", "diode_fingers", "load_bias_fingers", "shifter_fingers", "dummies"],
+    "load": ["m6_finger_w", "m7_finger_w", "finger_l", "fingers", "dummies", "pattern", "diode_w", "series"],
     "column_capacitor": ["finger_w", "finger_l", "fingers"],
 }
 
@@ -552,8 +761,11 @@ def sections(design):
     tables = {name: dict(values) for name, values in FIXED.items()}
     tables["bias"]["ibias_col_ua"] = design["ibias_ua"]
     tables["pair"].update(finger_w=design["pair_w"], finger_l=design["pair_l"], fingers=PAIR_FINGERS)
+    tables["cascode"] = {"w": design["cascode_w"], "l": design["cascode_l"]}
+    tables["mirror"].update(finger_w=design["mirror_w"], finger_l=design["mirror_l"])
     tables["load"].update(m6_finger_w=design["load_w"], m7_finger_w=design["load_w"],
-                          diode_w=design["load_diode_w"])
+                          fingers=design["load_fingers"], diode_w=design["load_diode_w"],
+                          series=design["load_series"])
     tables["column_capacitor"]["fingers"] = design["capacitor_fingers"]
     return tables
 
@@ -583,8 +795,9 @@ def sizes_text(design):
     return "\n".join(lines) + "\n"
 
 
-def predictions(points, noise_corners=()):
-    """The operating point in the shape that tairo.crosscheck compares."""
+def predictions(points):
+    """The operating point and, where evaluated, the noise per device group and device,
+    in the shape that tairo.crosscheck compares."""
     out = []
     for point in points:
         entry = {
@@ -594,8 +807,11 @@ def predictions(points, noise_corners=()):
             "gain_db": point.figures["gain_db"],
             "col_n": point.nodes["col_n"],
         }
-        if point.corner in noise_corners:
-            entry["noise_uvrms"] = point.noise["total"]
+        noise = getattr(point, "noise", None)
+        if noise:
+            entry["noise_uvrms"] = noise["total"]
+            entry["noise_groups"] = dict(noise["groups"])
+            entry["noise_devices"] = {name: values["total"] for name, values in noise["devices"].items()}
         out.append(entry)
     return out
 
@@ -627,8 +843,11 @@ def report(design, points, met, steps, models, extra=()):
     out.append(table("Design", ["quantity", "value"], [
         ["pair finger W/L um", f"{design['pair_w']:g}/{design['pair_l']:g} x {PAIR_FINGERS} a side"],
         ["pair area a device um2", f"{design['pair_w'] * design['pair_l'] * PAIR_FINGERS:g}"],
-        ["load finger W/L um", f"{design['load_w']:g}/{FIXED['load']['finger_l']:g} x {FIXED['load']['fingers']}"],
-        ["load diode W um", f"{design['load_diode_w']:g}"],
+        ["load finger W/L um", f"{design['load_w']:g}/{FIXED['load']['finger_l']:g}, "
+                               f"{design['load_fingers']} strings of {design['load_series']} a side"],
+        ["load diode W um", f"{design['load_diode_w']:g}, one string of {design['load_series']}"],
+        ["mirror unit W/L um", f"{design['mirror_w']:g}/{design['mirror_l']:g}"],
+        ["cascode W/L um", f"{design['cascode_w']:g}/{design['cascode_l']:g}"],
         ["ibias_col uA", f"{design['ibias_ua']:g}"],
         ["Ccol fingers", f"{design['capacitor_fingers']} of {FIXED['column_capacitor']['finger_w']:g}/"
                          f"{FIXED['column_capacitor']['finger_l']:g}"],
@@ -650,13 +869,14 @@ def report(design, points, met, steps, models, extra=()):
          f"{p.devices['M3']['gm_id']:.2f}", f"{p.devices['M3']['ic']:.3f}",
          f"{p.devices['M7']['ic']:.2f}", f"{p.nodes['col_n']:.3f}", f"{p.nodes['cs']:.3f}",
          f"{p.nodes['tail']:.3f}"] for p in everything]))
-    out.append(table("Noise at col_out, 1 Hz to 100 kHz, uVrms", ["corner", "white", "pair flicker",
-                                                                   "load flicker", "M1 and M1r", "total",
-                                                                   "M3 with M4", "load and diodes"], [
-        [p.corner] + [f"{p.noise[k]:.1f}" for k in ("white", "pair_flicker", "load_flicker",
-                                                    "detector", "total")]
-        + [f"{math.hypot(p.noise['white_pair'], p.noise['pair_flicker']):.1f}",
-           f"{math.hypot(p.noise['white_load'], p.noise['load_flicker']):.1f}"] for p in everything]))
+    groups = list(column_noise.GROUPS)
+    out.append(table("Noise at col_out, 1 Hz to 100 kHz, uVrms, by device group", ["corner", *groups, "total"], [
+        [p.corner] + [f"{p.noise['groups'][g]:.1f}" for g in groups] + [f"{p.noise['total']:.1f}"]
+        for p in everything]))
+    names = list(column_noise.TERMINALS) + list(column_noise.STAND_INS)
+    out.append(table("Noise at col_out per device, channel and flicker, uVrms", ["corner", *names], [
+        [p.corner] + [f"{p.noise['devices'][n]['channel']:.1f}/{p.noise['devices'][n]['flicker']:.1f}"
+                      for n in names] for p in everything]))
     out.append(table("Offset sigma referred to the input, uV", ["corner", "pair", "load", "diodes", "total",
                                                                 "3 sigma at col_out mV"], [
         [p.corner] + [f"{p.offset[k] * 1e6:.1f}" for k in ("pair", "load", "diode", "total")]
@@ -717,15 +937,14 @@ def main(argv=None):
         names = list(corners_module.corners())
         models = extract_all(names + [NOISE_CORNER], out / "model", args.jobs)
         corner_models, room = models[:-1], models[-1]
-        design, points, met, steps = size(corner_models)
+        design, points, met, steps = size(corner_models, jobs=args.jobs)
         room_point = evaluate(room, design)
-        noisiest, _ = worst(points, lambda p: p.noise["total"])
     except (SizingError, kit_model.ModelError, corners_module.CornerError) as error:
         sys.exit(f"error: {error}")
     text = sizes_text(design)
     (out / "sizes.toml").write_text(text)
     (out / "report.txt").write_text(report(design, points, met, steps, corner_models, [room_point]))
-    compared = predictions(points + [room_point], noise_corners={NOISE_CORNER, noisiest.corner})
+    compared = predictions(points + [room_point])
     (out / "predictions.json").write_text(json.dumps(compared, indent=1) + "\n")
     print(f"sizing: {out / 'sizes.toml'}, {out / 'report.txt'}, {out / 'predictions.json'}")
     if args.install:

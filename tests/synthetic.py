@@ -15,19 +15,32 @@ class Geometry:
     va_weak: float
     va_strong: float
     kelvin: float = 300.15
+    kind: str = "nfet"
+
+    # Gate capacitances per um^2 in saturation, and the share a sink stack keeps
+    cgs: float = 2.0e-15
+    cgd: float = 0.1e-15
+    cgb: float = 0.5e-15
+    stack: float = 1.0
 
     def ic(self, current, m=1):
         return current / (m * self.ispec)
 
-    def gm_id(self, current, m=1):
+    def gm_id(self, current, m=1, vsb=0.0):
         root = math.sqrt(self.ic(current, m))
         return -math.expm1(-root) / (root * self.n * BOLTZMANN_OVER_CHARGE * self.kelvin)
 
-    def gms_gm(self, current, m=1):
+    def gms_gm(self, current, m=1, vsb=0.0):
         return self.n_body
 
-    def slope(self, current, m=1):
+    def slope(self, current, m=1, vsb=0.0):
         return self.n
+
+    def capacitances(self, current, m=1):
+        return self.cgs, self.cgd, self.cgb
+
+    def stack_share(self, current, m=1):
+        return self.stack
 
     def vgs(self, current, vsb=0.0, m=1):
         root = math.sqrt(self.ic(current, m))
@@ -56,7 +69,8 @@ class Polarity:
         key = (w, l)
         if key not in self.extracted:
             self.extracted[key] = Geometry(w, l, self.vt0, 1.3, 1.25, self.ispec_square * w / l,
-                                           self.va_per_um * l, 2 * self.va_per_um * l, self.kelvin)
+                                           self.va_per_um * l, 2 * self.va_per_um * l, self.kelvin,
+                                           self.kind)
         return self.extracted[key]
 
     def flicker(self, l, ic):

@@ -1,15 +1,19 @@
 import math
 import tomllib
 
+import numpy as np
 import pytest
 
 import synthetic
-from tairo import sizing
+from tairo import column_noise, sizing
+from tairo.column_noise import NoiseError, SmallSignal
 from tairo.sizing import SizingError
 
-DESIGN = {"pair_w": 50.0, "pair_l": 8.0, "load_w": 20.0, "load_diode_w": 8.0,
-          "ibias_ua": 1.5, "capacitor_fingers": 16}
+DESIGN = dict(sizing.START, pair_w=50.0, pair_l=8.0, load_w=20.0, load_series=1, load_diode_w=8.0,
+              ibias_ua=1.5, capacitor_fingers=16, mirror_w=2.0, mirror_l=4.0)
 KT_OVER_Q = 8.617333262e-5
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 
 def flat_model():
@@ -62,29 +66,108 @@ def test_ktc_against_hand_calculation():
     assert math.sqrt(kt / 8e-12) * 1e6 == pytest.approx(22.7, abs=0.1)
 
 
-def test_white_noise_against_the_floor():
-    """With the flicker off and the kit's thermal noise at 2qI, the white part is
-    the shot noise of M3, M4, M6, M7, Ma and Mn on Rout, over the noise
-    bandwidth 1 / (4 Rout Ccol). It lies near the plan's floor sqrt(2 n A kT / C)."""
+def test_white_floor_of_the_pair_against_hand_calculation():
+    """With the flicker off and the channel noise at 2qI, M3's part is its shot noise on
+    Rout over the noise bandwidth 1 / (4 Rout Ccol), the plan's floor."""
     model = flat_model()
     model.nfet.kf = model.pfet.kf = 0.0
     point = sizing.evaluate(model, DESIGN)
     rout, capacitance = point.figures["rout"], point.figures["ccol"]
-    currents = sum(point.devices[name]["id"] for name in ("M3", "M4", "M6", "M7", "Ma", "Mn"))
-    hand = math.sqrt(2 * 1.602176634e-19 * currents * rout ** 2 / (4 * rout * capacitance)) * 1e6
-    assert point.noise["white"] == pytest.approx(hand, rel=0.02)
-    kt = 1.380649e-23 * 300.15
-    floor = math.sqrt(2 * 1.3 * point.figures["gain"] * kt / capacitance) * 1e6
-    assert 0.9 * floor < point.noise["white"] < 1.2 * floor
-    assert point.noise["pair_flicker"] == 0.0
+    shot = 2 * CHARGE * point.devices["M3"]["id"]
+    hand = math.sqrt(shot * rout ** 2 / (4 * rout * capacitance)) * 1e6
+    assert point.noise["devices"]["M3"]["channel"] == pytest.approx(hand, rel=0.03)
+    assert point.noise["devices"]["M3"]["flicker"] == 0.0
+    assert point.noise["groups"]["pair"] == pytest.approx(
+        math.hypot(point.noise["devices"]["M3"]["total"], point.noise["devices"]["M4"]["total"]))
+
+
+def single_device(channel=0.0, flicker=0.0, resistance=1e6, capacitance=0.0):
+    network = column_noise.Network(("col_out",))
+    network.transistor("M", "col_out", None, None, SmallSignal(gm=0.0, gmb=0.0, gds=1 / resistance,
+                                                               channel=channel, flicker=flicker))
+    network.branch(network.capacitance, "col_out", None, capacitance)
+    return network
+
+
+def test_channel_noise_through_one_pole_against_hand_calculation():
+    resistance, capacitance, density = 3e6, 100e-12, 4e-27
+    found = column_noise.parts(single_device(channel=density, resistance=resistance,
+                                             capacitance=capacitance))
+    pole = 2 * math.pi * resistance * capacitance
+    low, high = column_noise.BAND_HZ
+    hand = density * resistance ** 2 / pole * (math.atan(pole * high) - math.atan(pole * low))
+    assert found["devices"]["M"]["channel"] == pytest.approx(math.sqrt(hand) * 1e6, rel=2e-3)
+
+
+def test_flicker_through_a_plain_transfer_against_hand_calculation():
+    resistance, at_one_hertz = 2e6, 1e-24
+    found = column_noise.parts(single_device(flicker=at_one_hertz, resistance=resistance))
+    low, high = column_noise.BAND_HZ
+    hand = at_one_hertz * resistance ** 2 * math.log(high / low)
+    assert found["devices"]["M"]["flicker"] == pytest.approx(math.sqrt(hand) * 1e6, rel=1e-9)
+    assert found["total"] == pytest.approx(found["devices"]["M"]["total"])
+
+
+def test_resistor_noise_is_four_kt_over_r():
+    network = column_noise.Network(("col_out",))
+    network.resistor("R", "col_out", None, 3e3, 300.0)
+    found = column_noise.parts(network)
+    low, high = column_noise.BAND_HZ
+    assert found["devices"]["R"]["channel"] == pytest.approx(
+        math.sqrt(4 * BOLTZMANN * 300.0 * 3e3 * (high - low)) * 1e6, rel=1e-9)
+
+
+def test_band_power_is_exact_for_a_power_law():
+    f = column_noise.frequencies()
+    assert column_noise.band_power(f, 1 / f) == pytest.approx(math.log(1e5), rel=1e-12)
+    assert column_noise.band_power(f, np.ones_like(f)) == pytest.approx(1e5 - 1, rel=1e-12)
+    # A density that reaches zero at a point is taken as straight there
+    assert column_noise.band_power([1.0, 2.0, 3.0], [0.0, 2.0, 2.0]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("frequency, density, reason", [
+    ([1.0, 10.0], [1.0, -1e-30], "negative"),
+    ([1.0, 10.0], [1.0, float("nan")], "not finite"),
+    ([1.0, 10.0, 100.0], [1.0, 1.0], "a density at each"),
+    ([1.0], [1.0], "two points"),
+])
+def test_garbled_spectrum_fails(frequency, density, reason):
+    with pytest.raises(NoiseError, match=reason):
+        column_noise.band_power(frequency, density)
+
+
+def test_node_without_a_path_to_ground_fails():
+    network = column_noise.Network(("col_out", "island"))
+    network.branch(network.conductance, "col_out", None, 1e-6)
+    with pytest.raises(NoiseError, match="singular"):
+        column_noise.transfers(network, [1.0])
+
+
+def test_core_network_without_a_device_fails():
+    devices = {name: SmallSignal(gm=1e-6, gmb=0.0, gds=1e-8) for name in column_noise.TERMINALS}
+    del devices["Ms"]
+    with pytest.raises(NoiseError, match="Ms"):
+        column_noise.core_network(devices, 27.0, 100e-12, 60e-12)
+
+
+def test_series_load_is_quieter_at_the_same_area():
+    """A string of four fingers of a quarter of the width runs at sixteen times the IC,
+    where its gm/Id and so its flicker and channel noise fall."""
+    model = flat_model()
+    wide = sizing.evaluate(model, dict(DESIGN, load_w=80.0, load_diode_w=32.0))
+    long = sizing.evaluate(model, dict(DESIGN, load_w=20.0, load_series=4, load_diode_w=8.0))
+    assert long.parts["M7"].area == wide.parts["M7"].area
+    assert long.devices["M7"]["ic"] == pytest.approx(16 * wide.devices["M7"]["ic"], rel=1e-6)
+    assert long.noise["devices"]["M7"]["flicker"] < wide.noise["devices"]["M7"]["flicker"]
 
 
 # LIMITS
-def points_with(gains, currents):
+def points_with(gains, currents, load_ic=(5.0, 5.0)):
     points = []
-    for gain, current in zip(gains, currents):
+    for gain, current, ic in zip(gains, currents, load_ic):
         point = sizing.Point("c", 27.0, 0.0259)
         point.figures = {"gain_db": gain, "column_current": current}
+        point.devices = {"M7": {"ic": ic}, "Mp": {"ic": ic}, "Mq": {"ic": 0.1, "vds": 0.4}}
         points.append(point)
     return points
 
@@ -101,6 +184,23 @@ def test_column_current_just_over_margin_fails():
     assert sizing.meets(points_with([42.0, 42.0], [most, 3e-6]))
     assert not sizing.meets(points_with([42.0, 42.0], [most * 1.001, 3e-6]))
     assert not sizing.meets(points_with([42.0, 42.0], [3e-6, most * 1.001]))
+
+
+def test_load_past_the_model_tables_fails():
+    most = sizing.LOAD_IC_MOST
+    assert sizing.meets(points_with([42.0, 42.0], [4e-6, 4e-6], [most, 1.0]))
+    assert sizing.shortfalls(points_with([42.0, 42.0], [4e-6, 4e-6], [most * 1.01, 1.0])) == ["load IC at c"]
+    assert sizing.shortfalls(points_with([42.0, 42.0], [4e-6, 4e-6], [1.0, most * 1.01])) == ["load IC at c"]
+
+
+def test_load_without_room_at_the_top_of_the_window_fails():
+    room = sizing.FIXED["bias"]["vdd"] - sizing.COLUMN_WINDOW_V[1]
+    # 2 UT sqrt(IC + 1/4) + 3 UT equals the room at this IC
+    edge = ((room - 3 * 0.0259) / (2 * 0.0259)) ** 2 - 0.25
+    points = points_with([42.0, 42.0], [4e-6, 4e-6], [edge * 0.99, 1.0])
+    assert "load room at c" not in sizing.shortfalls(points)
+    points[0].devices["M7"]["ic"] = edge * 1.01
+    assert "load room at c" in sizing.shortfalls(points)
 
 
 @pytest.mark.parametrize("order", [(100.0, 150.0), (150.0, 100.0)])
@@ -152,8 +252,15 @@ def test_search_meets_its_targets_on_two_corners():
     data = tomllib.loads(text)
     assert data["pair"]["finger_w"] == design["pair_w"]
     assert data["column_capacitor"]["fingers"] == design["capacitor_fingers"]
-    # The same inputs give the same file
-    assert sizing.sizes_text(sizing.size(models)[0]) == text
+    assert data["load"]["series"] == design["load_series"]
+    assert data["mirror"]["finger_l"] == design["mirror_l"] and data["cascode"]["w"] == design["cascode_w"]
+    assert min(p.figures["frame_rate"] for p in points) >= sizing.FRAME_RATE_LEAST
+    # The same inputs give the same file, over one process or two
+    assert sizing.sizes_text(sizing.size(models, jobs=2)[0]) == text
+    # Every corner carries its noise for the cross-check
+    entry = sizing.predictions(points)[0]
+    assert set(entry["noise_groups"]) == set(column_noise.GROUPS)
+    assert set(entry["noise_devices"]) == set(column_noise.TERMINALS) | set(column_noise.STAND_INS)
 
 
 def test_unmet_noise_keeps_the_quietest():
@@ -163,6 +270,63 @@ def test_unmet_noise_keeps_the_quietest():
     design, points, met, steps = sizing.size(models)
     assert not met
     assert points[0].noise["total"] > sizing.NOISE_MOST_UVRMS
+
+
+def row_with(part, area, missed=()):
+    point = sizing.Point("c", 27.0, 0.0259)
+    point.noise = {"groups": {"load": part}}
+    return sizing.Candidate({"load_w": area}, (point,), missed)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_area_within_the_budget_in_both_orders(order):
+    budget = sizing.BUDGETS_UVRMS["load"]
+    rows = [row_with(budget * 0.99, 40.0), row_with(budget * 0.5, 80.0)]
+    rows = [rows[index] for index in order]
+    chosen, met = sizing.quietest_within(rows, "load", budget, lambda design: design["load_w"])
+    assert met and chosen.design["load_w"] == 40.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_quietest_taken_when_no_candidate_meets_the_budget(order):
+    budget = sizing.BUDGETS_UVRMS["load"]
+    rows = [row_with(budget * 1.01, 40.0), row_with(budget * 1.2, 20.0)]
+    rows = [rows[index] for index in order]
+    chosen, met = sizing.quietest_within(rows, "load", budget, lambda design: design["load_w"])
+    assert not met and chosen.design["load_w"] == 40.0
+
+
+def test_candidate_that_misses_a_target_is_never_taken():
+    rows = [row_with(10.0, 20.0, ("gain",)), row_with(40.0, 80.0)]
+    chosen, _ = sizing.quietest_within(rows, "load", 50.0, lambda design: design["load_w"])
+    assert chosen.design["load_w"] == 80.0
+    with pytest.raises(SizingError, match="gain"):
+        sizing.quietest_within(rows[:1], "load", 50.0, lambda design: design["load_w"])
+
+
+@pytest.mark.parametrize("order", [(30.0, 60.0), (60.0, 30.0)])
+def test_part_is_the_noisiest_corner_in_both_orders(order):
+    points = []
+    for value in order:
+        point = sizing.Point("c", 27.0, 0.0259)
+        point.noise = {"groups": {"load": value, "mirror": 0.0, "diodes": 0.0, "tail": 0.0}}
+        points.append(point)
+    assert sizing.part(points, "load") == 60.0
+    assert sizing.part(points, "column") == 60.0
+
+
+@pytest.mark.parametrize("start", [0, 3, 9])
+def test_last_passing_finds_the_end_of_the_stretch_from_any_start(start):
+    grid = tuple(range(10))
+    assert sizing.last_passing(grid, lambda value: 2 <= value <= 6, "value", start) == 6
+    assert sizing.last_passing(grid, lambda value: value <= 9, "value", start) == 9
+
+
+def test_last_passing_without_a_passing_value_fails():
+    with pytest.raises(SizingError, match="no value"):
+        sizing.last_passing(tuple(range(10)), lambda value: False, "value", 5)
+    with pytest.raises(SizingError, match="empty"):
+        sizing.last_passing((), lambda value: True, "value")
 
 
 def test_kit_not_on_this_machine_fails(tmp_path, monkeypatch):
