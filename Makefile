@@ -17,7 +17,7 @@ sizing:
 	$(PYTHON) -m tairo.sizing --jobs $(JOBS) --install
 
 crosscheck: study netlist
-	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst --summary build/sizing/crosscheck_summary.rst
+	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst --summary build/sizing/crosscheck_summary.rst --noise-table build/sizing/crosscheck_noise.rst
 
 netlist:
 	$(PYTHON) -m tairo.build netlist

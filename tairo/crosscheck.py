@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import corners as corners_module, ngspice, wrdata
+from . import column_noise, corners as corners_module, ngspice, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
@@ -17,15 +17,18 @@ RUNS = ROOT / "build" / "crosscheck"
 BENCHES = ROOT / "benches"
 CORE = "readout_core"
 
-# Device to its instance in build/netlist/readout_core.spice
+# Device to its instance in build/netlist/readout_core.spice. A vector instance such as
+# XMg[0] to XMg[15] is a string of fingers in series on one gate.
 INSTANCES = {
     "M3": "XM3", "M4": "XM4", "M3c": "XM3c", "M4c": "XM4c", "M5": "XM5", "Mt": "XM12",
     "M8": "XM8", "M6": "XM6", "M7": "XM7", "Mp": "XM15", "Mb": "XM11", "Mq": "XM16",
-    "Ms": "XM13", "Ma": "XMa", "Mn": "XMn",
+    "Ms": "XM13", "Ma": "XMa", "Mn": "XMn", "Mg": "XMg",
 }
 QUANTITIES = ("id", "gm_id", "vgs")
 FIGURES = ("gain_db", "col_n")
 NOISE_FIGURE = "noise_uvrms"
+NOISE_GROUP = "noise_group"
+NOISE_KEYS = ("noise_groups", "noise_devices")
 
 
 class Tolerance(NamedTuple):
@@ -40,25 +43,27 @@ TOLERANCES = {
     "vgs": Tolerance(0.030, False),
     "gain_db": Tolerance(0.5, False),
     "col_n": Tolerance(0.030, False),
-    NOISE_FIGURE: Tolerance(0.30, True),
+    NOISE_FIGURE: Tolerance(0.10, True),
+    # A string of load fingers is taken as one long device, whose channel noise reads 5 to
+    # 15 % high, and the cascodes' part follows the pair's gds at 0.15 V, within 15 %
+    NOISE_GROUP: Tolerance(0.20, True),
     # M5 is a switch in triode. The model's tables are of saturated devices, and
     # its EKV current leaves out the mobility reduction at Vgs near 0.85 V.
     ("M5", "gm_id"): Tolerance(0.25, True),
+    # Mg is a stack of 16 fingers, most of them in triode under gs. The EKV slope of
+    # one long finger reads 12 to 18 % high, and Mg's gm sets only its own noise.
+    ("Mg", "gm_id"): Tolerance(0.25, True),
 }
 
 # Noise bench elements standing in for the pixel's detector channel in the dump state and its Cint
-DUMP_RESISTANCE = 3e3
-INTEGRATION_CAPACITANCE = 8e-12
-NOISE_START_HZ = 1.0
-NOISE_STOP_HZ = 100e3
-NOISE_POINTS_PER_DECADE = 20
+DUMP_RESISTANCE = column_noise.DUMP_RESISTANCE
+INTEGRATION_CAPACITANCE = column_noise.INTEGRATION_CAPACITANCE
+NOISE_START_HZ, NOISE_STOP_HZ = column_noise.BAND_HZ
+NOISE_POINTS_PER_DECADE = column_noise.POINTS_PER_DECADE
 DENSITY_FREQUENCIES = {"density_1hz": 1.0, "density_100hz": 100.0, "density_10khz": 10e3}
-# Noise parts, each the root sum of squares of its elements' totals at col_out
-NOISE_PARTS = {
-    "pair_uvrms": ("M3", "M4"),
-    "load_uvrms": ("M6", "M7"),
-    "resistors_uvrms": ("Rpix", "Rref"),
-}
+# Dummies, capacitors and the keeper are in no group. Their noise must stay under this
+# share of the total, or the split has missed a device.
+UNMAPPED_SHARE = 0.01
 
 # The mapped devices on vdd must carry the supply current within this share.
 # With @m[id] per finger instead of per instance they would miss it by a factor.
@@ -101,6 +106,34 @@ class Device(NamedTuple):
     body: str
     model: str
     pfet: bool
+    # The fingers of a string from the rail end, or the instance alone
+    fingers: tuple = ()
+
+
+def _string(name, path, rows):
+    """The instances of one device as a Device. A string is ordered from the finger
+    whose source no other finger drives, each finger's drain the next one's source."""
+    for fields in rows:
+        model = fields[5].lower() if len(fields) > 5 else ""
+        if "pfet" not in model and "nfet" not in model:
+            raise CrosscheckError(f"{path}: {fields[0]} is not a kit MOS device ({' '.join(fields)})")
+    if len({(fields[2], fields[4], fields[5].lower()) for fields in rows}) != 1:
+        raise CrosscheckError(f"{path}: the fingers of {name} differ in gate, bulk or model")
+    drains = {fields[1] for fields in rows}
+    sources = {fields[3] for fields in rows}
+    starts = [fields for fields in rows if fields[3] not in drains]
+    if len(starts) != 1 or len(drains) != len(rows) or len(drains - sources) != 1:
+        raise CrosscheckError(f"{path}: the fingers of {name} are not one string in series")
+    chain = [starts[0]]
+    while len(chain) < len(rows):
+        following = [fields for fields in rows if fields[3] == chain[-1][1] and fields not in chain]
+        if len(following) != 1:
+            raise CrosscheckError(f"{path}: the fingers of {name} are not one string in series")
+        chain.append(following[0])
+    first, last = chain[0], chain[-1]
+    model = first[5].lower()
+    return Device(first[0], last[1], first[2], first[3], first[4], model, "pfet" in model,
+                  tuple(fields[0] for fields in chain))
 
 
 def read_core(netlist=NETLIST):
@@ -116,16 +149,16 @@ def read_core(netlist=NETLIST):
     if len(headers) != 1:
         raise CrosscheckError(f"{path}: {len(headers)} subcircuits named {CORE}, not one")
     ports = [word for word in headers[0][2:] if "=" not in word]
-    by_name = {line.split()[0]: line.split() for line in lines if line[:1] in "xX"}
+    rows = [line.split() for line in lines if line[:1] in "xX"]
     devices = {}
     for name, instance in INSTANCES.items():
-        fields = by_name.get(instance)
-        if fields is None:
+        pattern = re.compile(re.escape(instance) + r"(\[\d+\])?", re.IGNORECASE)
+        found = [fields for fields in rows if pattern.fullmatch(fields[0])]
+        if not found:
             raise CrosscheckError(f"{path}: no instance {instance} for {name}")
-        model = fields[5].lower() if len(fields) > 5 else ""
-        if "pfet" not in model and "nfet" not in model:
-            raise CrosscheckError(f"{path}: {instance} is not a kit MOS device ({' '.join(fields)})")
-        devices[name] = Device(instance, *fields[1:5], model, "pfet" in model)
+        if len(found) == 1 and found[0][0].lower() != instance.lower():
+            raise CrosscheckError(f"{path}: {name} is one finger of a vector ({found[0][0]})")
+        devices[name] = _string(name, path, found)
     return ports, devices
 
 
@@ -147,8 +180,12 @@ def _node(net, ports):
     return net if net in ports else f"xcore.{net}"
 
 
-def _device_path(device):
-    return f"m.xcore.{device.instance.lower()}.m{device.model}"
+def _device_path(device, instance=None):
+    return f"m.xcore.{(instance or device.instance).lower()}.m{device.model}"
+
+
+def _key(device):
+    return re.sub(r"\W", "_", device.instance.lower())
 
 
 # DECKS
@@ -168,19 +205,29 @@ def bench_deck(name, setting, netlist):
     return f"{title}\n{setting.lines}.include {netlist / f'{CORE}.spice'}\n{body}"
 
 
+FINGER_VALUES = ("id", "gm", "gds", "gmbs")
+
+
 def op_deck(setting, netlist, ports, devices):
-    """benches/dcgain.sp with the devices' op read before its gain sweep."""
+    """benches/dcgain.sp with the devices' op read before its gain sweep. ngspice takes
+    no vector index in an @ name, so each finger of a string is shown instead."""
     control = ["op", "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
     names = ["supply_current", "col_n"]
+    shown = []
     for device in devices.values():
-        key = device.instance.lower()
-        path = _device_path(device)
-        control += [f"let id_{key} = @{path}[id]", f"let gm_{key} = @{path}[gm]"]
-        names += [f"id_{key}", f"gm_{key}"]
+        key = _key(device)
+        if len(device.fingers) > 1:
+            for finger in device.fingers:
+                shown += [f"echo finger {finger.lower()}",
+                          f"show {_device_path(device, finger)} : {' '.join(FINGER_VALUES)}"]
+        else:
+            path = _device_path(device)
+            control += [f"let id_{key} = @{path}[id]", f"let gm_{key} = @{path}[gm]"]
+            names += [f"id_{key}", f"gm_{key}"]
         for terminal in ("drain", "gate", "source"):
             control.append(f"let {terminal}_{key} = v({_node(getattr(device, terminal), ports)})")
             names.append(f"{terminal}_{key}")
-    control += [f"print {name}" for name in names]
+    control += [f"print {name}" for name in names] + shown
     deck = bench_deck("dcgain", setting, netlist)
     return deck.replace(".control\n", ".control\n" + "\n".join(control) + "\n", 1)
 
@@ -244,15 +291,74 @@ def _take(printed, name, where):
 
 
 # OPERATING POINT
-def operating_point(corner, printed, devices, where="ngspice log"):
+def finger_values(text, where="ngspice log"):
+    """The id, gm, gds and gmbs that ngspice's show prints after each 'finger NAME' line."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        marker = re.fullmatch(r"finger (\S+)", stripped)
+        if marker:
+            current = found.setdefault(marker.group(1).lower(), {})
+            continue
+        if current is None:
+            continue
+        value = re.fullmatch(r"(\w+)\s+(\S+)", stripped)
+        if value and value.group(1) in FINGER_VALUES:
+            try:
+                number = float(value.group(2))
+            except ValueError:
+                raise CrosscheckError(f"{where}: {value.group(1)} = {value.group(2)!r} is not a number") from None
+            if not math.isfinite(number):
+                raise CrosscheckError(f"{where}: {value.group(1)} = {number} is not finite")
+            current[value.group(1)] = number
+        elif not stripped and current:
+            current = None
+    return found
+
+
+def string_transconductance(fingers):
+    """gm of a string of fingers on one gate, with both ends held, from each finger's gm, gmbs
+    and gds, ordered from the rail end. Each finger carries gm vgs + gmbs vbs + gds vds."""
+    count = len(fingers)
+    matrix = np.zeros((count, count))
+    right = np.zeros(count)
+    # Unknowns: the inner nodes v1 .. v(count - 1), then the string's current
+    for index, finger in enumerate(fingers):
+        if index > 0:
+            matrix[index, index - 1] = -(finger["gm"] + finger["gmbs"] + finger["gds"])
+        if index + 1 < count:
+            matrix[index, index] = finger["gds"]
+        matrix[index, count - 1] = -1.0
+        right[index] = -finger["gm"]
+    try:
+        return abs(float(np.linalg.solve(matrix, right)[-1]))
+    except np.linalg.LinAlgError:
+        raise CrosscheckError("a string's fingers give a singular small-signal chain") from None
+
+
+def operating_point(corner, printed, devices, where="ngspice log", fingers=None):
     """The measurement from the printed figures of an op deck. id is the whole
     instance. vgs is taken from the physical source, the lower of drain and
-    source for an nfet and the higher for a pfet, so it is Vsg for a pfet."""
+    source for an nfet and the higher for a pfet, so it is Vsg for a pfet. A
+    string's current and gm come from its fingers' shown values."""
     found = {}
+    fingers = fingers or {}
     for name, device in devices.items():
-        key = device.instance.lower()
-        current = abs(_take(printed, f"id_{key}", where))
-        transconductance = _take(printed, f"gm_{key}", where)
+        key = _key(device)
+        if len(device.fingers) > 1:
+            chain = []
+            for finger in device.fingers:
+                values = fingers.get(finger.lower(), {})
+                missing = [value for value in FINGER_VALUES if value not in values]
+                if missing:
+                    raise CrosscheckError(f"{where}: ngspice showed no {missing[0]} of {finger}")
+                chain.append(values)
+            current = abs(chain[0]["id"])
+            transconductance = string_transconductance(chain)
+        else:
+            current = abs(_take(printed, f"id_{key}", where))
+            transconductance = _take(printed, f"gm_{key}", where)
         drain, gate, source = (_take(printed, f"{terminal}_{key}", where)
                                for terminal in ("drain", "gate", "source"))
         if current == 0:
@@ -282,11 +388,46 @@ def measure(corner, run_dir, netlist=NETLIST):
     run_dir = Path(run_dir)
     log = run_deck(run_dir, "op", deck, setting.temp)
     where = str(run_dir / "op.log")
-    return operating_point(corner, read_printed(log, where), devices, where)
+    return operating_point(corner, read_printed(log, where), devices, where, finger_values(log, where))
 
 
 # NOISE
-def noise_figures(corner, printed, spectrum, where="ngspice log"):
+def device_noise(printed, devices, where="ngspice log"):
+    """Each mapped device's and stand-in's noise at col_out in uVrms, as its total and its
+    channel (.id) and flicker (.1overf) generators, and the root sum of what no name maps."""
+    totals = {}
+    for name, value in printed.items():
+        device = re.fullmatch(r"onoise_total\.m\.xcore\.([^.]+)\.m[^.]+(?:\.(\w+))?", name)
+        if device:
+            totals.setdefault(device.group(1), {})[device.group(2) or "total"] = value
+            continue
+        element = re.fullmatch(r"onoise_total_([a-z0-9]+)(?:_(\w+))?", name)
+        if element:
+            part = {"thermal": "id", "1overf": "1overf", None: "total"}.get(element.group(2))
+            if part:
+                totals.setdefault(element.group(1), {})[part] = value
+    found = {}
+    taken = set()
+    elements = {name: [instance.lower() for instance in (device.fingers or (device.instance,))]
+                for name, device in devices.items()}
+    elements.update({name: [name.lower()] for name in column_noise.STAND_INS})
+    for name, instances in elements.items():
+        power = {"total": 0.0, "id": 0.0, "1overf": 0.0}
+        for instance in instances:
+            parts = totals.get(instance)
+            if parts is None or "total" not in parts:
+                raise CrosscheckError(f"{where}: no noise total for {instance} of {name}")
+            for part in power:
+                power[part] += parts.get(part, 0.0) ** 2
+            taken.add(instance)
+        found[name] = {"total": math.sqrt(power["total"]) * 1e6, "channel": math.sqrt(power["id"]) * 1e6,
+                       "flicker": math.sqrt(power["1overf"]) * 1e6}
+    unmapped = math.sqrt(sum(parts.get("total", 0.0) ** 2 for instance, parts in totals.items()
+                             if instance not in taken)) * 1e6
+    return found, unmapped
+
+
+def noise_figures(corner, printed, spectrum, devices, where="ngspice log"):
     total = _take(printed, "onoise_total", where)
     found = {"corner": corner, NOISE_FIGURE: total * 1e6}
     frequency, density = spectrum
@@ -294,22 +435,14 @@ def noise_figures(corner, printed, spectrum, where="ngspice log"):
         if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
             raise CrosscheckError(f"{where}: the spectrum does not reach {at:g} Hz")
         found[name] = float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
-    for part, elements in NOISE_PARTS.items():
-        power = 0.0
-        for element in elements:
-            if element in INSTANCES:
-                # A device's total is onoise_total.m.xcore.<instance>.<model>, and each of its
-                # generators adds one more field
-                prefix = f"onoise_total.m.xcore.{INSTANCES[element].lower()}."
-                names = [name for name in printed
-                         if name.startswith(prefix) and "." not in name[len(prefix):]]
-            else:
-                name = f"onoise_total_{element.lower()}"
-                names = [name] if name in printed else []
-            if len(names) != 1:
-                raise CrosscheckError(f"{where}: {len(names)} noise totals for {element}, not one")
-            power += printed[names[0]] ** 2
-        found[part] = math.sqrt(power) * 1e6
+    parts, unmapped = device_noise(printed, devices, where)
+    if unmapped > UNMAPPED_SHARE * found[NOISE_FIGURE]:
+        raise CrosscheckError(f"{where}: {unmapped:.2f} uVrms come from devices that no group takes")
+    found["noise_devices"] = {name: values["total"] for name, values in parts.items()}
+    found["noise_parts"] = parts
+    found["noise_groups"] = {group: math.sqrt(sum(parts[name]["total"] ** 2 for name in members))
+                             for group, members in column_noise.GROUPS.items()}
+    found["unmapped_uvrms"] = unmapped
     return found
 
 
@@ -330,15 +463,14 @@ def noise(corner, run_dir, netlist=NETLIST):
     dump-state stand-ins. Integrated noise and the parts in uVrms, densities in
     V/rtHz."""
     setting = corner_setting(corner)
-    # The netlist must still hold every device that the parts are named by
-    read_core(netlist)
+    _, devices = read_core(netlist)
     deck = noise_deck(setting, netlist)
     run_dir = Path(run_dir)
     (run_dir / "spectrum.txt").unlink(missing_ok=True)
     log = run_deck(run_dir, "noise", deck, setting.temp)
     where = str(run_dir / "noise.log")
     return noise_figures(corner, read_printed(log, where), read_spectrum(run_dir / "spectrum.txt"),
-                         where)
+                         devices, where)
 
 
 # COMPARISON
@@ -397,6 +529,13 @@ def compare(predicted, measured, tolerances=TOLERANCES):
     for figure in figures:
         rows.append(_row(corner, "core", figure, predicted.get(figure), measured.get(figure),
                          tolerances[figure]))
+    if "noise_groups" in predicted or "noise_groups" in measured:
+        model_groups = _quantities(predicted.get("noise_groups"))
+        found_groups = _quantities(measured.get("noise_groups"))
+        for group in list(column_noise.GROUPS) + [name for name in {**model_groups, **found_groups}
+                                                  if name not in column_noise.GROUPS]:
+            rows.append(_row(corner, group, NOISE_FIGURE, model_groups.get(group), found_groups.get(group),
+                             tolerances[NOISE_GROUP]))
     return rows
 
 
@@ -430,14 +569,19 @@ def load_predictions(path, corners=None):
             raise CrosscheckError(f"{path}: corner {corner!r} is not one of {known}")
         if corner in found:
             raise CrosscheckError(f"{path}: corner {corner} is given twice")
-        unknown = set(entry) - {"corner", "devices", *FIGURES, NOISE_FIGURE}
+        unknown = set(entry) - {"corner", "devices", *FIGURES, NOISE_FIGURE, *NOISE_KEYS}
         if unknown:
             raise CrosscheckError(f"{path}: {corner} has unknown keys {sorted(unknown)}")
+        for key in NOISE_KEYS:
+            if key in entry and not isinstance(entry[key], dict):
+                raise CrosscheckError(f"{path}: {corner} {key} is not an object")
         devices = entry.get("devices", {})
         if not isinstance(devices, dict):
             raise CrosscheckError(f"{path}: {corner} devices is not an object")
         values = [(f"{corner} {figure}", entry[figure]) for figure in (*FIGURES, NOISE_FIGURE)
                   if figure in entry]
+        values += [(f"{corner} {key} {name}", value) for key in NOISE_KEYS
+                   for name, value in entry.get(key, {}).items()]
         for device, quantities in devices.items():
             if not isinstance(quantities, dict):
                 raise CrosscheckError(f"{path}: {corner} {device} is not an object")
@@ -541,20 +685,47 @@ def noise_lines(results):
     for found in results:
         densities = ", ".join(f"{found[name]:.3g} V/rtHz at {at:g} Hz"
                               for name, at in DENSITY_FREQUENCIES.items())
-        lines.append(f"{found['corner']} noise at col_out {found[NOISE_FIGURE]:.1f} uVrms, "
-                     f"M3 with M4 {found['pair_uvrms']:.1f}, M6 with M7 {found['load_uvrms']:.1f}, "
-                     f"resistors {found['resistors_uvrms']:.1f} uVrms; {densities}")
+        groups = ", ".join(f"{group} {value:.1f}" for group, value in found["noise_groups"].items())
+        lines.append(f"{found['corner']} noise at col_out {found[NOISE_FIGURE]:.1f} uVrms ({groups}, "
+                     f"unmapped {found['unmapped_uvrms']:.2f}); {densities}")
     return lines
+
+
+def noise_table_rst(predictions, results, title="Noise at col_out per device, model / .noise, uVrms"):
+    """One row a device and one column a corner, the model's part beside the .noise's,
+    with each group's root sum after its devices."""
+    corners = [found["corner"] for found in results]
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
+             "   * - Group", "     - Device"] + [f"     - {corner}" for corner in corners]
+
+    def cell(model, measured):
+        model = "missing" if _number(model) is None else f"{model:.1f}"
+        return f"{model} / {measured:.1f}"
+
+    for group, members in column_noise.GROUPS.items():
+        for name in list(members) + ["all"]:
+            lines += [f"   * - {group}", f"     - {name}"]
+            for corner, found in zip(corners, results):
+                predicted = predictions.get(corner, {})
+                if name == "all":
+                    lines.append(f"     - {cell(predicted.get('noise_groups', {}).get(group), found['noise_groups'][group])}")
+                else:
+                    lines.append(f"     - {cell(predicted.get('noise_devices', {}).get(name), found['noise_devices'][name])}")
+    lines += ["   * - total", "     - "]
+    lines += [f"     - {cell(predictions.get(corner, {}).get(NOISE_FIGURE), found[NOISE_FIGURE])}"
+              for corner, found in zip(corners, results)]
+    return "\n".join(lines) + "\n"
 
 
 # COMMAND
 def check_corner(corner, prediction, runs=RUNS, netlist=NETLIST):
+    """The op and the .noise at one corner against its prediction. A prediction without
+    noise fails its noise rows."""
     run_dir = Path(runs) / corner
     measured = measure(corner, run_dir, netlist)
-    found_noise = None
-    if NOISE_FIGURE in prediction:
-        found_noise = noise(corner, run_dir, netlist)
-        measured[NOISE_FIGURE] = found_noise[NOISE_FIGURE]
+    found_noise = noise(corner, run_dir, netlist)
+    measured[NOISE_FIGURE] = found_noise[NOISE_FIGURE]
+    measured["noise_groups"] = found_noise["noise_groups"]
     return compare(prediction, measured), found_noise
 
 
@@ -565,23 +736,28 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", help="corners to run, all predicted by default")
     parser.add_argument("--table", help="write the table here as an RST list-table")
     parser.add_argument("--summary", help="write the worst row of each quantity here as an RST list-table")
+    parser.add_argument("--noise-table", help="write the noise per device and corner here as an RST list-table")
+    parser.add_argument("--netlist", default=str(NETLIST),
+                        help="folder of readout_core.spice and bias.spice, build/netlist by default")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
+    # The decks run in their own folders
+    args.netlist = Path(args.netlist).resolve()
     try:
         predictions = load_predictions(args.predictions)
         selected = list(dict.fromkeys(args.corners or predictions))
         missing = [corner for corner in selected if corner not in predictions]
         if missing:
             raise CrosscheckError(f"{args.predictions} predicts no {', '.join(missing)}")
-        read_core()
+        read_core(args.netlist)
     except CrosscheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     def one(corner):
         try:
-            return check_corner(corner, predictions[corner]), None
+            return check_corner(corner, predictions[corner], netlist=args.netlist), None
         except CrosscheckError as error:
             return None, f"{corner}: {error}"
 
@@ -603,6 +779,8 @@ def main(argv=None):
         Path(args.table).write_text(rst_table(rows))
     if args.summary and rows and not errors:
         Path(args.summary).write_text(summary_rst(rows))
+    if args.noise_table and noise_results and not errors:
+        Path(args.noise_table).write_text(noise_table_rst(predictions, noise_results))
     failed = [row for row in rows if not row.passed]
     print(f"{len(rows) - len(failed)} of {len(rows)} rows pass, "
           f"{len(selected) - len(errors)} of {len(selected)} corners measured")

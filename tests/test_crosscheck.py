@@ -63,6 +63,39 @@ def test_each_tolerance_holds_inside_and_fails_past(quantity, sign):
         assert failed(rows) == ([] if passes else [(item, quantity)])
 
 
+def every_group(**values):
+    groups = {group: 20.0 for group in crosscheck.column_noise.GROUPS}
+    groups.update(values)
+    return groups
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_group_tolerance_holds_inside_and_fails_past(sign):
+    groups = every_group(pair=145.0, load=60.0)
+    predicted = corner(noise_uvrms=165.0, noise_groups=groups)
+    limit = TOLERANCES[crosscheck.NOISE_GROUP].limit * 60.0
+    assert TOLERANCES[crosscheck.NOISE_GROUP].limit > TOLERANCES["noise_uvrms"].limit
+    for share, passes in ((0.99, True), (1.01, False)):
+        measured = copy.deepcopy(predicted)
+        measured["noise_groups"]["load"] = 60.0 + sign * share * limit
+        assert failed(crosscheck.compare(predicted, measured)) == ([] if passes else [("load", "noise_uvrms")])
+
+
+@pytest.mark.parametrize("side", ["predicted", "measured"])
+def test_missing_noise_group_fails_on_either_side(side):
+    sides = {name: corner(noise_uvrms=165.0, noise_groups=every_group(pair=145.0, load=60.0))
+             for name in ("predicted", "measured")}
+    del sides[side]["noise_groups"]["load"]
+    assert failed(crosscheck.compare(sides["predicted"], sides["measured"])) == [("load", "noise_uvrms")]
+
+
+def test_prediction_without_noise_groups_fails_against_a_measurement():
+    predicted = corner(noise_uvrms=165.0)
+    measured = corner(noise_uvrms=165.0, noise_groups=every_group())
+    assert failed(crosscheck.compare(predicted, measured)) == [(group, "noise_uvrms")
+                                                              for group in crosscheck.column_noise.GROUPS]
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_switch_has_its_own_gm_id_tolerance(sign):
     predicted = corner()
@@ -166,18 +199,82 @@ def test_worst_of_nothing_fails():
 
 
 # READING NGSPICE
+def measured_case(name="op_tt_m40.txt", text=None):
+    text = case(name) if text is None else text
+    printed = crosscheck.read_printed(text)
+    return crosscheck.operating_point("tt_m40", printed, core_devices(), fingers=crosscheck.finger_values(text))
+
+
 def test_reads_the_operating_point():
-    printed = crosscheck.read_printed(case("op_tt_m40.txt"))
-    found = crosscheck.operating_point("tt_m40", printed, core_devices())
+    found = measured_case()
     assert set(found["devices"]) == set(crosscheck.INSTANCES)
-    assert found["gain_db"] == pytest.approx(42.7568, abs=1e-4)
-    assert found["col_n"] == pytest.approx(1.32352, abs=1e-5)
+    assert found["gain_db"] == pytest.approx(41.404312275, abs=1e-6)
+    assert found["col_n"] == pytest.approx(1.3546402001, abs=1e-8)
     m3 = found["devices"]["M3"]
-    assert m3["id"] == pytest.approx(1.3515980008e-06)
-    assert m3["gm_id"] == pytest.approx(4.1577028842e-05 / 1.3515980008e-06)
+    assert m3["id"] == pytest.approx(1.6424957689e-06)
+    assert m3["gm_id"] == pytest.approx(5.0663874034e-05 / 1.6424957689e-06)
     # Ma conducts from col_out into gs, so its physical source is its drain terminal
     ma = found["devices"]["Ma"]
-    assert ma["vgs"] == pytest.approx(1.0993, abs=1e-4)
+    assert ma["vgs"] == pytest.approx(1.1159, abs=1e-4)
+    # M7 is a string of four fingers: the rail finger's current and the string's gm
+    m7 = found["devices"]["M7"]
+    assert m7["id"] == pytest.approx(1.65772e-06)
+    assert 5.0 < m7["gm_id"] < 6.54464e-06 / 1.65772e-06 * 2
+
+
+def test_string_transconductance_against_hand_calculation():
+    rail = {"gm": 6e-6, "gmbs": 1.5e-6, "gds": 40e-6}
+    drain = {"gm": 20e-6, "gmbs": 5e-6, "gds": 0.1e-6}
+    # Both fingers carry i: gm_a + gds_a v1 = gm_b - (gm_b + gmbs_b + gds_b) v1
+    inner = (drain["gm"] - rail["gm"]) / (rail["gds"] + drain["gm"] + drain["gmbs"] + drain["gds"])
+    assert crosscheck.string_transconductance([rail, drain]) == pytest.approx(rail["gm"] + rail["gds"] * inner)
+    # Equal fingers leave the inner node still, so the string has one finger's gm
+    assert crosscheck.string_transconductance([rail, rail]) == pytest.approx(rail["gm"])
+
+
+def test_string_in_the_netlist_is_ordered_from_the_rail():
+    devices = core_devices()
+    assert devices["M7"].fingers == ("XM7[3]", "XM7[2]", "XM7[1]", "XM7[0]")
+    assert devices["M7"].source == "vdd" and devices["M7"].drain == "col_out"
+    assert devices["Mg"].fingers[0] == "XMg[0]" and devices["Mg"].drain == "gs"
+    assert devices["M3"].fingers == ("XM3",)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda line: line.replace("XM7[1] m7_n[1]", "XM7[1] m7_n[9]"), "not one string in series"),
+    (lambda line: line.replace("XM7[2] m7_n[2] load_gate", "XM7[2] m7_n[2] col_n"), "differ in gate"),
+    (lambda line: line.replace("XM7[0] col_out", "XM7[0] m7_n[3]"), "not one string in series"),
+])
+def test_broken_string_fails(tmp_path, change, reason):
+    (tmp_path / "readout_core.spice").write_text("\n".join(change(line) for line in case("readout_core.spice").splitlines()))
+    with pytest.raises(CrosscheckError, match=reason):
+        crosscheck.read_core(tmp_path)
+
+
+def test_one_finger_of_a_vector_alone_fails(tmp_path):
+    text = "\n".join(line for line in case("readout_core.spice").splitlines()
+                     if not line.startswith(("XM7[1]", "XM7[2]", "XM7[3]")))
+    (tmp_path / "readout_core.spice").write_text(text)
+    with pytest.raises(CrosscheckError, match="one finger of a vector"):
+        crosscheck.read_core(tmp_path)
+
+
+def test_finger_without_a_shown_value_fails():
+    text = case("op_tt_m40.txt")
+    start = text.index("finger xm6[2]")
+    block = text[start:text.index("\n\n", start)]
+    text = text.replace(block, "\n".join(line for line in block.splitlines() if "gmbs" not in line))
+    with pytest.raises(CrosscheckError, match="showed no gmbs of XM6\\[2\\]"):
+        measured_case(text=text)
+
+
+@pytest.mark.parametrize("value, reason", [("1.2.3e-06", "not a number"), ("nan", "not finite")])
+def test_garbled_shown_value_fails(value, reason):
+    text = case("op_tt_m40.txt")
+    start = text.index("finger xm7[0]")
+    line = next(line for line in text[start:].splitlines() if line.strip().startswith("gm "))
+    with pytest.raises(CrosscheckError, match=reason):
+        crosscheck.finger_values(text.replace(line, f"         gm           {value}", 1))
 
 
 @pytest.mark.parametrize("name, reason", [
@@ -187,8 +284,7 @@ def test_reads_the_operating_point():
 ])
 def test_garbled_or_missing_output_fails(name, reason):
     with pytest.raises(CrosscheckError, match=reason):
-        printed = crosscheck.read_printed(case(name))
-        crosscheck.operating_point("tt_m40", printed, core_devices())
+        measured_case(name)
 
 
 def test_empty_output_fails():
@@ -202,20 +298,22 @@ def test_name_printed_twice_with_two_values_fails():
 
 
 def test_currents_per_finger_fail_the_supply_sum():
-    # M6 and M7 have two fingers; one finger's current each leaves the supply short
+    # M6 and M7 have two strings a side; one string's current each leaves the supply short
     text = case("op_tt_m40.txt")
-    for key in ("xm6", "xm7"):
-        line = next(line for line in text.splitlines() if line.startswith(f"id_{key} ="))
-        value = float(line.split("=")[1])
-        text = text.replace(line, f"id_{key} = {value / 2:.10e}")
+    for finger in ("xm6[3]", "xm7[3]"):
+        start = text.index(f"finger {finger}")
+        line = next(line for line in text[start:].splitlines() if line.strip().startswith("id "))
+        value = float(line.split()[1])
+        text = text[:start] + text[start:].replace(line, f"         id           {value / 2:.6e}", 1)
     with pytest.raises(CrosscheckError, match="carry"):
-        crosscheck.operating_point("tt_m40", crosscheck.read_printed(text), core_devices())
+        measured_case(text=text)
 
 
 def test_device_without_current_fails():
-    text = case("op_tt_m40.txt").replace("id_xma = 9.1578385857e-09", "id_xma = 0")
+    text = case("op_tt_m40.txt")
+    line = next(line for line in text.splitlines() if line.startswith("id_xma ="))
     with pytest.raises(CrosscheckError, match="Ma carries no current"):
-        crosscheck.operating_point("tt_m40", crosscheck.read_printed(text), core_devices())
+        measured_case(text=text.replace(line, "id_xma = 0"))
 
 
 @pytest.mark.parametrize("log, reason", [
@@ -229,24 +327,56 @@ def test_log_of_a_failed_run_fails(log, reason):
         crosscheck.check_log(log, -40.0)
 
 
-def test_reads_the_noise():
-    printed = crosscheck.read_printed(case("noise_tt_m40.txt"))
+def noise_case(text=None):
+    printed = crosscheck.read_printed(case("noise_tt_m40.txt") if text is None else text)
     spectrum = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
-    found = crosscheck.noise_figures("tt_m40", printed, spectrum)
-    assert found["noise_uvrms"] == pytest.approx(1841.625, abs=1e-3)
-    assert found["density_1hz"] == pytest.approx(7.2886211965e-05)
-    assert found["density_10khz"] == pytest.approx(4.8177521176e-06)
-    pair = math.hypot(8.5852757795e-04, 8.8901085230e-04) * 1e6
-    assert found["pair_uvrms"] == pytest.approx(pair)
-    assert found["pair_uvrms"] < found["noise_uvrms"]
+    return crosscheck.noise_figures("tt_m40", printed, spectrum, core_devices())
+
+
+def test_reads_the_noise():
+    found = noise_case()
+    assert found["noise_uvrms"] == pytest.approx(133.69754808, abs=1e-6)
+    assert found["density_10khz"] < found["density_1hz"]
+    # M7 is four fingers, each with its own generators
+    fingers = (1.6818040896e-05, 1.3602806534e-05, 1.4649660180e-05, 1.5663800179e-05)
+    assert found["noise_devices"]["M7"] == pytest.approx(math.sqrt(sum(v ** 2 for v in fingers)) * 1e6)
+    assert found["noise_parts"]["M7"]["flicker"] < found["noise_parts"]["M7"]["total"]
+    pair = math.hypot(found["noise_devices"]["M3"], found["noise_devices"]["M4"])
+    assert found["noise_groups"]["pair"] == pytest.approx(pair)
+    # The groups hold every device that makes noise
+    assert math.sqrt(sum(v ** 2 for v in found["noise_groups"].values())) == pytest.approx(
+        found["noise_uvrms"], rel=1e-4)
+    assert found["unmapped_uvrms"] < 0.01
 
 
 def test_noise_without_a_device_total_fails():
     text = "\n".join(line for line in case("noise_tt_m40.txt").splitlines()
-                     if not line.startswith("onoise_total.m.xcore.xm7.msky130_fd_pr__pfet_01v8 ="))
-    spectrum = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
-    with pytest.raises(CrosscheckError, match="0 noise totals for M7"):
-        crosscheck.noise_figures("tt_m40", crosscheck.read_printed(text), spectrum)
+                     if not line.startswith("onoise_total.m.xcore.xm7[0].msky130_fd_pr__pfet_01v8 ="))
+    with pytest.raises(CrosscheckError, match="no noise total for xm7\\[0\\] of M7"):
+        noise_case(text)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False)])
+def test_noise_of_an_unmapped_device_past_its_share_fails(share, passes):
+    total = 1.3369754808e-04
+    text = case("noise_tt_m40.txt").replace(
+        "onoise_total.m.xcore.xm9.msky130_fd_pr__pfet_01v8 = 0.0000000000e+00",
+        f"onoise_total.m.xcore.xm9.msky130_fd_pr__pfet_01v8 = {share * total:.10e}")
+    if passes:
+        assert noise_case(text)["unmapped_uvrms"] == pytest.approx(share * total * 1e6, rel=1e-3)
+    else:
+        with pytest.raises(CrosscheckError, match="no group takes"):
+            noise_case(text)
+
+
+def test_noise_table_has_a_row_for_each_device_and_group():
+    found = noise_case()
+    predicted = {"tt_m40": {"noise_uvrms": 137.5, "noise_groups": {"pair": 121.6},
+                            "noise_devices": {"M3": 86.0}}}
+    text = crosscheck.noise_table_rst(predicted, [found])
+    rows = sum(len(members) + 1 for members in crosscheck.column_noise.GROUPS.values()) + 1
+    assert text.count("   * - ") == rows + 1
+    assert "86.0 / " in text and "121.6 / 119.2" in text and "missing / " in text
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -267,7 +397,7 @@ def test_spectrum_short_of_a_density_frequency_fails():
     printed = crosscheck.read_printed(case("noise_tt_m40.txt"))
     frequency, density = crosscheck.read_spectrum(CASES / "spectrum_tt_m40.txt")
     with pytest.raises(CrosscheckError, match="does not reach 10000 Hz"):
-        crosscheck.noise_figures("tt_m40", printed, (frequency[:70], density[:70]))
+        crosscheck.noise_figures("tt_m40", printed, (frequency[:70], density[:70]), core_devices())
 
 
 # NETLIST AND RUNS
@@ -380,6 +510,9 @@ def test_reads_predictions(tmp_path):
     ([corner(gain=41.8)], "unknown keys"),
     ([corner(devices=[1, 2])], "devices is not an object"),
     ([corner(devices={"M3": {"id": 1e-6, "gm": 2e-5}})], "unknown keys"),
+    ([corner(noise_groups=[145.0])], "noise_groups is not an object"),
+    ([corner(noise_devices={"M3": float("nan")})], "not a finite number"),
+    ([corner(noise_groups={"pair": "145"})], "not a finite number"),
 ])
 def test_garbled_predictions_fail(tmp_path, entries, reason):
     path = tmp_path / "p.json"
@@ -467,9 +600,9 @@ def test_operating_point_of_the_schematic_core(netlist, tmp_path):
 def test_noise_of_the_schematic_core(netlist, tmp_path):
     found = crosscheck.noise("tt_m40", tmp_path, netlist)
     assert found["density_1hz"] > found["density_100hz"] > found["density_10khz"] > 0
-    parts = math.sqrt(sum(found[part] ** 2 for part in crosscheck.NOISE_PARTS))
-    assert parts < found["noise_uvrms"]
-    assert found["pair_uvrms"] > found["resistors_uvrms"]
+    parts = math.sqrt(sum(value ** 2 for value in found["noise_groups"].values()))
+    assert parts == pytest.approx(found["noise_uvrms"], rel=1e-3)
+    assert found["noise_groups"]["pair"] > found["noise_groups"]["stand_ins"]
 
 
 # SUMMARY
