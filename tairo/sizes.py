@@ -17,7 +17,7 @@ SCHEMA = {
     "tail": {"finger_w": float, "finger_l": float, "fingers": int},
     "shifter": {"finger_w": float, "finger_l": float, "fingers": int},
     "load": {"m6_finger_w": float, "m7_finger_w": float, "finger_l": float,
-             "fingers": int, "dummies": int, "pattern": str, "diode_w": float},
+             "fingers": int, "dummies": int, "pattern": str, "diode_w": float, "series": int},
     "gain_setting": {"diode_w": float, "diode_l": float, "sink_fingers": int},
     "compensation": {"finger_w": float, "finger_l": float, "fingers": int},
     "column_capacitor": {"finger_w": float, "finger_l": float, "fingers": int},
