@@ -654,6 +654,7 @@ def size(models, jobs=1):
         steps.append(f"{devices}: {len(rows)} candidates, chosen {describe(chosen.design, devices)}, "
                      f"{group} part {part(chosen.points, group):.1f} uVrms against {BUDGETS_UVRMS[group]:g}"
                      + ("" if met else " (budget not met, the quietest taken)"))
+        steps.extend(candidate_line(row, devices, group, area) for row in rows)
         return dict(chosen.design)
 
     design = step("load", "load", [{"load_series": series, "load_w": width}
@@ -675,11 +676,23 @@ def size(models, jobs=1):
     met = bool(passing)
     steps.append(f"pair: {len(rows)} candidates, {len(passing)} meet {NOISE_MOST_UVRMS:g} uVrms, chosen "
                  f"{describe(chosen.design, 'pair')} at {max(p.noise['total'] for p in chosen.points):.1f} uVrms")
+    steps.extend(candidate_line(row, "pair", None, pair_area) for row in rows)
     design = chosen.design
     found = [p.figures["gain_db"] for p in chosen.points]
     steps.append(f"load diode {design['load_diode_w']:g} um, bias {design['ibias_ua']:g} uA, "
                  f"Ccol {design['capacitor_fingers']} fingers: gain {min(found):.2f} to {max(found):.2f} dB")
     return design, list(chosen.points), met, steps
+
+
+def candidate_line(row, devices, group, area):
+    """One candidate of a step, indented under it in the report."""
+    text = f"  {describe(row.design, devices)}, {area(row.design):,.0f} um2"
+    if row.missed:
+        return f"{text}: misses {', '.join(row.missed)}"
+    if group:
+        text += f", {group} part {part(row.points, group):.1f} uVrms"
+    return (f"{text}, total {max(p.noise['total'] for p in row.points):.1f} uVrms, "
+            f"Ccol {row.design['capacitor_fingers']} fingers")
 
 
 def describe(design, devices):
@@ -836,7 +849,7 @@ def table(title, header, rows):
 def report(design, points, met, steps, models, extra=()):
     """The study's figures as plain text tables, one row per corner."""
     out = ["Sizing study, written by python3 -m tairo.sizing", ""]
-    out += [f"- {step}" for step in steps]
+    out += [f"  - {step.strip()}" if step.startswith("  ") else f"- {step}" for step in steps]
     out.append(f"- noise row {'met' if met else 'NOT met'} by the model at every corner "
                f"(target {NOISE_MOST_UVRMS:g} uVrms at col_out)")
     out.append("")
