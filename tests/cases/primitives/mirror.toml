@@ -3,23 +3,23 @@
 # mismatch samples (spec/values.csv); the output resistance and the operating
 # point of the replica output finger are the bench's nominal run at the corner
 # (spec/mirror/tt_m40/run.log).
-command = "signoff run signoff/primitives.toml -j 2"
+command = "signoff run signoff/primitives.toml -j 3"
 corner = "tt_m40"
 
 [mirror_small]
-ratio_sigma_pct = 2.3126257062
-rout_mohm = 858.30301941
-gm_id = 20.537125724
-gm_c_us = 10.592554919
-gmb_c_us = 2.1954561192
-gds_c_ns = 96.287283381
-gds_m_ns = 78.216032429
+ratio_sigma_pct = 0.5013747980146507
+rout_mohm = 553.32499482
+gm_id = 14.708390949
+gm_c_us = 15.091363115
+gmb_c_us = 3.1202255158
+gds_c_ns = 136.18874992
+gds_m_ns = 122.06529238
 
 [mirror_large]
-ratio_sigma_pct = 1.3669865203
-rout_mohm = 399.58754511
+ratio_sigma_pct = 1.366986519970301
+rout_mohm = 399.58665876
 gm_id = 18.675281107
-gm_c_us = 53.751771355
+gm_c_us = 53.751771356
 gmb_c_us = 12.017453267
 gds_c_ns = 165.42730298
-gds_m_ns = 127.67717666
+gds_m_ns = 127.67717667
