@@ -59,7 +59,7 @@ VA_IC = (0.1, 1.0, 10.0)
 LIFTED_VSB = 0.6
 # The sink stack of the core is this many fingers in series on the mirror's gate. The kit
 # gives such a stack 10 to 18 % less current than a sixteenth of one finger at the same gate
-# at IC 10, and 10 to 24 % more at IC 0.1, so the stack is measured at each L the mirror
+# at IC 10, and 10 to 19 % more at IC 0.1, so the stack is measured at each L the mirror
 # unit may take.
 STACK_FINGERS = 16
 STACK_GEOMETRIES = ((2, 4), (10, 8), (50, 16))
