@@ -41,7 +41,7 @@ def main():
     (OUT / "readout_core.spice").write_text(strings(text, series))
     (OUT / "bias.spice").write_text((NETLIST / "bias.spice").read_text())
     command = [sys.executable, "-m", "tairo.crosscheck", "--predictions", "build/sizing/predictions.json",
-               "--jobs", "3", "--netlist", str(OUT), "--table", "build/sizing/crosscheck.rst",
+               "--jobs", "3", "--netlist", str(OUT.relative_to(ROOT)), "--table", "build/sizing/crosscheck.rst",
                "--summary", "build/sizing/crosscheck_summary.rst",
                "--noise-table", "build/sizing/crosscheck_noise.rst"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
