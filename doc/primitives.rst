@@ -126,13 +126,13 @@ Sizes signed off
      - Area
    * - mirror_small
      - nfet
-     - 2/4
+     - 4/16
      - 2/1
      - (4, 2)
      - 1
      - DABAABAD
-     - 1.75 uA in, 0.875 uA out
-     - 1136 um2
+     - 2.6 uA in, 1.3 uA out
+     - 3878 um2
    * - mirror_large
      - pfet
      - 20/2
@@ -143,7 +143,7 @@ Sizes signed off
      - 10 uA in, 20 uA out
      - 2875 um2
 
-mirror_small is the column mirror's unit from design/sizes.toml [mirror] at the column's bias current. Its input fingers carry 0.44 uA each, close to the 0.35 uA of the column mirror's diode fingers, at a gm/Id of 15 to 21 /V. mirror_large is a provisional folding source of the buffer, which is not sized yet. It mirrors 1:2 from 10 uA, with 2.5 uA a finger at a gm/Id of 13 to 19 /V, in moderate inversion. Both are set in tairo/build.py (mirror_cells), with the bench's levels.
+mirror_small is the column mirror's unit from design/sizes.toml [mirror] at the column's bias current. Its input fingers carry 0.65 uA each, close to the 0.52 uA of the column mirror's diode fingers, at a gm/Id of 11 to 15 /V. mirror_large is a provisional folding source of the buffer, which is not sized yet. It mirrors 1:2 from 10 uA, with 2.5 uA a finger at a gm/Id of 13 to 19 /V, in moderate inversion. Both are set in tairo/build.py (mirror_cells), with the bench's levels.
 
 Bench
 ~~~~~
@@ -159,7 +159,7 @@ tairo.build writes the levels, the bias diodes and the replicas into build/netli
 Own rows
 ~~~~~~~~
 
-The figures are from ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS), on the RC-extracted layouts. The sigma rows are over 40 fixed-seed mismatch samples at tt_m40.
+The figures are from ``signoff run signoff/primitives.toml -j 3`` at 4fea853, with all five primitives (SIGNOFF PASS), on the RC-extracted layouts. The sigma rows are over 40 fixed-seed mismatch samples at tt_m40.
 
 .. list-table::
    :header-rows: 1
@@ -174,15 +174,15 @@ The figures are from ``signoff run signoff/primitives.toml`` at 30d5d91, with al
      - ff_85
    * - mirror_small_ratio_error (%)
      - -1 to 1
-     - -0.011
-     - 0.000
-     - -0.013
-     - -0.003
-     - -0.009
-     - 0.004
+     - -0.025
+     - -0.028
+     - -0.027
+     - -0.035
+     - -0.023
+     - -0.022
    * - mirror_small_ratio_sigma (%)
      - at most 4
-     - 2.31
+     - 0.50
      -
      -
      -
@@ -190,12 +190,12 @@ The figures are from ``signoff run signoff/primitives.toml`` at 30d5d91, with al
      -
    * - mirror_small_rout (MOhm)
      - at least 100
-     - 858
-     - 610
-     - 860
-     - 604
-     - 855
-     - 614
+     - 553
+     - 183
+     - 550
+     - 180
+     - 556
+     - 186
    * - mirror_large_ratio_error (%)
      - -1 to 1
      - 0.004
@@ -224,18 +224,18 @@ The figures are from ``signoff run signoff/primitives.toml`` at 30d5d91, with al
 The limits follow the cells that use the mirror.
 
 - The column mirror's ratio scales the column current, which at its highest corner (4.39 uA) is 14 % under its 5 uA row. We give 1 % of that to the systematic error and 12 % to three sigma, so the small mirror's sigma may be 4 %.
-- The column mirror's output feeds the load diode Mp, whose level moves by about 0.2 V across corners. 100 MOhm holds the output current to 0.23 % of 0.875 uA over that move.
+- The column mirror's output feeds the load diode Mp, whose level moves by about 0.2 V across corners. 100 MOhm holds the output current to 0.15 % of 1.3 uA over that move.
 - We take a folding source of the buffer to carry its input's 20 uA and about 10 uA more for its cascode branch. Three sigma of 2 % then moves that branch by under 20 %. The systematic error takes 1 %, as in the small mirror.
 - For a unity-gain error of 0.1 % the buffer needs about 60 dB of gain. At its input's 0.35 mS that is 2.9 MOhm at its output, so about 6 MOhm on each side of it. We hold the large mirror to 20 MOhm while the buffer is unsized.
 
-The systematic error is about 0.01 % because both sides of the mirror see equal drain voltages. The output resistance falls by about 30 % from -40 C to 85 C, where gm/Id and the cascode's gain fall.
+The systematic error is 0.03 % or less because both sides of the mirror see equal drain voltages. The output resistance falls from -40 C to 85 C, where gm/Id and the cascode's gain fall, by about 30 % in the large mirror and to a third in the small one, whose 2/1 cascode is at IC 2 to 3.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
 tairo.mirror.by_hand gives two figures from the replica's operating point. tests/test_mirror.py compares them with the run's figures at tt_m40, recorded in tests/cases/primitives/mirror.toml, within 35 % for the sigma (three standard errors of a 40-sample sigma) and 10 % for the output resistance.
 
-The ratio error's sigma is Pelgrom's. The kit draws each finger's threshold with sigma A / sqrt(W L), where A is 3.356 mV um for the nfet and 5.856 mV um for the pfet (models_global.spice). The nfet's shift is further scaled by its geometry factor, 1.103 at 2/4. The ratio compares the mean of the input fingers with the mean of the output fingers, so
+The ratio error's sigma is Pelgrom's. The kit draws each finger's threshold with sigma A / sqrt(W L), where A is 3.356 mV um for the nfet and 5.856 mV um for the pfet (models_global.spice). The nfet's shift is further scaled by its geometry factor, 1.022 at 4/16. The ratio compares the mean of the input fingers with the mean of the output fingers, so
 
     sigma(dI/I) = gm/Id x sigma(Vt) x sqrt(1/n_in + 1/n_out).
 
@@ -249,23 +249,23 @@ The output resistance is (gm_c + gmb_c) ro_c ro_m of one output finger, over the
      - Hand
      - 300 samples
    * - mirror_small ratio sigma
-     - 2.31 %
-     - 2.33 % (gm/Id 20.5, sigma(Vt) 1.31 mV)
-     - 2.23 %
+     - 0.50 %
+     - 0.55 % (gm/Id 14.7, sigma(Vt) 0.43 mV)
+     -
    * - mirror_large ratio sigma
      - 1.37 %
      - 1.06 % (gm/Id 18.7, sigma(Vt) 0.93 mV)
      - 1.12 %
    * - mirror_small output resistance
-     - 858 MOhm
-     - 849 MOhm
+     - 553 MOhm
+     - 548 MOhm
      -
    * - mirror_large output resistance
      - 400 MOhm
      - 389 MOhm
      -
 
-The large mirror's 40-sample sigma is 29 % above the hand figure, which is 2.5 standard errors of a 40-sample sigma. A run of 300 samples on the extracted layouts, ``signoff sim signoff/primitives.toml mirror --corner tt_m40 --samples 300 -j 2``, gave 1.12 %, 6 % above it, and 2.23 % for the small mirror, 4 % below. The hand output resistance leaves out ro_c + ro_m, which is why it reads 1 to 3 % low at every corner.
+The large mirror's 40-sample sigma is 29 % above the hand figure, which is 2.5 standard errors of a 40-sample sigma. A run of 300 samples on the extracted layouts, ``signoff sim signoff/primitives.toml mirror --corner tt_m40 --samples 300 -j 2`` at 30d5d91, gave 1.12 %, 6 % above it. That run had the small mirror at the earlier unit of 2/4 and was not repeated at 4/16, where the 40-sample sigma is 9 % under the hand figure. The hand output resistance leaves out ro_c + ro_m, which is why it reads 1 to 3 % low at every corner.
 
 Open points
 ~~~~~~~~~~~
@@ -552,8 +552,8 @@ Signed-off sizes
      - Use
    * - row_switch_cascode
      - 2 nfet
-     - 10/1, design/sizes.toml [cascode]
-     - 184.3
+     - 20/2, design/sizes.toml [cascode]
+     - 334.0
      - M3c/M4c in the pixel
    * - row_switch_m5
      - 1 nfet
@@ -566,7 +566,7 @@ Signed-off sizes
      - 170.4
      - No use yet. A size that the kit model extracts, so that the hand figure has its values
 
-All three pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS).
+All three pass drc, lvs and pex in ``signoff run signoff/primitives.toml -j 3`` at 4fea853, with all five primitives (SIGNOFF PASS).
 
 Bench
 ~~~~~
@@ -614,7 +614,7 @@ The cascodes' sources sit at 0.39 to 0.49 V, at the low end of the plan's 0.40 t
 Own rows
 ~~~~~~~~
 
-The figures are those of ``signoff run signoff/primitives.toml`` at 30d5d91, with all five primitives (SIGNOFF PASS), on the RC-extracted cells.
+The figures are those of ``signoff run signoff/primitives.toml -j 3`` at 4fea853, with all five primitives (SIGNOFF PASS), on the RC-extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -629,12 +629,12 @@ The figures are those of ``signoff run signoff/primitives.toml`` at 30d5d91, wit
      - ff_85
    * - row_switch_cascode_on_resistance (kOhm)
      - at most 60
-     - 20.04
-     - 25.27
-     - 29.06
-     - 33.16
-     - 14.22
-     - 19.52
+     - 13.21
+     - 16.41
+     - 18.50
+     - 20.76
+     - 9.71
+     - 13.16
    * - row_switch_m5_on_resistance (kOhm)
      - at most 8
      - 2.281
@@ -645,12 +645,12 @@ The figures are those of ``signoff run signoff/primitives.toml`` at 30d5d91, wit
      - 3.969
    * - row_switch_cascode_mismatch (%)
      - -0.5 to 0.5
-     - 3.1e-7
-     - 8.8e-8
-     - 2.2e-7
-     - 1.0e-7
-     - 3.0e-7
-     - 8.8e-8
+     - 4.8e-7
+     - 2.6e-7
+     - 4.1e-7
+     - -2.9e-8
+     - 5.7e-7
+     - 2.6e-7
    * - row_switch_pfet_mismatch (%)
      - -0.5 to 0.5
      - 1.3e-6
@@ -660,7 +660,7 @@ The figures are those of ``signoff run signoff/primitives.toml`` at 30d5d91, wit
      - 1.3e-6
      - 1.1e-6
 
-The sigma of 40 fixed-seed mismatch samples of the cascode pair's difference (row_switch_cascode_mismatch_sigma, at most 40 %) is 4.26 % at tt_m40.
+The sigma of 40 fixed-seed mismatch samples of the cascode pair's difference (row_switch_cascode_mismatch_sigma, at most 40 %) is 1.93 % at tt_m40.
 
 The limits come from what the pixel needs.
 
@@ -676,7 +676,7 @@ Hand calculation
 
 The drain current of a MOS device is F(Vs) - F(Vd), a function of each end's level. Its on-resistance at Vds = 0 is therefore one over the source transconductance gms of the same device saturated at the same gate and source levels. In strong inversion gms is mu Cox W/L (Vgs - Vt), the usual triode form 1/(mu Cox W/L (Vgs - Vt - Vds/2)) at Vds = 0. In weak inversion it is near I/UT, the subthreshold form.
 
-``by_hand()`` in tairo/switch.py takes the kit model of tairo/kit_model.py at the corner, which extracts the 10/1 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at a drain-source voltage of 0.6 V. ``python3 -m tairo.switch --models runs/kit_model --runs DIR`` prints the table below from the runs of ``python3 -m tairo.kit_model --runs runs/kit_model`` and the switch bench's logs of the sign-off run.
+``by_hand()`` in tairo/switch.py takes the kit model of tairo/kit_model.py at the corner, which extracts the 20/2 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at a drain-source voltage of 0.6 V. ``python3 -m tairo.switch --models build/sizing/model --runs build/signoff/primitives/spec/switch`` prints the table below from the sizing study's kit model (``make study`` at 9bb6020) and the switch bench's logs of the sign-off run.
 
 .. list-table:: On-resistance by hand and extracted (kOhm)
    :header-rows: 1
@@ -689,58 +689,58 @@ The drain current of a MOS device is F(Vs) - F(Vd), a function of each end's lev
      - pfet, IC
      - pfet, hand / extracted
    * - tt_m40
-     - 0.19
-     - 20.07 / 20.04
+     - 0.30
+     - 12.82 / 13.21
      - 6.2
      - 1.887 / 2.281
      - 67
      - 6.04 / 8.05
    * - tt_85
-     - 0.16
-     - 25.61 / 25.27
+     - 0.25
+     - 16.24 / 16.41
      - 2.8
      - 3.465 / 4.555
      - 58
      - 7.49 / 9.81
    * - ss_m40
-     - 0.13
-     - 29.72 / 29.06
+     - 0.20
+     - 18.55 / 18.50
      - 5.1
      - 2.172 / 2.637
      - 64
      - 6.26 / 8.32
    * - ss_85
-     - 0.12
-     - 34.45 / 33.16
+     - 0.19
+     - 21.21 / 20.76
      - 2.3
      - 4.066 / 5.280
      - 57
      - 7.74 / 10.12
    * - ff_m40
-     - 0.29
-     - 13.88 / 14.22
+     - 0.43
+     - 9.06 / 9.71
      - 7.4
      - 1.655 / 1.994
      - 69
      - 5.84 / 7.79
    * - ff_85
-     - 0.21
-     - 19.25 / 19.52
+     - 0.32
+     - 12.58 / 13.16
      - 3.3
      - 3.037 / 3.969
      - 60
      - 7.26 / 9.52
 
-The cascode's hand figure is within 4 % of the extracted one at every corner. M5's is 17 to 24 % low. In the kit's own model at tt_m40 the 4/0.5 device saturated at Vds = 0.6 V has gm + gmbs + gds of 0.537 mS, while its conductance at Vds = 0 is 0.458 mS. The short channel's current depends on the drain's field, so the identity of a long channel does not hold there. The pfet's hand figure is 24 to 25 % low because it runs at IC 57 to 69, above the kit model's tables (IC 0.01 to 10). Beyond them the model carries its slope factor on and misses the mobility reduction. The kit's own op of the 4/2 pfet at tt_m40 gives gms within 4 % of its conductance at Vds = 0. The extracted figures are 40 Ohm (cascode), 64 Ohm (M5) and 144 Ohm (pfet) above those of the schematic (``signoff sim signoff/primitives.toml switch --corner CORNER --schematic``), the resistance of the contacts and wiring.
+The cascode's hand figure is within 7 % of the extracted one at every corner. M5's is 17 to 24 % low. In the kit's own model at tt_m40 the 4/0.5 device saturated at Vds = 0.6 V has gm + gmbs + gds of 0.537 mS, while its conductance at Vds = 0 is 0.458 mS. The short channel's current depends on the drain's field, so the identity of a long channel does not hold there. The pfet's hand figure is 24 to 25 % low because it runs at IC 57 to 69, above the kit model's tables (IC 0.01 to 10). Beyond them the model carries its slope factor on and misses the mobility reduction. The kit's own op of the 4/2 pfet at tt_m40 gives gms within 4 % of its conductance at Vds = 0. At 30d5d91, with the cascode at 10/1, the extracted figures were 40 Ohm (cascode), 64 Ohm (M5) and 144 Ohm (pfet) above those of the schematic (``signoff sim signoff/primitives.toml switch --corner CORNER --schematic``), the resistance of the contacts and wiring.
 
-The mismatch hand figure ``mismatch_by_hand()`` takes the kit model's avt (4.38 mV um for an nfet pair's Vgs difference) and abeta. The threshold part is gm/Id times the Vgs difference, and 10/1 at IC 0.19 gives 3.64 % at tt_m40, against 4.26 % from the 40 samples.
+The mismatch hand figure ``mismatch_by_hand()`` takes the kit model's avt (4.38 mV um for an nfet pair's Vgs difference) and abeta. The threshold part is gm/Id times the Vgs difference, and 20/2 at IC 0.30 gives 1.83 % at tt_m40, against 1.93 % from the 40 samples.
 
 tests/test_switch.py holds the hand figures against the sign-off figures recorded in tests/cases/primitives/row_switch.toml (tt_m40 and ss_85) within 30 %, which catches a factor of 2 either way.
 
 Faults
 ------
 
-Three faults of signoff/primitives.toml guard the primitives. Each patch in tests/faults/ is applied to a copy of the project, which is rebuilt with ``python3 -m tairo.build layout`` and judged. All three were caught in ``signoff run signoff/primitives.toml`` at 30d5d91.
+Three faults of signoff/primitives.toml guard the primitives. Each patch in tests/faults/ is applied to a copy of the project, which is rebuilt with ``python3 -m tairo.build layout`` and judged. All three were caught in ``signoff run signoff/primitives.toml -j 3`` at 4fea853.
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ The first cell of the readout is the readout core. It is one pixel's readout pai
 | vkeep | bias | Gate of the keeper Mk |
 | tail | analog | Tail node, shared with the other pixels of the column |
 
-The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/kit_model.py), sizes the pair, the load, the tail and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing.py), and writes design/sizes.toml. Its cross-check (tairo/crosscheck.py) runs ngspice op and .noise on the schematic core at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n and the noise with the model.
+The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/kit_model.py), sizes the pair, the load and its diode, the column mirror's unit, the cascodes, the bias and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing.py), with a nodal noise model of every device at col_out (tairo/column_noise.py), and writes design/sizes.toml. Its cross-check (tairo/crosscheck.py) runs ngspice op and .noise on the schematic core at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n, the noise and each device group's part of it with the model.
 
 | Command | What it does |
 |---|---|
@@ -63,7 +63,7 @@ The other generators draw their rings through tairo.guard_ring.GuardRing. LVS ta
 
 ## Results
 
-The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, as run by `.ci/run`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's.
+The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's. The core's five rows are of the earlier sizes (pair 95/20, a load of single fingers, mirror unit 2/4, cascodes 10/1), as run by `.ci/run`. The core has not been signed off at the sizes now in design/sizes.toml, whose load strings the schematic and the layout do not draw yet (Sizing study, The core at these sizes). The primitives' rows are from `signoff run signoff/primitives.toml -j 3` at 4fea853, at the new sizes.
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
@@ -72,13 +72,13 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 | core_supply_rejection (own) | at least 40 dB at 1 kHz | 47.1 dB | 49.3 dB |
 | level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.70 % | 1.84 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
-| pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
-| pair_large_gm_id (own) | at least 20 /V | 21.4 /V | 30.8 /V |
-| mirror_small_ratio_error (own) | -1 to 1 % | -0.013 % | 0.004 % |
-| mirror_small_rout (own) | at least 100 MOhm | 604 MOhm | 860 MOhm |
+| pair_large_offset_sigma (own) | at most 0.15 mV | 0.037 mV | 0.037 mV |
+| pair_large_gm_id (own) | at least 20 /V | 21.8 /V | 31.7 /V |
+| mirror_small_ratio_error (own) | -1 to 1 % | -0.035 % | -0.022 % |
+| mirror_small_rout (own) | at least 100 MOhm | 180 MOhm | 556 MOhm |
 | mirror_large_rout (own) | at least 20 MOhm | 263 MOhm | 412 MOhm |
 | mim_cint_capacitance (own) | 6.8 to 9.2 pF | 7.11 pF | 8.97 pF |
-| row_switch_cascode_on_resistance (own) | at most 60 kOhm | 14.2 kOhm | 33.2 kOhm |
+| row_switch_cascode_on_resistance (own) | at most 60 kOhm | 9.71 kOhm | 20.8 kOhm |
 | row_switch_m5_on_resistance (own) | at most 8 kOhm | 1.99 kOhm | 5.28 kOhm |
 
 The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
