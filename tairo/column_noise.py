@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 BAND_HZ = (1.0, 1e5)
 # As the cross-check's .noise steps, so that both integrate the same points
 POINTS_PER_DECADE = 20

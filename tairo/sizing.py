@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import json
 import math
 import sys
@@ -8,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-import numpy as np
 from scipy.optimize import brentq
 
 from . import column_noise, corners as corners_module, kit_model
@@ -45,11 +43,10 @@ ROWS = COLUMNS = 32
 PIXEL_READ_S = 1e-6
 ROW_SWING_V = 0.5               # a full change over the col_out window
 SETTLE_V = 1e-3
-NOISE_BAND_HZ = (1.0, 1e5)
 CINT_F = 8e-12
 RCH_OHM = 3e3                   # the plan's bound for M1 and M1r at ss -40 C
 SIGNAL_STEPS_V = (-0.05, -0.025, 0.0, 0.025, 0.05)
-NOISE_CORNER = "tt_27"           # the plan's room-temperature point for the .noise comparison
+NOISE_CORNER = "tt_27"          # the plan's room-temperature point for the .noise comparison
 FOLLOWER_RANGE_V = (0.85, 1.50) # the buffer's planned range at ss -40 C
 
 # FIXED CHOICES
@@ -882,6 +879,8 @@ def report(design, points, met, steps, models, extra=()):
          f"{p.devices['M3']['gm_id']:.2f}", f"{p.devices['M3']['ic']:.3f}",
          f"{p.devices['M7']['ic']:.2f}", f"{p.nodes['col_n']:.3f}", f"{p.nodes['cs']:.3f}",
          f"{p.nodes['tail']:.3f}"] for p in everything]))
+    out.append(table("Noise budget at the noisiest corner, uVrms", ["part", "budget", "model"], [
+        [name, f"{budget:g}", f"{part(points, name):.1f}"] for name, budget in BUDGETS_UVRMS.items()]))
     groups = list(column_noise.GROUPS)
     out.append(table("Noise at col_out, 1 Hz to 100 kHz, uVrms, by device group", ["corner", *groups, "total"], [
         [p.corner] + [f"{p.noise['groups'][g]:.1f}" for g in groups] + [f"{p.noise['total']:.1f}"]
