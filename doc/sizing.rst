@@ -6,7 +6,7 @@ The sizing study sets the readout core's pair, load, load diode, column mirror u
 Design
 ------
 
-The study keeps the circuit of the readout core note (Readout core) and the devices that earlier work settled (keeper, M5, tail, M8, the gain-setting diodes, the sink stack of 16 mirror fingers, vcas and vkeep). The compensation capacitor Mc on col_n is set by the level bench, not by the model. With the pair of 15,200 um2 a device the tail's pole fell, and 8 fingers of 30/10 rang by 41 % after a kick, 16 by 10.5 % and 24 by 1.7 to 1.8 % (``signoff sim signoff/column.toml level --schematic`` at tt_m40, ss_m40 and ff_85), so Mc has 24 fingers. The level bench was not run again at the sizes below.
+The study keeps the circuit of the readout core note (Readout core) and the devices that earlier work settled (keeper, M5, tail, M8, the gain-setting diodes, the sink stack of 16 mirror fingers, vcas and vkeep). The compensation capacitor Mc on col_n is set by the level bench, not by the model. With the pair of 15,200 um2 a device the tail's pole fell, and 8 fingers of 30/10 rang by 41 % after a kick, 16 by 10.5 % and 24 by 1.7 to 1.8 % (``signoff sim signoff/column.toml level --schematic`` at tt_m40, ss_m40 and ff_85), so Mc has 24 fingers. At the sizes below the loop rings by 1.92 to 2.00 % at those corners, at schematic level (The core at these sizes).
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +634,28 @@ All 406 rows pass. The table below gives each quantity's worst error over the se
 The core at these sizes
 -----------------------
 
-The sign-off of the readout core at these sizes waits for the schematic and the layout to draw the load's strings. ``signoff run signoff/column.toml`` was not run on them. The primitives at the core's new sizes (pair_large, row_switch_cascode and mirror_small) were signed off by ``signoff run signoff/primitives.toml -j 3`` at commit 4fea853 (SIGNOFF PASS), as the primitives note records (Primitives, Cascoded mirror and Row switch).
+The sign-off of the readout core at these sizes waits for the schematic and the layout to draw the load's strings. ``signoff run signoff/column.toml`` was not run on them. At schematic level, with the netlist of study/series_load in place of build/netlist/readout_core.spice, ``signoff sim signoff/column.toml BENCH --schematic --corner CORNER`` at commit 226776d gave these rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner and figure
+   * - level_ringing
+     - at most 8 %
+     - 1.96 % (tt_m40), 1.92 % (ss_m40), 2.00 % (ff_85)
+   * - core_supply_rejection
+     - at least 40 dB
+     - 68.1 dB (ss_m40), 57.0 dB (ff_85)
+   * - balance_level
+     - 1.0 to 1.4 V
+     - 1.388 V (ss_m40), 1.124 V (ff_85)
+   * - column_current
+     - at most 5 uA
+     - 4.35 uA (ss_m40), 4.41 uA (ff_85)
+
+col_n at ss_m40 is 12 mV under the balance row's 1.4 V. The study does not hold col_n, and Ms now carries 0.52 uA against 0.35 uA before, which lifts M8's Vgs. The primitives at the core's new sizes (pair_large, row_switch_cascode and mirror_small) were signed off by ``signoff run signoff/primitives.toml -j 3`` at commit 4fea853 (SIGNOFF PASS), as the primitives note records (Primitives, Cascoded mirror and Row switch).
 
 Known limits
 ------------
