@@ -615,6 +615,7 @@ def quietest_within(rows, group, budget, area):
     return min(usable, key=lambda row: (part(row.points, group), area(row.design))), False
 
 
+# Each worker process keeps the models, so that only a design is sent to it
 _MODELS = None
 
 
