@@ -18,6 +18,8 @@ TAP_SPACE = 400
 # of fingers taller than this get tap stripes between fingers.
 TAP_STRIPE_HEIGHT = 20.0
 LATCHUP_REACH = 15000
+# Held off the reach when the ring alone is to serve a row
+REACH_MARGIN = 500
 # Over-run of a bus beyond the outer fingers, room for trunks
 BUS_OVERRUN = 1200
 
@@ -117,7 +119,8 @@ class Row:
     # PLACEMENT
     def _place(self):
         self.shapes = [FingerShape(f.kind, nm(f.w), nm(f.l)) for f in self.fingers]
-        if not self.taps_every and max(f.w for f in self.fingers) > TAP_STRIPE_HEIGHT:
+        if not self.taps_every and (max(f.w for f in self.fingers) > TAP_STRIPE_HEIGHT
+                                    or self.ring_reach() > LATCHUP_REACH - REACH_MARGIN):
             # A stripe every two fingers leaves each finger a tap on one side
             # only, which a long finger's far edge does not reach.
             half = max(s.diff_half_width for s in self.shapes)
@@ -158,6 +161,22 @@ class Row:
         self.ring = GuardRing("psub" if self.kind == "n" else "nwell", inner, RING_WIDTH)
         self.ring_inner = inner
         self.ring_outer = self.ring.outer
+
+    def ring_reach(self):
+        """Farthest that a point of the fingers' diffusion lies from the ring's top
+        and bottom sides. Many buses can put the ring out of reach of fingers
+        shorter than TAP_STRIPE_HEIGHT."""
+        top = max(s.w + s.pad_top - s.diff_top for s in self.shapes)
+        below = BUS_CLEARANCE + BUS_WIDTH + (len(self.diff_order) - 1) * BUS_PITCH + RING_CLEARANCE
+        above = RING_CLEARANCE
+        if self.gate_order:
+            above += BUS_CLEARANCE + BUS_WIDTH + (len(self.gate_order) - 1) * BUS_PITCH
+        worst = 0
+        for shape in self.shapes:
+            # The point of this finger's diffusion equally far from both sides
+            height = min(max((top + above - below) / 2, 0), shape.w)
+            worst = max(worst, min(height + below, top - height + above))
+        return worst
 
     def buses(self):
         found = []

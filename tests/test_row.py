@@ -87,3 +87,29 @@ def test_long_tap_is_contacted_at_both_ends_and_along():
 def test_tap_just_over_two_runs_gets_two_pieces():
     pieces = segments(0, 2 * CONTACT_RUN + 10)
     assert len(pieces) == 2 and pieces[0][0] == 0 and pieces[-1][1] == 2 * CONTACT_RUN + 10
+
+
+def fingers_on(count, w, nets):
+    """Fingers of width w whose sides carry `count` distinct nets."""
+    return [Finger("p", w, 4.0, "g", nets[index], nets[index + 1]) for index in range(count)]
+
+
+def test_ring_reach_grows_with_the_buses():
+    few = Row(fingers_on(2, 10.0, ["a", "b", "c"]), "vdd")
+    many = Row(fingers_on(10, 10.0, [f"n{index}" for index in range(11)]), "vdd")
+    assert few.ring_reach() < many.ring_reach()
+    # Each bus below the fingers moves the bottom side down by one pitch, half of
+    # which the worst point takes
+    more = Row(fingers_on(11, 10.0, [f"n{index}" for index in range(12)]), "vdd")
+    assert more.ring_reach() - many.ring_reach() == pytest.approx(400, abs=1)
+
+
+def test_fingers_under_the_stripe_height_get_stripes_when_the_ring_is_out_of_reach():
+    nets = [f"n{index}" for index in range(15)]
+    row = Row(fingers_on(14, 20.0, nets), "vdd")
+    assert row.ring_reach() > 15000 - 500
+    assert row.stripes
+    # The same fingers with few buses keep the ring alone
+    row = Row(fingers_on(2, 20.0, ["a", "b", "a"]), "vdd")
+    assert row.ring_reach() <= 15000 - 500
+    assert not row.stripes
