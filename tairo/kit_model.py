@@ -20,11 +20,11 @@ CHARGE = 1.602176634e-19
 VDD = 1.8
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
-# One finger each, (w, l) in um
+# One finger each, (w, l) in um. The pfet of 4/20 is for a narrow load diode.
 GEOMETRIES = {
     "nfet": ((50, 8), (50, 12), (50, 16), (50, 20), (2, 4), (10, 1), (20, 2), (4, 0.5), (10, 2), (10, 8),
              (30, 10), (0.55, 20)),
-    "pfet": ((20, 20), (8, 20), (4, 2)),
+    "pfet": ((20, 20), (8, 20), (4, 2), (4, 20)),
 }
 # The smaller pair first; pol.avt and pol.abeta are the larger pair's
 MISMATCH_GEOMETRIES = {"nfet": ((4, 2), (50, 8)), "pfet": ((4, 2), (20, 20))}
@@ -57,11 +57,11 @@ VA_IC = (0.1, 1.0, 10.0)
 # The gm/Id table is taken again with the source this far above the bulk, for the devices
 # whose source sits up (M8, the gain-setting diodes, the pair and its cascodes)
 LIFTED_VSB = 0.6
-# The sink stack of the core is this many fingers in series on the mirror's gate. The kit
-# gives such a stack 10 to 18 % less current than a sixteenth of one finger at the same gate
-# at IC 10, and 10 to 19 % more at IC 0.1, so the stack is measured at each L the mirror
-# unit may take.
-STACK_FINGERS = 16
+# The sink stack of the core is fingers in series on the mirror's gate, in one of these
+# counts, which the sizing study searches. The kit gives a stack of 16 fingers 10 to 18 %
+# less current than a sixteenth of one finger at the same gate at IC 10, and 10 to 19 % more
+# at IC 0.1, so each count is measured at each L the mirror unit may take.
+STACK_COUNTS = (4, 5, 8, 10, 16)
 STACK_GEOMETRIES = ((2, 4), (10, 8), (50, 16))
 STACK_DRAIN = 0.3
 # The pair sits at 0.15 V or less of Vds at 85 C, where its gds is twice that at 0.3 V
@@ -81,7 +81,7 @@ GATE_HOLD_FARAD = 1e3
 # Loop gain of the probe that sets a gate for a current at a fixed drain voltage
 PROBE_GAIN = 1e6
 PROBE_VDS_ERROR = 1e-4
-FORMAT = 4
+FORMAT = 5
 RUN_TIMEOUT_S = 900
 
 
@@ -143,7 +143,8 @@ class Geometry:
     capacitance_table: tuple = ()
     # The gm/Id table with the source LIFTED_VSB above the bulk
     lifted_table: tuple = ()
-    # (ic, share): a stack's current over a STACK_FINGERS-th of one finger's at the same gate
+    # (fingers, ic, share): a stack's current over its count's share of one finger's at the
+    # same gate, rising in ic for each count
     stack_table: tuple = ()
 
     @property
@@ -227,13 +228,17 @@ class Geometry:
         return tuple(_along(grid, [point[column] for point in self.capacitance_table], at)
                      for column in (1, 2, 3))
 
-    def stack_share(self, current, m=1):
-        """The current of a stack of STACK_FINGERS fingers over a STACK_FINGERS-th of one
-        finger's at the same gate, current being one finger's, linear in log IC and held."""
+    def stack_share(self, current, fingers, m=1):
+        """The current of a stack of fingers in series over its count's share of one finger's
+        at the same gate, current being one finger's, linear in log IC and held."""
         if len(self.stack_table) < 2:
             raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no stack table")
-        grid = [math.log(point[0]) for point in self.stack_table]
-        return _along(grid, [point[1] for point in self.stack_table], math.log(self.ic(current, m)))
+        points = [point[1:] for point in self.stack_table if point[0] == fingers]
+        if len(points) < 2:
+            raise ModelError(f"{self.kind} {self.w:g}/{self.l:g} has no stack of {fingers} fingers; "
+                             f"the model measures {sorted({point[0] for point in self.stack_table})}")
+        grid = [math.log(point[0]) for point in points]
+        return _along(grid, [point[1] for point in points], math.log(self.ic(current, m)))
 
     def va(self, current, m=1, vds=SATURATED_VDS):
         """Early voltage Id / gds, linear in log IC and in |Vds| between the table points and held
@@ -573,12 +578,14 @@ def bias_deck(library_lines, ispecs):
                               _instance(f"w{name}", drain, f"h{name}", lifted, rail, kind, w, l)]
                     scalars += [(f"vh_{name}", f"v(h{name})")]
                     if kind == "nfet" and (w, l) in STACK_GEOMETRIES:
-                        below = "0"
-                        for finger in range(STACK_FINGERS):
-                            top = "dstack" if finger == STACK_FINGERS - 1 else f"k{name}_{finger}"
-                            lines.append(_instance(f"k{name}_{finger}", top, f"g{name}", below, rail, kind, w, l))
-                            below = top
-                        scalars.append((f"kid_{name}", f"@m.xk{name}_{STACK_FINGERS - 1}.m{model}[id]"))
+                        for count in STACK_COUNTS:
+                            below = "0"
+                            for finger in range(count):
+                                top = "dstack" if finger == count - 1 else f"k{count}{name}_{finger}"
+                                lines.append(_instance(f"k{count}{name}_{finger}", top, f"g{name}", below,
+                                                       rail, kind, w, l))
+                                below = top
+                            scalars.append((f"kid{count}_{name}", f"@m.xk{count}{name}_{count - 1}.m{model}[id]"))
                     scalars += [(f"w{part}_{name}", f"@m.xw{name}.m{model}[{part}]")
                                 for part in ("id", "gm", "gmbs", "gds")]
                 if ic not in VA_IC:
@@ -788,11 +795,12 @@ def bias_figures(values, capacitance, flicker_data, ispecs, thermal=None):
                         raise ModelError(f"{where} at IC {ic}, source lifted: id {lifted}, gm {gm_l}, "
                                          f"gmbs {gmbs_l}, gds {gds_l}")
                     if kind == "nfet" and (w, l) in STACK_GEOMETRIES:
-                        stacked = abs(values[f"kid_{name}"])
-                        if not stacked > 0:
-                            raise ModelError(f"{where} at IC {ic}: the stack carries {stacked} A")
-                        entry["stack"].append({"ic": diode / ispecs[(kind, index)],
-                                               "share": stacked * STACK_FINGERS / diode})
+                        for count in STACK_COUNTS:
+                            stacked = abs(values[f"kid{count}_{name}"])
+                            if not stacked > 0:
+                                raise ModelError(f"{where} at IC {ic}: the stack of {count} carries {stacked} A")
+                            entry["stack"].append({"fingers": count, "ic": diode / ispecs[(kind, index)],
+                                                   "share": stacked * count / diode})
                     gate = values[f"vh_{name}"]
                     entry["lifted"].append({"ic": lifted / ispecs[(kind, index)], "gm_id": gm_l / lifted,
                                             "gms_gm": (gm_l + gmbs_l + gds_l) / gm_l,
@@ -1007,6 +1015,23 @@ def _capacitance_table(points, where):
     return table
 
 
+def _stack_table(points, where):
+    table = []
+    for point in points:
+        fingers = point["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise ModelError(f"{where}: a stack's finger count is {fingers!r}")
+        table.append((fingers, _number(point["ic"], f"{where} stack ic"),
+                      _number(point["share"], f"{where} stack share")))
+    if any(ic <= 0 or not 0 < share <= 1.5 for _, ic, share in table):
+        raise ModelError(f"{where}: a stack share is out of range")
+    for count in sorted({point[0] for point in table}):
+        rising = [ic for fingers, ic, _ in table if fingers == count]
+        if any(high <= low for low, high in zip(rising, rising[1:])):
+            raise ModelError(f"{where}: the stack of {count} fingers does not rise in IC")
+    return tuple(table)
+
+
 def from_data(data, source="model data"):
     try:
         if data["format"] != FORMAT:
@@ -1033,11 +1058,7 @@ def from_data(data, source="model data"):
                 va_table = _va_table(entry["va_table"], where)
                 capacitance_table = _capacitance_table(entry["capacitances"], where)
                 lifted_table = _gm_table(entry["lifted"], f"{where} lifted")
-                stack_table = tuple((_number(point["ic"], f"{where} stack ic"),
-                                     _number(point["share"], f"{where} stack share"))
-                                    for point in entry["stack"])
-                if any(ic <= 0 or not 0 < share <= 1.5 for ic, share in stack_table):
-                    raise ModelError(f"{where}: a stack share is out of range")
+                stack_table = _stack_table(entry["stack"], where)
                 geometries.append(Geometry(kind=kind, ut=ut, flicker_points=points, white_points=white, table=table,
                                            va_table=va_table, capacitance_table=capacitance_table,
                                            lifted_table=lifted_table, stack_table=stack_table, **values))

@@ -243,11 +243,8 @@ def operating_point(model, design):
     for _ in range(3):
         i_q = unit * mirror["load_bias_fingers"] * clm(d["Mq"], i_q, vdd - v_load) / clm(d["Mb"], unit, v_bias)
         v_load = d["Mp"].saturated_vgs(i_q / clm(d["Mp"], i_q, v_load), 0.0)
-    if FIXED["gain_setting"]["sink_fingers"] != kit_model.STACK_FINGERS:
-        raise SizingError(f"the model measures stacks of {kit_model.STACK_FINGERS} fingers, "
-                          f"not the sink's {FIXED['gain_setting']['sink_fingers']}")
     try:
-        stacking = d["Mg"].geometry.stack_share(d["Mb"].scaled(i_bias))
+        stacking = d["Mg"].geometry.stack_share(d["Mb"].scaled(i_bias), FIXED["gain_setting"]["sink_fingers"])
     except kit_model.ModelError as error:
         raise SizingError(f"{model.name}: {error}") from None
     saturated_sink = unit / FIXED["gain_setting"]["sink_fingers"] * stacking

@@ -39,7 +39,7 @@ class Geometry:
     def capacitances(self, current, m=1):
         return self.cgs, self.cgd, self.cgb
 
-    def stack_share(self, current, m=1):
+    def stack_share(self, current, fingers, m=1):
         return self.stack
 
     def vgs(self, current, vsb=0.0, m=1):

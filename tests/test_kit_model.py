@@ -130,7 +130,7 @@ def test_early_voltage_is_linear_in_drain_voltage_and_holds_outside(short, long)
 def test_a_geometry_without_tables_fails():
     device = geometry(table=(), va_table=())
     for call in (device.gm_id, device.slope, device.gms_gm, device.vgs, device.va, device.capacitances,
-                 device.stack_share):
+                 lambda current: device.stack_share(current, 16)):
         with pytest.raises(ModelError, match="table"):
             call(1e-6)
 
@@ -157,9 +157,19 @@ def test_capacitances_follow_log_ic_and_hold_outside(weak, strong):
 
 @pytest.mark.parametrize("weak, strong", [(0.97, 0.89), (0.89, 0.97)])
 def test_stack_share_follows_log_ic(weak, strong):
-    device = geometry(stack_table=((0.1, weak), (10.0, strong)))
-    assert device.stack_share(1e-6) == pytest.approx((weak + strong) / 2)
-    assert device.stack_share(100e-6) == pytest.approx(strong)
+    device = geometry(stack_table=((16, 0.1, weak), (16, 10.0, strong)))
+    assert device.stack_share(1e-6, 16) == pytest.approx((weak + strong) / 2)
+    assert device.stack_share(100e-6, 16) == pytest.approx(strong)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_stack_share_is_of_its_own_count(order):
+    rows = [((5, 0.1, 1.05), (5, 10.0, 0.95)), ((16, 0.1, 1.15), (16, 10.0, 0.85))]
+    device = geometry(stack_table=rows[order[0]] + rows[order[1]])
+    assert device.stack_share(0.1e-6, 5) == pytest.approx(1.05)
+    assert device.stack_share(10e-6, 16) == pytest.approx(0.85)
+    with pytest.raises(ModelError, match="no stack of 8 fingers; the model measures \\[5, 16\\]"):
+        device.stack_share(1e-6, 8)
 
 
 # FIT
@@ -375,7 +385,8 @@ def minimal_data():
              "table": table, "va_table": [{"ic": ic, "vds": vds, "va": va} for ic, vds, va in va_table()],
              "capacitances": [{"ic": ic, "cgs": 3e-15, "cgd": 1e-16, "cgb": 1e-15} for ic in TABLE_IC],
              "lifted": [dict(point) for point in table],
-             "stack": [{"ic": ic, "share": 0.95} for ic in TABLE_IC]}
+             "stack": [{"fingers": count, "ic": ic, "share": 0.95}
+                       for count in kit_model.STACK_COUNTS for ic in TABLE_IC]}
     section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4}
     data = {"format": kit_model.FORMAT, "name": "tt_m40", "process": "tt", "temp_c": -40,
             "ut": ut, "nfet": dict(section), "pfet": dict(section)}
@@ -431,6 +442,10 @@ def first_geometry(data):
     (lambda data: first_geometry(data)["lifted"][0].update(gms_gm=0.5), "lifted: a gm/Id table value"),
     (lambda data: first_geometry(data)["stack"][0].update(share=0.0), "stack share"),
     (lambda data: first_geometry(data)["stack"][0].update(share="0.9"), "not a finite number"),
+    (lambda data: first_geometry(data)["stack"][0].update(fingers=0), "finger count is 0"),
+    (lambda data: first_geometry(data)["stack"][0].update(fingers="16"), "finger count is '16'"),
+    (lambda data: first_geometry(data)["stack"][0].pop("fingers"), "garbled"),
+    (lambda data: first_geometry(data)["stack"][0].update(ic=100.0), "stack of 4 fingers does not rise"),
     (lambda data: first_geometry(data).update(table=first_geometry(data)["table"][:1]), "1 points"),
     (lambda data: first_geometry(data)["table"].reverse(), "does not rise"),
     (lambda data: first_geometry(data)["table"][0].update(gms_gm=0.9), "out of range"),
@@ -441,7 +456,8 @@ def first_geometry(data):
     (lambda data: first_geometry(data)["flicker"][0].pop("white"), "white"),
     (lambda data: first_geometry(data)["flicker"][0].update(white=0.0), "thermal noise out of range"),
 ], ids=["no table", "no va table", "no capacitances", "zero cgs", "falling capacitances", "no lifted table",
-        "lifted gms below gm", "zero stack share", "garbled stack share",
+        "lifted gms below gm", "zero stack share", "garbled stack share", "zero stack count",
+        "garbled stack count", "no stack count", "falling stack",
         "one point", "falling", "gms below gm", "short grid", "repeated vds",
         "negative va", "old format", "no thermal noise", "zero thermal noise"])
 def test_load_of_a_model_without_its_tables_fails(tmp_path, change, message):
@@ -574,9 +590,16 @@ def test_extract_at_tt_m40(tmp_path):
     # A stack of 16 fingers carries less than a sixteenth of one finger in strong
     # inversion, and more in weak inversion
     long = model.nfet.geometry(50, 16)
-    assert 0.8 < long.stack_share(10 * long.ispec) < 0.95
-    assert 1.05 < long.stack_share(0.1 * long.ispec) < 1.3
+    assert 0.8 < long.stack_share(10 * long.ispec, 16) < 0.95
+    assert 1.05 < long.stack_share(0.1 * long.ispec, 16) < 1.3
     assert model.nfet.geometry(10, 1).stack_table == ()
+    # A shorter stack lies nearer one, and every count is measured
+    for count in kit_model.STACK_COUNTS:
+        assert 1.0 < long.stack_share(0.1 * long.ispec, count) <= long.stack_share(0.1 * long.ispec, 16)
+    # The narrow pfet carries more current per width at the same gate
+    narrow, wide = model.pfet.geometry(4, 20), model.pfet.geometry(20, 20)
+    current = 5 * wide.ispec
+    assert narrow.vgs(current * 4 / 20) < wide.vgs(current) - 0.005
     # Gate capacitances of the pair per um^2 in weak inversion, Cgs the largest
     pair = model.nfet.geometry(50, 16)
     cgs, cgd, cgb = pair.capacitances(0.05 * pair.ispec)
