@@ -23,8 +23,19 @@ class SizingError(RuntimeError):
 
 # TARGETS
 # The column's targets, from the specification and the plan's budgets
-GAIN_LEAST_DB = 41.0            # design target at every corner, spec 40 dB
-GAIN_MODEL_MARGIN_DB = 0.2      # held above the target for the model's error
+# The gain after extraction at every corner, the design target of 41 dB with 0.2 dB to
+# spare (spec 40 dB)
+GAIN_LEAST_DB = 41.2
+# What the extracted core's gain lost against the model's at each temperature, the most of
+# the three processes rounded up. The gain is a .tf of col_out against a source in series
+# with the pix stand-in, on the core that make core and signoff extract built at 039449a.
+GAIN_EXTRACTION_LOSS_DB = {-40.0: 0.34, 85.0: 0.22}
+# col_n after extraction at every corner, 30 mV inside the own row balance_level's 1.0 to 1.4 V
+BALANCE_LEVEL_V = (1.03, 1.37)
+# How far the extracted core's col_n lay under the model's at each temperature, the least
+# and the greatest of the three processes rounded outwards, from the same run. The model's
+# Vgs of M8 reads 8 to 16 mV high with its source 0.7 V up.
+BALANCE_EXTRACTION_DROP_V = {-40.0: (0.014, 0.016), 85.0: (0.007, 0.008)}
 COLUMN_CURRENT_MOST_UA = 4.5    # 10 % under the specification's 5 uA
 # col_out, the own row column_noise's 170 uVrms less 5 held for extraction
 NOISE_MOST_UVRMS = 165.0
@@ -57,11 +68,11 @@ FIXED = {
     "pair": {"dummies": 1, "pattern": "ABBA"},
     "keeper": {"w": 0.55, "l": 20.0},
     "row_switch": {"w": 4.0, "l": 0.5},
-    "mirror": {"diode_fingers": 5, "load_bias_fingers": 1, "shifter_fingers": 1, "dummies": 1},
+    "mirror": {"load_bias_fingers": 1, "shifter_fingers": 1, "dummies": 1},
     "tail": {"finger_w": 10.0, "finger_l": 8.0, "fingers": 1},
     "shifter": {"finger_w": 10.0, "finger_l": 2.0, "fingers": 8},
     "load": {"finger_l": 20.0, "dummies": 1, "pattern": "ABBA"},
-    "gain_setting": {"diode_w": 4.0, "diode_l": 2.0, "sink_fingers": 16},
+    "gain_setting": {"diode_w": 4.0, "diode_l": 2.0},
     # The level bench sets this, not the model: with the pair of 15,200 um2 a device
     # the tail pole falls, and 8 fingers rang by 41 %, 16 by 10.5 % and 24 by 1.7
     # to 1.8 % at schematic level (signoff sim level --schematic)
@@ -70,20 +81,25 @@ FIXED = {
 }
 
 # CHOICES SEARCHED
-# The search starts here and takes the groups in turn: the load with the quietest
-# mirror and cascodes, then the mirror unit, the cascodes, and the pair with Ccol.
-START = {"pair_w": 95.0, "pair_l": 20.0, "load_w": 80.0, "load_series": 1, "load_fingers": 2,
-         "load_diode_w": 30.0, "ibias_ua": 1.75, "capacitor_fingers": 14,
-         "mirror_w": 8.0, "mirror_l": 16.0, "cascode_w": 20.0, "cascode_l": 2.0}
+# The search starts at the last pass's sizes and takes the groups in turn: the mirror's
+# diode and sink fingers, the load with the quietest mirror unit and cascodes, then the
+# mirror unit, the cascodes, and the pair with Ccol.
+START = {"pair_w": 130.0, "pair_l": 16.0, "load_w": 20.0, "load_series": 4, "load_fingers": 2,
+         "load_diode_w": 12.1, "ibias_ua": 2.6, "capacitor_fingers": 13,
+         "mirror_w": 8.0, "mirror_l": 16.0, "cascode_w": 20.0, "cascode_l": 2.0,
+         "diode_fingers": 5, "sink_fingers": 16}
 LOAD_SERIES = (1, 2, 3, 4)
-LOAD_WIDTHS = (20.0, 30.0, 40.0, 60.0, 80.0)
+LOAD_WIDTHS = (20.0, 25.0, 30.0, 40.0, 60.0, 80.0)
 MIRROR_UNITS = ((2.0, 4.0), (4.0, 8.0), (8.0, 8.0), (4.0, 16.0), (8.0, 16.0))
+# The mirror diode's fingers with the sink stack's, whose product holds the sink's share of
+# ibias_col, so that Mq and Ms carry less of the column current as the diode grows
+MIRROR_FINGERS = ((5, 16), (8, 10), (10, 8), (16, 5), (20, 4))
 CASCODES = ((10.0, 1.0), (20.0, 2.0))
 PAIR_LENGTHS = (16.0, 20.0)
 PAIR_WIDTHS = tuple(float(w) for w in range(80, 141, 10))
 PAIR_FINGERS = 8
-# The load diode's width in steps of 0.1 um, from a sixteenth to a half of a load side
-LOAD_DIODE_STEP = 0.1
+# The load diode's width in steps of 0.05 um, from a sixteenth to a half of a load side
+LOAD_DIODE_STEP = 0.05
 LOAD_RATIOS = (2.0, 16.0)
 BIAS_CURRENTS_UA = tuple(round(0.05 * k, 2) for k in range(10, 81))
 
@@ -179,8 +195,11 @@ def device_set(model, design):
     unit = length_model(n, design["mirror_w"], design["mirror_l"])
     cascode = length_model(n, design["cascode_w"], design["cascode_l"])
     pair_geometry = length_model(n, 50.0, design["pair_l"])
-    load_geometry = length_model(p, 20.0, FIXED["load"]["finger_l"])
-    diode_geometry = length_model(p, 8.0, FIXED["load"]["finger_l"])
+    # At the load's gate the kit's pfet of L = 20 um carries 9 % more current per width at
+    # 4 um than at 8 um, so the load and its diode each take the extracted width nearest
+    # their own
+    load_geometry = length_model(p, design["load_w"], FIXED["load"]["finger_l"])
+    diode_geometry = length_model(p, design["load_diode_w"], FIXED["load"]["finger_l"])
     series = design["load_series"]
     return {
         "M3": Device(pair_geometry, ut, design["pair_w"], PAIR_FINGERS),
@@ -196,12 +215,12 @@ def device_set(model, design):
         "M6": Device(load_geometry, ut, design["load_w"], design["load_fingers"], series),
         "M7": Device(load_geometry, ut, design["load_w"], design["load_fingers"], series),
         "Mp": Device(diode_geometry, ut, design["load_diode_w"], 1, series),
-        "Mb": Device(unit, ut, design["mirror_w"], mirror["diode_fingers"]),
+        "Mb": Device(unit, ut, design["mirror_w"], design["diode_fingers"]),
         "Mq": Device(unit, ut, design["mirror_w"], mirror["load_bias_fingers"]),
         "Ms": Device(unit, ut, design["mirror_w"], mirror["shifter_fingers"]),
         "Ma": Device(length_model(p, gain["diode_w"], gain["diode_l"]), ut, gain["diode_w"], 1),
         "Mn": Device(length_model(p, gain["diode_w"], gain["diode_l"]), ut, gain["diode_w"], 1),
-        "Mg": Device(unit, ut, design["mirror_w"], 1, gain["sink_fingers"]),
+        "Mg": Device(unit, ut, design["mirror_w"], 1, design["sink_fingers"]),
     }
 
 
@@ -236,26 +255,30 @@ def operating_point(model, design):
     # Column mirror
     i_bias = design["ibias_ua"] * 1e-6
     v_bias = d["Mb"].saturated_vgs(i_bias, 0.0)
-    unit = i_bias / mirror["diode_fingers"]
+    unit = i_bias / design["diode_fingers"]
     i_q = unit * mirror["load_bias_fingers"]
     i_s = unit * mirror["shifter_fingers"]
     v_load = d["Mp"].saturated_vgs(i_q * 1.0, 0.0)
     for _ in range(3):
         i_q = unit * mirror["load_bias_fingers"] * clm(d["Mq"], i_q, vdd - v_load) / clm(d["Mb"], unit, v_bias)
         v_load = d["Mp"].saturated_vgs(i_q / clm(d["Mp"], i_q, v_load), 0.0)
+    sink_fingers = design["sink_fingers"]
     try:
-        stacking = d["Mg"].geometry.stack_share(d["Mb"].scaled(i_bias), FIXED["gain_setting"]["sink_fingers"])
+        stacking = d["Mg"].geometry.stack_share(d["Mb"].scaled(i_bias), sink_fingers)
     except kit_model.ModelError as error:
         raise SizingError(f"{model.name}: {error}") from None
-    saturated_sink = unit / FIXED["gain_setting"]["sink_fingers"] * stacking
+    saturated_sink = unit / sink_fingers * stacking
     i_sink = saturated_sink
     # Level loop and load, iterated on col_n. The sink stack's lower fingers sit in
     # triode under gs, and a stack of narrow long fingers leaves saturation as a whole
     # when gs is low, so its current is the mirror's copy times the EKV share left.
     col_n = 1.2
+    # The load copies Mp's gate through its own geometry, whose current per width differs
+    # from the narrow diode's
+    fitted = math.exp(solve(lambda x: d["M7"].saturated_vgs(math.exp(x), 0.0) - v_load,
+                            math.log(1e-12), math.log(1e-3), "the load's current at Mp's gate"))
     for _ in range(40):
-        ratio = d["M7"].w * d["M7"].m / d["Mp"].w
-        i_load = i_q * ratio * clm(d["M7"], i_q * ratio, vdd - col_n) / clm(d["Mp"], i_q, v_load)
+        i_load = fitted * clm(d["M7"], fitted, vdd - col_n)
         i_tail = 2 * i_load - i_sink
         v_tail_gate = d["Mt"].saturated_vgs(i_tail, 0.0)
         i_s8 = i_s * clm(d["Ms"], i_s, v_tail_gate) / clm(d["Mb"], unit, v_bias)
@@ -449,10 +472,29 @@ def saturation_voltage(ut, ic):
     return 2 * ut * math.sqrt(ic + 0.25) + 3 * ut
 
 
+def gain_target(temp_c):
+    """The least gain in the model at a temperature, for GAIN_LEAST_DB after extraction."""
+    loss = GAIN_EXTRACTION_LOSS_DB.get(float(temp_c))
+    if loss is None:
+        raise SizingError(f"no extraction loss of the gain is known at {temp_c:g} C, only at "
+                          f"{', '.join(f'{temp:g} C' for temp in GAIN_EXTRACTION_LOSS_DB)}")
+    return GAIN_LEAST_DB + loss
+
+
+def balance_window(temp_c):
+    """The model's col_n at a temperature that keeps the extracted col_n in BALANCE_LEVEL_V."""
+    drop = BALANCE_EXTRACTION_DROP_V.get(float(temp_c))
+    if drop is None:
+        raise SizingError(f"no extraction drop of col_n is known at {temp_c:g} C, only at "
+                          f"{', '.join(f'{temp:g} C' for temp in BALANCE_EXTRACTION_DROP_V)}")
+    least, greatest = drop
+    return BALANCE_LEVEL_V[0] + greatest, BALANCE_LEVEL_V[1] + least
+
+
 def shortfalls(points):
     """The targets and bounds that a design's points miss, as plain phrases."""
     missed = []
-    if min(p.figures["gain_db"] for p in points) < GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB:
+    if any(p.figures["gain_db"] < gain_target(p.temp_c) for p in points):
         missed.append("gain")
     if max(p.figures["column_current"] for p in points) > COLUMN_CURRENT_MOST_UA * 1e-6:
         missed.append("column current")
@@ -466,6 +508,9 @@ def shortfalls(points):
             missed.append(f"load room at {p.corner}")
         if saturation_voltage(p.ut, p.devices["Mq"]["ic"]) > p.devices["Mq"]["vds"]:
             missed.append(f"Mq room at {p.corner}")
+        low, high = balance_window(p.temp_c)
+        if not low <= p.nodes["col_n"] <= high:
+            missed.append(f"balance level at {p.corner}")
     return missed
 
 
@@ -473,8 +518,9 @@ def meets(points):
     return not shortfalls(points)
 
 
-def gains(models, design):
-    return [operating_point(m, design).figures["gain_db"] for m in models]
+def gain_met(models, design, targets):
+    return all(operating_point(m, design).figures["gain_db"] >= target
+               for m, target in zip(models, targets))
 
 
 def last_passing(grid, passes, what, start=0):
@@ -514,15 +560,19 @@ def nearest(grid, value):
 
 def choose_bias(models, design):
     """The largest bias current, so the shortest row time, that keeps the column
-    current 10 % under its limit at every corner. The current rises with the bias
-    nearly in proportion, so the search starts from that estimate."""
+    current 10 % under its limit and col_n inside its window at every corner. col_n
+    rises with the tail through Mt's Vgs. The current rises with the bias nearly in
+    proportion, so the search starts from that estimate."""
+    windows = [balance_window(m.temp_c) for m in models]
+
     def within(current):
         trial = dict(design, ibias_ua=current)
         try:
-            found = [operating_point(m, trial).figures["column_current"] for m in models]
+            found = [operating_point(m, trial) for m in models]
         except SizingError:
             return False
-        return max(found) <= COLUMN_CURRENT_MOST_UA * 1e-6
+        return (max(p.figures["column_current"] for p in found) <= COLUMN_CURRENT_MOST_UA * 1e-6
+                and all(low <= p.nodes["col_n"] <= high for p, (low, high) in zip(found, windows)))
 
     start = nearest(BIAS_CURRENTS_UA, design["ibias_ua"])
     try:
@@ -530,7 +580,8 @@ def choose_bias(models, design):
         start = nearest(BIAS_CURRENTS_UA, design["ibias_ua"] * COLUMN_CURRENT_MOST_UA * 1e-6 / found)
     except SizingError:
         pass
-    return last_passing(BIAS_CURRENTS_UA, within, "bias current keeps the column current margin", start)
+    return last_passing(BIAS_CURRENTS_UA, within,
+                        "bias current keeps the column current margin and the balance level", start)
 
 
 def load_diode_widths(design):
@@ -542,8 +593,11 @@ def load_diode_widths(design):
 
 def trim(models, design):
     """The widest load diode, so the least gain, that keeps the gain target at every
-    corner with the bias at the column current's margin. The gain follows the ratio
-    of the load to the diode and hardly the bias, and falls as the diode widens."""
+    corner with the bias at the column current's margin or the balance level. The gain
+    follows the ratio of the load to the diode and hardly the bias, and falls as the
+    diode widens."""
+    targets = [gain_target(m.temp_c) for m in models]
+
     def biased(width):
         trial = dict(design, load_diode_w=width)
         trial["ibias_ua"] = choose_bias(models, trial)
@@ -551,7 +605,7 @@ def trim(models, design):
 
     def enough(width):
         try:
-            return min(gains(models, biased(width))) >= GAIN_LEAST_DB + GAIN_MODEL_MARGIN_DB
+            return gain_met(models, biased(width), targets)
         except SizingError:
             return False
 
@@ -598,14 +652,29 @@ def part(points, group):
     return max(math.sqrt(sum(p.noise["groups"][name] ** 2 for name in members)) for p in points)
 
 
+def total(points):
+    """The total noise at the noisiest corner."""
+    return max(p.noise["total"] for p in points)
+
+
+def usable_rows(rows, what):
+    usable = [row for row in rows if not row.missed]
+    if not usable:
+        reasons = sorted({reason for row in rows for reason in row.missed})
+        raise SizingError(f"no candidate for the {what} meets its targets ({'; '.join(reasons)})")
+    return usable
+
+
+def quietest(rows, what):
+    """Of the candidates that meet their targets, the one of least total noise."""
+    return min(usable_rows(rows, what), key=lambda row: total(row.points))
+
+
 def quietest_within(rows, group, budget, area):
     """Of the candidates that meet their targets, the one of least area whose part is
     within its budget, else the one whose part is least. Returns it and whether the
     budget is met."""
-    usable = [row for row in rows if not row.missed]
-    if not usable:
-        reasons = sorted({reason for row in rows for reason in row.missed})
-        raise SizingError(f"no candidate for the {group} meets its targets ({'; '.join(reasons)})")
+    usable = usable_rows(rows, group)
     within = [row for row in usable if part(row.points, group) <= budget]
     if within:
         return min(within, key=lambda row: (area(row.design), part(row.points, group))), True
@@ -625,22 +694,54 @@ def _candidate(design):
     return candidate(_MODELS, design)
 
 
-def candidates(models, designs, jobs=1):
-    """The candidates of many designs, in order, over jobs processes."""
+def _widened(design):
+    return widened(_MODELS, design)
+
+
+def widened(models, design):
+    """The candidate at the design's load width or, where its load runs past the model's
+    tables, at the next width of the grid that holds it. A split that gives the tail more
+    of the column current gives the load more too."""
+    row = None
+    for width in [width for width in LOAD_WIDTHS if width >= design["load_w"]]:
+        row = candidate(models, dict(design, load_w=width))
+        if not any(reason.startswith("load IC") for reason in row.missed):
+            return row
+    if row is None:
+        raise SizingError(f"the load width {design['load_w']:g} um is past the grid's {LOAD_WIDTHS[-1]:g}")
+    return row
+
+
+def candidates(models, designs, jobs=1, widen=False):
+    """The candidates of many designs, in order, over jobs processes, the load widened
+    where asked."""
     if jobs <= 1:
-        return [candidate(models, design) for design in designs]
+        one = widened if widen else candidate
+        return [one(models, design) for design in designs]
     with ProcessPoolExecutor(max_workers=jobs, initializer=_remember, initargs=(models,)) as pool:
-        return list(pool.map(_candidate, designs))
+        return list(pool.map(_widened if widen else _candidate, designs))
 
 
 def size(models, jobs=1):
     """Sizes for all corners: the design, its points, whether the noise is met, and
-    the steps taken. The column's devices are sized one group at a time against the
-    plan's budgets, then the pair and Ccol against the noise target."""
+    the steps taken. The mirror's fingers are taken for the least noise, the column's
+    devices one group at a time against the plan's budgets, then the pair and Ccol
+    against the noise target."""
     models = list(models)
     design = dict(START)
     steps = []
     budgets_met = {}
+
+    # The mirror's diode and sink fingers split the column current between the mirror's
+    # branches and the tail, which every later step sees, so they come first. Each split
+    # is taken with the load widened where the tail's share takes it past the model's tables.
+    rows = candidates(models, [dict(design, diode_fingers=diode, sink_fingers=sink)
+                               for diode, sink in MIRROR_FINGERS], jobs, widen=True)
+    chosen = quietest(rows, "mirror fingers")
+    steps.append(f"mirror fingers: {len(rows)} candidates, chosen {describe(chosen.design, 'fingers')} "
+                 f"with the load at {chosen.design['load_w']:g} um, total {total(chosen.points):.1f} uVrms")
+    steps.extend(candidate_line(row, "fingers", "mirror", mirror_area) for row in rows)
+    design = dict(chosen.design)
 
     def step(devices, group, variants, area):
         rows = candidates(models, [dict(design, **change) for change in variants], jobs)
@@ -686,6 +787,9 @@ def candidate_line(row, devices, group, area):
         return f"{text}: misses {', '.join(row.missed)}"
     if group:
         text += f", {group} part {part(row.points, group):.1f} uVrms"
+    if devices == "fingers":
+        text += (f", load {row.design['load_w']:g} um, tail {min(p.figures['i_tail'] for p in row.points) * 1e6:.2f} uA, "
+                 f"col_n up to {max(p.nodes['col_n'] for p in row.points):.3f} V")
     return (f"{text}, total {max(p.noise['total'] for p in row.points):.1f} uVrms, "
             f"Ccol {row.design['capacitor_fingers']} fingers")
 
@@ -697,6 +801,8 @@ def describe(design, devices):
                 f"{design['load_w']:g}/{FIXED['load']['finger_l']:g} a side")
     if group == "mirror":
         return f"mirror unit {design['mirror_w']:g}/{design['mirror_l']:g}"
+    if group == "fingers":
+        return f"mirror diode of {design['diode_fingers']} fingers, sink of {design['sink_fingers']}"
     if group == "cascodes":
         return f"cascodes {design['cascode_w']:g}/{design['cascode_l']:g}"
     return f"pair {design['pair_w']:g}/{design['pair_l']:g} x {PAIR_FINGERS}"
@@ -709,8 +815,8 @@ def load_area(design):
 
 def mirror_area(design):
     mirror = FIXED["mirror"]
-    units = (mirror["diode_fingers"] + mirror["load_bias_fingers"] + mirror["shifter_fingers"]
-             + FIXED["gain_setting"]["sink_fingers"])
+    units = (design["diode_fingers"] + mirror["load_bias_fingers"] + mirror["shifter_fingers"]
+             + design["sink_fingers"])
     return units * design["mirror_w"] * design["mirror_l"]
 
 
@@ -770,7 +876,9 @@ def sections(design):
     tables["bias"]["ibias_col_ua"] = design["ibias_ua"]
     tables["pair"].update(finger_w=design["pair_w"], finger_l=design["pair_l"], fingers=PAIR_FINGERS)
     tables["cascode"] = {"w": design["cascode_w"], "l": design["cascode_l"]}
-    tables["mirror"].update(finger_w=design["mirror_w"], finger_l=design["mirror_l"])
+    tables["mirror"].update(finger_w=design["mirror_w"], finger_l=design["mirror_l"],
+                            diode_fingers=design["diode_fingers"])
+    tables["gain_setting"]["sink_fingers"] = design["sink_fingers"]
     tables["load"].update(m6_finger_w=design["load_w"], m7_finger_w=design["load_w"],
                           fingers=design["load_fingers"], diode_w=design["load_diode_w"],
                           series=design["load_series"])
@@ -855,6 +963,7 @@ def report(design, points, met, steps, models, extra=()):
                                f"{design['load_fingers']} strings of {design['load_series']} a side"],
         ["load diode W um", f"{design['load_diode_w']:g}, one string of {design['load_series']}"],
         ["mirror unit W/L um", f"{design['mirror_w']:g}/{design['mirror_l']:g}"],
+        ["mirror diode and sink fingers", f"{design['diode_fingers']} and {design['sink_fingers']}"],
         ["cascode W/L um", f"{design['cascode_w']:g}/{design['cascode_l']:g}"],
         ["ibias_col uA", f"{design['ibias_ua']:g}"],
         ["Ccol fingers", f"{design['capacitor_fingers']} of {FIXED['column_capacitor']['finger_w']:g}/"
@@ -877,6 +986,18 @@ def report(design, points, met, steps, models, extra=()):
          f"{p.devices['M3']['gm_id']:.2f}", f"{p.devices['M3']['ic']:.3f}",
          f"{p.devices['M7']['ic']:.2f}", f"{p.nodes['col_n']:.3f}", f"{p.nodes['cs']:.3f}",
          f"{p.nodes['tail']:.3f}"] for p in everything]))
+    rows = []
+    for p in points:
+        least, greatest = BALANCE_EXTRACTION_DROP_V[float(p.temp_c)]
+        low, high = balance_window(p.temp_c)
+        rows.append([p.corner, f"{p.figures['gain_db']:.2f}", f"{gain_target(p.temp_c):.2f}",
+                     f"{p.figures['gain_db'] - GAIN_EXTRACTION_LOSS_DB[float(p.temp_c)]:.2f}",
+                     f"{p.nodes['col_n']:.3f}", f"{low:.3f} to {high:.3f}",
+                     f"{p.nodes['col_n'] - greatest:.3f} to {p.nodes['col_n'] - least:.3f}"])
+    out.append(table(f"Gain and col_n against their targets after extraction, at least {GAIN_LEAST_DB:g} dB "
+                     f"and {BALANCE_LEVEL_V[0]:g} to {BALANCE_LEVEL_V[1]:g} V",
+                     ["corner", "gain dB", "target dB", "gain less loss dB", "col_n V", "window V",
+                      "col_n less drop V"], rows))
     out.append(table("Noise budget at the noisiest corner, uVrms", ["part", "budget", "model"], [
         [name, f"{budget:g}", f"{part(points, name):.1f}"] for name, budget in BUDGETS_UVRMS.items()]))
     groups = list(column_noise.GROUPS)

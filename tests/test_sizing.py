@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from tairo import column_noise, sizing
+from tairo import column_noise, kit_model, sizing
 from tairo.column_noise import NoiseError, SmallSignal
 from tairo.sizing import SizingError
 
@@ -161,22 +161,169 @@ def test_series_load_is_quieter_at_the_same_area():
     assert long.noise["devices"]["M7"]["flicker"] < wide.noise["devices"]["M7"]["flicker"]
 
 
+def test_mirror_fingers_keep_the_sink_and_halve_the_branches():
+    """Twice the diode's fingers and half the sink's keep the sink current per ibias_col
+    and halve what Mq and Ms carry."""
+    model = flat_model()
+    five = sizing.operating_point(model, dict(DESIGN, diode_fingers=5, sink_fingers=16))
+    ten = sizing.operating_point(model, dict(DESIGN, diode_fingers=10, sink_fingers=8))
+    assert five.devices["Mq"]["id"] == pytest.approx(1.5e-6 / 5, rel=1e-9)
+    assert ten.devices["Mq"]["id"] == pytest.approx(1.5e-6 / 10, rel=1e-9)
+    assert ten.devices["M8"]["id"] == pytest.approx(five.devices["M8"]["id"] / 2, rel=1e-9)
+    assert ten.figures["i_sink"] == pytest.approx(five.figures["i_sink"], rel=1e-3)
+    assert ten.parts["Mg"].series == 8 and ten.parts["Mb"].m == 10
+    # Less current in M8 lowers col_n
+    assert ten.nodes["col_n"] < five.nodes["col_n"]
+
+
+def test_load_copies_the_diode_through_its_own_geometry():
+    """A load geometry with 10 % more specific current carries 10 % more at the diode's gate."""
+    model = flat_model()
+    before = sizing.operating_point(model, DESIGN).devices["M7"]["id"]
+    geometry = model.pfet.geometry(DESIGN["load_w"], sizing.FIXED["load"]["finger_l"])
+    geometry.ispec *= 1.1
+    after = sizing.operating_point(model, DESIGN)
+    assert after.devices["M7"]["id"] == pytest.approx(1.1 * before, rel=1e-4)
+    assert after.devices["Mp"]["id"] == pytest.approx(1.5e-6 / 5, rel=1e-9)
+
+
+def test_every_sink_count_of_the_search_is_in_the_model():
+    assert {sink for _, sink in sizing.MIRROR_FINGERS} <= set(kit_model.STACK_COUNTS)
+    for diode, sink in sizing.MIRROR_FINGERS:
+        assert diode * sink == 80
+
+
+def test_sink_stack_takes_the_model_share_of_its_count():
+    model = flat_model()
+    seen = []
+
+    def share(current, fingers, m=1):
+        seen.append(fingers)
+        return 0.9
+
+    model.nfet.geometry(DESIGN["mirror_w"], DESIGN["mirror_l"]).stack_share = share
+    point = sizing.operating_point(model, dict(DESIGN, diode_fingers=10, sink_fingers=8))
+    assert seen == [8]
+    assert point.figures["i_sink"] == pytest.approx(1.5e-6 / 10 / 8 * 0.9, rel=1e-3)
+
+
+def test_sink_stack_of_a_count_the_model_lacks_fails():
+    model = flat_model()
+
+    def share(current, fingers, m=1):
+        raise kit_model.ModelError(f"no stack of {fingers} fingers")
+
+    model.nfet.geometry(DESIGN["mirror_w"], DESIGN["mirror_l"]).stack_share = share
+    with pytest.raises(SizingError, match="no stack of 7 fingers"):
+        sizing.operating_point(model, dict(DESIGN, sink_fingers=7))
+
+
 # LIMITS
-def points_with(gains, currents, load_ic=(5.0, 5.0)):
+COLD, HOT = -40.0, 85.0
+
+
+def points_with(gains, currents, load_ic=(5.0, 5.0), col_n=(1.2, 1.2), temps=(COLD, HOT)):
     points = []
-    for gain, current, ic in zip(gains, currents, load_ic):
-        point = sizing.Point("c", 27.0, 0.0259)
+    for gain, current, ic, level, temp in zip(gains, currents, load_ic, col_n, temps):
+        point = sizing.Point("c", temp, 0.0259)
         point.figures = {"gain_db": gain, "column_current": current}
         point.devices = {"M7": {"ic": ic}, "Mp": {"ic": ic}, "Mq": {"ic": 0.1, "vds": 0.4}}
+        point.nodes = {"col_n": level}
         points.append(point)
     return points
 
 
-def test_gain_just_under_target_fails():
-    least = sizing.GAIN_LEAST_DB + sizing.GAIN_MODEL_MARGIN_DB
-    assert sizing.meets(points_with([least, 42.0], [4e-6, 4e-6]))
-    assert not sizing.meets(points_with([least - 0.01, 42.0], [4e-6, 4e-6]))
-    assert not sizing.meets(points_with([42.0, least - 0.01], [4e-6, 4e-6]))
+def test_gain_target_is_the_extracted_target_and_the_loss():
+    for temp, loss in sizing.GAIN_EXTRACTION_LOSS_DB.items():
+        assert sizing.gain_target(temp) == pytest.approx(sizing.GAIN_LEAST_DB + loss)
+    assert sizing.GAIN_LEAST_DB == 41.2
+
+
+@pytest.mark.parametrize("temps", [(COLD, HOT), (HOT, COLD)])
+def test_gain_just_under_target_fails(temps):
+    first, second = (sizing.gain_target(temp) for temp in temps)
+    assert sizing.meets(points_with([first, second], [4e-6, 4e-6], temps=temps))
+    assert not sizing.meets(points_with([first - 0.01, second + 1], [4e-6, 4e-6], temps=temps))
+    assert not sizing.meets(points_with([first + 1, second - 0.01], [4e-6, 4e-6], temps=temps))
+
+
+def test_gain_at_a_temperature_without_a_measured_loss_fails():
+    with pytest.raises(SizingError, match="no extraction loss of the gain is known at 27 C"):
+        sizing.shortfalls(points_with([42.0], [4e-6], temps=(27.0,)))
+    with pytest.raises(SizingError, match="at 27 C"):
+        sizing.trim([synthetic.corner("room", 27.0)], dict(DESIGN))
+
+
+def test_balance_window_is_the_extracted_bounds_and_the_drop():
+    for temp, (least, greatest) in sizing.BALANCE_EXTRACTION_DROP_V.items():
+        low, high = sizing.balance_window(temp)
+        assert low == pytest.approx(sizing.BALANCE_LEVEL_V[0] + greatest)
+        assert high == pytest.approx(sizing.BALANCE_LEVEL_V[1] + least)
+    assert sizing.BALANCE_LEVEL_V == (1.03, 1.37)
+    with pytest.raises(SizingError, match="no extraction drop of col_n is known at 27 C"):
+        sizing.balance_window(27.0)
+
+
+@pytest.mark.parametrize("temps", [(COLD, HOT), (HOT, COLD)])
+@pytest.mark.parametrize("bound", [0, 1])
+def test_col_n_just_past_the_balance_window_fails(temps, bound):
+    edges = [sizing.balance_window(temp)[bound] for temp in temps]
+    step = 0.001 if bound else -0.001
+    assert sizing.meets(points_with([42.0, 42.0], [4e-6, 4e-6], col_n=edges, temps=temps))
+    found = sizing.shortfalls(points_with([42.0, 42.0], [4e-6, 4e-6],
+                                          col_n=(edges[0] + step, edges[1]), temps=temps))
+    assert found == ["balance level at c"]
+    found = sizing.shortfalls(points_with([42.0, 42.0], [4e-6, 4e-6],
+                                          col_n=(edges[0], edges[1] + step), temps=temps))
+    assert found == ["balance level at c"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_bias_is_the_largest_that_keeps_col_n_in_its_window(monkeypatch, order):
+    """col_n rises with the bias. With the window's top between the col_n of two
+    neighbouring bias currents at the binding corner, the lower is taken."""
+    models = [synthetic.corner("cold", COLD, 0.0), synthetic.corner("warm", COLD, -0.05)]
+    models = [models[index] for index in order]
+    design = dict(DESIGN, ibias_ua=1.0)
+    low, high = 1.0, 1.05
+
+    def col_n(current):
+        return max(sizing.operating_point(m, dict(design, ibias_ua=current)).nodes["col_n"] for m in models)
+
+    assert col_n(high) > col_n(low)
+    monkeypatch.setattr(sizing, "BALANCE_LEVEL_V", (0.5, (col_n(low) + col_n(high)) / 2))
+    monkeypatch.setattr(sizing, "BALANCE_EXTRACTION_DROP_V", {COLD: (0.0, 0.0)})
+    assert sizing.choose_bias(models, design) == low
+    monkeypatch.setattr(sizing, "BALANCE_LEVEL_V", (0.5, col_n(high) + 1e-6))
+    assert sizing.choose_bias(models, design) >= high
+
+
+def fake_candidate(least_width):
+    def made(models, design):
+        if design["load_w"] < least_width:
+            return sizing.Candidate(design, (), ("load IC at ss_m40", "gain"))
+        return sizing.Candidate(design, ("point",), ())
+    return made
+
+
+def test_widened_takes_the_next_width_that_holds_the_load(monkeypatch):
+    monkeypatch.setattr(sizing, "candidate", fake_candidate(25.0))
+    assert sizing.widened([], dict(DESIGN, load_w=20.0)).design["load_w"] == 25.0
+    assert sizing.widened([], dict(DESIGN, load_w=30.0)).design["load_w"] == 30.0
+    monkeypatch.setattr(sizing, "candidate", fake_candidate(1000.0))
+    row = sizing.widened([], dict(DESIGN, load_w=20.0))
+    assert row.design["load_w"] == sizing.LOAD_WIDTHS[-1] and "load IC at ss_m40" in row.missed
+    with pytest.raises(SizingError, match="past the grid"):
+        sizing.widened([], dict(DESIGN, load_w=100.0))
+
+
+def test_widened_keeps_a_miss_that_is_not_the_load(monkeypatch):
+    def made(models, design):
+        return sizing.Candidate(design, (), ("balance level at ss_m40",))
+
+    monkeypatch.setattr(sizing, "candidate", made)
+    row = sizing.widened([], dict(DESIGN, load_w=20.0))
+    assert row.design["load_w"] == 20.0 and row.missed == ("balance level at ss_m40",)
 
 
 def test_column_current_just_over_margin_fails():
@@ -241,10 +388,13 @@ def test_gs_too_low_fails():
 
 # SEARCH AND OUTPUT
 def test_search_meets_its_targets_on_two_corners():
-    models = [synthetic.corner("cold", -40.0, 0.06), synthetic.corner("hot", 85.0, -0.06)]
+    models = [synthetic.corner("cold", -40.0, 0.0), synthetic.corner("hot", 85.0, -0.06)]
     design, points, met, steps = sizing.size(models)
     assert met
-    assert min(p.figures["gain_db"] for p in points) >= sizing.GAIN_LEAST_DB
+    assert all(p.figures["gain_db"] >= sizing.gain_target(p.temp_c) for p in points)
+    assert all(low <= p.nodes["col_n"] <= high
+               for p in points for low, high in [sizing.balance_window(p.temp_c)])
+    assert (design["diode_fingers"], design["sink_fingers"]) in sizing.MIRROR_FINGERS
     assert max(p.figures["column_current"] for p in points) <= sizing.COLUMN_CURRENT_MOST_UA * 1e-6
     assert max(p.noise["total"] for p in points) <= sizing.NOISE_MOST_UVRMS
     text = sizing.sizes_text(design)
@@ -254,6 +404,8 @@ def test_search_meets_its_targets_on_two_corners():
     assert data["column_capacitor"]["fingers"] == design["capacitor_fingers"]
     assert data["load"]["series"] == design["load_series"]
     assert data["mirror"]["finger_l"] == design["mirror_l"] and data["cascode"]["w"] == design["cascode_w"]
+    assert data["mirror"]["diode_fingers"] == design["diode_fingers"]
+    assert data["gain_setting"]["sink_fingers"] == design["sink_fingers"]
     assert min(p.figures["frame_rate"] for p in points) >= sizing.FRAME_RATE_LEAST
     # The same inputs give the same file, over one process or two
     assert sizing.sizes_text(sizing.size(models, jobs=2)[0]) == text
@@ -264,7 +416,7 @@ def test_search_meets_its_targets_on_two_corners():
 
 
 def test_unmet_noise_keeps_the_quietest():
-    models = [synthetic.corner("cold", -40.0, 0.06)]
+    models = [synthetic.corner("cold", -40.0, 0.0)]
     for polarity in (models[0].nfet, models[0].pfet):
         polarity.kf *= 100
     design, points, met, steps = sizing.size(models)
@@ -294,6 +446,26 @@ def test_quietest_taken_when_no_candidate_meets_the_budget(order):
     rows = [rows[index] for index in order]
     chosen, met = sizing.quietest_within(rows, "load", budget, lambda design: design["load_w"])
     assert not met and chosen.design["load_w"] == 40.0
+
+
+def total_row(noise, missed=()):
+    point = sizing.Point("c", COLD, 0.0259)
+    point.noise = {"total": noise}
+    return sizing.Candidate({"total": noise}, (point,), missed)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_quietest_total_in_both_orders(order):
+    rows = [total_row(160.0), total_row(159.9)]
+    rows = [rows[index] for index in order]
+    assert sizing.quietest(rows, "mirror fingers").design["total"] == 159.9
+
+
+def test_quietest_never_takes_a_candidate_that_misses():
+    rows = [total_row(150.0, ("balance level at ss_m40",)), total_row(160.0)]
+    assert sizing.quietest(rows, "mirror fingers").design["total"] == 160.0
+    with pytest.raises(SizingError, match="mirror fingers meets its targets.*balance level at ss_m40"):
+        sizing.quietest(rows[:1], "mirror fingers")
 
 
 def test_candidate_that_misses_a_target_is_never_taken():
