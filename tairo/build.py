@@ -190,6 +190,16 @@ def check_strings(sizes, text):
                              f"design/sizes.toml gives series = {series}")
 
 
+def check_stack(sizes, text):
+    """The schematic draws the sink Mg as a fixed vector of fingers in series, so the
+    sizes must give the same count."""
+    count = sizes["gain_setting"]["sink_fingers"]
+    found = len(re.findall(r"^XMg\[\d+\] ", text, re.M))
+    if found != count:
+        raise SystemExit(f"the schematic draws {found} fingers in series for Mg, "
+                         f"design/sizes.toml gives sink_fingers = {count}")
+
+
 def netlist(sizes):
     out = BUILD / "netlist"
     out.mkdir(parents=True, exist_ok=True)
@@ -225,6 +235,7 @@ def netlist(sizes):
             raise SystemExit(f"xschem wrote no subcircuit for {schematic.name}")
         if schematic.stem == "readout_core":
             check_strings(sizes, target.read_text())
+            check_stack(sizes, target.read_text())
         print(f"netlist {schematic.stem}: build/netlist/{target.name}")
 
 

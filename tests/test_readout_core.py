@@ -5,7 +5,7 @@ import pytest
 
 from tairo import sizes
 from tairo import build
-from tairo.build import check_strings, xschem_sizes
+from tairo.build import check_stack, check_strings, xschem_sizes
 from tairo.cells.readout_core import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
                                       load_links, readout_core, stack_nets, string_nets)
 from tairo.layout import LayoutError
@@ -151,6 +151,31 @@ def test_schematic_and_sizes_must_agree_on_the_strings():
     data["load"]["series"] = 3
     with pytest.raises(SystemExit, match="0 fingers in series for M15"):
         check_strings(data, text.replace("XM15", "XM16"))
+
+
+def stack_text(count):
+    return "XMgd vdd vdd vdd vdd pfet\n" + "".join(f"XMg[{index}] a b c d nfet\n" for index in range(count))
+
+
+def test_schematic_and_sizes_must_agree_on_the_sink_stack():
+    data = copy.deepcopy(sizes.load())
+    data["gain_setting"]["sink_fingers"] = 5
+    check_stack(data, stack_text(5))
+    for wrong in (4, 6):
+        data["gain_setting"]["sink_fingers"] = wrong
+        with pytest.raises(SystemExit, match="5 fingers in series for Mg"):
+            check_stack(data, stack_text(5))
+    data["gain_setting"]["sink_fingers"] = 5
+    with pytest.raises(SystemExit, match="0 fingers in series for Mg"):
+        check_stack(data, stack_text(5).replace("XMg[", "XMh["))
+
+
+def test_schematic_draws_the_sink_stack_of_the_sizes():
+    count = sizes.load()["gain_setting"]["sink_fingers"]
+    text = (ROOT / "xschem" / "readout_core.sch").read_text()
+    assert f"{{name=Mg[{count - 1}:0]\n" in text
+    assert f"name=l_Mg_D sig_type=std_logic lab=gs,s[{count - 1}:1]}}" in text
+    assert f"name=l_Mg_S sig_type=std_logic lab=s[{count - 1}:1],vss}}" in text
 
 
 def test_layout_of_an_unknown_cell_fails(monkeypatch, tmp_path):

@@ -276,7 +276,7 @@ C {lab_pin.sym} 1220 -680 0 1 {name=l_Mgd_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -650 0 0 {name=l_Mgd_G sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -620 0 1 {name=l_Mgd_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -650 0 1 {name=l_Mgd_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=Mg[15:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=Mg[4:0]
 W="tcleval($::diode_w)"
 L="tcleval($::mirror_l)"
 nf=1
@@ -284,9 +284,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 320 0 1 {name=l_Mg_D sig_type=std_logic lab=gs,s[15:1]}
+C {lab_pin.sym} 1220 320 0 1 {name=l_Mg_D sig_type=std_logic lab=gs,s[4:1]}
 C {lab_pin.sym} 1180 350 0 0 {name=l_Mg_G sig_type=std_logic lab=ibias_col}
-C {lab_pin.sym} 1220 380 0 1 {name=l_Mg_S sig_type=std_logic lab=s[15:1],vss}
+C {lab_pin.sym} 1220 380 0 1 {name=l_Mg_S sig_type=std_logic lab=s[4:1],vss}
 C {lab_pin.sym} 1220 350 0 1 {name=l_Mg_B sig_type=std_logic lab=vss}
 C {ipin.sym} -700 -80 0 0 {name=p9 lab=vkeep}
 C {iopin.sym} -700 -40 0 0 {name=p10 lab=tail}
