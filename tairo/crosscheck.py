@@ -18,7 +18,7 @@ BENCHES = ROOT / "benches"
 CORE = "readout_core"
 
 # Device to its instance in build/netlist/readout_core.spice. A vector instance such as
-# XMg[0] to XMg[15] is a string of fingers in series on one gate.
+# XMg[0] to XMg[4] is a string of fingers in series on one gate.
 INSTANCES = {
     "M3": "XM3", "M4": "XM4", "M3c": "XM3c", "M4c": "XM4c", "M5": "XM5", "Mt": "XM12",
     "M8": "XM8", "M6": "XM6", "M7": "XM7", "Mp": "XM15", "Mb": "XM11", "Mq": "XM16",
@@ -50,8 +50,8 @@ TOLERANCES = {
     # M5 is a switch in triode. The model's tables are of saturated devices, and
     # its EKV current leaves out the mobility reduction at Vgs near 0.85 V.
     ("M5", "gm_id"): Tolerance(0.25, True),
-    # Mg is a stack of 16 fingers, most of them in triode under gs. The EKV slope of
-    # one long finger reads 12 to 18 % high, and Mg's gm sets only its own noise.
+    # Mg is a stack of fingers, most of them in triode under gs. The EKV slope of one
+    # long finger read 12 to 18 % high for 16 fingers, and Mg's gm sets only its own noise.
     ("Mg", "gm_id"): Tolerance(0.25, True),
 }
 
