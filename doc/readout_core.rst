@@ -10,9 +10,9 @@ The pair M3/M4 compares pix with ref and steers the tail current between the two
 
 M6 and M7 are equal pfet current sources that mirror the diode Mp, so their currents do not follow vdd. M8 follows col_n onto the gate of the tail nfet Mt. This loop sets the tail to the sum of the two load currents and holds col_n two nfet Vgs above vss. The MOS capacitor Mc on col_n is the loop's dominant pole. At balance the two halves are equal, so col_out sits on col_n.
 
-The column capacitor Ccol (the device Mcol) is an nfet MOS capacitor with its gate on col_out and its source, drain and body on vss. It band-limits col_out and so sets the white noise and the row settling time. col_out stays above 0.95 V, so its channel is inverted over the whole window and its capacitance moves by only 4 % across it. The sizing study (Sizing study) sets it at 13 fingers of 50/20, 99 to 102 pF, against the frame rate.
+The column capacitor Ccol (the device Mcol) is an nfet MOS capacitor with its gate on col_out and its source, drain and body on vss. It band-limits col_out and so sets the white noise and the row settling time. col_out stays above 0.95 V, so its channel is inverted over the whole window and its capacitance moves by only 4 % across it. The sizing study (Sizing study) sets it at 15 fingers of 50/20, 114 to 117 pF, against the frame rate.
 
-With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 16 column-mirror fingers in series (Mg) sinks by about 29 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current times n over n UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and the body factor, and not the temperature. The level loop doubles the conductance that col_out sees, because it hands the share of col_n to col_out through the tail. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
+With the cascode the M3 side's output resistance is far above M7's, and M7 alone would set a gain near 57 dB. The gain is set instead by a differential conductance between col_out and col_n. Two pfet diodes, Ma from col_out and Mn from col_n, meet at the node gs, which a stack of 5 column-mirror fingers in series (Mg) sinks by about 34 nA. At balance both diodes carry the same current, so no current flows from col_out to col_n and the balance point does not move. A difference between col_out and col_n shifts the current between the diodes. In weak inversion each diode's source conductance is its current times n over n UT, and the pair's transconductance is its current over n UT, so to first order the gain follows the ratio of the two currents and the body factor, and not the temperature. The level loop doubles the conductance that col_out sees, because it hands the share of col_n to col_out through the tail. What remains is a spread of about 1 dB, lowest at 85 C, through n and M7's output conductance.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - Size (um)
      - Function
    * - M3, M4
-     - 8 fingers of 130/16 a side, one dummy at each end, ABBA
+     - 8 fingers of 120/16 a side, one dummy at each end, ABBA
      - Readout pair, gates on pix and ref
    * - M3c, M4c
      - 20/2
@@ -36,28 +36,28 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
      - 10/8
      - Tail, driven by the level loop
    * - M6, M7
-     - 2 strings each, each string 4 fingers of 20/20 in series, ABBA with a dummy at each end
+     - 2 strings each, each string 4 fingers of 25/20 in series, ABBA with a dummy at each end
      - Load current sources on col_n and col_out
    * - Mp
-     - One string of 4 fingers of 12.1/20 in series
+     - One string of 4 fingers of 3.6/20 in series
      - Diode that M6 and M7 mirror, fed by Mq
    * - M8
      - 8 fingers of 10/2
      - Follower from col_n to the tail gate
    * - Mb, Mq, Ms
-     - 5, 1 and 1 fingers of 4/16
+     - 16, 1 and 1 fingers of 8/16
      - Column mirror, its diode on ibias_col, the sinks of Mp and M8
    * - Mc
      - 24 fingers of 30/10
      - MOS capacitor on col_n, about 60 pF
    * - Mcol
-     - 13 fingers of 50/20
-     - Column capacitor Ccol on col_out, 99 to 102 pF at col_n
+     - 15 fingers of 50/20
+     - Column capacitor Ccol on col_out, 114 to 117 pF at col_n
    * - Ma, Mn
      - 4/2, a dummy at each end
      - pfet diodes from col_out and col_n into gs
    * - Mg
-     - 16 fingers of 4/16 in series
+     - 5 fingers of 8/16 in series
      - Sink of gs, a stack of column-mirror fingers
 
 The biases are in the same file. The row line sits at vcas (1.1 V) when selected and at vss otherwise, and vkeep is 0.65 V.
@@ -113,7 +113,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, at the sizing study's earlier sizes (pair 95/20, a load of single fingers of 80/20, mirror unit 2/4, cascodes 10/1, Ccol 14 fingers). The core has not been signed off at the sizes in the table above, whose load strings the schematic and the layout do not draw yet. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
+The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, at the sizing study's earlier sizes (pair 95/20, a load of single fingers of 80/20, mirror unit 2/4, cascodes 10/1, Ccol 14 fingers). The core has not been signed off at the sizes in the table above (Sizing study, The core at these sizes). The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
 
 .. list-table::
    :header-rows: 1

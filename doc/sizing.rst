@@ -1,12 +1,12 @@
 Sizing study
 ============
 
-The sizing study sets the readout core's pair, load, load diode, column mirror unit, cascodes, bias and column capacitor from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/kit_model.py, tairo/sizing.py and tairo/column_noise.py), and its operating point and noise are checked against ngspice by tairo/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make study JOBS=3`` (build/sizing/report.txt) at commit 9bb6020, whose sizes are the committed ones, or from the cross-check of that run as the section Cross-check describes, unless a paragraph names another run.
+The sizing study sets the readout core's pair, load, load diode, column mirror unit, the fingers of the mirror's diode and of the sink stack, cascodes, bias and column capacitor from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/kit_model.py, tairo/sizing.py and tairo/column_noise.py), and its operating point and noise are checked against ngspice by tairo/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make crosscheck JOBS=3`` at commit c7386c0, whose sizes are the committed ones, through its report (build/sizing/report.txt) or its cross-check as the section Cross-check describes, unless a paragraph names another run.
 
 Design
 ------
 
-The study keeps the circuit of the readout core note (Readout core) and the devices that earlier work settled (keeper, M5, tail, M8, the gain-setting diodes, the sink stack of 16 mirror fingers, vcas and vkeep). The compensation capacitor Mc on col_n is set by the level bench, not by the model. With the pair of 15,200 um2 a device the tail's pole fell, and 8 fingers of 30/10 rang by 41 % after a kick, 16 by 10.5 % and 24 by 1.7 to 1.8 % (``signoff sim signoff/column.toml level --schematic`` at tt_m40, ss_m40 and ff_85), so Mc has 24 fingers. At the sizes below the loop rings by 1.92 to 2.00 % at those corners, at schematic level (The core at these sizes).
+The study keeps the circuit of the readout core note (Readout core) and the devices that earlier work settled (keeper, M5, tail, M8, the gain-setting diodes, vcas and vkeep). The compensation capacitor Mc on col_n is set by the level bench, not by the model. With the pair of 15,200 um2 a device the tail's pole fell, and 8 fingers of 30/10 rang by 41 % after a kick, 16 by 10.5 % and 24 by 1.7 to 1.8 % (``signoff sim signoff/column.toml level --schematic`` at tt_m40, ss_m40 and ff_85), so Mc has 24 fingers. At the sizes below the loop rings by 1.31 to 1.39 % at tt_m40, ss_85 and ff_m40, at schematic level (The core at these sizes).
 
 .. list-table::
    :header-rows: 1
@@ -15,39 +15,113 @@ The study keeps the circuit of the readout core note (Readout core) and the devi
      - Size
      - Set by
    * - Pair M3, M4
-     - 8 fingers of 130/16 a side, 16,640 um2 a device
+     - 8 fingers of 120/16 a side, 15,360 um2 a device
      - The least pair area that meets the noise target at every corner
    * - Cascodes M3c, M4c
      - 20/2
      - Their flicker, against the cascodes' budget
    * - Load M6, M7
-     - 2 strings a side, each of 4 fingers of 20/20 in series, 3,200 um2 a side
-     - The load's noise, against its budget
+     - 2 strings a side, each of 4 fingers of 25/20 in series, 4,000 um2 a side
+     - The load's noise, against its budget, and IC 10 or less
    * - Load diode Mp
-     - One string of 4 fingers of 12.1/20
+     - One string of 4 fingers of 3.6/20
      - Gain, through the ratio of the tail to the sink
-   * - Column mirror unit (Mb, Mq, Ms, the dummies and the 16 fingers of Mg)
-     - 4/16
+   * - Column mirror unit (Mb, Mq, Ms, the dummies and the fingers of Mg)
+     - 8/16
      - The noise of the mirror and the sink, against their budget
+   * - Mirror diode Mb and sink stack Mg
+     - 16 fingers, and 5 fingers in series
+     - The least noise, with the sink's share of ibias_col held
    * - ibias_col
      - 2.6 uA
-     - Column current 10 % under its limit
+     - Column current 10 % under its limit, and col_n under 1.37 V after extraction
    * - Ccol
-     - 13 fingers of 50/20, an nfet MOS capacitor on col_out, 99 to 102 pF
+     - 15 fingers of 50/20, an nfet MOS capacitor on col_out, 114 to 117 pF
      - The frame rate
 
 The noise target at col_out is 165 uVrms at every corner in the model. That is the 170 uVrms of the own row column_noise less 5 uVrms held for extraction. The study sizes the column's devices against the plan's noise budget at 85 C (TAIRO architecture, Noise), in which the pair takes about 150 uVrms, all column devices together 60 and the cascodes 15, which leaves 50 for the buffer and the mux inside the 200 of the noise row. We split the column's 60 as 50 for the load and 20 for the mirror with the sink, which leaves about 24 for the gain-setting diodes and the tail, devices that the study does not size. A part is taken at the noisiest corner.
 
-The study works in this order.
+Targets after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-#. Each candidate is trimmed for the gain and the column current. The widest load diode whose least gain over the six corners stays at 41.2 dB or more is taken, which is the plan's 41 dB target with 0.2 dB held for the model's error. For each diode width the bias is the largest ibias_col on a 0.05 uA grid that keeps the column current at 4.5 uA or less at every corner. Less gain is less noise, about 12 uVrms per dB near 41 dB.
+The gain target is 41.2 dB at every corner after extraction, the plan's 41 dB with 0.2 dB to spare, and col_n is held at 1.03 to 1.37 V after extraction, 30 mV inside the own row balance_level. The model reads both high against the extracted core. We measured how far at commit 039449a, on the core that ``make core`` and ``signoff extract signoff/column.toml readout_core`` built, with the cross-check's noise deck (Cross-check) and, in the same run, an op and a .tf of col_out against a 0 V source in series with the pix stand-in. That deck is ours and is not part of the project.
+
+.. list-table:: The model against the extracted core at 039449a
+   :header-rows: 1
+
+   * - Corner
+     - Gain, model
+     - Gain, extracted
+     - Loss
+     - col_n, model
+     - col_n, extracted
+     - Drop
+     - Noise, extracted
+   * - tt_m40
+     - 41.61 dB
+     - 41.31 dB
+     - 0.30 dB
+     - 1.370 V
+     - 1.356 V
+     - 14.7 mV
+     - 132.7 uVrms
+   * - ss_m40
+     - 41.53 dB
+     - 41.19 dB
+     - 0.34 dB
+     - 1.405 V
+     - 1.389 V
+     - 15.1 mV
+     - 131.5 uVrms
+   * - ff_m40
+     - 41.67 dB
+     - 41.37 dB
+     - 0.30 dB
+     - 1.336 V
+     - 1.322 V
+     - 14.3 mV
+     - 133.4 uVrms
+   * - tt_85
+     - 41.24 dB
+     - 41.04 dB
+     - 0.20 dB
+     - 1.167 V
+     - 1.159 V
+     - 7.8 mV
+     - 160.2 uVrms
+   * - ss_85
+     - 41.21 dB
+     - 41.02 dB
+     - 0.19 dB
+     - 1.202 V
+     - 1.194 V
+     - 8.0 mV
+     - 159.8 uVrms
+   * - ff_85
+     - 41.28 dB
+     - 41.07 dB
+     - 0.21 dB
+     - 1.133 V
+     - 1.125 V
+     - 7.6 mV
+     - 160.6 uVrms
+
+The loss and the drop follow the temperature and hardly the process, so the study takes them per temperature. The model must give 41.2 dB plus the greatest loss at that temperature, rounded up, which is 41.54 dB at -40 C and 41.42 dB at 85 C. A single figure of 0.34 dB would hold 0.12 dB more gain than needed at 85 C, where the gain is least and the noise greatest, and about 12 uVrms of noise come with each dB. The model's col_n must lie under 1.37 V plus the least drop at its temperature, rounded down (14 mV at -40 C and 7 mV at 85 C), and over 1.03 V plus the greatest, rounded up (16 and 8 mV). Most of the drop is M8's Vgs, which the model reads 8 to 16 mV high with its source 0.7 V up.
+
+The search
+~~~~~~~~~~
+
+The search starts from the last pass's sizes (pair 130/16, load strings of 4 x 20/20, load diode 12.1 um, ibias_col 2.6 uA, 13 fingers of Ccol, a mirror diode of 5 fingers and a sink of 16) with the quietest mirror unit and cascodes of the search (8/16 and 20/2), and works in this order.
+
+#. Each candidate is trimmed for the gain, the column current and col_n. The widest load diode, on a grid of 0.05 um, whose gain meets the model's target at every corner is taken. For each diode width the bias is the largest ibias_col on a 0.05 uA grid that keeps the column current at 4.5 uA or less and the model's col_n inside its window at every corner. col_n rises with the tail through Mt's Vgs. Less gain is less noise, about 12 uVrms per dB near 41 dB.
 #. Ccol takes the most fingers that keep 15 frames per second for a 32 x 32 array at every corner, since more Ccol only lowers the white noise.
-#. The load comes first, with the quietest mirror unit and cascodes of the search. Its strings are 1 to 4 fingers of L = 20 um and 20 to 80 um of width, 20 candidates. The least area whose load part is within 50 uVrms is taken, or else the quietest.
-#. The mirror unit is 2/4, 4/8, 8/8, 4/16 or 8/16, and the least area within 20 uVrms is taken.
+#. The mirror's diode Mb and the sink stack Mg come first, as 5 and 16, 8 and 10, 10 and 8, 16 and 5 or 20 and 4 fingers. Their product holds the sink's share of ibias_col, so the gain needs the same ratio of the tail to the sink, while Mq and Ms, one unit finger each, carry less of the column current as the diode grows. The stack stays of the mirror's own unit fingers, whose matching to the mirror sets the gain's spread. A split that gives the tail more current gives the load more too, so a candidate whose load runs past IC 10 takes the next load width of the grid. The candidate of least total noise is taken.
+#. The load has strings of 1 to 4 fingers of L = 20 um and 20 to 80 um of width, 24 candidates. The least area whose load part is within 50 uVrms is taken, or else the quietest.
+#. The mirror unit is 2/4, 4/8, 8/8, 4/16 or 8/16, and the least area within 20 uVrms is taken, or else the quietest.
 #. The cascodes are 10/1 or 20/2, and the least area within 15 uVrms is taken.
 #. The pair is 8 fingers of 80 to 140 um width and L of 16 or 20 um, 14 candidates. The least pair area whose total stays at 165 uVrms or less at every corner, with an offset sigma of 0.45 mV or less, is taken.
 
-Every candidate must also keep the load's IC at 10 or less at every corner, where the model's tables end, keep the load saturated with col_out at the top of its window (1.45 V), and keep Mq saturated. The study takes about 15 s of search on three cores after the model's extraction. The report lists every candidate of each step.
+Every candidate must also keep the load's IC at 10 or less at every corner, where the model's tables end, keep the load saturated with col_out at the top of its window (1.45 V), and keep Mq saturated. The study takes about 25 s of search on three cores after the model's extraction. The report lists every candidate of each step.
 
 .. list-table:: What each step chose, in uVrms at the noisiest corner
    :header-rows: 1
@@ -57,39 +131,90 @@ Every candidate must also keep the load's IC at 10 or less at every corner, wher
      - Chosen
      - Part
      - Budget
+   * - Mirror diode and sink
+     - 5
+     - 16 and 5 fingers, the load at 25 um
+     - 161.2 in all
+     - 
    * - Load
-     - 20
-     - 2 strings of 4 x 20/20 a side
-     - 61.6
+     - 24
+     - 2 strings of 4 x 25/20 a side
+     - 57.9
      - 50, not met
    * - Mirror unit
      - 5
-     - 4/16
-     - 18.4
-     - 20
+     - 8/16
+     - 21.0
+     - 20, not met
    * - Cascodes
      - 2
      - 20/2
-     - 10.8
+     - 14.5
      - 15
    * - Pair
      - 14
-     - 130/16
-     - 164.6 in all
+     - 120/16
+     - 163.0 in all
      - 165 in all
 
-The load misses its share. With three or four fingers in series a wider load is noisier, because its channel noise falls with gm/Id and a wider device runs at less IC, so the quietest load is the longest and narrowest one that the model's tables hold. Four fingers of 20 um width reach IC 9.3 to 9.5 at -40 C. With one finger the flicker leads and a wider load is quieter. The load of strings of one finger, as drawn before, gave 106 to 130 uVrms, two fingers 86 to 88 and three 70 to 78. Strings longer than four fingers were not searched, because the pfet row grows by a finger pitch for each of them and the model's tables end at IC 10. The mirror unit of 4/16 has the area of 8/8 and is quieter, and the 2/4 unit of before gave 49.8 uVrms. The cascodes of 10/1 gave 27.9 uVrms.
+.. list-table:: The splits of the mirror, each trimmed, with the last pass's pair of 130/16
+   :header-rows: 1
 
-The study moved the pair, kept the gain target and let Ccol follow the frame rate.
+   * - Mb and Mg fingers
+     - Load width
+     - Tail, least
+     - col_n, greatest
+     - Ccol
+     - Noise
+   * - 5 and 16
+     - 20 um
+     - 2.88 uA
+     - 1.384 V
+     - 11 fingers
+     - 177.1 uVrms
+   * - 8 and 10
+     - 20 um
+     - 3.28 uA
+     - 1.383 V
+     - 13 fingers
+     - 167.1 uVrms
+   * - 10 and 8
+     - 25 um
+     - 3.48 uA
+     - 1.383 V
+     - 13 fingers
+     - 168.4 uVrms
+   * - 16 and 5
+     - 25 um
+     - 3.88 uA
+     - 1.383 V
+     - 15 fingers
+     - 161.2 uVrms
+   * - 20 and 4
+     - 
+     - 
+     - 
+     - 
+     - misses the gain
 
-- The pair grew from 95/20 to 130/16, 9 % more area a device, because the column's devices miss their 60 uVrms (68 in the model and 64 in the .noise at 85 C) and the pair is then the only searched part left that lowers the total at the same frame rate. Of the pairs of L = 20 um, 110/20 meets the target with 6 % more area than 130/16.
-- The gain target stays at 41.2 dB in the model. It is the plan's target with the model's margin, and the gain row holds 40 dB after extraction.
-- Ccol has 13 fingers, one fewer than before. The mirror's branches carry more of the column current at 2.6 uA of ibias_col, which leaves less for the tail, so Rout rose and 14 fingers would give 14.5 frames per second at 85 C.
+Every split that meets the gain reaches the top of col_n's window at ss_m40, where its bias is set. The larger the diode, the less current Mq and Ms take, and the lower M8's Vgs, so the more tail the window lets through. Sixteen and five keep 3.88 to 4.14 uA in the tail and let Ccol take 15 fingers. The last pass's split of 5 and 16 would now keep only 2.88 uA, because its bias would have to fall from 2.6 to 2.0 uA to bring col_n at ss_m40 into the window. Twenty and four needs a load diode under a sixteenth of the load side, where the grid ends. The current of Mq and Ms falls from 0.52 uA each to 0.16 uA, and M8's with it, and the level loop rings less than before (The core at these sizes).
+
+The load misses its share. The larger tail takes four fingers of 20 um width past IC 10 at -40 C, so the load is 25 um wide and runs at IC 8.6 to 8.9 at -40 C. With three or four fingers in series a wider load is noisier, because its channel noise falls with gm/Id and a wider device runs at less IC, so the quietest load is the longest and narrowest one that the model's tables hold. Strings of one finger now need a load diode under a sixteenth of the load side. Two fingers gave 80 to 82 uVrms and three 65 to 73. Strings longer than four fingers were not searched, because the pfet row grows by a finger pitch for each of them and the model's tables end at IC 10. The mirror unit of 8/16 misses its share too. The sink's Mq copies its noise into both loads through the larger ratio of the load to its diode, so the mirror gives 21.0 uVrms where the last pass gave 18.4. The unit of 4/16 gave 23.0 uVrms and 0.3 uVrms more in all, so the quietest unit, of twice the area, is taken. The 2/4 unit gave 58.5 uVrms and the cascodes of 10/1 41.3 uVrms.
+
+The study moved these parts against the last pass.
+
+- The split of the mirror went from 5 and 16 fingers to 16 and 5. The tail carries 15 to 22 % more, with the column current at 4.25 to 4.50 uA against 4.42 to 4.48 uA before, and Rout is 2.09 to 2.74 MOhm against 2.3 to 3.2 before.
+- Ccol grew from 13 to 15 fingers, because the lower Rout keeps the frame rate with more capacitance, and the white noise fell with it.
+- The pair shrank from 130/16 to 120/16, 8 % less area a device, because the larger Ccol leaves it more of the noise target. Of the pairs of L = 20 um, 100/20 meets the target with 4 % more area than 120/16.
+- The load diode narrowed from 12.1 to 3.6 um to keep the gain at the larger ratio of the tail to the sink, and the load widened from 20 to 25 um.
+- The mirror unit grew from 4/16 to 8/16, and ibias_col stays at 2.6 uA.
+- The gain in the model rose from 41.21 to 41.42 dB at its least, for the targets after extraction.
+
 
 Model
 -----
 
-tairo/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the parameters below from three ngspice runs (a gate sweep, a bias run and a mismatch run) in build/sizing/model. Each corner takes about 50 s on one core. The room-temperature point tt 27 C is extracted as well, for the noise comparison. A geometry that the kit model does not hold at a device's L is scaled from the extracted one of the same L nearest in width, as the mirror unit of 4/16 is from 50/16.
+tairo/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the parameters below from three ngspice runs (a gate sweep, a bias run and a mismatch run) in build/sizing/model. Each corner took 71 to 88 s on one core in this run. The room-temperature point tt 27 C is extracted as well, for the noise comparison. A geometry that the kit model does not hold at a device's L is scaled from the extracted one of the same L nearest in width, as the mirror unit of 8/16 is from 50/16, the load of 25/20 from 20/20 and its diode of 3.6/20 from 4/20. At the load's gate of 1.42 V at tt_m40 the model's pfet of L = 20 um carries 10 % more current per width at 4 um than at 8 um, and 13 % more than at 20 um, so the load copies its diode through its own geometry's table and not by the ratio of their widths.
 
 .. list-table::
    :header-rows: 1
@@ -113,15 +238,15 @@ tairo/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the par
    * - Channel noise
      - The device's own thermal part of the same .noise, over 2qI, at each IC of the table. The kit gives 1.5 to 1.8 for the nfet and about 0.5 for the pfet in weak inversion, and the pfet's rises to about 0.6 at IC 1
    * - Sink stack
-     - The current of 16 fingers in series on a diode's gate, over a sixteenth of the diode's, at each IC of the table for L of 4, 8 and 16 um. It is 10 to 18 % under one at IC 10 and 10 to 19 % over it at IC 0.1
+     - The current of 4, 5, 8, 10 and 16 fingers in series on a diode's gate, over that share of the diode's, at each IC of the table for L of 4, 8 and 16 um. Sixteen fingers give 10 to 18 % under one at IC 10 and 10 to 19 % over it at IC 0.1, and five fingers 8 to 16 % under and 7 to 15 % over
    * - avt, abeta
      - 200 pairs of each of two geometries from the corner's mismatch library section, seed 130, each device a single finger
    * - Gate capacitance of the pair and Ccol
      - AC at the gate of the pair candidates, source 0.25 V above the bulk, saturated and with the drain at the source, and of the MOS capacitor
 
-At 27 C the nfet's flicker is 0.55 uV/rtHz at 1 Hz for 1000 um2, as the plan states. The kit's gate capacitance of a pair device in weak inversion is about 4 fF/um2, twice the plan's figure, so the pair's gate is 65 to 68 pF of a selected pixel's integration capacitance.
+At 27 C the nfet's flicker is 0.55 uV/rtHz at 1 Hz for 1000 um2, as the plan states. The kit's gate capacitance of a pair device in weak inversion is about 4 fF/um2, twice the plan's figure, so the pair's gate is 61 to 63 pF of a selected pixel's integration capacitance.
 
-A string of fingers on one gate is taken as one finger of their total length, with the width of one finger. The sink stack's current is the mirror's copy times the stack's share, and times the EKV share left when gs is too low for its lower fingers to saturate. A string's Early voltage is its drain finger's at the finger's own IC, times the number of fingers.
+A string of fingers on one gate is taken as one finger of their total length, with the width of one finger. The sink stack's current is the mirror's unit copy over the stack's count, times the stack's share at that count, and times the EKV share left when gs is too low for its lower fingers to saturate. A string's Early voltage is its drain finger's at the finger's own IC, times the number of fingers.
 
 The model's gain is gm3 / (gs + go7). gs is the source conductance of one gain-setting diode at half the sink current, (gm + gmbs + gds) of Ma with its source at col_n. A step on col_out shares the sink between the two diodes and moves gs by half, and the level loop hands col_n's half to col_out through the tail, so the two halves add. go7 is M7's output conductance at its own Vds. The test suite compares the gain, the offset, kT/C and the noise with hand calculations (tests/test_sizing.py).
 
@@ -148,61 +273,61 @@ Sizing per corner
      - IC of M7
      - col_n
    * - tt_m40
-     - 41.61 dB
-     - 4.431 uA
-     - 3.359 uA
-     - 30.39 nA
-     - 30.67 /V
-     - 0.034
-     - 9.39
-     - 1.370 V
+     - 41.90 dB
+     - 4.277 uA
+     - 3.915 uA
+     - 33.84 nA
+     - 30.32 /V
+     - 0.043
+     - 8.75
+     - 1.348 V
    * - tt_85
-     - 41.24 dB
-     - 4.472 uA
-     - 3.399 uA
-     - 28.86 nA
-     - 21.32 /V
-     - 0.027
-     - 7.67
-     - 1.167 V
-   * - ss_m40
-     - 41.53 dB
-     - 4.423 uA
-     - 3.353 uA
-     - 30.37 nA
-     - 30.64 /V
+     - 41.44 dB
+     - 4.465 uA
+     - 4.101 uA
+     - 34.15 nA
+     - 21.13 /V
      - 0.035
-     - 9.45
-     - 1.404 V
+     - 7.40
+     - 1.137 V
+   * - ss_m40
+     - 41.92 dB
+     - 4.312 uA
+     - 3.951 uA
+     - 33.79 nA
+     - 30.28 /V
+     - 0.044
+     - 8.90
+     - 1.383 V
    * - ss_85
-     - 41.21 dB
-     - 4.466 uA
-     - 3.394 uA
-     - 28.88 nA
-     - 21.29 /V
-     - 0.027
-     - 7.72
-     - 1.202 V
+     - 41.50 dB
+     - 4.500 uA
+     - 4.137 uA
+     - 34.19 nA
+     - 21.09 /V
+     - 0.036
+     - 7.53
+     - 1.173 V
    * - ff_m40
-     - 41.67 dB
-     - 4.439 uA
-     - 3.366 uA
-     - 30.40 nA
-     - 30.70 /V
-     - 0.034
-     - 9.34
-     - 1.336 V
+     - 41.87 dB
+     - 4.246 uA
+     - 3.884 uA
+     - 33.86 nA
+     - 30.37 /V
+     - 0.043
+     - 8.62
+     - 1.312 V
    * - ff_85
-     - 41.28 dB
-     - 4.478 uA
-     - 3.404 uA
-     - 28.78 nA
-     - 21.35 /V
-     - 0.027
-     - 7.69
-     - 1.133 V
+     - 41.42 dB
+     - 4.434 uA
+     - 4.070 uA
+     - 33.99 nA
+     - 21.16 /V
+     - 0.035
+     - 7.35
+     - 1.101 V
 
-The pair runs in weak inversion and the load in strong inversion, near IC 10 at -40 C. The pair's common source sits 0.23 to 0.35 V above vss, at least the plan's 0.2 V at ss -40 C.
+The pair runs in weak inversion and the load in strong inversion, at IC 7.4 to 8.9. The pair's common source sits 0.22 to 0.34 V above vss, at least the plan's 0.2 V at ss -40 C. The sink carries 33.8 to 34.2 nA and M8 0.16 uA.
 
 Noise
 -----
@@ -223,253 +348,253 @@ The noise is taken at col_out from 1 Hz to 100 kHz, with the pixel and its blind
      - tt_27
    * - M3
      - 
-     - 86.0 / 84.2
-     - 102.3 / 101.3
-     - 85.4 / 83.4
-     - 102.1 / 101.1
-     - 86.4 / 84.6
-     - 102.6 / 101.6
-     - 98.5 / 97.4
+     - 86.1 / 84.4
+     - 101.2 / 100.0
+     - 86.3 / 84.4
+     - 101.7 / 100.4
+     - 85.8 / 84.1
+     - 101.0 / 99.6
+     - 98.3 / 96.8
    * - M4
      - 
-     - 86.1 / 84.4
-     - 102.4 / 101.6
-     - 85.5 / 83.6
-     - 102.2 / 101.3
-     - 86.5 / 84.8
-     - 102.8 / 101.8
-     - 98.6 / 97.6
+     - 86.2 / 84.5
+     - 101.3 / 100.2
+     - 86.3 / 84.6
+     - 101.8 / 100.6
+     - 85.9 / 84.3
+     - 101.1 / 99.8
+     - 98.4 / 96.9
    * - Pair, all
      - 150
-     - 121.6 / 119.2
-     - 144.8 / 143.5
-     - 120.9 / 118.1
-     - 144.5 / 143.1
-     - 122.2 / 119.8
-     - 145.2 / 143.8
-     - 139.3 / 137.9
+     - 121.8 / 119.4
+     - 143.2 / 141.6
+     - 122.1 / 119.5
+     - 143.9 / 142.1
+     - 121.4 / 119.1
+     - 143.0 / 141.0
+     - 139.1 / 137.0
    * - M6
      - 
-     - 32.8 / 29.8
-     - 42.5 / 39.3
-     - 32.6 / 29.4
-     - 42.3 / 39.2
-     - 32.9 / 30.0
-     - 42.6 / 39.5
-     - 39.3 / 36.2
+     - 31.7 / 28.8
+     - 40.3 / 37.3
+     - 31.6 / 28.7
+     - 40.3 / 37.3
+     - 31.7 / 28.9
+     - 40.4 / 37.3
+     - 37.6 / 34.6
    * - M7
      - 
-     - 33.5 / 30.5
-     - 43.4 / 40.2
-     - 33.3 / 30.1
-     - 43.3 / 40.0
-     - 33.7 / 30.7
-     - 43.5 / 40.3
-     - 40.1 / 37.0
+     - 32.4 / 29.5
+     - 41.2 / 38.2
+     - 32.3 / 29.4
+     - 41.3 / 38.2
+     - 32.4 / 29.5
+     - 41.3 / 38.2
+     - 38.4 / 35.4
    * - Mp
      - 
-     - 2.7 / 2.5
-     - 3.6 / 3.4
-     - 2.7 / 2.5
-     - 3.6 / 3.4
-     - 2.7 / 2.5
-     - 3.6 / 3.4
      - 3.2 / 3.0
+     - 4.2 / 3.9
+     - 3.2 / 3.0
+     - 4.2 / 3.9
+     - 3.2 / 2.9
+     - 4.2 / 3.9
+     - 3.7 / 3.5
    * - Load, all
      - 50
-     - 46.9 / 42.7
-     - 60.8 / 56.3
-     - 46.6 / 42.2
-     - 60.7 / 56.1
-     - 47.2 / 43.0
-     - 61.0 / 56.5
-     - 56.2 / 51.9
+     - 45.4 / 41.3
+     - 57.8 / 53.5
+     - 45.3 / 41.2
+     - 57.9 / 53.5
+     - 45.4 / 41.4
+     - 57.9 / 53.5
+     - 53.8 / 49.6
    * - M3c
      - 
-     - 5.3 / 5.2
-     - 9.8 / 8.4
-     - 5.3 / 5.2
-     - 9.9 / 8.5
-     - 5.3 / 5.2
-     - 9.8 / 8.4
-     - 7.2 / 6.7
+     - 5.4 / 5.3
+     - 9.7 / 8.4
+     - 5.5 / 5.3
+     - 9.8 / 8.5
+     - 5.4 / 5.3
+     - 9.6 / 8.3
+     - 7.3 / 6.8
    * - M4c
      - 
-     - 5.3 / 5.2
-     - 9.8 / 8.4
-     - 5.3 / 5.2
-     - 9.9 / 8.5
-     - 5.3 / 5.2
-     - 9.8 / 8.4
-     - 7.2 / 6.7
+     - 5.4 / 5.3
+     - 9.7 / 8.4
+     - 5.5 / 5.3
+     - 9.8 / 8.5
+     - 5.4 / 5.3
+     - 9.6 / 8.3
+     - 7.3 / 6.8
    * - Cascodes, all
      - 15
-     - 7.5 / 7.4
-     - 13.9 / 11.9
-     - 7.5 / 7.3
-     - 14.0 / 12.0
-     - 7.5 / 7.4
-     - 13.8 / 11.9
-     - 10.2 / 9.5
+     - 7.7 / 7.5
+     - 13.7 / 11.9
+     - 7.7 / 7.6
+     - 13.9 / 12.1
+     - 7.6 / 7.5
+     - 13.5 / 11.7
+     - 10.3 / 9.6
    * - Mb
      - 
-     - 7.4 / 7.5
-     - 9.0 / 9.2
-     - 7.5 / 7.5
-     - 9.0 / 9.3
-     - 7.4 / 7.5
-     - 9.0 / 9.2
-     - 8.3 / 8.4
+     - 4.9 / 4.9
+     - 6.0 / 6.1
+     - 4.9 / 4.9
+     - 6.0 / 6.2
+     - 4.8 / 4.9
+     - 6.0 / 6.1
+     - 5.5 / 5.6
    * - Mq
      - 
-     - 11.8 / 11.7
-     - 13.6 / 13.7
-     - 11.9 / 11.7
-     - 13.7 / 13.7
-     - 11.8 / 11.6
-     - 13.6 / 13.7
-     - 12.8 / 12.7
+     - 13.9 / 14.0
+     - 16.0 / 16.1
+     - 14.0 / 14.1
+     - 16.1 / 16.3
+     - 13.8 / 13.9
+     - 15.9 / 16.0
+     - 15.1 / 15.1
    * - Ms
      - 
-     - 5.8 / 6.0
-     - 8.1 / 8.6
-     - 5.8 / 6.0
-     - 8.0 / 8.5
-     - 5.8 / 6.0
-     - 8.1 / 8.6
-     - 7.0 / 7.3
+     - 8.1 / 8.3
+     - 11.9 / 12.6
+     - 8.1 / 8.3
+     - 11.9 / 12.6
+     - 8.1 / 8.3
+     - 11.9 / 12.6
+     - 10.2 / 10.6
    * - Mg
      - 
      - 0.4 / 0.3
-     - 0.6 / 0.5
+     - 0.5 / 0.4
      - 0.4 / 0.3
-     - 0.6 / 0.5
+     - 0.5 / 0.4
      - 0.4 / 0.3
-     - 0.6 / 0.5
+     - 0.5 / 0.4
      - 0.5 / 0.4
    * - Mirror with sink, all
      - 20
-     - 15.1 / 15.1
-     - 18.2 / 18.6
-     - 15.2 / 15.2
-     - 18.3 / 18.6
-     - 15.1 / 15.1
-     - 18.2 / 18.6
+     - 16.8 / 17.0
+     - 20.8 / 21.4
+     - 16.9 / 17.1
+     - 20.9 / 21.5
      - 16.7 / 16.9
+     - 20.8 / 21.3
+     - 19.0 / 19.3
    * - Ma
      - 
-     - 12.7 / 12.6
+     - 12.6 / 12.5
+     - 13.2 / 13.5
+     - 12.5 / 12.4
      - 13.2 / 13.5
      - 12.6 / 12.5
      - 13.2 / 13.5
-     - 12.7 / 12.7
-     - 13.1 / 13.5
-     - 13.4 / 13.6
+     - 13.4 / 13.5
    * - Mn
      - 
-     - 12.7 / 12.6
+     - 12.6 / 12.5
+     - 13.2 / 13.5
+     - 12.5 / 12.4
      - 13.2 / 13.5
      - 12.6 / 12.5
      - 13.2 / 13.5
-     - 12.7 / 12.7
-     - 13.1 / 13.5
-     - 13.4 / 13.6
+     - 13.4 / 13.5
    * - Diodes, all
      - 
-     - 17.9 / 17.8
+     - 17.8 / 17.6
+     - 18.7 / 19.2
+     - 17.7 / 17.5
      - 18.7 / 19.1
      - 17.8 / 17.7
-     - 18.7 / 19.1
-     - 18.0 / 17.9
      - 18.6 / 19.1
-     - 19.0 / 19.3
+     - 18.9 / 19.1
    * - Mt
      - 
-     - 10.0 / 9.6
-     - 11.3 / 11.3
-     - 10.0 / 9.5
-     - 11.3 / 11.2
-     - 10.0 / 9.6
-     - 11.3 / 11.3
+     - 9.5 / 8.9
+     - 10.7 / 10.4
+     - 9.5 / 8.9
+     - 10.7 / 10.4
+     - 9.5 / 9.0
      - 10.7 / 10.5
+     - 10.1 / 9.7
    * - M8
      - 
-     - 7.0 / 7.2
-     - 9.0 / 9.5
-     - 7.0 / 7.2
-     - 9.0 / 9.5
-     - 7.0 / 7.2
-     - 9.1 / 9.6
-     - 8.1 / 8.4
+     - 8.7 / 9.1
+     - 11.8 / 12.9
+     - 8.6 / 9.1
+     - 11.8 / 12.9
+     - 8.7 / 9.1
+     - 11.8 / 12.9
+     - 10.3 / 11.1
    * - M5
      - 
      - 0.0 / 0.0
-     - 0.1 / 0.0
+     - 0.1 / 0.1
+     - 0.0 / 0.0
+     - 0.1 / 0.1
      - 0.0 / 0.0
      - 0.1 / 0.0
-     - 0.0 / 0.0
      - 0.1 / 0.0
-     - 0.0 / 0.0
    * - Tail with M8, all
      - 
-     - 12.2 / 12.0
+     - 12.9 / 12.8
+     - 15.9 / 16.6
+     - 12.9 / 12.7
+     - 15.9 / 16.5
+     - 12.8 / 12.8
+     - 15.9 / 16.6
      - 14.5 / 14.8
-     - 12.2 / 11.9
-     - 14.5 / 14.7
-     - 12.2 / 12.0
-     - 14.5 / 14.8
-     - 13.4 / 13.4
    * - Rpix
      - 
-     - 23.9 / 23.5
-     - 24.5 / 24.4
-     - 23.7 / 23.4
-     - 24.4 / 24.4
-     - 24.0 / 23.7
-     - 24.6 / 24.5
-     - 25.0 / 24.9
+     - 24.3 / 23.9
+     - 25.2 / 25.2
+     - 24.4 / 24.0
+     - 25.4 / 25.3
+     - 24.2 / 23.8
+     - 25.1 / 25.0
+     - 25.8 / 25.6
    * - Rref
      - 
-     - 23.9 / 23.5
-     - 24.4 / 24.4
-     - 23.7 / 23.4
-     - 24.4 / 24.4
-     - 24.0 / 23.7
-     - 24.6 / 24.5
-     - 25.0 / 24.9
+     - 24.3 / 23.9
+     - 25.2 / 25.2
+     - 24.4 / 24.0
+     - 25.4 / 25.3
+     - 24.2 / 23.8
+     - 25.1 / 25.0
+     - 25.8 / 25.6
    * - Stand-ins, all
      - 
-     - 33.8 / 33.3
-     - 34.6 / 34.5
-     - 33.6 / 33.0
-     - 34.5 / 34.4
-     - 34.0 / 33.4
-     - 34.7 / 34.6
-     - 35.3 / 35.2
+     - 34.4 / 33.8
+     - 35.7 / 35.6
+     - 34.5 / 34.0
+     - 35.9 / 35.8
+     - 34.2 / 33.7
+     - 35.5 / 35.4
+     - 36.4 / 36.1
    * - Column devices, all
      - 60
-     - 53.8 / 50.1
-     - 67.7 / 64.0
-     - 53.6 / 49.7
-     - 67.7 / 63.8
-     - 54.1 / 50.4
-     - 67.9 / 64.2
-     - 63.1 / 59.4
+     - 53.2 / 49.7
+     - 66.2 / 63.0
+     - 53.1 / 49.6
+     - 66.3 / 62.9
+     - 53.1 / 49.8
+     - 66.2 / 62.9
+     - 61.8 / 58.5
    * - Total
      - 165 (model)
-     - 137.5 / 133.7
-     - 164.1 / 161.3
-     - 136.7 / 132.5
-     - 163.8 / 160.9
-     - 138.1 / 134.4
-     - 164.6 / 161.7
-     - 157.3 / 154.5
+     - 137.5 / 133.9
+     - 162.3 / 159.4
+     - 137.7 / 134.0
+     - 163.0 / 160.0
+     - 137.1 / 133.6
+     - 162.1 / 158.9
+     - 156.9 / 153.6
 
-The .noise lies 1.7 to 3.1 % under the model's total at every corner. The load reads 8 to 11 % high. The model takes a string of four fingers as one finger of their total length, and that finger's channel noise reads higher than the string's in the .noise, where all but the drain finger sit in triode. The cascodes read up to 17 % high at 85 C, where the pair's drain sits 10 mV lower in the model and the pair's gds, which carries the cascodes' flicker to col_out, falls steeply with Vds near 0.15 V. The other groups agree within 4 %.
+The .noise lies 1.8 to 2.7 % under the model's total at every corner. The load reads 8 to 10 % high. The model takes a string of four fingers as one finger of their total length, and that finger's channel noise reads higher than the string's in the .noise, where all but the drain finger sit in triode. The cascodes read up to 15 % high at 85 C, where the pair's drain sits about 6 mV lower in the model and the pair's gds, which carries the cascodes' flicker to col_out, falls steeply with Vds near 0.15 V. The other groups agree within 5 %.
 
-The .noise of the schematic core is 160.9 to 161.7 uVrms at the 85 C corners, 132.5 to 134.4 uVrms at -40 C and 154.5 uVrms at tt 27 C, against 200.8 uVrms at ff_85 at the earlier sizes. The pair is 79 % of the total power at 85 C. Its channel part is the white floor of the gain over Ccol, and its flicker part falls only with the pair's area. The column's devices together miss their 60 uVrms by 4 uVrms in the .noise at 85 C. The detector stand-ins give 33 to 35 uVrms and are in no budget of the plan.
+The .noise of the schematic core is 158.9 to 160.0 uVrms at the 85 C corners, 133.6 to 134.0 uVrms at -40 C and 153.6 uVrms at tt 27 C, against 160.9 to 161.7 uVrms at 85 C at the last pass's sizes. The pair is 79 % of the total power at 85 C. Its channel part is the white floor of the gain over Ccol, and its flicker part falls only with the pair's area. The column's devices together miss their 60 uVrms by 3 uVrms in the .noise at 85 C. The detector stand-ins give 34 to 36 uVrms and are in no budget of the plan.
 
-The noise after extraction was not measured here. The own row column_noise holds the extracted core at 170 uVrms or less at every corner, and the 8 to 9 uVrms between the .noise at 85 C and that row is what extraction may add.
+After extraction the core gave 158.2 to 159.4 uVrms at 85 C (The core at these sizes), under the .noise of the schematic. The own row column_noise holds the extracted core at 170 uVrms or less at every corner.
 
 At the earlier sizes (pair 95/20, one finger of 80/20 a string, mirror unit 2/4, cascodes 10/1) the .noise read 200.8 uVrms at ff_85 and the earlier model 189.1 uVrms (``make crosscheck`` at commit 55c5ba0). That model took the tail, M8, the mirror and the sink as cancelled by the level loop.
 
@@ -486,26 +611,26 @@ Offset
      - Total
      - Three sigma at col_out
    * - tt_m40
-     - 34.0 uV
-     - 34.1 uV
-     - 19.4 uV
-     - 51.9 uV
-     - 18.7 mV
+     - 35.4 uV
+     - 32.0 uV
+     - 18.9 uV
+     - 51.3 uV
+     - 19.1 mV
    * - ff_85
-     - 33.8 uV
-     - 39.2 uV
-     - 20.5 uV
-     - 55.7 uV
-     - 19.4 mV
+     - 35.2 uV
+     - 36.2 uV
+     - 20.2 uV
+     - 54.4 uV
+     - 19.2 mV
 
 The other corners lie between these. The offset sigma is an eighth of the plan's 0.45 mV range budget. The load's part is its current mismatch over gm3, and a diode's mismatch moves the sink's share, which the loop doubles.
 
 Column timing
 -------------
 
-Rout is 2.3 to 3.2 MOhm and Ccol 99 to 102 pF, a time constant of 236 to 317 us. A full row change of 0.5 V settles to 1 mV in 1.47 to 1.97 ms, so a 32 x 32 array reads at 15.6 to 20.8 frames per second, with 32 pixel reads of 1 us in each row. The row time is longest at 85 C.
+Rout is 2.09 to 2.74 MOhm and Ccol 114 to 117 pF, a time constant of 245 to 313 us. A full row change of 0.5 V settles to 1 mV in 1.52 to 1.94 ms, so a 32 x 32 array reads at 15.8 to 20.1 frames per second, with 32 pixel reads of 1 us in each row. The row time is longest at 85 C.
 
-We set the tail at the column current's 10 % margin. At the worst corner ibias_col of 2.50 uA gives 4.31 uA and 2.03 ms, 2.60 uA gives 4.48 uA and 1.97 ms, and 2.65 uA would take the column current past 4.5 uA. The tail against the row time is tabled in build/sizing/report.txt.
+We set the tail at the column current's 10 % margin and col_n's window. At the worst corner ibias_col of 2.55 uA gives 4.41 uA and 1.98 ms, and 2.60 uA gives 4.50 uA at ss_85 and 1.94 ms, with col_n at ss_m40 at the top of its window. 2.65 uA would take both past their bounds. The tail against the row time is tabled in build/sizing/report.txt.
 
 The conductance sets the gain only near balance. Far off balance its conductance falls, so Rout and the row time grow for a pixel far from its reference. The study takes the small-signal Rout.
 
@@ -520,31 +645,31 @@ col_n and the output window
      - Room up to 1.50 V
      - Room down to 0.85 V
    * - tt_m40
-     - 1.370 V
-     - 130 mV
-     - 520 mV
+     - 1.348 V
+     - 152 mV
+     - 498 mV
    * - tt_85
-     - 1.167 V
-     - 333 mV
-     - 317 mV
+     - 1.137 V
+     - 363 mV
+     - 287 mV
    * - ss_m40
-     - 1.404 V
-     - 96 mV
-     - 554 mV
+     - 1.383 V
+     - 117 mV
+     - 533 mV
    * - ss_85
-     - 1.202 V
-     - 298 mV
-     - 352 mV
+     - 1.173 V
+     - 327 mV
+     - 323 mV
    * - ff_m40
-     - 1.336 V
-     - 164 mV
-     - 486 mV
+     - 1.312 V
+     - 188 mV
+     - 462 mV
    * - ff_85
-     - 1.133 V
-     - 367 mV
-     - 283 mV
+     - 1.101 V
+     - 399 mV
+     - 251 mV
 
-The range is the buffer's planned follower range at ss -40 C, used at every corner. At ss -40 C only 96 mV is left above balance, which is 5 times the three-sigma spread of the column outputs. The window is lopsided when cold.
+These are the model's col_n, which lies 7 to 15 mV over the extracted core's (Targets after extraction). The range is the buffer's planned follower range at ss -40 C, used at every corner. At ss -40 C 117 mV is left above balance in the model, which is 6 times the three-sigma spread of the column outputs. The window is lopsided when cold.
 
 Integration capacitance
 -----------------------
@@ -560,44 +685,44 @@ Cint is 8 pF. pix is stepped from vant with ref at vant. A selected M3 above bal
      - Cint + Cgg(M3), idle
      - Cint_r + Cgg(M4), idle
    * - tt_m40, -50 mV
-     - 66.13 pF
-     - 75.54 pF
-     - 83.08 pF
-     - 96.24 pF
+     - 62.78 pF
+     - 71.36 pF
+     - 79.07 pF
+     - 91.03 pF
    * - tt_m40, balance
-     - 75.54 pF
-     - 75.54 pF
-     - 96.24 pF
-     - 96.24 pF
+     - 71.36 pF
+     - 71.36 pF
+     - 91.03 pF
+     - 91.03 pF
    * - tt_m40, +50 mV
-     - 105.94 pF
-     - 75.54 pF
-     - 107.42 pF
-     - 96.24 pF
+     - 99.59 pF
+     - 71.36 pF
+     - 101.03 pF
+     - 91.03 pF
    * - ff_85, -50 mV
-     - 67.33 pF
-     - 73.41 pF
-     - 85.54 pF
-     - 94.02 pF
+     - 63.92 pF
+     - 69.48 pF
+     - 81.36 pF
+     - 89.06 pF
    * - ff_85, balance
-     - 73.41 pF
-     - 73.41 pF
-     - 94.02 pF
-     - 94.02 pF
+     - 69.48 pF
+     - 69.48 pF
+     - 89.06 pF
+     - 89.06 pF
    * - ff_85, +50 mV
-     - 99.37 pF
-     - 73.41 pF
-     - 101.73 pF
-     - 94.02 pF
+     - 93.73 pF
+     - 69.48 pF
+     - 96.00 pF
+     - 89.06 pF
 
-The two nodes are equal at balance in both row states. The integrate time constant is Rch times eight to fourteen times Cint, and kT/C on the two nodes is 9.2 to 11.7 uVrms at the input, 1.1 to 1.3 mVrms at col_out in the integrate state.
+The two nodes are equal at balance in both row states. The integrate time constant is Rch times eight to thirteen times Cint, and kT/C on the two nodes is 9.5 to 12.0 uVrms at the input, 1.2 to 1.4 mVrms at col_out in the integrate state.
 
 Cross-check
 -----------
 
 ``make crosscheck`` runs ngspice op and .noise on the schematic core (build/netlist/readout_core.spice) at the six corners and at tt 27 C, at the written sizes and biases. It compares each device's current, gm/Id and Vgs, the gain (the slope of col_out against pix, as the dcgain bench measures it), col_n, the noise at col_out and each device group's part of it with the model. It fails on any row out of tolerance, and on noise of devices that no group takes (the dummies, the MOS capacitors and the keeper) above 1 % of the total. A device drawn as a vector of fingers in series, as Mg is and as the load and its diode are at these sizes, is read finger by finger, and its gm is solved from its fingers' gm, gmbs and gds.
 
-The schematic does not draw the load's strings yet. The figures of this note's cross-check are from ``python3 study/series_load/run.py`` after ``make study netlist JOBS=3`` at commit 9bb6020, which writes M6, M7 and Mp of build/netlist/readout_core.spice as strings of series fingers into build/series_load and runs the cross-check there. Its output is study/series_load/results.txt.
+The schematic draws the load's strings and the sink stack as vectors of fingers, and the netlist fails when a vector's count and design/sizes.toml differ. The figures of this note's cross-check are from ``make crosscheck JOBS=3`` at commit c7386c0.
 
 .. list-table::
    :header-rows: 1
@@ -610,7 +735,7 @@ The schematic does not draw the load's strings yet. The figures of this note's c
      - The mirrors copy through geometries and drain voltages that the model interpolates
    * - gm/Id
      - 10 %, 25 % for M5 and Mg
-     - The tables hold saturated devices within 2.5 %. M5 is a switch in triode, where the EKV current without mobility reduction reads 12 to 15 % high. Mg is a stack of 16 fingers, most of them in triode under gs, where the EKV slope of one long finger reads 12 to 18 % high, and its gm sets only its own noise, which is under 1 uVrms
+     - The tables hold saturated devices within 2.5 %. M5 is a switch in triode, where the EKV current without mobility reduction reads 12 to 15 % high. Mg is a stack of fingers, most of them in triode under gs, where the EKV slope of one long finger read 12 to 18 % high with 16 fingers. With five it reads within 4 %, and its gm sets only its own noise, which is under 1 uVrms
    * - Vgs
      - 30 mV
      - The body effect is linear in the model, and M8's source sits 0.6 V up
@@ -625,7 +750,7 @@ The schematic does not draw the load's strings yet. The figures of this note's c
      - The sizing target holds 5 uVrms, 3 %, for extraction, so the model must be close
    * - Noise of a device group
      - 20 %
-     - The load's strings read 8 to 11 % high and the cascodes up to 17 %, for the reasons in Noise
+     - The load's strings read 8 to 10 % high and the cascodes up to 15 %, for the reasons in Noise
 
 All 406 rows pass. The table below gives each quantity's worst error over the seven points, and build/sizing/crosscheck.rst holds every row. The noise per device and corner is in build/sizing/crosscheck_noise.rst.
 
@@ -634,34 +759,61 @@ All 406 rows pass. The table below gives each quantity's worst error over the se
 The core at these sizes
 -----------------------
 
-The sign-off of the readout core at these sizes waits for the schematic and the layout to draw the load's strings. ``signoff run signoff/column.toml`` was not run on them. At schematic level, with the netlist of study/series_load in place of build/netlist/readout_core.spice, ``signoff sim signoff/column.toml BENCH --schematic --corner CORNER`` at commit 226776d gave these rows.
+We checked the core at these sizes at commit c7386c0 as follows. ``signoff run signoff/column.toml`` was not run, so the core is not signed off at these sizes.
 
-.. list-table::
+- ``make core`` then ``signoff run signoff/column.toml --only lvs,drc -j 3``: LVS and DRC pass, and the core is 149,610 um2.
+- ``make rules``: the layout rule check passes on the core, with 95 nfets, 26 pfets, 5 closed tap rings and 4 matched rows.
+- ``signoff sim signoff/column.toml level --schematic --corner CORNER``: the level loop rings by 1.37 % at tt_m40, 1.31 % at ss_85 and 1.39 % at ff_m40, against 1.92 to 2.00 % at the last pass's sizes. M8 and Ms carry 0.16 uA against 0.52 uA before.
+- ``signoff extract signoff/column.toml readout_core``, then the deck of Targets after extraction on build/extracted/readout_core.spice, gave the figures below. The deck is ours and is not part of the project.
+
+.. list-table:: The extracted core
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Corner and figure
-   * - level_ringing
-     - at most 8 %
-     - 1.96 % (tt_m40), 1.92 % (ss_m40), 2.00 % (ff_85)
-   * - core_supply_rejection
-     - at least 40 dB
-     - 68.1 dB (ss_m40), 57.0 dB (ff_85)
-   * - balance_level
-     - 1.0 to 1.4 V
-     - 1.388 V (ss_m40), 1.124 V (ff_85)
-   * - column_current
-     - at most 5 uA
-     - 4.35 uA (ss_m40), 4.41 uA (ff_85)
+   * - Corner
+     - Gain
+     - col_n
+     - Column current
+     - Noise at col_out
+   * - tt_m40
+     - 41.64 dB
+     - 1.335 V
+     - 4.19 uA
+     - 133.3 uVrms
+   * - tt_85
+     - 41.27 dB
+     - 1.130 V
+     - 4.40 uA
+     - 158.8 uVrms
+   * - ss_m40
+     - 41.64 dB
+     - 1.370 V
+     - 4.23 uA
+     - 133.3 uVrms
+   * - ss_85
+     - 41.33 dB
+     - 1.166 V
+     - 4.44 uA
+     - 159.4 uVrms
+   * - ff_m40
+     - 41.61 dB
+     - 1.300 V
+     - 4.15 uA
+     - 133.0 uVrms
+   * - ff_85
+     - 41.22 dB
+     - 1.095 V
+     - 4.36 uA
+     - 158.2 uVrms
 
-col_n at ss_m40 is 12 mV under the balance row's 1.4 V. The study does not hold col_n, and Ms now carries 0.52 uA against 0.35 uA before, which lifts M8's Vgs. The primitives at the core's new sizes (pair_large, row_switch_cascode and mirror_small) were signed off by ``signoff run signoff/primitives.toml -j 3`` at commit 4fea853 (SIGNOFF PASS), as the primitives note records (Primitives, Cascoded mirror and Row switch).
+The gain is 41.22 dB or more and col_n 1.3697 V or less at every corner, and the noise at most 159.4 uVrms. Both targets after extraction hold by little, as the study sets them: the gain by 0.02 dB at ff_85 and col_n by 0.3 mV at ss_m40. At these sizes the extracted core lost 0.17 to 0.28 dB of the model's gain and lay 6.7 to 13.1 mV under the model's col_n, so the loss kept its margin but the drop at -40 C came 1 to 2 mV under the 14 mV that the study takes.
 
 Known limits
 ------------
 
 - M1 and M1r enter as 3 kOhm resistors. The pixel cell will set Rch.
 - abeta is a residual. The kit's mismatch is a threshold shift alone, so the load's offset is its threshold mismatch times gm/Id.
-- The load runs at IC 7.7 to 9.5, near the end of the model's tables. A narrower load finger, or a string longer than four fingers, would take it past them.
-- The mirror unit of 4/16 is scaled from the model's 50/16 geometry. The cross-check holds Mb's, Mq's and Ms's current and gm/Id within 1.5 % and their Vgs within 9 mV.
+- The load runs at IC 7.4 to 8.9, near the end of the model's tables. A narrower load finger, or a string longer than four fingers, would take it past them.
+- The mirror unit of 8/16 is scaled from the model's 50/16 geometry. The cross-check holds Mb's, Mq's and Ms's current and gm/Id within 1.5 % and their Vgs within 2 mV.
+- The targets after extraction rest on the loss and the drop measured at 039449a. They move with the sizes, and the drop at -40 C was 1 to 2 mV smaller at these sizes, so a pass that moves the core again should measure them again.
+- The load diode of 3.6 um is 0.05 um from its neighbours on the grid, which moves the gain by about 0.1 dB, so the least gain lies up to 0.1 dB over its target.
 - The study decks under study/ that include the live netlist and add their own 40 pF (study/row_change and study/level_loop) would now count Ccol twice. Their recorded results are of the earlier core and were not run again.

@@ -63,7 +63,7 @@ The other generators draw their rings through tairo.guard_ring.GuardRing. LVS ta
 
 ## Results
 
-The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's. The core's five rows are of the earlier sizes (pair 95/20, a load of single fingers, mirror unit 2/4, cascodes 10/1), as run by `.ci/run`. The core has not been signed off at the sizes now in design/sizes.toml, whose load strings the schematic and the layout do not draw yet (Sizing study, The core at these sizes). The primitives' rows are from `signoff run signoff/primitives.toml -j 3` at 4fea853, at the new sizes.
+The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's. The core's five rows are of the earlier sizes (pair 95/20, a load of single fingers, mirror unit 2/4, cascodes 10/1), as run by `.ci/run`. The core has not been signed off at the sizes now in design/sizes.toml (Sizing study, The core at these sizes). The primitives' rows are from `signoff run signoff/primitives.toml -j 3` at c7386c0 (SIGNOFF PASS), at the sizes now in design/sizes.toml, with the pair of 120/16 and the mirror unit of 8/16.
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
@@ -72,10 +72,10 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 | core_supply_rejection (own) | at least 40 dB at 1 kHz | 47.1 dB | 49.3 dB |
 | level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.70 % | 1.84 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
-| pair_large_offset_sigma (own) | at most 0.15 mV | 0.037 mV | 0.037 mV |
-| pair_large_gm_id (own) | at least 20 /V | 21.8 /V | 31.7 /V |
-| mirror_small_ratio_error (own) | -1 to 1 % | -0.035 % | -0.022 % |
-| mirror_small_rout (own) | at least 100 MOhm | 180 MOhm | 556 MOhm |
+| pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
+| pair_large_gm_id (own) | at least 20 /V | 21.7 /V | 31.6 /V |
+| mirror_small_ratio_error (own) | -1 to 1 % | -0.022 % | -0.0065 % |
+| mirror_small_rout (own) | at least 100 MOhm | 413 MOhm | 747 MOhm |
 | mirror_large_rout (own) | at least 20 MOhm | 263 MOhm | 412 MOhm |
 | mim_cint_capacitance (own) | 6.8 to 9.2 pF | 7.11 pF | 8.97 pF |
 | row_switch_cascode_on_resistance (own) | at most 60 kOhm | 9.71 kOhm | 20.8 kOhm |
