@@ -761,10 +761,10 @@ The core at these sizes
 
 We checked the core at these sizes at commit b9468a4, whose design files are those of c7386c0, as follows. ``signoff run signoff/column.toml`` was not run, so the core is not signed off at these sizes.
 
-- ``make core`` then ``signoff run signoff/column.toml --only lvs,drc -j 3``: LVS and DRC pass, and the core is 149,610 um2.
-- ``make rules``: the layout rule check passes on the core, with 95 nfets, 26 pfets, 5 closed tap rings and 4 matched rows.
-- ``signoff sim signoff/column.toml level --schematic --corner CORNER``: the level loop rings by 1.37 % at tt_m40, 1.31 % at ss_85 and 1.39 % at ff_m40, against 1.92 to 2.00 % at the last pass's sizes. M8 and Ms carry 0.16 uA against 0.52 uA before.
-- ``signoff sim signoff/column.toml BENCH --schematic --corner CORNER`` at ss_m40 and ff_85: readout_gain 41.72 and 41.27 dB, column_current 4.22 and 4.35 uA, balance_level 1.368 and 1.093 V, and core_supply_rejection 51.6 and 56.9 dB, against 68.1 and 57.0 dB at the last pass's sizes.
+- After ``make core``, ``signoff run signoff/column.toml --only lvs,drc -j 3`` passes LVS and DRC. The core is 149,610 um2.
+- ``make rules`` passes on the core, with 95 nfets, 26 pfets, 5 closed tap rings and 4 matched rows.
+- With ``signoff sim signoff/column.toml level --schematic --corner CORNER`` the level loop rings by 1.37 % at tt_m40, 1.31 % at ss_85 and 1.39 % at ff_m40, against 1.92 to 2.00 % at the last pass's sizes. M8 and Ms carry 0.16 uA against 0.52 uA before.
+- ``signoff sim signoff/column.toml BENCH --schematic --corner CORNER`` at ss_m40 and ff_85 gives readout_gain 41.72 and 41.27 dB, column_current 4.22 and 4.35 uA, balance_level 1.368 and 1.093 V, and core_supply_rejection 51.6 and 56.9 dB. The rejection was 68.1 and 57.0 dB at the last pass's sizes.
 - ``signoff extract signoff/column.toml readout_core``, then the deck of Targets after extraction on build/extracted/readout_core.spice, gave the figures below. The deck is ours and is not part of the project.
 
 .. list-table:: The extracted core
