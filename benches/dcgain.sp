@@ -1,4 +1,10 @@
 readout gain at the design's operating point
+* The gain is the small-signal slope of col_out against v(pix) at v(pix) =
+* v(ref), which .tf takes at the op. The 41-point sweep of 2 mV that it
+* replaces read 0.007 to 0.016 dB more, because the slope bends over the
+* sweep, and took a hundred times as long. A sweep of 0.4 mV in 10 uV steps
+* read within 0.001 dB of .tf at tt_m40.
+.options klu
 .include $ROOT/build/netlist/bias.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -11,11 +17,8 @@ Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
 Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
 .control
-* Slope of col_out at v(pix) = v(ref), from a sweep of 2 mV around it
-dc Vdelta -1m 1m 50u
-let slope = deriv(v(col_out))
-meas dc slope_at find slope at=0
-let gain_db = 20 * log10(abs(slope_at))
+tf v(col_out) Vdelta
+let gain_db = 20 * log10(abs(transfer_function))
 print gain_db
 .endc
 .end

@@ -169,7 +169,7 @@ def bench_deck(name, setting, netlist):
 
 
 def op_deck(setting, netlist, ports, devices):
-    """benches/dcgain.sp with the devices' op read before its gain sweep."""
+    """benches/dcgain.sp with the devices' op read before its gain."""
     control = ["op", "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
     names = ["supply_current", "col_n"]
     for device in devices.values():

@@ -30,7 +30,12 @@ def run_bench(name, stand_in, tmp_path):
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^Error|error:", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed on {name}:\n{log[-2000:]}")
-    return {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    figures = {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    # signoff takes no figure that is not a finite number
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RuntimeError(f"{name} = {value} is not a finite number")
+    return figures
 
 
 def test_dcgain_reads_a_gain_of_100_as_40_db(tmp_path):
@@ -56,8 +61,10 @@ def test_op_counts_vdd_and_not_the_bias_input(tmp_path):
 
 
 def test_supply_reads_one_percent_as_40_db(tmp_path):
+    # The bias input is loaded as the core's mirror loads it. Left open, it makes
+    # the matrix singular, and KLU then returns a zero AC solution.
     figures = run_bench("supply", "Ecol col_out 0 value={1.2 + 0.01*(v(vdd)-1.8)}\n"
-                        "Rn col_n 0 1meg", tmp_path)
+                        "Rn col_n 0 1meg\nRbias ibias_col vss 100k", tmp_path)
     assert figures["rejection_1k_db"] == pytest.approx(40.0, abs=0.01)
 
 

@@ -285,8 +285,8 @@ def test_decks_are_the_benches_at_the_corner(tmp_path):
     assert op.startswith("readout gain at the design's operating point\n.lib ")
     assert f".include {tmp_path / 'readout_core.spice'}\n" in op
     assert f".include {tmp_path / 'bias.spice'}\n" in op and "$ROOT" not in op
-    # The op is read before the bench's own gain sweep
-    assert op.index("print id_xm3") < op.index("dc Vdelta -1m 1m 50u") < op.index("print gain_db")
+    # The op is read before the bench's own gain
+    assert op.index("print id_xm3") < op.index("tf v(col_out) Vdelta") < op.index("print gain_db")
     noise = crosscheck.noise_deck(setting, tmp_path)
     assert "Rpix vant pix 3000\n" in noise and "Vpix pix 0" not in noise
     assert noise.count(".control") == 1 and "noise v(col_out) Vant" in noise
