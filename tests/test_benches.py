@@ -101,12 +101,66 @@ def test_level_reads_no_ringing_when_overdamped(tmp_path):
     assert figures["ring_pct"] == 0
 
 
+# OFFSET
+# col_n held at 1.2 V, and col_out falling as pix rises above ref, as in the core
+HELD_COL_N = "Vn col_n 0 1.2\n"
+
+
+@pytest.mark.parametrize("offset", [2e-3, -1.5e-3])
+def test_offset_reads_a_known_offset(tmp_path, offset):
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 100*(v(pix)-v(ref)-({offset}))}}\n"
+                        + HELD_COL_N, tmp_path)
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+
+
+def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
+    # At zero input col_out sits on its rail 0.5 V above col_n, which over the
+    # gain of 200 at the crossing reads 2.5 mV. The crossing is at 20 mV.
+    figures = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
+                        + HELD_COL_N, tmp_path)
+    assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
+def test_offset_reaches_0_2_v_either_side(tmp_path, crossing, found):
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 10*(v(pix)-v(ref)-{crossing})}}\n"
+                        + HELD_COL_N, tmp_path)
+    if found:
+        assert figures["vos_mv"] == pytest.approx(crossing * 1e3, abs=1e-2)
+    else:
+        assert "vos_mv" not in figures
+
+
+def test_offset_without_a_crossing_prints_nothing(tmp_path):
+    figures = run_bench("offset", "Ecol col_out 0 value={1.5 + 0.1*tanh(400*(v(pix)-v(ref)))}\n"
+                        + HELD_COL_N, tmp_path)
+    assert "vos_mv" not in figures
+
+
+@pytest.mark.parametrize("closest, found", [(90e-6, True), (110e-6, False)])
+def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found):
+    # col_out comes down towards col_n as pix rises and stays `closest` above it
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.5*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
+                        + HELD_COL_N, tmp_path)
+    assert ("vos_mv" in figures) == found
+
+
+# FAULTS OF THE BENCHES
 def test_bench_without_the_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("dcgain", "", tmp_path)
 
 
-@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain"])
+@pytest.mark.parametrize("name, figure", [("offset", "vos_mv")])
+def test_bench_on_a_cell_that_leaves_col_out_undriven_gives_no_figure(tmp_path, name, figure):
+    try:
+        figures = run_bench(name, "", tmp_path)
+    except RuntimeError:
+        return
+    assert figure not in figures
+
+
+@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset"])
 def test_no_core_bench_adds_a_column_capacitor(name):
     # Ccol is drawn in the core, so a second one on col_out would count twice
     for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
