@@ -145,13 +145,29 @@ def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found
     assert ("vos_mv" in figures) == found
 
 
+# NOISE
+def test_noise_of_the_dump_state_stand_ins(tmp_path):
+    # A gain of 100 on pix - ref, so col_out carries 100 times the noise of the
+    # two 3 kOhm resistors, each band-limited by its 8 pF
+    figures = run_bench("noise", "Ecol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
+                        "Rn col_n 0 1meg", tmp_path)
+    kelvin = 300.15
+    resistance, capacitance = 3e3, 8e-12
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    side = 4 * 1.380649e-23 * kelvin * resistance * corner * (math.atan(1e5 / corner) - math.atan(1 / corner))
+    expected = 100 * math.sqrt(2 * side) * 1e6
+    assert figures["col_out_uvrms"] == pytest.approx(expected, rel=0.01)
+    # The specification's figure is at the buffer's output, which the core lacks
+    assert "vout_uvrms" not in figures
+
+
 # FAULTS OF THE BENCHES
 def test_bench_without_the_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("dcgain", "", tmp_path)
 
 
-@pytest.mark.parametrize("name, figure", [("offset", "vos_mv")])
+@pytest.mark.parametrize("name, figure", [("offset", "vos_mv"), ("noise", "col_out_uvrms")])
 def test_bench_on_a_cell_that_leaves_col_out_undriven_gives_no_figure(tmp_path, name, figure):
     try:
         figures = run_bench(name, "", tmp_path)
@@ -160,7 +176,7 @@ def test_bench_on_a_cell_that_leaves_col_out_undriven_gives_no_figure(tmp_path, 
     assert figure not in figures
 
 
-@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset"])
+@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset", "noise"])
 def test_no_core_bench_adds_a_column_capacitor(name):
     # Ccol is drawn in the core, so a second one on col_out would count twice
     for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
