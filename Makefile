@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all study sizing crosscheck netlist layout rules signoff test clean
+.PHONY: all study sizing crosscheck netlist layout rules signoff mc test clean
 
 all: netlist layout
 
@@ -38,6 +38,14 @@ signoff: crosscheck layout
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \
 	exit $$status
+
+# Mismatch samples of the offset bench on the extracted core, at the typical
+# corner that signoff takes for the offset_sigma row. Not part of CI.
+MC_SAMPLES ?= 300
+MC_COMMAND = signoff sim signoff/column.toml offset --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
+mc: netlist layout
+	$(MC_COMMAND)
+	$(PYTHON) -m tairo.offset build/mc/spec/offset --samples $(MC_SAMPLES) --command "$(MC_COMMAND)" --report doc/offset_mc.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
