@@ -1,10 +1,14 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
 from tairo import offset
 from tairo.offset import OffsetError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "readout_core" / "offset.toml"
 
 # 1 mV from the pair and 1 mV from the load
 POINT = {"avt_nfet_mv_um": 4.0, "pair_area_um2": 16.0, "avt_pfet_mv_um": 6.0,
@@ -56,6 +60,45 @@ def test_figure_just_past_zero_fails(key):
 def test_negative_beta_mismatch_fails():
     with pytest.raises(OffsetError, match="negative"):
         offset.sigma_by_hand(dict(POINT, abeta_pfet_pct_um=-1e-9))
+
+
+# AGAINST THE SIGNED-OFF RUN
+# The 40-sample sigma carries a standard error of about 11 %, so three of those
+SIGMA_TOLERANCE = 0.35
+
+
+def test_hand_figure_meets_the_signed_off_run():
+    found = offset.compare(CASE)
+    assert set(found) == {"tt_m40"}
+    for corner, (measured, hand) in found.items():
+        assert hand == pytest.approx(measured, rel=SIGMA_TOLERANCE), corner
+        # A factor of 2 either way would fail
+        assert 2 * hand != pytest.approx(measured, rel=SIGMA_TOLERANCE)
+        assert hand / 2 != pytest.approx(measured, rel=SIGMA_TOLERANCE)
+
+
+def test_missing_or_garbled_case_fails(tmp_path):
+    with pytest.raises(OffsetError, match="cannot read"):
+        offset.compare(tmp_path / "absent.toml")
+    path = tmp_path / "case.toml"
+    path.write_text("command = 'x'\ncommit = \n")
+    with pytest.raises(OffsetError, match="not valid TOML"):
+        offset.compare(path)
+    text = CASE.read_text()
+    for key in ("command", "commit"):
+        path.write_text(re.sub(rf"^{key} = .*$", "", text, flags=re.M))
+        with pytest.raises(OffsetError, match=f"no {key}"):
+            offset.compare(path)
+    path.write_text(text.replace("gm_id_m7", "gm_id_m6", 1))
+    with pytest.raises(OffsetError, match="gm_id_m7 = None"):
+        offset.compare(path)
+    path.write_text(text.replace("offset_sigma_mv", "sigma_mv", 1))
+    with pytest.raises(OffsetError, match="offset_sigma_mv = None"):
+        offset.compare(path)
+    path.write_text("\n".join(line for line in text.splitlines()
+                              if line.startswith(("command", "commit"))) + "\n")
+    with pytest.raises(OffsetError, match="no corner"):
+        offset.compare(path)
 
 
 # MISMATCH SAMPLES
