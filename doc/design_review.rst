@@ -21,7 +21,7 @@ First review of the plan
      - Halving M6's W leaves the gain slope unchanged in weak inversion, because a least-slope bench follows the shifted curve. The fault only moves the balance point by n UT ln 2.
      - high
      - The gain bench measures the slope at the design's own operating point, v(pix) = v(ref) with every bias from design/sizes.toml, never searched. There the imbalance drives col_out to a rail.
-     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.0 to 4.6 dB under the fault against 41.8 to 42.8 dB without it). The second entry, on offset_systematic, is not yet covered and comes with the offset bench (pending row plan:fault:m6_half_width_offset).
+     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.0 to 4.6 dB under the fault against 41.8 to 42.8 dB without it). The second entry, ``m6_half_width_offset``, is caught by offset_systematic (22.6 to 32.8 mV under the fault).
    * - 2
      - The step bench switched tin 0.5 V either side of col_out, so both targets fell outside the buffer's range.
      - high
@@ -46,12 +46,12 @@ First review of the plan
      - The noise row fails at the planned design point, because flicker dominates and scales with the gain. The dump-state channel noise of M1 and M1r was left out.
      - high
      - The sizing study prints the white, flicker and M1 parts per corner. M1 and M1r get Rch of 3 kOhm or less at ss -40 C. The row may stay unmet after analysis and three recorded attempts.
-     - Not yet covered. The noise bench and the sizing study are not written (pending rows column:spec:noise and plan:study:sizing).
+     - Not yet covered. The noise bench reads 171.8 to 200.8 uVrms at col_out of the extracted core at the sizing study's first sizes, against the own row column_noise of 170 uVrms (pending rows column:spec:column_noise and column:spec:noise).
    * - 7
      - The one-finger fault would void the offset bench, because under a layout fault only nets labelled in the top cell can be probed.
      - high
      - col_n is a port.
-     - col_n is a port of the readout core, labelled on metal3 in the top cell, and LVS matches it in the column run. The one-finger fault entry is not yet covered and comes with the offset bench (pending row plan:fault:pair_finger_mismatch).
+     - col_n is a port of the readout core, labelled on metal3 in the top cell, and LVS matches it in the column run. The offset bench reads only col_out and col_n, and the fault ``pair_finger_mismatch`` in the column run is caught by offset_systematic (4.5 to 6.4 mV under the fault).
    * - 8
      - The loop bench could not insert its probe, because the buffer's feedback was an internal net.
      - high
@@ -206,7 +206,7 @@ The plan's design review holds a second section on the change that answered case
      - The white noise has a floor of sqrt(2 n A kT / Ccol) whatever the area, 185 uVrms at 27 C and 41.8 dB with 40 pF, which alone fills the noise row.
      - high
      - The gain is now set by a differential conductance at 41.8 to 42.8 dB (schematic, study/gain_setting). Ccol near 130 pF and the pair and load areas are left to the sizing study.
-     - Not yet covered. The sizing study's noise table and the noise bench (pending rows plan:study:sizing and column:spec:noise).
+     - Not yet covered. The sizing study sizes for it, and the noise bench reads 171.8 to 200.8 uVrms at col_out of the extracted core at its first sizes, against the own row column_noise of 170 uVrms (pending rows column:spec:column_noise and column:spec:noise).
    * - 12
      - The pair's gate is most of the integration capacitance, 19 pF selected and 24 pF unselected for a 10,000 um2 M3 against 8 pF of Cint, and it moves with the signal.
      - medium

@@ -113,7 +113,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml`` on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
+The figures are from ``signoff run signoff/column.toml -j 3`` at commit 4346aaf, on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +125,19 @@ The figures are from ``signoff run signoff/column.toml`` on the RC-extracted lay
    * - readout_gain
      - at least 40 dB
      - 41.66 dB (ss_85)
-     - 42.36 dB (ff_m40)
+     - 42.35 dB (ff_m40)
    * - column_current
      - at most 5 uA
      - 4.17 uA (ss_m40)
      - 4.39 uA (ff_85)
+   * - offset_sigma
+     - at most 3 mV, sigma of 40 samples
+     - 0.089 mV (tt_m40)
+     -
+   * - offset_systematic
+     - -3 to 3 mV
+     - 0.0059 mV (ss_m40)
+     - 0.0063 mV (ff_85)
    * - core_supply_rejection (own)
      - at least 40 dB at 1 kHz
      - 47.1 dB (ss_m40)
@@ -142,14 +150,99 @@ The figures are from ``signoff run signoff/column.toml`` on the RC-extracted lay
      - 1.0 to 1.4 V
      - 1.12 V (ff_85)
      - 1.38 V (ss_m40)
+   * - column_noise (own)
+     - at most 170 uVrms
+     - 171.8 uVrms (ss_m40)
+     - 200.8 uVrms (ff_85), not met
 
-The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C. The column current keeps the sizing study's 10 % margin. Two faults are planted in copies of the project by the same run. Halving M6 drops the gain to -0.5 to 1.0 dB, and leaving six of the 24 fingers of the MOS capacitor makes the loop ring by 60 to 61 %.
+The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C. The column current keeps the sizing study's 10 % margin. The offset is far inside its rows, and the column noise is not met at the study's first sizes (Column noise below). Four faults are planted in copies of the project by the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Figure over the six corners
+   * - M6 at half its width
+     - readout_gain
+     - -0.5 to 0.8 dB
+   * - M6 at half its width
+     - offset_systematic
+     - 22.6 to 32.8 mV
+   * - One finger of M3 drawn with its gate on the pair's common source, in the layout only
+     - offset_systematic
+     - 4.5 to 6.4 mV
+   * - Six of the 24 fingers of the MOS capacitor on col_n
+     - level_ringing
+     - 60.5 to 61.4 %
+
+A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.5 to 6.4 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.6 to 32.8 mV measured.
 
 Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
 
 The level loop's phase margin of 72 degrees (``python3 study/level_loop/run.py``, study/level_loop) was measured with the first-cut pair of 3,200 um2 a device and 8 compensation fingers. With the sized pair the tail's pole is lower, and the compensation capacitor has 24 fingers so that the loop rings by under 2 %. The loop gain was not probed again at these sizes.
 
-The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/row.py, segments()), which leaves about 11,600 resistors. The whole spec check of the six corners then took 7 minutes on eight cores.
+The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/row.py, segments()), which leaves about 14,500 resistors at the study's sizes. The benches' solver and run times are in Solver and run times below.
+
+Offset
+------
+
+The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix. A servo in the bench drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands on the crossing. The loop is negative because a higher pix pulls col_out down. A second op with the servo off and pix held at the level found confirms the crossing. col_out must sit within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain, or the bench prints no vos_mv and the row fails. The servo finds the crossing when an offset drives col_out to a rail at zero input, where the output's distance from col_n over the gain would read low.
+
+- The servo drives a node near ground, which pix follows through a unity source. ngspice's tolerance on a node is relative to its level, and with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. The confirming op found col_out 7.5 mV from col_n there.
+- The bench's tests run it on stand-ins with a known offset, with col_out on a rail at zero input, with crossings just inside and just past the servo's reach, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
+- Each run is two ops of the extracted core with the KLU solver. A mismatch sample took 16 to 34 s on this machine (Solver and run times).
+
+The systematic offset is 5.9 to 6.3 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.089 mV, about a thirtieth of the limit and a fifth of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 (``signoff sim signoff/column.toml offset --samples 300 -j 3 --out build/mc`` at commit f354e10, summarised in doc/offset_mc.txt). Their sigma is 0.110 mV, their mean 0.002 mV and the largest offset -0.281 mV. The first 40 are the sign-off's samples, with the same sigma.
+
+The hand figure is Pelgrom's, with the pair's threshold mismatch and the load's current mismatch referred to the input through gm/Id of M3.
+
+sigma(Vos)^2 = Avt,n^2 / (W L of M3) + ((gm/Id of M7)^2 Avt,p^2 + Abeta,p^2) / ((W L of M7) (gm/Id of M3)^2)
+
+The constants are those of the sizing study's kit model at tt_m40 for a pair of devices (Avt of 4.38 mV um for the nfet and 8.47 mV um for the pfet, Abeta of 0.149 % um for the pfet), and gm/Id of M3 (29.85 /V) and M7 (19.26 /V) are from the cross-check's op of the schematic core. The diodes Ma and Mn are left out. The sizing study puts them at 13 uV of 104 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Load
+     - Hand figure
+     - 40 samples
+     - 300 samples
+   * - tt_m40
+     - 0.036 mV
+     - 0.097 mV
+     - 0.103 mV
+     - 0.089 mV
+     - 0.110 mV
+
+The load sets the offset, as the sizing study found. The hand figure is 15 % above the 40-sample sigma, whose standard error is about 11 %, and 6 % below the sigma of 300 samples. tests/cases/readout_core/offset.toml records the run's figures, and a test holds the hand figure within 35 % of the measured sigma, which a factor of 2 either way would leave.
+
+Column noise
+------------
+
+The noise bench integrates the noise at col_out from 1 Hz to 100 kHz, 20 points a decade, with pix and ref each fed from vant through 3 kOhm with 8 pF to vss. These stand in for the detector's channel in the dump state and for Cint until the pixel cell exists, as in the sizing study's cross-check. The own row column_noise holds col_out to 170 uVrms, which leaves 105 uVrms of the specification's 200 uVrms for the buffer and the mux. The specification's noise row is taken at the buffer's output, so it stays open until the buffer is built, and the bench does not print its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt_m40
+     - tt_85
+     - ss_m40
+     - ss_85
+     - ff_m40
+     - ff_85
+   * - col_out noise, uVrms
+     - 172.5
+     - 200.5
+     - 171.8
+     - 200.3
+     - 173.0
+     - 200.8
+
+The extracted core gives what the schematic gave at these sizes, 200.8 uVrms at ff_85 in the sizing study's cross-check. The row fails at every corner and stands in the pending list as the noise row's second attempt, until the sizing study's new sizes land. ngspice 45 refuses .noise with the KLU solver, so the noise deck keeps the default one.
 
 Gain setting
 ------------
@@ -247,6 +340,127 @@ Selection step
 ~~~~~~~~~~~~~~
 
 With matched pixels a selection leaves at most 4.4 uV on col_out, at 1 ms and at 1.2 ms. On the old core with a shared ref line it drove col_out to the rail (second review, case 2). The step follows any mismatch between the two sides of a pixel, select_mv = -A Jpix (Cref - Cpix) / Cref, with Cpix = Cint + Cgg(M3) and Cref = Cint_r + Cgg(M4). With 80 fF added to every ref (1 % of Cint, 0.37 % of Cref) it reads -24.4 to -25.2 mV against -24.7 to -31.0 mV by hand, and a test holds the tt -40 C changes within 15 %. The matching of Cint_r to Cint and of M4's gate to M3's in the pixel cell therefore sets a fixed pattern of about 2.5 mV on col_out per 0.1 % of mismatch in Cref.
+
+Solver and run times
+--------------------
+
+The column sign-off took 44 of CI's 54 minutes on two cores, most of it in the dcgain bench's 41-point DC sweep and the level bench's transients. ngspice's default solver ran every point of the sweep through gmin stepping. The gain is now the slope that .tf takes at the op, and the dcgain, supply, level and offset decks set the KLU solver in the deck (``.options klu``). The configuration sets no solver, because [spice] options would reach the noise deck, which ngspice runs only with the default solver. The op deck keeps the default solver too, because the sizing study's cross-check builds its noise deck from it.
+
+We compared every figure of one whole ``signoff run signoff/column.toml -j 3`` before the change (commit 55c5ba0) with one after it (commit 4346aaf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Digits the row needs
+     - Largest change over the six corners
+   * - readout_gain
+     - 0.1 dB
+     - -0.016 dB
+   * - column_current
+     - 0.01 uA
+     - 2e-9 uA
+   * - core_supply_rejection (own)
+     - 0.1 dB
+     - 1e-5 dB
+   * - level_ringing (own)
+     - 0.01 %
+     - 8e-5 points
+   * - balance_level (own)
+     - 0.01 V
+     - 1e-10 V
+
+Every change is well inside its digits. The gain row's limit and the design target of 41 to 43 dB are in whole decibels and the sizing model is held to the gain within 0.5 dB, so it needs 0.1 dB. The sweep read 0.007 to 0.016 dB more than .tf, most at -40 C, because the conductance's slope bends within the 2 mV sweep and the sweep's derivative does not follow it. At tt_m40 a sweep of 0.4 mV in 10 uV steps read 42.3049 dB against 42.3043 dB from .tf, and the 2 mV sweep read 42.3199 dB with either solver, so the change is the sweep's and not the solver's. The planted faults were caught the same way. Under the halved M6 the greatest gain fell from 0.99 to 0.82 dB, because col_out sits on a rail there and its slope bends most.
+
+Each bench's run time per corner in seconds, from its run folder in build/signoff/column/spec/ (from the deck's writing to the log's last line), with three runs at a time on a machine that other work shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Solver
+     - tt_m40
+     - tt_85
+     - ss_m40
+     - ss_85
+     - ff_m40
+     - ff_85
+   * - dcgain, 41-point sweep, before
+     - default
+     - 486
+     - 441
+     - 452
+     - 325
+     - 638
+     - 487
+   * - dcgain, .tf
+     - KLU
+     - 5
+     - 8
+     - 7
+     - 3
+     - 4
+     - 4
+   * - op
+     - default
+     - 22
+     - 9
+     - 17
+     - 13
+     - 13
+     - 9
+   * - supply, before
+     - default
+     - 33
+     - 22
+     - 18
+     - 28
+     - 25
+     - 34
+   * - supply
+     - KLU
+     - 9
+     - 7
+     - 9
+     - 6
+     - 7
+     - 9
+   * - level, before
+     - default
+     - 275
+     - 254
+     - 280
+     - 242
+     - 262
+     - 208
+   * - level
+     - KLU
+     - 36
+     - 31
+     - 32
+     - 34
+     - 34
+     - 35
+   * - offset
+     - KLU
+     - 32
+     - 17
+     - 24
+     - 14
+     - 28
+     - 6
+   * - noise
+     - default
+     - 27
+     - 18
+     - 15
+     - 23
+     - 39
+     - 26
+
+The 40 mismatch samples of the offset bench at tt_m40 took 16 to 34 s each, 26 s on average. With -j 3 the whole run before the change took 57 minutes, 30 of them in the two faults, and 116 minutes of processor time. After it, with the offset and noise benches and two more faults, it took 14 minutes, 4 of them in the four faults, and 39 minutes of processor time.
+
+We ran the steps of .ci/run on two cores in a fresh clone of commit d4e2229. These were make test, make crosscheck and make layout with JOBS=2, make rules, and both sign-offs with -j 2, without the package install. They took 36 minutes, 21 of them in the column sign-off and 7 of those in its four faults, within the 45 minutes that CI must keep to. ``make mc`` is not part of CI, and its 300 samples took 46 minutes with -j 3.
 
 Special cases
 -------------

@@ -44,6 +44,7 @@ The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from
 | `make study` | The study into build/sizing (sizes, report, predictions) |
 | `make sizing` | The same, and installs the sizes as design/sizes.toml |
 | `make crosscheck` | The study, then the cross-check, which fails on any value out of tolerance |
+| `make mc` | 300 mismatch samples of the offset bench on the extracted core, and their sigma, mean and worst in doc/offset_mc.txt. It is not part of CI |
 
 ## Primitives
 
@@ -67,11 +68,14 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| readout_gain | at least 40 dB | 41.66 dB | 42.36 dB |
+| readout_gain | at least 40 dB | 41.66 dB | 42.35 dB |
 | column_current | at most 5 uA | 4.17 uA | 4.39 uA |
+| offset_sigma | at most 3 mV, sigma of 40 samples | 0.089 mV | 0.089 mV |
+| offset_systematic | -3 to 3 mV | 0.0059 mV | 0.0063 mV |
 | core_supply_rejection (own) | at least 40 dB at 1 kHz | 47.1 dB | 49.3 dB |
 | level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.70 % | 1.84 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
+| column_noise (own), not met | at most 170 uVrms | 171.8 uVrms | 200.8 uVrms |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.4 /V | 30.8 /V |
 | mirror_small_ratio_error (own) | -1 to 1 % | -0.013 % | 0.004 % |
