@@ -176,7 +176,7 @@ The gain lies inside the design target of 41 to 43 dB at every corner, lowest at
      - level_ringing
      - 60.5 to 61.4 %
 
-A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.5 to 6.4 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.6 to 32.8 mV measured.
+A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.5 to 6.4 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.6 to 32.8 mV measured.
 
 Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
 
