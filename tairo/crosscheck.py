@@ -209,7 +209,7 @@ FINGER_VALUES = ("id", "gm", "gds", "gmbs")
 
 
 def op_deck(setting, netlist, ports, devices):
-    """benches/dcgain.sp with the devices' op read before its gain sweep. ngspice takes
+    """benches/dcgain.sp with the devices' op read before its gain. ngspice takes
     no vector index in an @ name, so each finger of a string is shown instead."""
     control = ["op", "let supply_current = -i(Vdd)", "let col_n = v(col_n)"]
     names = ["supply_current", "col_n"]

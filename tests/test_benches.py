@@ -30,7 +30,12 @@ def run_bench(name, stand_in, tmp_path):
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^Error|error:", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed on {name}:\n{log[-2000:]}")
-    return {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    figures = {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    # signoff takes no figure that is not a finite number
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RuntimeError(f"{name} = {value} is not a finite number")
+    return figures
 
 
 def test_dcgain_reads_a_gain_of_100_as_40_db(tmp_path):
@@ -56,8 +61,10 @@ def test_op_counts_vdd_and_not_the_bias_input(tmp_path):
 
 
 def test_supply_reads_one_percent_as_40_db(tmp_path):
+    # The bias input is loaded as the core's mirror loads it. Left open, it makes
+    # the matrix singular, and KLU then returns a zero AC solution.
     figures = run_bench("supply", "Ecol col_out 0 value={1.2 + 0.01*(v(vdd)-1.8)}\n"
-                        "Rn col_n 0 1meg", tmp_path)
+                        "Rn col_n 0 1meg\nRbias ibias_col vss 100k", tmp_path)
     assert figures["rejection_1k_db"] == pytest.approx(40.0, abs=0.01)
 
 
@@ -94,12 +101,82 @@ def test_level_reads_no_ringing_when_overdamped(tmp_path):
     assert figures["ring_pct"] == 0
 
 
+# OFFSET
+# col_n held at 1.2 V, and col_out falling as pix rises above ref, as in the core
+HELD_COL_N = "Vn col_n 0 1.2\n"
+
+
+@pytest.mark.parametrize("offset", [2e-3, -1.5e-3])
+def test_offset_reads_a_known_offset(tmp_path, offset):
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 100*(v(pix)-v(ref)-({offset}))}}\n"
+                        + HELD_COL_N, tmp_path)
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+
+
+def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
+    # At zero input col_out sits on its rail 0.5 V above col_n, which over the
+    # gain of 200 at the crossing reads 2.5 mV. The crossing is at 20 mV.
+    figures = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
+                        + HELD_COL_N, tmp_path)
+    assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
+def test_offset_reaches_0_2_v_either_side(tmp_path, crossing, found):
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 10*(v(pix)-v(ref)-{crossing})}}\n"
+                        + HELD_COL_N, tmp_path)
+    if found:
+        assert figures["vos_mv"] == pytest.approx(crossing * 1e3, abs=1e-2)
+    else:
+        assert "vos_mv" not in figures
+
+
+def test_offset_without_a_crossing_prints_nothing(tmp_path):
+    figures = run_bench("offset", "Ecol col_out 0 value={1.5 + 0.1*tanh(400*(v(pix)-v(ref)))}\n"
+                        + HELD_COL_N, tmp_path)
+    assert "vos_mv" not in figures
+
+
+@pytest.mark.parametrize("closest, found", [(90e-6, True), (110e-6, False)])
+def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found):
+    # col_out comes down towards col_n as pix rises and stays `closest` above it
+    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.5*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
+                        + HELD_COL_N, tmp_path)
+    assert ("vos_mv" in figures) == found
+
+
+# NOISE
+def test_noise_of_the_dump_state_stand_ins(tmp_path):
+    # A gain of 100 on pix - ref, so col_out carries 100 times the noise of the
+    # two 3 kOhm resistors, each band-limited by its 8 pF
+    figures = run_bench("noise", "Ecol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
+                        "Rn col_n 0 1meg", tmp_path)
+    kelvin = 300.15
+    resistance, capacitance = 3e3, 8e-12
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    side = 4 * 1.380649e-23 * kelvin * resistance * corner * (math.atan(1e5 / corner) - math.atan(1 / corner))
+    expected = 100 * math.sqrt(2 * side) * 1e6
+    assert figures["col_out_uvrms"] == pytest.approx(expected, rel=0.01)
+    # The specification's figure is at the buffer's output, which the core lacks
+    assert "vout_uvrms" not in figures
+
+
+# FAULTS OF THE BENCHES
 def test_bench_without_the_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("dcgain", "", tmp_path)
 
 
-@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain"])
+@pytest.mark.parametrize("name, figure", [("offset", "vos_mv"), ("noise", "col_out_uvrms")])
+def test_bench_on_a_cell_that_leaves_col_out_undriven_gives_no_figure(tmp_path, name, figure):
+    try:
+        figures = run_bench(name, "", tmp_path)
+    except RuntimeError:
+        return
+    assert figure not in figures
+
+
+@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset", "noise"])
 def test_no_core_bench_adds_a_column_capacitor(name):
     # Ccol is drawn in the core, so a second one on col_out would count twice
     for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
