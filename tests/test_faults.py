@@ -7,8 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
-# Faults whose patch no longer meets the project, with the reason
-STALE = {"m6_half_width": "the patch halves m6_finger_w = 20.0, and the sizing study now gives 25.0"}
 
 
 def apply(patch, folder):
@@ -16,9 +14,7 @@ def apply(patch, folder):
                           capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("patch", [pytest.param(p, marks=pytest.mark.xfail(reason=STALE[p.stem]))
-                                   if p.stem in STALE else p for p in PATCHES],
-                         ids=[p.stem for p in PATCHES])
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
 def test_fault_applies_to_the_project(patch, tmp_path):
     text = patch.read_text()
     assert text.lower().startswith("deliberate test bug")
