@@ -64,12 +64,14 @@ The biases are in the same file. The row line sits at vcas (1.1 V) when selected
 
 The sizes live in design/sizes.toml, which the sizing study writes (doc/sizing.rst) and which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
-The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so fingers of L = 20 um (Ccol, the pair and the load) get a stripe on both sides. Rings and stripes are contacted in pieces of 1 um every 10 um, which keeps the extracted netlist small. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so fingers of L = 20 um (Ccol, the pair and the load) get a stripe on both sides. A row whose buses push its ring out of the fingers' reach gets stripes too, as the pfet row does under the load strings' inner buses, although its fingers are only 25 um wide. Rings and stripes are contacted in pieces of 1 um every 10 um, which keeps the extracted netlist small. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
 
-- The cell was 402 by 325 um at the earlier sizes (pair 95/20, load of single fingers, mirror unit 2/4). Ccol has a row of its own, because a row shared with Mc would be wider than the cell and cost more area than a ring and a gap.
+- The cell is 499 by 300 um. Ccol has a row of its own, because a row shared with Mc would be wider than the cell and cost more area than a ring and a gap.
 - The bias row holds Mg and the column mirror in one array of the mirror unit's fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
 - Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
 - The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
+- The pfet row draws each string of M6 and M7 as neighbouring fingers, ABBA by strings with a dummy finger at each end, and every other string turned round. The strings of one side join at their inner nodes on metal2 buses, as the schematic's fingers with mult do. Mp's string follows, its inner nodes joined across the gaps like Mg's.
+- The schematic draws each string as a vector of fingers (M6[3:0], M7[3:0], M15[3:0]) and Mg as Mg[4:0]. The netlist step fails when design/sizes.toml gives another count than the vector, so a change of the study's series or sink_fingers needs the schematic changed with it.
 - The pfet row puts Ma and Mn next to Mp, with a dummy at each end, as the layout rule check asks of every matched row (doc/layout_rules.rst). The dummies have all their terminals on vdd, and the schematic holds them as Mgd.
 - Every row draws its tap ring through the guard ring primitive (doc/primitives.rst).
 
