@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed four times. The first review read the plan before design work, and the plan was changed for each finding. A second review read the plan and the specification and raised three cases, which we simulated (study/cases). The third reviewed the changed plan (the changes note) before the column load was redrawn. The fourth is the plan's own review of the per-pixel reference and the row-line cascode, whose findings 10 to 12 are kept in the last table. These tables keep the findings against the design as built. For each we give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is marked as not yet covered, with the place where it will be.
 
-The runs named below are ``signoff run signoff/column.toml`` and ``signoff run signoff/primitives.toml`` as made by ``.ci/run``, on the RC-extracted core at the six corners.
+The runs named below are ``signoff run signoff/column.toml`` at commit d0d6b5f and ``signoff run signoff/primitives.toml`` at commit a5b9550, on the RC-extracted layouts at the six corners, as in the README's results.
 
 First review of the plan
 ------------------------
@@ -21,7 +21,7 @@ First review of the plan
      - Halving M6's W leaves the gain slope unchanged in weak inversion, because a least-slope bench follows the shifted curve. The fault only moves the balance point by n UT ln 2.
      - high
      - The gain bench measures the slope at the design's own operating point, v(pix) = v(ref) with every bias from design/sizes.toml, never searched. There the imbalance drives col_out to a rail.
-     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (3.0 to 4.6 dB under the fault against 41.8 to 42.8 dB without it). The second entry, ``m6_half_width_offset``, is caught by offset_systematic (22.6 to 32.8 mV under the fault).
+     - Fault ``m6_half_width_gain`` in the column run, caught by readout_gain (7.8 to 8.9 dB under the fault against 41.2 to 41.6 dB without it). The second entry, ``m6_half_width_offset``, is caught by offset_systematic (22.2 to 32.6 mV under the fault).
    * - 2
      - The step bench switched tin 0.5 V either side of col_out, so both targets fell outside the buffer's range.
      - high
@@ -46,12 +46,12 @@ First review of the plan
      - The noise row fails at the planned design point, because flicker dominates and scales with the gain. The dump-state channel noise of M1 and M1r was left out.
      - high
      - The sizing study prints the white, flicker and M1 parts per corner. M1 and M1r get Rch of 3 kOhm or less at ss -40 C. The row may stay unmet after analysis and three recorded attempts.
-     - Not yet covered. The noise bench reads 171.8 to 200.8 uVrms at col_out of the extracted core at the sizing study's first sizes, against the own row column_noise of 170 uVrms (pending rows column:spec:column_noise and column:spec:noise).
+     - Covered at col_out only. The sizing study prints every device's part per corner, with M1 and M1r as 3 kOhm stand-ins, and the own row column_noise reads 133.0 to 159.4 uVrms at col_out of the extracted core against 170 uVrms. The specification's row at the buffer's output waits for the buffer and the pixel (pending row column:spec:noise, second attempt).
    * - 7
      - The one-finger fault would void the offset bench, because under a layout fault only nets labelled in the top cell can be probed.
      - high
      - col_n is a port.
-     - col_n is a port of the readout core, labelled on metal3 in the top cell, and LVS matches it in the column run. The offset bench reads only col_out and col_n, and the fault ``pair_finger_mismatch`` in the column run is caught by offset_systematic (4.5 to 6.4 mV under the fault).
+     - col_n is a port of the readout core, labelled on metal3 in the top cell, and LVS matches it in the column run. The offset bench reads only col_out and col_n, and the fault ``pair_finger_mismatch`` in the column run is caught by offset_systematic (4.4 to 6.3 mV under the fault).
    * - 8
      - The loop bench could not insert its probe, because the buffer's feedback was an internal net.
      - high
@@ -61,7 +61,7 @@ First review of the plan
      - With a 2 uA tail a row takes 1.3 ms to settle at ff -40 C, below 25 frames per second for 32 x 32.
      - medium
      - The tail goes to about 3 uA.
-     - The level loop sets the tail to the two load currents, 2.7 to 2.9 uA. column_current reads 3.31 to 3.47 uA, tail, load diode and level shifter together. The row time is not yet covered and comes with the tile scan and the sizing study (pending rows plan:bench:scan and plan:study:sizing).
+     - The level loop sets the tail to the two load currents, 3.9 to 4.1 uA in the sizing study's model, and column_current reads 4.15 to 4.44 uA. The study puts a full row change at 1.52 to 1.94 ms to 1 mV with 114 to 117 pF of Ccol, 15.8 to 20.1 frames per second for 32 x 32, below the original's 25 by the noise row's choice (Sizing study, Column timing). The tile scan is to measure it (pending row plan:bench:scan).
 
 Second review
 -------------
@@ -96,7 +96,7 @@ Each case was simulated on the readout core at schematic level (study/cases, REP
      - The plan's level loop (col_n, M8, M6/M7 gates) has -20 to -15 degrees of phase margin with the first-cut sizes and oscillates after a kick. The DC benches cannot show it.
      - high
      - The tail loop with a 20 pF MOS capacitor on col_n, 74.5 to 74.8 degrees at schematic level. Fixed.
-     - Own row level_ringing on the extracted core with 31 idle rows on the tail, 0.34 to 0.37 % against a limit of 8 %, and the fault ``compensation_quarter``, caught at 46 to 53 %.
+     - Own row level_ringing on the extracted core with 31 idle rows on the tail, 1.48 to 1.66 % against a limit of 8 %, and the fault ``compensation_quarter``, caught at 60.6 to 61.3 %.
 
 Review of the changed plan
 --------------------------
@@ -135,13 +135,13 @@ A reviewer with only the specification, the plan and the changes note hunted fai
    * - 5
      - The load sets the gain at 45.3 to 45.5 dB whatever the pair's size, so a larger pair cannot bring the noise under 200 uVrms (278 to 348 uVrms in its model).
      - medium
-     - The gain is now set by a differential conductance between col_out and col_n, at 41.8 to 42.8 dB on the extracted core. The areas and Ccol for noise are left to the sizing study.
-     - readout_gain in the column run. The noise is not yet covered (pending rows column:spec:noise and plan:study:sizing).
+     - The gain is set by a differential conductance between col_out and col_n, at 41.2 to 41.6 dB on the extracted core. The sizing study sets the areas and Ccol for noise.
+     - readout_gain in the column run. The own row column_noise reads 133.0 to 159.4 uVrms at col_out, and the specification's row at the buffer's output waits for the buffer (pending row column:spec:noise).
    * - 6
      - col_n reaches 1.38 V at ss -40 C, leaving 0.12 V before the buffer's 1.50 V ceiling.
      - medium
      - Accepted for now. The balance_level row bounds col_n, and the sizing study is to check the window against the buffer per corner.
-     - balance_level on the extracted core (1.36 V at ss_m40). The window against the buffer is not yet covered (pending row plan:study:sizing).
+     - balance_level on the extracted core (1.37 V at ss_m40). The sizing study holds col_n at 1.37 V or less after extraction and tables the room to the buffer's planned 0.85 to 1.50 V per corner (Sizing study). The buffer's own range is not yet covered (pending row plan:cell:buffer).
    * - 7
      - No row of the specification catches an unstable level loop. With the capacitor removed the loop has -90 degrees and a 1.5 V limit cycle, and noise and supply rejection hardly move.
      - medium
@@ -201,17 +201,17 @@ The plan's design review holds a second section on the change that answered case
      - Without M5 every unselected pair keeps the selected pair's Vgs and hangs its channel on the tail, about 1.7 nF for 31 rows, which leaves the level loop about 15 degrees.
      - high
      - M5 is on the pair's common source and the row line drives M5 and both cascodes, so an unselected pair floats off the tail. The keeper Mk (0.55/20, gate on vkeep) holds the idle island at the tail's level.
-     - The level bench now hangs 31 unselected pixel_pair rows on the tail of the extracted core, and level_ringing reads 0.34 to 0.37 % at the six corners in the column run. At schematic level the loop has 72.35 to 72.74 degrees with the 32 rows, of which the keepers cost 0.22 to 0.47 degrees (study/level_loop, ``python3 study/level_loop/run.py``).
+     - The level bench now hangs 31 unselected pixel_pair rows on the tail of the extracted core, and level_ringing reads 1.48 to 1.66 % at the six corners in the column run. At schematic level the loop has 72.35 to 72.74 degrees with the 32 rows, of which the keepers cost 0.22 to 0.47 degrees (study/level_loop, ``python3 study/level_loop/run.py``).
    * - 11
      - The white noise has a floor of sqrt(2 n A kT / Ccol) whatever the area, 185 uVrms at 27 C and 41.8 dB with 40 pF, which alone fills the noise row.
      - high
      - The gain is now set by a differential conductance at 41.8 to 42.8 dB (schematic, study/gain_setting). Ccol near 130 pF and the pair and load areas are left to the sizing study.
-     - Not yet covered. The sizing study sizes for it, and the noise bench reads 171.8 to 200.8 uVrms at col_out of the extracted core at its first sizes, against the own row column_noise of 170 uVrms (pending rows column:spec:column_noise and column:spec:noise).
+     - Covered at col_out only. The sizing study takes the floor first and sizes Ccol at 15 fingers (114 to 117 pF) for 15 frames per second, with the gain at 41.2 to 41.6 dB. The own row column_noise reads 133.0 to 159.4 uVrms on the extracted core, of which the pair's channel noise is the largest part (Sizing study, Noise). The specification's row waits for the buffer (pending row column:spec:noise).
    * - 12
      - The pair's gate is most of the integration capacitance, 19 pF selected and 24 pF unselected for a 10,000 um2 M3 against 8 pF of Cint, and it moves with the signal.
      - medium
      - The sizing study, the integrate bench and its hand model carry Cint + Cgg(M3) in both row states.
-     - Not yet covered (pending rows plan:study:sizing and plan:bench:integ).
+     - The sizing study tables Cint + Cgg(M3) and Cint_r + Cgg(M4) in both row states over the signal range (Sizing study, Integration capacitance). The integrate bench is not yet covered (pending row plan:bench:integ).
 
 The same section found that an idle pair's island leaks away without a keeper, and that a gap between row lines lets the tail fall and leaves a common-mode jump at the next selection. Both are in the design. The keeper is drawn in the core and in every idle row of the benches, and the row lines of the row-change study change make-before-break, so the tail always has a path.
 

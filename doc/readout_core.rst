@@ -115,7 +115,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml -j 3`` at commit 4346aaf, on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
+The figures are from ``signoff run signoff/column.toml -j 4`` at commit d0d6b5f, on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The run ends in SIGNOFF OPEN, with every failure on the pending list. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
 
 .. list-table::
    :header-rows: 1
@@ -126,38 +126,38 @@ The figures are from ``signoff run signoff/column.toml -j 3`` at commit 4346aaf,
      - Greatest
    * - readout_gain
      - at least 40 dB
-     - 41.66 dB (ss_85)
-     - 42.35 dB (ff_m40)
+     - 41.22 dB (ff_85)
+     - 41.64 dB (tt_m40)
    * - column_current
      - at most 5 uA
-     - 4.17 uA (ss_m40)
-     - 4.39 uA (ff_85)
+     - 4.15 uA (ff_m40)
+     - 4.44 uA (ss_85)
    * - offset_sigma
      - at most 3 mV, sigma of 40 samples
-     - 0.089 mV (tt_m40)
+     - 0.064 mV (tt_m40)
      -
    * - offset_systematic
      - -3 to 3 mV
-     - 0.0059 mV (ss_m40)
-     - 0.0063 mV (ff_85)
+     - 0.014 mV (ff_m40)
+     - 0.017 mV (ss_85)
    * - core_supply_rejection (own)
      - at least 40 dB at 1 kHz
-     - 47.1 dB (ss_m40)
-     - 49.3 dB (ff_85)
+     - 49.7 dB (ss_m40)
+     - 56.6 dB (ff_85)
    * - level_ringing (own)
      - at most 8 %
-     - 1.70 % (tt_m40)
-     - 1.84 % (ss_85)
+     - 1.48 % (ss_m40)
+     - 1.66 % (ff_85)
    * - balance_level (own)
      - 1.0 to 1.4 V
-     - 1.12 V (ff_85)
-     - 1.38 V (ss_m40)
+     - 1.09 V (ff_85)
+     - 1.37 V (ss_m40)
    * - column_noise (own)
      - at most 170 uVrms
-     - 171.8 uVrms (ss_m40)
-     - 200.8 uVrms (ff_85), not met
+     - 133.0 uVrms (ff_m40)
+     - 159.4 uVrms (ss_85)
 
-The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C. The column current keeps the sizing study's 10 % margin. The offset is far inside its rows, and the column noise is not met at the study's first sizes (Column noise below). Four faults are planted in copies of the project by the same run.
+The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C, and the sizing study's target of 41.2 dB after extraction holds by 0.02 dB at ff_85. The column current keeps the study's 10 % margin, and col_n keeps 30 mV under the top of its row at ss_m40, where the study holds it. The offset is far inside its rows, and the column noise is met with 11 uVrms to spare at 85 C (Column noise below). Four faults are planted in copies of the project by the same run.
 
 .. list-table::
    :header-rows: 1
@@ -167,18 +167,18 @@ The gain lies inside the design target of 41 to 43 dB at every corner, lowest at
      - Figure over the six corners
    * - M6 at half its width
      - readout_gain
-     - -0.5 to 0.8 dB
+     - 7.8 to 8.9 dB
    * - M6 at half its width
      - offset_systematic
-     - 22.6 to 32.8 mV
+     - 22.2 to 32.6 mV
    * - One finger of M3 drawn with its gate on the pair's common source, in the layout only
      - offset_systematic
-     - 4.5 to 6.4 mV
+     - 4.4 to 6.3 mV
    * - Six of the 24 fingers of the MOS capacitor on col_n
      - level_ringing
-     - 60.5 to 61.4 %
+     - 60.6 to 61.3 %
 
-A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.5 to 6.4 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.6 to 32.8 mV measured.
+A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.4 to 6.3 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.2 to 32.6 mV measured.
 
 Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
 
@@ -237,14 +237,37 @@ The noise bench integrates the noise at col_out from 1 Hz to 100 kHz, 20 points 
      - ff_m40
      - ff_85
    * - col_out noise, uVrms
-     - 172.5
-     - 200.5
-     - 171.8
-     - 200.3
-     - 173.0
-     - 200.8
+     - 133.3
+     - 158.8
+     - 133.3
+     - 159.4
+     - 133.0
+     - 158.2
 
-The extracted core gives what the schematic gave at these sizes, 200.8 uVrms at ff_85 in the sizing study's cross-check. The row fails at every corner and stands in the pending list as the noise row's second attempt, until the sizing study's new sizes land. ngspice 45 refuses .noise with the KLU solver, so the noise deck keeps the default one.
+At the sizing study's first sizes (pair 95/20, a load of single fingers of 80/20, mirror unit 2/4, cascodes 10/1) the same bench read 171.8 to 200.8 uVrms (``signoff run signoff/column.toml -j 3`` at commit 4346aaf), which was the noise row's first attempt. The study then modelled every device that reaches col_out and sized the load, the mirror and the cascodes for noise (Sizing study, Noise). The extracted core reads within 0.5 % of the schematic's .noise in the study's cross-check (``make crosscheck`` at the same sizes), where the pair M3 with M4 is 142 uVrms of the 160 at ss_85. ngspice 45 refuses .noise with the KLU solver, so the noise deck keeps the default one.
+
+Random size changes
+-------------------
+
+Two changes of one entry of design/sizes.toml each, drawn at random before the offset and noise benches existed (seed 20261220), had met every row that could then be measured. We ran each again on the sizes of commit a5b9550, in a fresh clone with the one entry changed, through ``make core`` and ``signoff run signoff/column.toml --only spec -j 2``. Both are now caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Caught by
+     - Figure
+     - Other rows
+   * - The pair's finger L halved, 120/8
+     - column_noise
+     - 157.1 to 181.9 uVrms, over 170 at the three 85 C corners
+     - Gain 41.37 to 41.96 dB, offset sigma 0.064 mV, ringing 0.37 to 0.43 %
+   * - The pair's finger W doubled, 240/16
+     - level_ringing
+     - 14.5 to 15.2 % at every corner
+     - Gain 41.35 dB or more, offset sigma 0.037 mV, column noise 122.4 to 147.8 uVrms
+
+A shorter pair has more flicker, and a wider one hangs twice the gate on the tail node, which lowers the level loop's second pole. Two survivors of a second draw at review stay in the pending list for the pixel cell's column bench.
 
 Gain setting
 ------------

@@ -759,7 +759,7 @@ All 406 rows pass. The table below gives each quantity's worst error over the se
 The core at these sizes
 -----------------------
 
-We checked the core at these sizes at commit b9468a4, whose design files are those of c7386c0, as follows. ``signoff run signoff/column.toml`` was not run, so the core is not signed off at these sizes.
+We checked the core at these sizes at commit b9468a4, whose design files are those of c7386c0, as follows. The whole ``signoff run signoff/column.toml -j 4`` at commit d0d6b5f, with the same design files and the offset and noise benches added, then met every row of the core, and its gain, col_n, column current and noise equal the extracted figures below to the digits shown (Readout core, Results).
 
 - After ``make core``, ``signoff run signoff/column.toml --only lvs,drc -j 3`` passes LVS and DRC. The core is 149,610 um2.
 - ``make rules`` passes on the core, with 95 nfets, 26 pfets, 5 closed tap rings and 4 matched rows.

@@ -29,14 +29,15 @@ def _positive(value, what):
 
 # HAND FIGURE
 POINT = ("avt_nfet_mv_um", "avt_pfet_mv_um", "abeta_pfet_pct_um", "gm_id_m3", "gm_id_m7",
-         "pair_area_um2", "load_area_um2")
+         "gm_id_ma", "current_ma_over_m3", "pair_area_um2", "load_area_um2", "diode_area_um2")
 
 
 def sigma_by_hand(point):
     """Pelgrom's sigma of the input offset in mV, from the pair's threshold
-    mismatch and the load's current mismatch over the pair's gm/Id. The
-    constants are of a pair of devices, as the sizing study's kit model gives
-    them, and the areas are of one device of the pair and one side of the load."""
+    mismatch, the load's current mismatch and the gain-setting diodes' threshold
+    mismatch, each referred to the input through the pair's gm. The constants
+    are of a pair of devices, as the sizing study's kit model gives them, and the
+    areas are of one device of the pair, one side of the load and one diode."""
     values = {key: _positive(point.get(key), key) for key in POINT if key != "abeta_pfet_pct_um"}
     values["abeta_pfet_pct_um"] = _finite(point.get("abeta_pfet_pct_um"), "abeta_pfet_pct_um")
     if values["abeta_pfet_pct_um"] < 0:
@@ -46,7 +47,11 @@ def sigma_by_hand(point):
     load_relative = math.hypot(values["gm_id_m7"] * values["avt_pfet_mv_um"] * 1e-3,
                                values["abeta_pfet_pct_um"] * 1e-2)
     load = load_relative / math.sqrt(values["load_area_um2"]) / values["gm_id_m3"] * 1e3
-    return math.hypot(pair, load)
+    # A threshold step between Ma and Mn moves gm of Ma times the step from col_n's
+    # side to col_out's, which the pair's two sides must take up
+    diode = (values["current_ma_over_m3"] * values["gm_id_ma"] / values["gm_id_m3"]
+             * values["avt_pfet_mv_um"] / math.sqrt(values["diode_area_um2"]))
+    return math.sqrt(pair ** 2 + load ** 2 + diode ** 2)
 
 
 def compare(case):

@@ -10,34 +10,41 @@ from tairo.offset import OffsetError
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "readout_core" / "offset.toml"
 
-# 1 mV from the pair and 1 mV from the load
+# 1 mV each from the pair, the load and the diodes
 POINT = {"avt_nfet_mv_um": 4.0, "pair_area_um2": 16.0, "avt_pfet_mv_um": 6.0,
-         "abeta_pfet_pct_um": 8.0, "gm_id_m7": 10.0, "load_area_um2": 25.0, "gm_id_m3": 20.0}
+         "abeta_pfet_pct_um": 8.0, "gm_id_m7": 10.0, "load_area_um2": 25.0, "gm_id_m3": 20.0,
+         "gm_id_ma": 40.0, "current_ma_over_m3": 0.5, "diode_area_um2": 36.0}
 
 
 # HAND FIGURE
-def test_pair_and_load_add_as_powers():
-    assert offset.sigma_by_hand(POINT) == pytest.approx(math.sqrt(2), rel=1e-12)
+def test_pair_load_and_diodes_add_as_powers():
+    assert offset.sigma_by_hand(POINT) == pytest.approx(math.sqrt(3), rel=1e-12)
 
 
 def test_pair_alone_follows_its_area():
-    # The load's share made a thousandth of its own
-    point = dict(POINT, load_area_um2=25.0e6)
+    # The load's and the diodes' shares made a thousandth of their own
+    point = dict(POINT, load_area_um2=25.0e6, diode_area_um2=36.0e6)
     assert offset.sigma_by_hand(point) == pytest.approx(1.0, rel=1e-6)
     assert offset.sigma_by_hand(dict(point, pair_area_um2=64.0)) == pytest.approx(0.5, rel=1e-5)
 
 
-def test_load_share_falls_with_the_pair_gm_id():
+def test_load_and_diode_shares_fall_with_the_pair_gm_id():
     base = offset.sigma_by_hand(POINT)
     higher = offset.sigma_by_hand(dict(POINT, gm_id_m3=40.0))
-    assert higher == pytest.approx(math.sqrt(1 + 0.25), rel=1e-12)
+    assert higher == pytest.approx(math.sqrt(1 + 0.25 + 0.25), rel=1e-12)
     assert higher < base
+
+
+def test_diode_share_follows_its_current():
+    # Twice Ma's current doubles the diodes' millivolt
+    doubled = offset.sigma_by_hand(dict(POINT, current_ma_over_m3=1.0))
+    assert doubled == pytest.approx(math.sqrt(1 + 1 + 4), rel=1e-12)
 
 
 def test_beta_mismatch_may_be_zero():
     # Only the threshold part of the load, 0.06 of 0.1
     assert offset.sigma_by_hand(dict(POINT, abeta_pfet_pct_um=0.0)) \
-        == pytest.approx(math.hypot(1.0, 0.6), rel=1e-12)
+        == pytest.approx(math.sqrt(1.0 + 0.36 + 1.0), rel=1e-12)
 
 
 @pytest.mark.parametrize("key", sorted(POINT))

@@ -23,7 +23,7 @@ The build also needs Magic, Netgen, xschem, ngspice and KLayout, the sky130A kit
 
 ## Design
 
-The first cell of the readout is the readout core. It is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 with their diode Mp, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, the column capacitor Ccol (a MOS capacitor on col_out), and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
+The first cell of the readout is the readout core. It is one pixel's readout pair M3/M4 with its differential cascode M3c/M4c, row switch M5 and keeper Mk, and the column parts that the pixels of a column share. Those are the load current sources M6/M7 and their diode Mp, drawn as strings of fingers in series, the differential conductance (Ma, Mn and the sink Mg) that sets the gain, the level loop (M8 driving the tail nfet Mt, with a MOS capacitor on col_n) that holds col_n at a level referred to vss, the column capacitor Ccol (a MOS capacitor on col_out), and the column mirror fed from ibias_col. doc/readout_core.rst describes it, and doc/plan_changes.rst says where and why it departs from the plan.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -44,6 +44,7 @@ The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from
 | `make study` | The study into build/sizing (sizes, report, predictions) |
 | `make sizing` | The same, and installs the sizes as design/sizes.toml |
 | `make crosscheck` | The study, then the cross-check, which fails on any value out of tolerance |
+| `make core` | The netlists and the readout core's layout alone, which the column's faults rebuild |
 | `make mc` | 300 mismatch samples of the offset bench on the extracted core, and their sigma, mean and worst in doc/offset_mc.txt. It is not part of CI |
 
 ## Primitives
@@ -64,18 +65,18 @@ The other generators draw their rings through tairo.guard_ring.GuardRing. LVS ta
 
 ## Results
 
-The figures below are from `signoff run signoff/column.toml` and `signoff run signoff/primitives.toml`, on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C). Rows marked own are the project's, not the specification's. The core's five rows are of the earlier sizes (pair 95/20, a load of single fingers, mirror unit 2/4, cascodes 10/1), as run by `.ci/run`. The core has not been signed off at the sizes now in design/sizes.toml (Sizing study, The core at these sizes). The primitives' rows are from `signoff run signoff/primitives.toml -j 3` at c7386c0 (SIGNOFF PASS), at the sizes now in design/sizes.toml, with the pair of 120/16 and the mirror unit of 8/16.
+The core's rows are from `signoff run signoff/column.toml -j 4` at commit d0d6b5f (SIGNOFF OPEN, every failure on the pending list), and the primitives' rows from `signoff run signoff/primitives.toml -j 3` at commit a5b9550 (SIGNOFF PASS). Both are on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C), at the sizes now in design/sizes.toml, and the primitives and their sizes did not change between the two commits. Rows marked own are the project's, not the specification's.
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| readout_gain | at least 40 dB | 41.66 dB | 42.35 dB |
-| column_current | at most 5 uA | 4.17 uA | 4.39 uA |
-| offset_sigma | at most 3 mV, sigma of 40 samples | 0.089 mV | 0.089 mV |
-| offset_systematic | -3 to 3 mV | 0.0059 mV | 0.0063 mV |
-| core_supply_rejection (own) | at least 40 dB at 1 kHz | 47.1 dB | 49.3 dB |
-| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.70 % | 1.84 % |
-| balance_level (own) | 1.0 to 1.4 V | 1.12 V | 1.38 V |
-| column_noise (own), not met | at most 170 uVrms | 171.8 uVrms | 200.8 uVrms |
+| readout_gain | at least 40 dB | 41.22 dB | 41.64 dB |
+| column_current | at most 5 uA | 4.15 uA | 4.44 uA |
+| offset_sigma | at most 3 mV, sigma of 40 samples | 0.064 mV | 0.064 mV |
+| offset_systematic | -3 to 3 mV | 0.014 mV | 0.017 mV |
+| core_supply_rejection (own) | at least 40 dB at 1 kHz | 49.7 dB | 56.6 dB |
+| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.48 % | 1.66 % |
+| balance_level (own) | 1.0 to 1.4 V | 1.09 V | 1.37 V |
+| column_noise (own) | at most 170 uVrms at col_out | 133.0 uVrms | 159.4 uVrms |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.7 /V | 31.6 /V |
 | mirror_small_ratio_error (own) | -1 to 1 % | -0.022 % | -0.0065 % |
@@ -84,6 +85,8 @@ The figures below are from `signoff run signoff/column.toml` and `signoff run si
 | mim_cint_capacitance (own) | 6.8 to 9.2 pF | 7.11 pF | 8.97 pF |
 | row_switch_cascode_on_resistance (own) | at most 60 kOhm | 9.71 kOhm | 20.8 kOhm |
 | row_switch_m5_on_resistance (own) | at most 8 kOhm | 1.99 kOhm | 5.28 kOhm |
+
+The specification's noise row is taken at the buffer's output and stays open until the buffer is built. column_noise is the core's part of it, with the pixel and its blind reference in the dump state. The same run plants four faults in copies of the project and catches each (doc/readout_core.rst, Results).
 
 The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
 
