@@ -191,17 +191,17 @@ Offset
 
 The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix. A servo in the bench drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands on the crossing. The loop is negative because a higher pix pulls col_out down. A second op with the servo off and pix held at the level found confirms the crossing. col_out must sit within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain, or the bench prints no vos_mv and the row fails. The servo finds the crossing when an offset drives col_out to a rail at zero input, where the output's distance from col_n over the gain would read low.
 
-- The servo drives a node near ground, which pix follows through a unity source. ngspice's tolerance on a node is relative to its level, and with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. The confirming op found col_out 7.5 mV from col_n there.
+- The servo's output is a node near ground at a thousand times the input, which pix follows through a source of gain 1/1000. ngspice's tolerance on a node is relative to its level, so with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. With the servo's node at the input's own scale, the 1 uV floor of that tolerance left col_out 0.18 and 0.22 mV off col_n in two of the 40 samples of the extracted core, and those samples printed no figure. At a thousand times the input both confirm, and the other samples moved by under 1e-8 mV.
 - The bench's tests run it on stand-ins with a known offset, with col_out on a rail at zero input, with crossings just inside and just past the servo's reach, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
-- Each run is two ops of the extracted core with the KLU solver. A mismatch sample took 16 to 34 s on this machine (Solver and run times).
+- Each run is two ops of the extracted core with the KLU solver.
 
-The systematic offset is 5.9 to 6.3 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.089 mV, about a thirtieth of the limit and a fifth of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 (``signoff sim signoff/column.toml offset --samples 300 -j 3 --out build/mc`` at commit f354e10, summarised in doc/offset_mc.txt). Their sigma is 0.110 mV, their mean 0.002 mV and the largest offset -0.281 mV. The first 40 are the sign-off's samples, with the same sigma.
+The systematic offset is 14 to 17 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.064 mV, about a fiftieth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40, and they took 31 minutes with -j 6.
 
-The hand figure is Pelgrom's, with the pair's threshold mismatch and the load's current mismatch referred to the input through gm/Id of M3.
+The hand figure is Pelgrom's, with the pair's threshold mismatch, the load's current mismatch and the gain-setting diodes' threshold mismatch, each referred to the input through gm of M3.
 
-sigma(Vos)^2 = Avt,n^2 / (W L of M3) + ((gm/Id of M7)^2 Avt,p^2 + Abeta,p^2) / ((W L of M7) (gm/Id of M3)^2)
+sigma(Vos)^2 = Avt,n^2 / (W L of M3) + ((gm/Id of M7)^2 Avt,p^2 + Abeta,p^2) / ((W L of M7) (gm/Id of M3)^2) + (Id of Ma / Id of M3)^2 (gm/Id of Ma / gm/Id of M3)^2 Avt,p^2 / (W L of Ma)
 
-The constants are those of the sizing study's kit model at tt_m40 for a pair of devices (Avt of 4.38 mV um for the nfet and 8.47 mV um for the pfet, Abeta of 0.149 % um for the pfet), and gm/Id of M3 (29.85 /V) and M7 (19.26 /V) are from the cross-check's op of the schematic core. The diodes Ma and Mn are left out. The sizing study puts them at 13 uV of 104 uV.
+A threshold step between Ma and Mn moves gm of Ma times the step from one side to the other, which the pair takes up. The constants are those of the sizing study's kit model at tt_m40 for a pair of devices (Avt of 4.38 mV um for the nfet and 8.47 mV um for the pfet, Abeta of 0.149 % um for the pfet). gm/Id of M3 (30.46 /V), M7 (7.17 /V) and Ma (22.06 /V) and the current of Ma over M3's (16.9 nA over 1.91 uA) are from the cross-check's op of the schematic core. The areas are 15,360 um2 for M3, 4,000 um2 for M7 (two strings of four 25/20 fingers) and 8 um2 for Ma.
 
 .. list-table::
    :header-rows: 1
@@ -209,17 +209,19 @@ The constants are those of the sizing study's kit model at tt_m40 for a pair of 
    * - Corner
      - Pair
      - Load
+     - Diodes
      - Hand figure
      - 40 samples
      - 300 samples
    * - tt_m40
-     - 0.036 mV
-     - 0.097 mV
-     - 0.103 mV
-     - 0.089 mV
-     - 0.110 mV
+     - 0.035 mV
+     - 0.032 mV
+     - 0.019 mV
+     - 0.051 mV
+     - 0.064 mV
+     - 0.058 mV
 
-The load sets the offset, as the sizing study found. The hand figure is 15 % above the 40-sample sigma, whose standard error is about 11 %, and 6 % below the sigma of 300 samples. tests/cases/readout_core/offset.toml records the run's figures, and a test holds the hand figure within 35 % of the measured sigma, which a factor of 2 either way would leave.
+The three parts are of one size, since the study made the load long and the pair large. The hand figure is 20 % under the 40-sample sigma, whose standard error is about 11 %, and 11 % under the sigma of 300 samples. The sizing study's model gives 51.3 uV at the same corner. tests/cases/readout_core/offset.toml records the run's figures, and a test holds the hand figure within 35 % of the measured sigma, which a factor of 2 either way would leave.
 
 Column noise
 ------------
