@@ -1,6 +1,7 @@
 import os
-import tomllib
 from pathlib import Path
+
+from . import tomlfile
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "column.limits.toml"
 
@@ -11,12 +12,7 @@ class CornerError(ValueError):
 
 def _entries(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, CornerError)
     entries = data.get("corner", [])
     if not entries:
         raise CornerError(f"{path}: no corners")

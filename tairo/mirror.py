@@ -1,12 +1,12 @@
 import math
 import os
 import re
-import tomllib
 from pathlib import Path
 
 from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive
 from .pair import spread
 from .row import Finger, stacked, trunks
+from . import tomlfile
 
 PORTS = ["in", "out", "bias", "rail"]
 INNER = ["mid_in", "mid_out"]
@@ -213,12 +213,7 @@ def compare(case, cells, path=None):
     run's command and corner and, per cell, the figures of MEASURED and the
     operating point of POINT."""
     case = Path(case)
-    try:
-        data = tomllib.loads(case.read_text())
-    except OSError as error:
-        raise ValueError(f"{case}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{case}: not valid TOML ({error})") from None
+    data = tomlfile.read(case)
     for key in ("command", "corner"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise ValueError(f"{case}: no {key}")

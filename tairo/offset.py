@@ -3,10 +3,9 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -59,12 +58,7 @@ def compare(case):
     (measured, hand)} in mV. The case is a TOML file with the run's command and
     commit and, per corner, offset_sigma_mv and the figures of POINT."""
     case = Path(case)
-    try:
-        data = tomllib.loads(case.read_text())
-    except OSError as error:
-        raise OffsetError(f"{case}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise OffsetError(f"{case}: not valid TOML ({error})") from None
+    data = tomlfile.read(case, OffsetError)
     for key in ("command", "commit"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise OffsetError(f"{case}: no {key}")
