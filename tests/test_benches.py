@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +10,14 @@ from scipy.integrate import solve_ivp
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = "vdd vss pix ref row ibias_col col_n col_out vkeep tail"
+SPICE_OPTIONS = tomllib.loads((ROOT / "signoff" / "column.toml").read_text())["spice"]["options"]
 
 
-def run_bench(name, stand_in, tmp_path):
+def run_bench(name, stand_in, tmp_path, with_log=False):
     """Run a bench on a linear stand-in for the readout core, as signoff would
-    run it on the cell: the deck with {vdd} defined and the cell appended."""
+    run it on the cell: the deck with {vdd} defined and the cell appended, and
+    with the configuration's spice options. with_log returns the bench's
+    output as well."""
     (tmp_path / "bias.spice").write_text(".param vant=0.8 ibias_col=1.5u vcas=1.1 vkeep=0.65\n")
     # Idle rows that load nothing but the tail, by 1 GOhm each
     (tmp_path / "pixel_pair.spice").write_text(
@@ -23,7 +27,7 @@ def run_bench(name, stand_in, tmp_path):
     deck = deck.replace("$ROOT/build/netlist/pixel_pair.spice", str(tmp_path / "pixel_pair.spice"))
     title, rest = deck.split("\n", 1)
     stand_in = f".subckt readout_core {PORTS}\n{stand_in}\nRtail tail vss 1meg\n.ends\n"
-    deck = f"{title}\n.param vdd=1.8\n{stand_in}{rest}"
+    deck = f"{title}\n.param vdd=1.8\n.options {SPICE_OPTIONS}\n{stand_in}{rest}"
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
@@ -35,7 +39,7 @@ def run_bench(name, stand_in, tmp_path):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise RuntimeError(f"{name} = {value} is not a finite number")
-    return figures
+    return (figures, result.stdout) if with_log else figures
 
 
 def test_dcgain_reads_a_gain_of_100_as_40_db(tmp_path):
@@ -113,12 +117,26 @@ def test_offset_reads_a_known_offset(tmp_path, offset):
     assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
 
 
+@pytest.mark.parametrize("gain", [40, 300])
+def test_offset_secant_lands_near_the_core_gain(tmp_path, gain):
+    # The secant's first step assumes a gain of 100, so either gain takes it
+    # more than two ops, and the servo is not needed
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - {gain}*tanh(v(pix)-v(ref)-1.1m)}}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
+    assert figures["vos_mv"] == pytest.approx(1.1, abs=1e-4)
+    ops = int(re.search(r"^secant: col_out within 10 uV of col_n after (\d+) ops", log, re.M).group(1))
+    assert 2 < ops <= 5
+    assert "servo:" not in log
+
+
 def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
     # At zero input col_out sits on its rail 0.5 V above col_n, which over the
     # gain of 200 at the crossing reads 2.5 mV. The crossing is at 20 mV.
-    figures = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
-                        + HELD_COL_N, tmp_path)
+    figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
+    # The rail leaves the secant no slope, so the servo finds the crossing
+    assert "servo: the secant stopped after 2 ops" in log
 
 
 @pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
