@@ -189,13 +189,16 @@ The extracted core was slow to simulate when its taps were contacted along their
 Offset
 ------
 
-The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix. A servo in the bench drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands on the crossing. The loop is negative because a higher pix pulls col_out down. A second op with the servo off and pix held at the level found confirms the crossing. col_out must sit within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain, or the bench prints no vos_mv and the row fails. The servo finds the crossing when an offset drives col_out to a rail at zero input, where the output's distance from col_n over the gain would read low.
+The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix by a source in series with it. It searches for the crossing by a secant over ops of the core. The first step takes the core's gain as 100, and each later step takes the slope of the last two ops. The search ends at the op that puts col_out within 10 uV of col_n, which is under 0.1 uV at the input at the core's gain, and that op's input is the offset. So the op that ends the search is itself the confirmation.
 
+The secant hands the search over to a servo when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out to a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds no slope there. The servo drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands on the crossing. The loop is negative because a higher pix pulls col_out down. A second op with the servo off and pix held at the level found confirms the crossing. col_out must sit within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain, or the bench prints no vos_mv and the row fails.
+
+- The bench prints which of the two found the crossing and after how many of the secant's ops.
 - The servo's output is a node near ground at a thousand times the input, which pix follows through a source of gain 1/1000. ngspice's tolerance on a node is relative to its level, so with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. With the servo's node at the input's own scale, the 1 uV floor of that tolerance left col_out 0.18 and 0.22 mV off col_n in two of the 40 samples of the extracted core, and those samples printed no figure. At a thousand times the input both confirm, and the other samples moved by under 1e-8 mV.
-- The bench's tests run it on stand-ins with a known offset, with col_out on a rail at zero input, with crossings just inside and just past the servo's reach, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
-- Each run is two ops of the extracted core with the KLU solver.
+- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the servo, with col_out on a rail at zero input where the servo must take over, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
+- The servo's op took 1,847 Newton iterations in dynamic gmin stepping on the extracted core at tt_m40 and 25 s, against 278 iterations and 4 s for an op with the input held. That is why the secant comes first.
 
-The systematic offset is 14 to 17 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.064 mV, about a fiftieth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40, and they took 31 minutes with -j 6.
+The systematic offset is 14 to 17 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.064 mV, about a fiftieth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40. The 300 took 31 minutes with -j 6, with the bench of that commit, which ran the servo for every sample.
 
 The hand figure is Pelgrom's, with the pair's threshold mismatch, the load's current mismatch and the gain-setting diodes' threshold mismatch, each referred to the input through gm of M3.
 
