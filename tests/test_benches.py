@@ -121,12 +121,22 @@ def test_offset_reads_a_known_offset(tmp_path, offset):
 def test_offset_secant_lands_near_the_core_gain(tmp_path, gain):
     # The secant's first step assumes a gain of 100, so either gain takes it
     # more than two ops, and the servo is not needed
-    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - {gain}*tanh(v(pix)-v(ref)-1.1m)}}\n"
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - {gain}*tanh(v(pix)-v(ref)-0.3m)}}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
-    assert figures["vos_mv"] == pytest.approx(1.1, abs=1e-4)
+    assert figures["vos_mv"] == pytest.approx(0.3, abs=1e-4)
     ops = int(re.search(r"^secant: col_out within 10 uV of col_n after (\d+) ops", log, re.M).group(1))
     assert 2 < ops <= 5
     assert "servo:" not in log
+
+
+@pytest.mark.parametrize("offset, path", [(0.99e-3, "secant:"), (1.01e-3, "servo: the secant stopped after 1 ops")])
+def test_offset_hands_col_out_far_from_col_n_to_the_servo(tmp_path, offset, path):
+    # At a gain of 100 these put col_out just inside and just past 0.1 V from
+    # col_n at zero input
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 100*(v(pix)-v(ref)-{offset})}}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    assert path in log
 
 
 def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
@@ -135,8 +145,19 @@ def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
     figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
-    # The rail leaves the secant no slope, so the servo finds the crossing
+    assert "servo: the secant stopped after 1 ops" in log
+
+
+def test_offset_hands_a_stalled_secant_to_the_servo(tmp_path):
+    # col_out sits on a rail 80 mV above col_n, near enough for the secant,
+    # which then finds no slope. The crossing is at 20 mV.
+    figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.08*tanh(400*(v(pix)-v(ref)-20m))}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
+    assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
     assert "servo: the secant stopped after 2 ops" in log
+    # The servo's tolerance grows with the offset and left col_out 0.19 mV
+    # off col_n here, so the secant starts again from the servo's input
+    assert "secant from the servo's input: col_out within 10 uV" in log
 
 
 @pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
@@ -157,10 +178,12 @@ def test_offset_without_a_crossing_prints_nothing(tmp_path):
 
 @pytest.mark.parametrize("closest, found", [(90e-6, True), (110e-6, False)])
 def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found):
-    # col_out comes down towards col_n as pix rises and stays `closest` above it
-    figures = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.5*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
-                        + HELD_COL_N, tmp_path)
+    # col_out comes down towards col_n as pix rises and stays `closest` above
+    # it, so the secant never lands within 10 uV and the servo decides
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.05*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
     assert ("vos_mv" in figures) == found
+    assert "servo: the secant stopped after 5 ops" in log
 
 
 # NOISE
