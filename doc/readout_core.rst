@@ -191,12 +191,12 @@ Offset
 
 The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix by a source in series with it. It searches for the crossing by a secant over ops of the core. The first step takes the core's gain as 100, and each later step takes the slope of the last two ops. The search ends at the op that puts col_out within 10 uV of col_n, which is under 0.1 uV at the input at the core's gain, and that op's input is the offset. So the op that ends the search is itself the confirmation.
 
-The secant hands the search over to a servo when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out to a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds no slope there. The servo drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands on the crossing. The loop is negative because a higher pix pulls col_out down. A second op with the servo off and pix held at the level found confirms the crossing. col_out must sit within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain, or the bench prints no vos_mv and the row fails.
+The secant hands the search over to a servo when col_out sits more than 0.1 V from col_n at zero input, when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out towards a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds little slope there. The servo drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands near the crossing. The loop is negative because a higher pix pulls col_out down. The secant then starts again from the servo's input, for up to five more ops. The bench takes the held op nearest the crossing, and prints its input as vos_mv if col_out sits within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain. Otherwise it prints no vos_mv and the row fails.
 
 - The bench prints which of the two found the crossing and after how many of the secant's ops.
-- The servo's output is a node near ground at a thousand times the input, which pix follows through a source of gain 1/1000. ngspice's tolerance on a node is relative to its level, so with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. With the servo's node at the input's own scale, the 1 uV floor of that tolerance left col_out 0.18 and 0.22 mV off col_n in two of the 40 samples of the extracted core, and those samples printed no figure. At a thousand times the input both confirm, and the other samples moved by under 1e-8 mV.
-- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the servo, with col_out on a rail at zero input where the servo must take over, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
-- The servo's op took 1,847 Newton iterations in dynamic gmin stepping on the extracted core at tt_m40 and 25 s, against 278 iterations and 4 s for an op with the input held. That is why the secant comes first.
+- The servo's output is a node near ground at a thousand times the input, which pix follows through a source of gain 1/1000. ngspice's tolerance on a node is relative to its level, so with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. With the servo's node at the input's own scale, the 1 uV floor of that tolerance left col_out 0.18 and 0.22 mV off col_n in two of the 40 samples of the extracted core. At a thousand times the input the tolerance still grows with the offset. It left col_out 0.19 mV off col_n on a stand-in with a crossing at 20 mV and a slope of 32, which is why the secant starts again from the servo's input.
+- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the servo, with col_out just inside and just past 0.1 V from col_n at zero input, with col_out on a rail at zero input and on a rail near enough for the secant to stall, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
+- In ``signoff run signoff/column.toml -j 6`` at commit 741a268 each of the 46 offset runs of the spec check on the extracted core landed by the secant alone, 41 in three ops and 5 in four. In both offset faults col_out sat more than 0.1 V from col_n at zero input at every corner, and each run took one op, the servo's op and one more.
 
 The systematic offset is 14 to 17 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.064 mV, about a fiftieth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40. The 300 took 31 minutes with -j 6, with the bench of that commit, which ran the servo for every sample.
 
@@ -402,95 +402,113 @@ We compared every figure of one whole ``signoff run signoff/column.toml -j 3`` b
 
 Every change is well inside its digits. The gain row's limit and the design target of 41 to 43 dB are in whole decibels and the sizing model is held to the gain within 0.5 dB, so it needs 0.1 dB. The sweep read 0.007 to 0.016 dB more than .tf, most at -40 C, because the conductance's slope bends within the 2 mV sweep and the sweep's derivative does not follow it. At tt_m40 a sweep of 0.4 mV in 10 uV steps read 42.3049 dB against 42.3043 dB from .tf, and the 2 mV sweep read 42.3199 dB with either solver, so the change is the sweep's and not the solver's. The planted faults were caught the same way. Under the halved M6 the greatest gain fell from 0.99 to 0.82 dB, because col_out sits on a rail there and its slope bends most.
 
-Each bench's run time per corner in seconds, from its run folder in build/signoff/column/spec/ (from the deck's writing to the log's last line), with three runs at a time on a machine that other work shared.
+Two later changes took the column's spec check from 21 to 12 minutes on two cores. Every op of the extracted core fails ngspice's first Newton try of 100 iterations from zero and goes on to gmin stepping, so the configuration sets ``noopiter`` in [spice] options for every bench. Unlike a solver, that option may reach the noise deck. On the decks of tt_85 it took the op bench from 30 to 13 s, the noise bench from 38 to 26 s, the level bench from 47 to 39 s and the supply bench from 12 to 10 s, with every figure equal to all its printed digits. The offset bench's secant (Offset) took a sample from 34 to 14 s, because the servo's op needs 1,847 iterations where an op with the input held needs 278 (tt_m40, without noopiter).
+
+We compared every figure of the whole column run in CI at commit 931c399 with a ``signoff run signoff/column.toml -j 6`` at commit c61e81c, which has both changes, on the same extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Digits the row needs
+     - Largest change over the six corners
+   * - readout_gain
+     - 0.1 dB
+     - -3e-6 dB
+   * - column_current
+     - 0.01 uA
+     - 6e-8 uA
+   * - offset_sigma
+     - 0.001 mV
+     - -1e-8 mV
+   * - offset_systematic
+     - 0.001 mV
+     - -6e-7 mV
+   * - core_supply_rejection (own)
+     - 0.1 dB
+     - 2e-5 dB
+   * - level_ringing (own)
+     - 0.01 %
+     - 0.004 points
+   * - balance_level (own)
+     - 0.01 V
+     - 2e-9 V
+   * - column_noise (own)
+     - 1 uVrms
+     - -2e-5 uVrms
+
+The level bench's change is at ff_85, from 1.6589 to 1.6630 %, within the row's digits, and we did not trace it further. The offset faults read the same to 1e-6 mV.
+
+A third run, ``signoff run signoff/column.toml -j 6`` at commit 741a268, sends a col_out far from col_n to the servo at once and starts the secant again from the servo's input. Against the CI run at commit bdace12 no figure moved by more than 7e-5 points of level_ringing, and the spec checks of the two offset faults took 201 and 198 s in place of 318 and 314 s at commit c61e81c, each with -j 6.
+
+The table below gives each bench's run time on two cores in the CI run at commit bdace12, from its run folders in build/signoff/column/spec/ (from the deck's writing to the log's last line), and its share of the processor time of the column's spec check. That bench had the secant but handed col_out far from col_n to the servo only after the secant stalled, which changes only the faults' runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Solver
-     - tt_m40
-     - tt_85
-     - ss_m40
-     - ss_85
-     - ff_m40
-     - ff_85
-   * - dcgain, 41-point sweep, before
-     - default
-     - 486
-     - 441
-     - 452
-     - 325
-     - 638
-     - 487
-   * - dcgain, .tf
-     - KLU
-     - 5
-     - 8
-     - 7
-     - 3
-     - 4
-     - 4
-   * - op
-     - default
-     - 22
-     - 9
-     - 17
-     - 13
-     - 13
-     - 9
-   * - supply, before
-     - default
-     - 33
-     - 22
-     - 18
-     - 28
-     - 25
-     - 34
-   * - supply
-     - KLU
-     - 9
-     - 7
-     - 9
-     - 6
-     - 7
-     - 9
-   * - level, before
-     - default
-     - 275
-     - 254
-     - 280
-     - 242
-     - 262
-     - 208
+     - Runs
+     - Seconds a run
+     - Processor time
+     - Share
    * - level
-     - KLU
-     - 36
-     - 31
-     - 32
-     - 34
-     - 34
-     - 35
-   * - offset
-     - KLU
-     - 32
-     - 17
-     - 24
-     - 14
-     - 28
      - 6
+     - 44 to 54
+     - 306 s
+     - 25 %
    * - noise
-     - default
-     - 27
-     - 18
-     - 15
-     - 23
-     - 39
-     - 26
+     - 6
+     - 28 to 45
+     - 211 s
+     - 17 %
+   * - offset
+     - 46
+     - 7 to 14
+     - 490 s
+     - 40 %
+   * - op
+     - 6
+     - 12 to 25
+     - 113 s
+     - 9 %
+   * - supply
+     - 6
+     - 8 to 10
+     - 58 s
+     - 5 %
+   * - dcgain
+     - 6
+     - 5 to 7
+     - 38 s
+     - 3 %
 
-The 40 mismatch samples of the offset bench at tt_m40 took 16 to 34 s each, 26 s on average. With -j 3 the whole run before the change took 57 minutes, 30 of them in the two faults, and 116 minutes of processor time. After it, with the offset and noise benches and two more faults, it took 14 minutes, 4 of them in the four faults, and 39 minutes of processor time.
+The offset bench's 40 samples took 10.8 s each on average. Before these changes the level bench took 208 to 280 s a corner and the dcgain bench's sweep 325 to 638 s, with three runs at a time (commit 55c5ba0).
 
-We ran the steps of .ci/run on two cores in a fresh clone of commit d4e2229. These were make test, make crosscheck and make layout with JOBS=2, make rules, and both sign-offs with -j 2, without the package install. They took 36 minutes, 21 of them in the column sign-off and 7 of those in its four faults, within the 45 minutes that CI must keep to. ``make mc`` is not part of CI, and its 300 samples took 46 minutes with -j 3.
+CI at commit bdace12 took 40 minutes (2,396 s) on two cores, under ``taskset -c 0,1`` in a fresh clone with an empty HOME, within the 45 minutes that it must keep to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Minutes
+   * - Package install and make test
+     - 3.1
+   * - Sizing study
+     - 6.1
+   * - Netlists and cross-check
+     - 1.5
+   * - Layouts and layout rule check
+     - 0.3
+   * - Primitives' sign-off
+     - 7.3
+   * - Column's DRC, LVS and extraction
+     - 2.8
+   * - Column's spec check
+     - 11.8
+   * - Column's four faults
+     - 9.8
+
+The kit model's ngspice runs took 5.5 of the sizing study's 6.1 minutes. ``make mc`` is not part of CI. Its 300 samples took 31 minutes with -j 6 at commit 9ee218f, with the servo in every sample.
 
 Special cases
 -------------
