@@ -11,29 +11,29 @@ all: netlist layout
 # design/sizes.toml, and the cross-check's summary is committed as
 # doc/sizing_crosscheck.rst. signoff's [[rebuilt]] holds both equal to fresh ones.
 study:
-	$(PYTHON) -m tairo.sizing --jobs $(JOBS)
+	$(PYTHON) -m tairo.sizing.study --jobs $(JOBS)
 
 sizing:
-	$(PYTHON) -m tairo.sizing --jobs $(JOBS) --install
+	$(PYTHON) -m tairo.sizing.study --jobs $(JOBS) --install
 
 crosscheck: study netlist
-	$(PYTHON) -m tairo.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst --summary build/sizing/crosscheck_summary.rst --noise-table build/sizing/crosscheck_noise.rst
+	$(PYTHON) -m tairo.sizing.crosscheck --predictions build/sizing/predictions.json --jobs $(JOBS) --table build/sizing/crosscheck.rst --summary build/sizing/crosscheck_summary.rst --noise-table build/sizing/crosscheck_noise.rst
 
 netlist:
-	$(PYTHON) -m tairo.build netlist
+	$(PYTHON) -m tairo.flow.build netlist
 
 layout:
-	$(PYTHON) -m tairo.build layout --jobs $(JOBS)
+	$(PYTHON) -m tairo.flow.build layout --jobs $(JOBS)
 
 # The netlists and the readout core's layout alone, for the column's faults
 core: netlist
-	$(PYTHON) -m tairo.build layout --cells readout_core
+	$(PYTHON) -m tairo.flow.build layout --cells readout_core
 
 # Tap rings and end dummies on every GDS of build/gds (doc/layout_rules.rst)
 rules:
 	@set -- build/gds/*.gds; \
 	if [ ! -f "$$1" ]; then echo "rules: no GDS in build/gds; run make layout first" >&2; exit 1; fi; \
-	$(PYTHON_EXE) -m tairo.layout_rules "$$@"
+	$(PYTHON_EXE) -m tairo.checks.layout_rules "$$@"
 
 # The rule check and both configurations run even when one fails
 signoff: crosscheck layout
@@ -49,7 +49,7 @@ MC_SAMPLES ?= 300
 MC_COMMAND = signoff sim signoff/column.toml offset --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 mc: netlist layout
 	$(MC_COMMAND)
-	$(PYTHON) -m tairo.offset build/mc/spec/offset --samples $(MC_SAMPLES) --command "$(MC_COMMAND)" --report doc/offset_mc.txt
+	$(PYTHON) -m tairo.checks.offset build/mc/spec/offset --samples $(MC_SAMPLES) --command "$(MC_COMMAND)" --report doc/offset_mc.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ cascoded mirror primitive ratio and output resistance
 * and the output resistance is the slope over +/- 50 mV there. A replica of
 * one output finger at the same gate, bias and output voltages gives the
 * operating point for the hand figures. Levels and replicas are written by
-* tairo.build into mirror_bench.spice.
+* tairo.flow.build into mirror_bench.spice.
 * A 50 mV step moves the output current by a few parts in 1e5, so the DC
 * tolerances are far below ngspice's defaults.
 .include $ROOT/build/netlist/mirror_bench.spice

@@ -1,14 +1,14 @@
 Layout rule check
 =================
 
-Sign-off has no rule that asks for a tap ring round each device or a dummy at each end of a matched row. LVS drops dummies whose terminals are shorted, and DRC's latch-up rules ask only for a tap within reach of each diffusion. Our own check, tairo/layout_rules.py, reads each GDS and flags a MOS device without the right closed tap ring and a matched row without a dummy at each end. It judges only what was drawn, from the layers of the GDS, and never reads the generators' data.
+Sign-off has no rule that asks for a tap ring round each device or a dummy at each end of a matched row. LVS drops dummies whose terminals are shorted, and DRC's latch-up rules ask only for a tap within reach of each diffusion. Our own check, tairo/checks/layout_rules.py, reads each GDS and flags a MOS device without the right closed tap ring and a matched row without a dummy at each end. It judges only what was drawn, from the layers of the GDS, and never reads the generators' data.
 
 Running it
 ----------
 
 .. code-block:: sh
 
-   $PYTHON_EXE -m tairo.layout_rules build/gds/pair_small.gds build/gds/readout_core.gds
+   $PYTHON_EXE -m tairo.checks.layout_rules build/gds/pair_small.gds build/gds/readout_core.gds
    make rules
 
 ``make rules`` runs the check on every GDS in build/gds and fails when there is none. $PYTHON_EXE needs the klayout module and falls back to python3. The check prints one line per finding with the GDS, what it found and where in um, then a summary line per GDS with its device, ring and matched row counts and its run time. ``--verbose`` also lists every device with its nets and every matched row.
@@ -98,7 +98,7 @@ What it does not check
 Results
 -------
 
-At 30d5d91 we built every GDS with ``python3 -m tairo.build layout`` and ran ``make rules``. Every GDS passed. Each check took under 0.7 s, the readout core the longest.
+At 30d5d91 we built every GDS with ``python3 -m tairo.flow.build layout`` and ran ``make rules``. Every GDS passed. Each check took under 0.7 s, the readout core the longest.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ The guard ring is a tap ring around a given inner box. Its tap is on li1 and met
 
 The contacts are not run along the whole ring. A ring contacted end to end gave the RC extraction of the readout core tens of thousands of resistors on vss, which slowed every bench on the extracted core tenfold.
 
-.. list-table:: Parameters (tairo/guard_ring.py)
+.. list-table:: Parameters (tairo/primitives/guard_ring.py)
    :header-rows: 1
 
    * - Parameter
@@ -56,7 +56,7 @@ The ring has no own row. It is one net in the extracted netlist, and the kit's m
 Cascoded mirror
 ---------------
 
-The cascoded mirror is the current source of the column mirror and of the buffer's folding stage and bias generation. tairo.mirror.cascoded_mirror draws it and writes the SPICE subcircuit of the same drawing.
+The cascoded mirror is the current source of the column mirror and of the buffer's folding stage and bias generation. tairo.primitives.mirror.cascoded_mirror draws it and writes the SPICE subcircuit of the same drawing.
 
 Design
 ~~~~~~
@@ -107,7 +107,7 @@ Every device is a one-finger unit. The ratio is a pair of finger counts (input, 
 Drawing
 ~~~~~~~
 
-The mirror fingers sit in one Row of tairo/row.py and the cascode fingers in a second Row 3 um above it, each in its own tap ring on the rail. In each row the active fingers alternate their orientation, as in the pair. The mirror row has gate buses for ``in`` and the dummies' rail, and diffusion buses for rail, mid_in and mid_out. The cascode row has gate buses for ``bias`` and the rail, and diffusion buses for mid_in, mid_out, in, out and the rail. Six metal3 trunks at the left end join each net's buses across both rows and the rail's rings. The four ports are labelled on their trunks above the upper ring. The inner nodes mid_in and mid_out have trunks but no labels.
+The mirror fingers sit in one Row of tairo/layout/row.py and the cascode fingers in a second Row 3 um above it, each in its own tap ring on the rail. In each row the active fingers alternate their orientation, as in the pair. The mirror row has gate buses for ``in`` and the dummies' rail, and diffusion buses for rail, mid_in and mid_out. The cascode row has gate buses for ``bias`` and the rail, and diffusion buses for mid_in, mid_out, in, out and the rail. Six metal3 trunks at the left end join each net's buses across both rows and the rail's rings. The four ports are labelled on their trunks above the upper ring. The inner nodes mid_in and mid_out have trunks but no labels.
 
 Sizes signed off
 ~~~~~~~~~~~~~~~~
@@ -143,7 +143,7 @@ Sizes signed off
      - 10 uA in, 20 uA out
      - 2875 um2
 
-mirror_small is the column mirror's unit from design/sizes.toml [mirror] at the column's bias current. Its input fingers carry 0.65 uA each, close to the 0.52 uA of the column mirror's diode fingers, at a gm/Id of 11 to 15 /V. mirror_large is a provisional folding source of the buffer, which is not sized yet. It mirrors 1:2 from 10 uA, with 2.5 uA a finger at a gm/Id of 13 to 19 /V, in moderate inversion. Both are set in tairo/build.py (mirror_cells), with the bench's levels.
+mirror_small is the column mirror's unit from design/sizes.toml [mirror] at the column's bias current. Its input fingers carry 0.65 uA each, close to the 0.52 uA of the column mirror's diode fingers, at a gm/Id of 11 to 15 /V. mirror_large is a provisional folding source of the buffer, which is not sized yet. It mirrors 1:2 from 10 uA, with 2.5 uA a finger at a gm/Id of 13 to 19 /V, in moderate inversion. Both are set in tairo/flow/build.py (mirror_cells), with the bench's levels.
 
 Bench
 ~~~~~
@@ -154,7 +154,7 @@ benches/mirror.sp feeds each cell its design current into ``in`` and biases ``bi
 - rout_*_mohm, 0.1 V over the change of the output current as the held level moves from 50 mV below to 50 mV above. The tolerances of the DC solution are set far below ngspice's defaults, because the change is a few parts in 1e5 of the current. tests/test_mirror.py runs the bench on stand-ins of known ratio and resistance.
 - gm_id_*, gm_c_*_us, gmb_c_*_us, gds_c_*_ns and gds_m_*_ns, the operating point of a replica of one output finger (mirror and cascode) with the same gate, bias and output voltages, for the hand figures.
 
-tairo.build writes the levels, the bias diodes and the replicas into build/netlist/mirror_bench.spice. The diodes and replicas are kit devices outside the layout, which signoff notes.
+tairo.flow.build writes the levels, the bias diodes and the replicas into build/netlist/mirror_bench.spice. The diodes and replicas are kit devices outside the layout, which signoff notes.
 
 Own rows
 ~~~~~~~~
@@ -233,7 +233,7 @@ The systematic error is 0.03 % or less because both sides of the mirror see equa
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-tairo.mirror.by_hand gives two figures from the replica's operating point. tests/test_mirror.py compares them with the run's figures at tt_m40, recorded in tests/cases/primitives/mirror.toml, within 35 % for the sigma (three standard errors of a 40-sample sigma) and 10 % for the output resistance.
+tairo.primitives.mirror.by_hand gives two figures from the replica's operating point. tests/test_mirror.py compares them with the run's figures at tt_m40, recorded in tests/cases/primitives/mirror.toml, within 35 % for the sigma (three standard errors of a 40-sample sigma) and 10 % for the output resistance.
 
 The ratio error's sigma is Pelgrom's. The kit draws each finger's threshold with sigma A / sqrt(W L), where A is 3.356 mV um for the nfet and 5.856 mV um for the pfet (models_global.spice). The nfet's shift is further scaled by its geometry factor, 1.022 at 4/16. The ratio compares the mean of the input fingers with the mean of the output fingers, so
 
@@ -276,7 +276,7 @@ Open points
 MiM capacitor array
 -------------------
 
-``tairo.mim.mim_array(unit_w, unit_l, rows, columns, name)`` draws an array of sky130_fd_pr__cap_mim_m3_1 units and returns the Magic Tcl of the layout and the SPICE subcircuit of the same drawing. It is meant for Cint and Cint_r of the pixel.
+``tairo.primitives.mim.mim_array(unit_w, unit_l, rows, columns, name)`` draws an array of sky130_fd_pr__cap_mim_m3_1 units and returns the Magic Tcl of the layout and the SPICE subcircuit of the same drawing. It is meant for Cint and Cint_r of the pixel.
 
 Design
 ~~~~~~
@@ -285,7 +285,7 @@ Every unit is painted by us, not placed by Magic's device generator. A unit is a
 
 The bottom plate carries a 1 um ledge of metal3 below the array, where the port bottom is labelled. A metal4 tab leaves the first column's bar above the array, where the port top is labelled. In the pixel the bottom plate goes to vss and the top plate to pix, so the metal3 plate's capacitance to the substrate (62 fF for Cint) lands on vss and pix sees only about 10 fF.
 
-We took the rules from Magic's full rules in sky130A.tech and the kit's KLayout deck sky130A_mr.drc. They are named constants in tairo/mim.py.
+We took the rules from Magic's full rules in sky130A.tech and the kit's KLayout deck sky130A_mr.drc. They are named constants in tairo/primitives/mim.py.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,7 @@ The SPICE holds one sky130_fd_pr__cap_mim_m3_1 per unit, ``X1 top bottom sky130_
 Sizes signed off
 ~~~~~~~~~~~~~~~~
 
-The three arrays are listed in tairo/build.py (MIM_ARRAYS) and signed off in signoff/primitives.toml (drc, lvs with the ports top and bottom, pex with capacitance only).
+The three arrays are listed in tairo/flow/build.py (MIM_ARRAYS) and signed off in signoff/primitives.toml (drc, lvs with the ports top and bottom, pex with capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +443,7 @@ The figures below are from ``signoff run signoff/primitives.toml`` at 30d5d91, w
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The combined library models a unit as C = ca (W + dw)(L + dw). This is an area term ca W L, a perimeter term of ca dw / 2 for each um of the unit's edge, and ca dw^2. At the typical corner ca is 2.0 fF/um2 and dw is 0.15 um, so the perimeter term is 0.15 fF/um. The high corner has 2.23 fF/um2 and 0.245 um, and the low corner 1.78 fF/um2 and 0.055 um. ``tairo.mim.by_hand`` reads ca and dw from the kit's parameters_cap files and multiplies the unit by the count. tests/test_mim.py holds it against the figures of the run above, recorded in tests/cases/primitives/mim_array.toml, within 8 %.
+The combined library models a unit as C = ca (W + dw)(L + dw). This is an area term ca W L, a perimeter term of ca dw / 2 for each um of the unit's edge, and ca dw^2. At the typical corner ca is 2.0 fF/um2 and dw is 0.15 um, so the perimeter term is 0.15 fF/um. The high corner has 2.23 fF/um2 and 0.245 um, and the low corner 1.78 fF/um2 and 0.055 um. ``tairo.primitives.mim.by_hand`` reads ca and dw from the kit's parameters_cap files and multiplies the unit by the count. tests/test_mim.py holds it against the figures of the run above, recorded in tests/cases/primitives/mim_array.toml, within 8 %.
 
 .. list-table::
    :header-rows: 1
@@ -489,9 +489,9 @@ Row switch
 Design
 ~~~~~~
 
-The row switch is one or two devices of one finger each on one gate, drawn by ``row_switch(kind, w, l, devices, name)`` in tairo/switch.py. It serves the pixel twice. As a pair it is the differential cascode M3c/M4c on the row line, and as a single device it is M5 between the pair's common source and the tail, and later the column mux's source switch.
+The row switch is one or two devices of one finger each on one gate, drawn by ``row_switch(kind, w, l, devices, name)`` in tairo/primitives/switch.py. It serves the pixel twice. As a pair it is the differential cascode M3c/M4c on the row line, and as a single device it is M5 between the pair's common source and the tail, and later the column mux's source switch.
 
-The cell is one Row of tairo/row.py. The fingers sit side by side with their sources on the left, so the two devices of a pair are alike, with their currents in the same direction. The gate bus runs above the fingers and the diffusion buses below them, and the row's tap ring is the body. Metal3 trunks from tairo/row.py's ``trunk()`` carry each net to its port label, the gate above the ring and the rest below it.
+The cell is one Row of tairo/layout/row.py. The fingers sit side by side with their sources on the left, so the two devices of a pair are alike, with their currents in the same direction. The gate bus runs above the fingers and the diffusion buses below them, and the row's tap ring is the body. Metal3 trunks from tairo/layout/row.py's ``trunk()`` carry each net to its port label, the gate above the ring and the rest below it.
 
 The pair is drawn so that both devices reach their ports through the same metal. Device a takes the first and the last of the four diffusion buses and device b the two between, so the strips and trunks of each device add up to the same length. Each device's source and drain trunks sit a quarter of the finger pitch to either side of its own finger, and the gate trunk sits midway between the two fingers. The extracted on-resistances of the two devices differ by under 1e-6 %.
 
@@ -676,7 +676,7 @@ Hand calculation
 
 The drain current of a MOS device is F(Vs) - F(Vd), a function of each end's level. Its on-resistance at Vds = 0 is therefore one over the source transconductance gms of the same device saturated at the same gate and source levels. In strong inversion gms is mu Cox W/L (Vgs - Vt), the usual triode form 1/(mu Cox W/L (Vgs - Vt - Vds/2)) at Vds = 0. In weak inversion it is near I/UT, the subthreshold form.
 
-``by_hand()`` in tairo/switch.py takes the kit model of tairo/kit_model.py at the corner, which extracts the 20/2 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at a drain-source voltage of 0.6 V. ``python3 -m tairo.switch --models build/sizing/model --runs build/signoff/primitives/spec/switch`` prints the table below from the sizing study's kit model (``make study`` at 9bb6020) and the switch bench's logs of the sign-off run.
+``by_hand()`` in tairo/primitives/switch.py takes the kit model of tairo/sizing/kit_model.py at the corner, which extracts the 20/2 and 4/0.5 nfets and the 4/2 pfet. It finds the saturated current at the bench's Vgs and Vsb from the model's Vgs, and gms from its gm/Id and gms/gm, all measured at a drain-source voltage of 0.6 V. ``python3 -m tairo.primitives.switch --models build/sizing/model --runs build/signoff/primitives/spec/switch`` prints the table below from the sizing study's kit model (``make study`` at 9bb6020) and the switch bench's logs of the sign-off run.
 
 .. list-table:: On-resistance by hand and extracted (kOhm)
    :header-rows: 1
@@ -740,7 +740,7 @@ tests/test_switch.py holds the hand figures against the sign-off figures recorde
 Faults
 ------
 
-Three faults of signoff/primitives.toml guard the primitives. Each patch in tests/faults/ is applied to a copy of the project, which is rebuilt with ``python3 -m tairo.build layout`` and judged. All three were caught in ``signoff run signoff/primitives.toml -j 3`` at 4fea853.
+Three faults of signoff/primitives.toml guard the primitives. Each patch in tests/faults/ is applied to a copy of the project, which is rebuilt with ``python3 -m tairo.flow.build layout`` and judged. All three were caught in ``signoff run signoff/primitives.toml -j 3`` at 4fea853.
 
 .. list-table::
    :header-rows: 1

@@ -180,11 +180,11 @@ The gain lies inside the design target of 41 to 43 dB at every corner, lowest at
 
 A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.4 to 6.3 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.2 to 32.6 mV measured.
 
-Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
+Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six corners, from an AC analysis at 1 kHz of the device in the schematic netlist (``python3 -m tairo.sizing.gate_capacitance --jobs 2``, output in study/column_capacitor/results.txt).
 
 The level loop's phase margin of 72 degrees (``python3 study/level_loop/run.py``, study/level_loop) was measured with the first-cut pair of 3,200 um2 a device and 8 compensation fingers. With the sized pair the tail's pole is lower, and the compensation capacitor has 24 fingers so that the loop rings by under 2 %. The loop gain was not probed again at these sizes.
 
-The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/row.py, segments()), which leaves about 14,500 resistors at the study's sizes. The benches' solver and run times are in Solver and run times below.
+The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/layout/row.py, segments()), which leaves about 14,500 resistors at the study's sizes. The benches' solver and run times are in Solver and run times below.
 
 Offset
 ------
@@ -315,7 +315,7 @@ An unselected pair floats with its common source and both drains as an island. W
 Row changes
 -----------
 
-A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/row_change.py.
+A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/checks/row_change.py.
 
 Common-mode jump
 ~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study sets the readout core's pair, load, load diode, column mirror unit, the fingers of the mirror's diode and of the sink stack, cascodes, bias and column capacitor from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/kit_model.py, tairo/sizing.py and tairo/column_noise.py), and its operating point and noise are checked against ngspice by tairo/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make crosscheck JOBS=3`` at commit c7386c0, whose sizes are the committed ones, through its report (build/sizing/report.txt) or its cross-check as the section Cross-check describes, unless a paragraph names another run.
+The sizing study sets the readout core's pair, load, load diode, column mirror unit, the fingers of the mirror's diode and of the sink stack, cascodes, bias and column capacitor from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/sizing/kit_model.py, tairo/sizing/study.py and tairo/sizing/column_noise.py), and its operating point and noise are checked against ngspice by tairo/sizing/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make crosscheck JOBS=3`` at commit c7386c0, whose sizes are the committed ones, through its report (build/sizing/report.txt) or its cross-check as the section Cross-check describes, unless a paragraph names another run.
 
 Design
 ------
@@ -214,7 +214,7 @@ The study moved these parts against the last pass.
 Model
 -----
 
-tairo/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the parameters below from three ngspice runs (a gate sweep, a bias run and a mismatch run) in build/sizing/model. Each corner took 71 to 88 s on one core in this run. The room-temperature point tt 27 C is extracted as well, for the noise comparison. A geometry that the kit model does not hold at a device's L is scaled from the extracted one of the same L nearest in width, as the mirror unit of 8/16 is from 50/16, the load of 25/20 from 20/20 and its diode of 3.6/20 from 4/20. At the load's gate of 1.42 V at tt_m40 the model's pfet of L = 20 um carries 10 % more current per width at 4 um than at 8 um, and 13 % more than at 20 um, so the load copies its diode through its own geometry's table and not by the ratio of their widths.
+tairo/sizing/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, the parameters below from three ngspice runs (a gate sweep, a bias run and a mismatch run) in build/sizing/model. Each corner took 71 to 88 s on one core in this run. The room-temperature point tt 27 C is extracted as well, for the noise comparison. A geometry that the kit model does not hold at a device's L is scaled from the extracted one of the same L nearest in width, as the mirror unit of 8/16 is from 50/16, the load of 25/20 from 20/20 and its diode of 3.6/20 from 4/20. At the load's gate of 1.42 V at tt_m40 the model's pfet of L = 20 um carries 10 % more current per width at 4 um than at 8 um, and 13 % more than at 20 um, so the load copies its diode through its own geometry's table and not by the ratio of their widths.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ The model's gain is gm3 / (gs + go7). gs is the source conductance of one gain-s
 Noise model
 ~~~~~~~~~~~
 
-The noise model (tairo/column_noise.py) is a small-signal nodal analysis of the core at the model's operating point. Each device is its gm, gmbs and gds, from the tables at its IC, Vds and source lift, with Cgs, Cgd and Cgb. M5 and the sink stack, which sit in triode, take the slopes of the EKV current. Ccol sits on col_out and Mc on col_n, each at its own level, and pix and ref each carry the bench's 3 kOhm from vant with 8 pF to vss. Each device's channel noise (the kit's multiple of 2qI) and flicker (gm^2 kf / area / f^af) are current sources from drain to source, and each stand-in's is 4kT/R. One solve of the transposed network per frequency gives the transfer from every node to col_out, at 20 points a decade from 1 Hz to 100 kHz, and each density is integrated as a power law between points, as ngspice integrates its .noise.
+The noise model (tairo/sizing/column_noise.py) is a small-signal nodal analysis of the core at the model's operating point. Each device is its gm, gmbs and gds, from the tables at its IC, Vds and source lift, with Cgs, Cgd and Cgb. M5 and the sink stack, which sit in triode, take the slopes of the EKV current. Ccol sits on col_out and Mc on col_n, each at its own level, and pix and ref each carry the bench's 3 kOhm from vant with 8 pF to vss. Each device's channel noise (the kit's multiple of 2qI) and flicker (gm^2 kf / area / f^af) are current sources from drain to source, and each stand-in's is 4kT/R. One solve of the transposed network per frequency gives the transfer from every node to col_out, at 20 points a decade from 1 Hz to 100 kHz, and each density is integrated as a power law between points, as ngspice integrates its .noise.
 
 The network holds what the earlier model left out. col_out follows col_n in common mode, so whatever moves col_n reaches col_out below the level loop's bandwidth. That is the Vgs noise of M8 and Mt, the mirror fingers' flicker through Mp into both loads, and Ms through M8. Above the loop's bandwidth the tail's noise current splits into col_out's high common-mode impedance. The cascodes' flicker reaches col_out through the pair's gds, which is high at the pair's low Vds.
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tairo.corners import (CornerError, cap, corners, deck_lines, model_library, study_corners,
+from tairo.flow.corners import (CornerError, cap, corners, deck_lines, model_library, study_corners,
                            supply)
 
 

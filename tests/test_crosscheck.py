@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from tairo import crosscheck, ngspice, sizes
-from tairo.crosscheck import CrosscheckError, TOLERANCES
+from tairo.sizing import crosscheck
+
+from tairo.flow import ngspice, sizes
+from tairo.sizing.crosscheck import CrosscheckError, TOLERANCES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "crosscheck"
@@ -577,7 +579,7 @@ def test_command_runs_only_the_corners_asked(monkeypatch, tmp_path, capsys):
 @pytest.fixture(scope="module")
 def netlist():
     """The netlist of the current schematic, built as make netlist does."""
-    result = subprocess.run([sys.executable, "-m", "tairo.build", "netlist"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "tairo.flow.build", "netlist"], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return ROOT / "build" / "netlist"

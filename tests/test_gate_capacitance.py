@@ -1,6 +1,6 @@
 import pytest
 
-from tairo.gate_capacitance import (CapacitanceError, deck, device_line, read, simulate,
+from tairo.sizing.gate_capacitance import (CapacitanceError, deck, device_line, read, simulate,
                                     spread, terminals)
 
 NETLIST = """.subckt core vdd vss col_n col_out

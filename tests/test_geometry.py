@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from tairo import magic
-from tairo.layout import GRID, FingerShape, LayoutError, MODEL
+from tairo.layout import magic
+from tairo.layout.drawing import GRID, FingerShape, LayoutError, MODEL
 
 CASES = [("n", 50000, 8000), ("n", 2000, 4000), ("n", 4000, 500), ("n", 10000, 2000),
          ("p", 10000, 8000), ("p", 7000, 1000),

@@ -1,9 +1,9 @@
 import pytest
 
-from tairo.guard_ring import (CONTACT_PITCH, MIN_INNER, MIN_WIDTH, GuardRing, guard_ring,
+from tairo.primitives.guard_ring import (CONTACT_PITCH, MIN_INNER, MIN_WIDTH, GuardRing, guard_ring,
                               segments)
-from tairo.layout import Drawing, LayoutError
-from tairo.row import Finger, Row
+from tairo.layout.drawing import Drawing, LayoutError
+from tairo.layout.row import Finger, Row
 
 
 def painted(drawing, layer):

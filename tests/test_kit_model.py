@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from tairo import kit_model
-from tairo.kit_model import Geometry, ModelError, Polarity
+from tairo.sizing import kit_model
+from tairo.sizing.kit_model import Geometry, ModelError, Polarity
 
 UT = kit_model.thermal_voltage(27)
 TABLE_IC = (0.01, 0.1, 1.0, 10.0)

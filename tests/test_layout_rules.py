@@ -4,9 +4,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from tairo import layout_rules, magic
-from tairo.layout_rules import DRAWN, LABELS, check
-from tairo.pair import pair
+from tairo.checks import layout_rules
+
+from tairo.layout import magic
+from tairo.checks.layout_rules import DRAWN, LABELS, check
+from tairo.primitives.pair import pair
 
 CASES = Path(__file__).parent / "cases" / "layout_rules"
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tairo import loop_gain
-from tairo.loop_gain import LoopGainError, Margin
+from tairo.checks import loop_gain
+from tairo.checks.loop_gain import LoopGainError, Margin
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -4,13 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from tairo import magic
-from tairo.build import MIM_ARRAYS
-from tairo.layout import LayoutError, nm
-from tairo.corners import cap
-from tairo.mim import (MAX_SIZE, MIN_SIZE, ModelError, PLATE_SURROUND, UNIT_SPACE, by_hand,
+from tairo.layout import magic
+from tairo.flow.build import MIM_ARRAYS
+from tairo.layout.drawing import LayoutError, nm
+from tairo.flow.corners import cap
+from tairo.primitives.mim import (MAX_SIZE, MIN_SIZE, ModelError, PLATE_SURROUND, UNIT_SPACE, by_hand,
                        mim_array, model_parameters, unit_spice, units)
-from tairo.sizing import CINT_F
+from tairo.sizing.study import CINT_F
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
 

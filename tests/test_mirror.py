@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from tairo import mirror, ngspice, sizes
-from tairo.build import mirror_cells
-from tairo.layout import LayoutError
-from tairo.mirror import cascoded_mirror, pattern, sequence
+from tairo.primitives import mirror
+
+from tairo.flow import ngspice, sizes
+from tairo.flow.build import mirror_cells
+from tairo.layout.drawing import LayoutError
+from tairo.primitives.mirror import cascoded_mirror, pattern, sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "primitives" / "mirror.toml"

@@ -1,7 +1,7 @@
 import pytest
 
-from tairo import ngspice
-from tairo.ngspice import NgspiceError
+from tairo.flow import ngspice
+from tairo.flow.ngspice import NgspiceError
 
 GOOD = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
 

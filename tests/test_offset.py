@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from tairo import offset
-from tairo.offset import OffsetError
+from tairo.checks import offset
+from tairo.checks.offset import OffsetError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "readout_core" / "offset.toml"
@@ -198,7 +198,7 @@ def test_report_names_its_command_and_commit(tmp_path, capsys):
                         "--report", str(report)]) == 0
     text = report.read_text()
     assert text == capsys.readouterr().out
-    assert "written by python3 -m tairo.offset" in text
+    assert "written by python3 -m tairo.checks.offset" in text
     assert "Command: make mc\n" in text and re.search(r"^Commit: [0-9a-f]{40}", text, re.M)
     assert "sigma  0.2179 mV" in text and "worst  -0.3000 mV (sample 2)" in text
 

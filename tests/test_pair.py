@@ -1,7 +1,7 @@
 import pytest
 
-from tairo.layout import LayoutError
-from tairo.pair import pair, sequence
+from tairo.layout.drawing import LayoutError
+from tairo.primitives.pair import pair, sequence
 
 
 def test_pattern_and_dummies_follow_parameters():

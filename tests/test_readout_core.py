@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from tairo import sizes
-from tairo import build
-from tairo.build import check_stack, check_strings, xschem_sizes
+from tairo.flow import sizes
+from tairo.flow import build
+from tairo.flow.build import check_stack, check_strings, xschem_sizes
 from tairo.cells.readout_core import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
                                       load_links, readout_core, stack_nets, string_nets)
-from tairo.layout import LayoutError
+from tairo.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 

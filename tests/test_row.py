@@ -1,8 +1,8 @@
 import pytest
 
-from tairo.guard_ring import CONTACT_PITCH, CONTACT_RUN, segments
-from tairo.layout import Drawing, LayoutError
-from tairo.row import Finger, Row
+from tairo.primitives.guard_ring import CONTACT_PITCH, CONTACT_RUN, segments
+from tairo.layout.drawing import Drawing, LayoutError
+from tairo.layout.row import Finger, Row
 
 
 def stack(nets, gate="g"):

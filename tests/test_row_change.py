@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tairo import row_change
-from tairo.row_change import RowChangeError
+from tairo.checks import row_change
+from tairo.checks.row_change import RowChangeError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "row_change"

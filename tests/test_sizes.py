@@ -3,8 +3,8 @@ import shutil
 
 import pytest
 
-from tairo import sizes
-from tairo.sizes import SizesError
+from tairo.flow import sizes
+from tairo.flow.sizes import SizesError
 
 
 def test_project_sizes_load():

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from tairo import sizes as sizes_module
-from tairo.build import primitives
-from tairo.kit_model import Geometry
-from tairo.layout import LayoutError
-from tairo.row import Row
-from tairo.switch import (DECK, DIFF_ORDER, HandError, LEVELS, MAX_WIDTH, bias, by_hand, main,
+from tairo.flow import sizes as sizes_module
+from tairo.flow.build import primitives
+from tairo.sizing.kit_model import Geometry
+from tairo.layout.drawing import LayoutError
+from tairo.layout.row import Row
+from tairo.primitives.switch import (DECK, DIFF_ORDER, HandError, LEVELS, MAX_WIDTH, bias, by_hand, main,
                           level, mismatch_by_hand, row_switch, run_figures, source_levels,
                           switch_fingers)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from tairo import tomlfile
+from tairo.flow import tomlfile
 
 
 class CaseError(ValueError):

@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
+from tairo.flow.corners import corners as specification_corners, deck_lines  # noqa: E402
 
 CORNERS = list(specification_corners().values())
 DECKS = ["gain.sp", "transfer.sp"]

@@ -8,8 +8,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tairo import loop_gain  # noqa: E402
-from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
+from tairo.checks import loop_gain  # noqa: E402
+from tairo.flow.corners import corners as specification_corners, deck_lines  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
 CORNERS = list(specification_corners().values())
@@ -110,7 +110,7 @@ def main(argv=None):
         parser.error(f"unknown cases {sorted(unknown)}; known are {list(CASES)}")
     for name in ("bias.spice", "readout_core.spice", "pixel_pair.spice"):
         if not (NETLIST / name).is_file():
-            raise SystemExit(f"build/netlist/{name} is missing; run python3 -m tairo.build netlist")
+            raise SystemExit(f"build/netlist/{name} is missing; run python3 -m tairo.flow.build netlist")
     jobs = [(case, process, temp) for case in args.cases for process, temp in CORNERS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         found = list(pool.map(lambda job: run(*job, gmin=args.gmin), jobs))

@@ -11,8 +11,8 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from column import INTEGRATE_RST, settings as column_settings  # noqa: E402
-from tairo import row_change  # noqa: E402
-from tairo.corners import corners as specification_corners, deck_lines  # noqa: E402
+from tairo.checks import row_change  # noqa: E402
+from tairo.flow.corners import corners as specification_corners, deck_lines  # noqa: E402
 
 CORNERS = specification_corners()
 NETLISTS = ["bias.spice", "readout_core.spice", "pixel_pair.spice"]
@@ -402,7 +402,7 @@ def main():
     args = parser.parse_args()
     missing = [name for name in NETLISTS if not (ROOT / "build" / "netlist" / name).is_file()]
     if missing:
-        raise SystemExit(f"build the netlists first (python3 -m tairo.build netlist): {missing}")
+        raise SystemExit(f"build the netlists first (python3 -m tairo.flow.build netlist): {missing}")
     if args.command in ("imbalance", "caps") and args.what:
         args.corners.insert(0, args.what)
     corners = args.corners or list(CORNERS)

@@ -6,7 +6,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tairo import sizes as sizes_module  # noqa: E402
+from tairo.flow import sizes as sizes_module  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
 OUT = ROOT / "build" / "series_load"
@@ -40,7 +40,7 @@ def main():
         sys.exit("the netlist draws the load as strings already, or lacks it; run make netlist")
     (OUT / "readout_core.spice").write_text(strings(text, series))
     (OUT / "bias.spice").write_text((NETLIST / "bias.spice").read_text())
-    command = [sys.executable, "-m", "tairo.crosscheck", "--predictions", "build/sizing/predictions.json",
+    command = [sys.executable, "-m", "tairo.sizing.crosscheck", "--predictions", "build/sizing/predictions.json",
                "--jobs", "3", "--netlist", str(OUT.relative_to(ROOT)), "--table", "build/sizing/crosscheck.rst",
                "--summary", "build/sizing/crosscheck_summary.rst",
                "--noise-table", "build/sizing/crosscheck_noise.rst"]

@@ -1,6 +1,6 @@
-from ..layout import Drawing
-from ..pair import fingers_for, sequence, spread
-from ..row import Finger, stacked, trunks
+from ..layout.drawing import Drawing
+from ..primitives.pair import fingers_for, sequence, spread
+from ..layout.row import Finger, stacked, trunks
 
 PORTS = ["vdd", "vss", "pix", "ref", "row", "ibias_col", "col_n", "col_out", "vkeep", "tail"]
 ROW_GAP = 3000

@@ -1,5 +1,5 @@
 # Figures of the cascoded mirror from one sign-off run, for the hand figures of
-# tairo.mirror.by_hand. The sigma is the row's figure over 40 fixed-seed
+# tairo.primitives.mirror.by_hand. The sigma is the row's figure over 40 fixed-seed
 # mismatch samples (spec/values.csv); the output resistance and the operating
 # point of the replica output finger are the bench's nominal run at the corner
 # (spec/mirror/tt_m40/run.log).

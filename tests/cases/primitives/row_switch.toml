@@ -4,7 +4,7 @@
 # model values are the kit model's at the corner for the same geometries.
 command = "signoff run signoff/primitives.toml -j 3"
 # The kit model is the sizing study's, in build/sizing/model.
-model_command = "python3 -m tairo.sizing --jobs 3"
+model_command = "python3 -m tairo.sizing.study --jobs 3"
 
 [[corner]]
 name = "tt_m40"

@@ -1,5 +1,5 @@
 # Figures of the offset bench from one sign-off run, for the hand figure of
-# tairo.offset.sigma_by_hand. The sigma is the offset_sigma row's figure over 40
+# tairo.checks.offset.sigma_by_hand. The sigma is the offset_sigma row's figure over 40
 # fixed-seed mismatch samples (spec/values.csv), which signoff takes at tt_m40.
 # The matching constants are the sizing study's kit model at the corner, for a
 # pair of devices (build/sizing/model/tt_m40/model.json, from make crosscheck at

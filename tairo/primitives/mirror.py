@@ -3,10 +3,10 @@ import os
 import re
 from pathlib import Path
 
-from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive
+from ..layout.drawing import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive
 from .pair import spread
-from .row import Finger, stacked, trunks
-from . import tomlfile
+from ..layout.row import Finger, stacked, trunks
+from ..flow import tomlfile
 
 PORTS = ["in", "out", "bias", "rail"]
 INNER = ["mid_in", "mid_out"]
@@ -244,7 +244,7 @@ def bench_include(cells):
     current, standing on the headroom, and a replica of one output finger,
     mirror and cascode, whose devices the bench reads by name.
     """
-    lines = ["* Written by tairo.build from the mirror cells of tairo/build.py"]
+    lines = ["* Written by tairo.flow.build from the mirror cells of tairo/flow/build.py"]
     for name, (parameters, levels) in cells.items():
         kind = parameters["kind"]
         model = MODEL[kind]

@@ -4,11 +4,12 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit_model, ngspice, sizes as sizes_module
-from .corners import CornerError, corners as corner_table
-from .layout import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive,
+from ..sizing import kit_model
+from ..flow import ngspice, sizes as sizes_module
+from ..flow.corners import CornerError, corners as corner_table
+from ..layout.drawing import (Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive,
                      TRUNK_WIDTH, nm)
-from .row import FINGER_GAP, Finger, Row, trunk
+from ..layout.row import FINGER_GAP, Finger, Row, trunk
 
 # The kit's model bins of nfet_01v8 and pfet_01v8 end at W = 100 um a finger
 MAX_WIDTH = 100.0
@@ -21,7 +22,7 @@ DIFF_ORDER = {1: ["source", "drain"], 2: ["source_a", "source_b", "drain_b", "dr
 PORT_REACH = 1500
 BODY_SPACE = 1000
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "switch.sp"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 # The bench's source levels are the core's at these temperatures, linear between
@@ -242,10 +243,10 @@ def hand_table(models, sizes, levels, runs=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m tairo.switch",
+        prog="python3 -m tairo.primitives.switch",
         description="Hand figures of the row switch's on-resistance at each corner")
     parser.add_argument("--models", required=True,
-                        help="folder of the kit model's runs, one per corner (python3 -m tairo.kit_model --runs)")
+                        help="folder of the kit model's runs, one per corner (python3 -m tairo.sizing.kit_model --runs)")
     parser.add_argument("--runs", help="the switch bench's runs of a signoff run, for the figures beside")
     parser.add_argument("--sizes", default=str(sizes_module.DEFAULT))
     parser.add_argument("corners", nargs="*", help="corners of signoff/primitives.limits.toml, all by default")

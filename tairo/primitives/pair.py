@@ -1,5 +1,5 @@
-from .layout import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive, TRUNK_WIDTH
-from .row import Finger, Row, trunk
+from ..layout.drawing import Drawing, LayoutError, MIN_LENGTH, MIN_WIDTH, MODEL, Primitive, TRUNK_WIDTH
+from ..layout.row import Finger, Row, trunk
 
 MAX_FINGERS = 8
 PORTS = ["drain_a", "drain_b", "gate_a", "gate_b", "source", "body"]

@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .layout import LayoutError
+from .drawing import LayoutError
 
 
 def rcfile():

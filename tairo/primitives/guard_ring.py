@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .layout import Drawing, FingerShape, GRID, LayoutError, MIN_WIDTH as DEVICE_MIN_WIDTH, MODEL, Primitive, nm, snap
+from ..layout.drawing import Drawing, FingerShape, GRID, LayoutError, MIN_WIDTH as DEVICE_MIN_WIDTH, MODEL, Primitive, nm, snap
 
 KINDS = {
     "psub": ("psubdiff", "psubdiffcont"),

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout import Drawing, LayoutError, Primitive, nm, snap
+from ..layout.drawing import Drawing, LayoutError, Primitive, nm, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ["top", "bottom"]

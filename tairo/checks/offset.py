@@ -5,9 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import ngspice, tomlfile
+from ..flow import ngspice, tomlfile
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 class OffsetError(ValueError):
@@ -124,7 +124,7 @@ def summary(values, expected):
 
 
 def report_text(summaries, command, commit):
-    lines = ["Mismatch samples of the offset bench, written by python3 -m tairo.offset", "",
+    lines = ["Mismatch samples of the offset bench, written by python3 -m tairo.checks.offset", "",
              f"Command: {command}", f"Commit: {commit}",
              "Netlist: the RC-extracted readout core", ""]
     for corner, found in summaries.items():
@@ -148,7 +148,7 @@ def commit_of(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tairo.offset",
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.checks.offset",
                                      description="Sigma, mean and worst of the offset bench's mismatch samples")
     parser.add_argument("runs", help="spec/offset folder of a signoff run or sim")
     parser.add_argument("--samples", type=int, required=True, help="samples asked for at each corner")

@@ -6,15 +6,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import magic, sizes as sizes_module
-from .cells.readout_core import readout_core
-from .guard_ring import guard_ring
-from .mim import mim_array, unit_spice
-from .mirror import bench_include, cascoded_mirror
-from .pair import pair
-from .switch import row_switch, signed_off as switch_cells
+from ..layout import magic
+from . import sizes as sizes_module
+from ..cells.readout_core import readout_core
+from ..primitives.guard_ring import guard_ring
+from ..primitives.mim import mim_array, unit_spice
+from ..primitives.mirror import bench_include, cascoded_mirror
+from ..primitives.pair import pair
+from ..primitives.switch import row_switch, signed_off as switch_cells
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build"
 
 # The primitive is signed off at a small size and at the size the core uses.
@@ -142,7 +143,7 @@ def xschem_sizes(sizes):
         "column_capacitor_l": column["finger_l"],
         "column_capacitor_m": column["fingers"],
     }
-    lines = ["# Written by tairo.build from design/sizes.toml"]
+    lines = ["# Written by tairo.flow.build from design/sizes.toml"]
     lines += [f"set ::{key} {value:g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -150,7 +151,7 @@ def xschem_sizes(sizes):
 def bench_biases(sizes):
     """Biases for the benches, so that no bench searches or restates them."""
     bias = sizes["bias"]
-    return ("* Written by tairo.build from design/sizes.toml\n"
+    return ("* Written by tairo.flow.build from design/sizes.toml\n"
             f".param vant={bias['vant']:g} ibias_col={bias['ibias_col_ua']:g}u "
             f"vcas={bias['vcas']:g} vkeep={bias['vkeep']:g}\n")
 
@@ -161,7 +162,7 @@ def pixel_pair(sizes):
     keeper, switch = sizes["keeper"], sizes["row_switch"]
     nfet = "sky130_fd_pr__nfet_01v8"
     lines = [
-        "* Written by tairo.build from design/sizes.toml",
+        "* Written by tairo.flow.build from design/sizes.toml",
         ".subckt pixel_pair col_out col_n tail pix ref row vkeep vss",
         f"XM3 d3 pix cs vss {nfet} L={pair['finger_l']:g} W={pair['finger_w']:g} nf=1 m={pair['fingers']}",
         f"XM4 d4 ref cs vss {nfet} L={pair['finger_l']:g} W={pair['finger_w']:g} nf=1 m={pair['fingers']}",
@@ -207,7 +208,7 @@ def netlist(sizes):
     print("netlist biases: build/netlist/bias.spice")
     (out / "pixel_pair.spice").write_text(pixel_pair(sizes))
     print("netlist pixel_pair: build/netlist/pixel_pair.spice")
-    units = ["* Written by tairo.build: one unit of each MiM array, for benches/mim.sp"]
+    units = ["* Written by tairo.flow.build: one unit of each MiM array, for benches/mim.sp"]
     units += [unit_spice(name, **shape) for name, shape in MIM_ARRAYS.items()]
     (out / "mim_units.spice").write_text("\n".join(units))
     print("netlist mim_units: build/netlist/mim_units.spice")
@@ -240,7 +241,7 @@ def netlist(sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tairo.build")
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.flow.build")
     parser.add_argument("step", choices=["layout", "netlist", "all"])
     parser.add_argument("--sizes", default=str(sizes_module.DEFAULT))
     parser.add_argument("--jobs", type=int, default=2)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import wrdata
+from ..flow import wrdata
 
 # Vectors of a probe file. A deck with Tian's probe writes, after two AC runs,
 #   driver         v at the side of the break that drives the loop (run 1, probe voltage ac 1)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wrdata
+from ..flow import wrdata
 
 GAIN_FLOOR_DB = 40.0
 SETTLE_TOLERANCE = 1e-3

@@ -12,8 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from tairo import corners as corner_table
-from tairo import ngspice, wrdata
+from tairo.flow import corners as corner_table, ngspice, wrdata
 
 BOLTZMANN_EV = 8.617333262e-5
 CHARGE = 1.602176634e-19
@@ -1296,7 +1295,7 @@ def _format_table(models, probed=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tairo.kit_model")
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.sizing.kit_model")
     parser.add_argument("corners", nargs="*", help="corners of signoff/column.limits.toml, all by default")
     parser.add_argument("--runs", default="build/kit_model", help="one run folder per corner under this")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once per corner, 1 or 2")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import tomlfile
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "column.limits.toml"
+LIMITS = Path(__file__).resolve().parent.parent.parent / "signoff" / "column.limits.toml"
 
 
 class CornerError(ValueError):

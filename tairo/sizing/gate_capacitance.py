@@ -5,10 +5,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice
-from .corners import CornerError, corners, deck_lines
+from ..flow import ngspice
+from ..flow.corners import CornerError, corners, deck_lines
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 NETLIST = ROOT / "build" / "netlist" / "readout_core.spice"
 WORK = ROOT / "build" / "gate_capacitance"
 FREQUENCY = 1e3
@@ -111,7 +111,7 @@ def measure(netlist, device, gate, levels, jobs=3, work=WORK):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tairo.gate_capacitance")
+    parser = argparse.ArgumentParser(prog="python3 -m tairo.sizing.gate_capacitance")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--device", default="Mcol")
     parser.add_argument("--gate", default="col_out")

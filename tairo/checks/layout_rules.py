@@ -456,7 +456,7 @@ def check(path, verbose=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m tairo.layout_rules",
+        prog="python3 -m tairo.checks.layout_rules",
         description="Tap rings around every MOS device and end dummies on every matched row.")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--verbose", action="store_true", help="list devices and matched rows")

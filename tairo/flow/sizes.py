@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-DEFAULT = Path(__file__).resolve().parent.parent / "design" / "sizes.toml"
+DEFAULT = Path(__file__).resolve().parent.parent.parent / "design" / "sizes.toml"
 
 # Every key the cells read, with its type. A number must be positive.
 SCHEMA = {

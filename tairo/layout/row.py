@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
-from .guard_ring import CONTACT_WIDTH, KINDS, GuardRing, segments
-from .layout import (BUS_WIDTH, TRUNK_WIDTH, FingerShape, LayoutError, MIN_LENGTH,
+from ..primitives.guard_ring import CONTACT_WIDTH, KINDS, GuardRing, segments
+from .drawing import (BUS_WIDTH, TRUNK_WIDTH, FingerShape, LayoutError, MIN_LENGTH,
                      MIN_WIDTH, MODEL, nm)
 
 # Spacing between the diffusions of neighbouring fingers

@@ -37,7 +37,7 @@ The first cell of the readout is the readout core. It is one pixel's readout pai
 | vkeep | bias | Gate of the keeper Mk |
 | tail | analog | Tail node, shared with the other pixels of the column |
 
-The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/kit_model.py), sizes the pair, the load and its diode, the column mirror's unit, the cascodes, the bias and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing.py), with a nodal noise model of every device at col_out (tairo/column_noise.py), and writes design/sizes.toml. Its cross-check (tairo/crosscheck.py) runs ngspice op and .noise on the schematic core at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n, the noise and each device group's part of it with the model.
+The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/sizing/kit_model.py), sizes the pair, the load and its diode, the column mirror's unit, the cascodes, the bias and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing/study.py), with a nodal noise model of every device at col_out (tairo/sizing/column_noise.py), and writes design/sizes.toml. Its cross-check (tairo/sizing/crosscheck.py) runs ngspice op and .noise on the schematic core at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n, the noise and each device group's part of it with the model.
 
 | Command | What it does |
 |---|---|
@@ -53,15 +53,15 @@ The five primitives of the plan are built, and each is signed off on its own in 
 
 | Primitive | Function | Parameters | Ports | Signed-off cells |
 |---|---|---|---|---|
-| Common-centroid pair | tairo.pair.pair | finger W and L, 1 to 8 fingers a side, dummies a side, a pattern of A and B that puts both sides on one centroid | drain_a, drain_b, gate_a, gate_b, source, body | pair_small, pair_large |
-| Cascoded mirror | tairo.mirror.cascoded_mirror | kind (n or p), finger W and L of the mirror and of the cascode, ratio as input to output fingers (up to 16 each, not both odd), dummies at each end | in, out, bias (cascode gates), rail | mirror_small, mirror_large |
-| MiM capacitor array | tairo.mim.mim_array | unit W and L (2 to 30 um), rows, columns | top, bottom | mim_small, mim_cint, mim_edge |
-| Guard ring | tairo.guard_ring.guard_ring | kind (psub or nwell), inner box, width (0.41 um or more) | body (the ring), and drain, gate and source of the finger it guards | ring_psub, ring_nwell |
-| Row switch | tairo.switch.row_switch | kind (n or p), finger W and L, one or two devices on one gate | drain, source, gate, body for one device, and drain_a, source_a, drain_b, source_b, gate, body for two | row_switch_cascode, row_switch_m5, row_switch_pfet |
+| Common-centroid pair | tairo.primitives.pair.pair | finger W and L, 1 to 8 fingers a side, dummies a side, a pattern of A and B that puts both sides on one centroid | drain_a, drain_b, gate_a, gate_b, source, body | pair_small, pair_large |
+| Cascoded mirror | tairo.primitives.mirror.cascoded_mirror | kind (n or p), finger W and L of the mirror and of the cascode, ratio as input to output fingers (up to 16 each, not both odd), dummies at each end | in, out, bias (cascode gates), rail | mirror_small, mirror_large |
+| MiM capacitor array | tairo.primitives.mim.mim_array | unit W and L (2 to 30 um), rows, columns | top, bottom | mim_small, mim_cint, mim_edge |
+| Guard ring | tairo.primitives.guard_ring.guard_ring | kind (psub or nwell), inner box, width (0.41 um or more) | body (the ring), and drain, gate and source of the finger it guards | ring_psub, ring_nwell |
+| Row switch | tairo.primitives.switch.row_switch | kind (n or p), finger W and L, one or two devices on one gate | drain, source, gate, body for one device, and drain_a, source_a, drain_b, source_b, gate, body for two | row_switch_cascode, row_switch_m5, row_switch_pfet |
 
-The other generators draw their rings through tairo.guard_ring.GuardRing. LVS takes no cell without a device, so the guard ring is signed off round one finger of its kind.
+The other generators draw their rings through tairo.primitives.guard_ring.GuardRing. LVS takes no cell without a device, so the guard ring is signed off round one finger of its kind.
 
-`make rules` runs our layout rule check (tairo/layout_rules.py, doc/layout_rules.rst) with $PYTHON_EXE on every GDS in build/gds. It reads the devices from the layout's layers and flags any MOS device outside a tap ring of its kind and any pair or mirror row without a dummy at each end. CI runs it after the layouts are built.
+`make rules` runs our layout rule check (tairo/checks/layout_rules.py, doc/layout_rules.rst) with $PYTHON_EXE on every GDS in build/gds. It reads the devices from the layout's layers and flags any MOS device outside a tap ring of its kind and any pair or mirror row without a dummy at each end. CI runs it after the layouts are built.
 
 ## Results
 
@@ -94,7 +94,12 @@ The rows still open, the cells and faults not built yet and the cases of the rev
 
 | Path | Contents |
 |---|---|
-| tairo/ | Layout and netlist generators |
+| tairo/layout/ | Drawing in Magic Tcl: shapes, rows of fingers with their buses and trunks, and Magic's run |
+| tairo/primitives/ | The five primitives |
+| tairo/cells/ | Cells of the readout, built from the primitives |
+| tairo/sizing/ | The sizing study, its kit model, noise model and cross-check |
+| tairo/checks/ | Our own checks and measurements: the layout rule check, the offset's summary, the loop gain and row change readers |
+| tairo/flow/ | Netlists and layouts of every cell (build), the sizes, the corners and ngspice runs |
 | design/sizes.toml | Device sizes and biases, generated by the sizing study |
 | xschem/ | Schematics and the project's xschemrc |
 | benches/ | ngspice benches |

@@ -4,13 +4,13 @@
 
 The level loop of the readout core holds col_n two nfet Vgs above vss. M8 (XM8, gate col_n, source tail_gate) follows col_n onto the gate of the tail nfet XM12, and the MOS capacitor XM17 on col_n is the dominant pole. In a column of 32 rows the tail node also carries 31 unselected pixels, each with its pair, cascodes, row switch M5 and keeper Mk. The design review (finding 10) asks for the loop's phase margin at schematic level with these rows attached.
 
-We simulated the schematic netlists that `python3 -m tairo.build netlist` writes from design/sizes.toml. These are build/netlist/readout_core.spice (the selected row and the column parts), build/netlist/pixel_pair.spice (one unselected row) and build/netlist/bias.spice. The bench around them is that of benches/level.sp. vdd is 1.8 V, pix and ref sit at vant, the selected row line at vcas, vkeep at its bias, 1.5 uA goes into ibias_col from its own 1.8 V source, and 40 pF loads col_out. The 31 idle rows have their row lines at vss and share col_out, col_n, tail, pix, ref and vkeep with the core.
+We simulated the schematic netlists that `python3 -m tairo.flow.build netlist` writes from design/sizes.toml. These are build/netlist/readout_core.spice (the selected row and the column parts), build/netlist/pixel_pair.spice (one unselected row) and build/netlist/bias.spice. The bench around them is that of benches/level.sp. vdd is 1.8 V, pix and ref sit at vant, the selected row line at vcas, vkeep at its bias, 1.5 uA goes into ibias_col from its own 1.8 V source, and 40 pF loads col_out. The 31 idle rows have their row lines at vss and share col_out, col_n, tail, pix, ref and vkeep with the core.
 
 ## Method
 
 We break the loop at M8's gate. The runner copies the core's netlist into each run folder and moves XM8's gate from col_n onto a new port gate8. The committed netlist is not changed.
 
-Tian's probe joins col_n to gate8 through a 0 V source and injects a current into col_n. Nothing is opened, so every run keeps the closed loop's operating point. Two AC runs follow, one with the voltage source at ac 1 and one with the current source at ac 1. tairo.loop_gain combines them by Middlebrook's formula into the loop gain, which carries the loading of both sides of the break. It then reads the unity-gain frequency and the phase margin by interpolating in dB and degrees against log frequency, and it fails on a file that it cannot read, a gain that starts below unity or out of phase, and a gain that never crosses unity or crosses it more than once.
+Tian's probe joins col_n to gate8 through a 0 V source and injects a current into col_n. Nothing is opened, so every run keeps the closed loop's operating point. Two AC runs follow, one with the voltage source at ac 1 and one with the current source at ac 1. tairo.checks.loop_gain combines them by Middlebrook's formula into the loop gain, which carries the loading of both sides of the break. It then reads the unity-gain frequency and the phase margin by interpolating in dB and degrees against log frequency, and it fails on a file that it cannot read, a gain that starts below unity or out of phase, and a gain that never crosses unity or crosses it more than once.
 
 The AC sweep runs from 1 Hz to 1 GHz at 50 points a decade. Each run uses one ngspice thread in its own folder, and the runner keeps two runs going at a time.
 
@@ -24,7 +24,7 @@ As a cross-check of the probe we also opened the 32-row loop with a 1 GH inducto
 
 ## Results
 
-The figures come from `python3 -m tairo.build netlist && python3 study/level_loop/run.py > study/level_loop/results.txt`, which runs every case at every corner through tian.sp and broken.sp. results.txt holds its output.
+The figures come from `python3 -m tairo.flow.build netlist && python3 study/level_loop/run.py > study/level_loop/results.txt`, which runs every case at every corner through tian.sp and broken.sp. results.txt holds its output.
 
 | Corner | 32 rows, phase margin | 32 rows, unity gain | No idle rows, phase margin | No idle rows, unity gain | 32 rows without keepers, phase margin | 32 rows without keepers, unity gain |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The keepers matter for the operating point rather than for the margin. In the op
 
 - Probe against the broken loop. The inductor break gives 0.16 to 0.18 deg less margin and a unity-gain frequency 1.2 to 1.3 % higher than Tian's probe at every corner (rows32_broken in results.txt). This is the gate load of M8, which the break moves off col_n.
 - Node conductance. ngspice puts its default gmin of 1e-12 S across every junction, which sets the level of a floating island and pulls a kept one off the tail. `python3 study/level_loop/run.py rows32 rows32_no_keeper --gmin 1e-15 > study/level_loop/results_gmin.txt` repeats the 32-row cases at 1e-15 S. The kept islands then sit 0.3 to 1.3 mV below the tail, and the margin moves by at most 0.13 deg (72.29 to 72.63 deg). The islands without keepers still fall to 0.2 to 0.5 mV at -40 C but rise to 145 to 169 mV at 85 C, so their level is set by leakage and gmin, not by the design.
-- Measurement. tests/test_loop_gain.py compares tairo.loop_gain with a hand calculation on tests/cases/two_pole.txt, which ngspice wrote from tests/cases/two_pole.sp. That loop has a gain of 1000 and poles at 1 kHz and 1 MHz behind the same probe, with a resistor loading the break so that the voltage ratio alone reads twice the gain. The module reads 786.1 kHz and 51.90 deg, as the hand calculation gives.
+- Measurement. tests/test_loop_gain.py compares tairo.checks.loop_gain with a hand calculation on tests/cases/two_pole.txt, which ngspice wrote from tests/cases/two_pole.sp. That loop has a gain of 1000 and poles at 1 kHz and 1 MHz behind the same probe, with a resistor loading the break so that the voltage ratio alone reads twice the gain. The module reads 786.1 kHz and 51.90 deg, as the hand calculation gives.
 
 ## Limits of this study
 
@@ -57,7 +57,7 @@ The keepers matter for the operating point rather than for the margin. In the op
 
 | File | Contents |
 |---|---|
-| run.py | Runner. Writes the study copies, the corner and the idle rows into runs/CASE/CORNER and reads each probe file with tairo.loop_gain |
+| run.py | Runner. Writes the study copies, the corner and the idle rows into runs/CASE/CORNER and reads each probe file with tairo.checks.loop_gain |
 | tian.sp | Deck with Tian's probe at the M8 gate |
 | broken.sp | Deck with the loop opened by a large inductor and capacitor |
 | results.txt | Output of the default run, every case at every corner |

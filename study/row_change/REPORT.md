@@ -2,7 +2,7 @@
 
 ## Column bench
 
-We simulated one column of the readout at schematic level. The readout core is row 0, and 31 pixel_pair instances are rows 1 to 31, all on the same col_out, col_n and tail. The netlists are those that `python3 -m tairo.build netlist` writes from design/sizes.toml, used as they are. Every pixel has its own front end (front_end.spice) and a detector current source on pix.
+We simulated one column of the readout at schematic level. The readout core is row 0, and 31 pixel_pair instances are rows 1 to 31, all on the same col_out, col_n and tail. The netlists are those that `python3 -m tairo.flow.build netlist` writes from design/sizes.toml, used as they are. Every pixel has its own front end (front_end.spice) and a detector current source on pix.
 
 | Element | Value | Connection |
 |---|---|---|
@@ -48,7 +48,7 @@ The table is from `python3 study/row_change/run.py figures overlap` (results_ove
 | ff -40 C | 122 | 21.39 | 2.61 |
 | ff 85 C | 1.01 | 20.40 | 0.0206 |
 
-The figures are read from ngspice's waveform tables by tairo/row_change.py.
+The figures are read from ngspice's waveform tables by tairo/checks/row_change.py.
 
 | Figure | Reading |
 |---|---|
