@@ -142,6 +142,12 @@ def xschem_sizes(sizes):
         "column_capacitor_w": column["finger_w"],
         "column_capacitor_l": column["finger_l"],
         "column_capacitor_m": column["fingers"],
+        "detector_w": sizes["detector"]["finger_w"],
+        "detector_l": sizes["detector"]["finger_l"],
+        "detector_m": sizes["detector"]["fingers"],
+        "cint_w": sizes["cint"]["unit_w"],
+        "cint_l": sizes["cint"]["unit_l"],
+        "cint_m": sizes["cint"]["units"],
     }
     lines = ["# Written by tairo.flow.build from design/sizes.toml"]
     lines += [f"set ::{key} {value:g}" for key, value in values.items()]

@@ -21,6 +21,8 @@ SCHEMA = {
     "gain_setting": {"diode_w": float, "diode_l": float, "sink_fingers": int},
     "compensation": {"finger_w": float, "finger_l": float, "fingers": int},
     "column_capacitor": {"finger_w": float, "finger_l": float, "fingers": int},
+    "detector": {"finger_w": float, "finger_l": float, "fingers": int},
+    "cint": {"unit_w": float, "unit_l": float, "units": int},
 }
 
 # Dummy counts may be zero

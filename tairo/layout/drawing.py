@@ -94,6 +94,8 @@ class Drawing:
         self.lines = []
         self.devices = 0
         self.ports = []
+        self.boxes = {}
+        self.children = []
 
     def emit(self, line):
         self.lines.append(line)
@@ -142,11 +144,39 @@ class Drawing:
         self.emit(f"label {name} c {layer}")
         self.emit(f"port make {len(self.ports) + 1}")
         self.ports.append(name)
+        self.boxes[name] = (layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+    def place(self, child, x, y, instance):
+        """Place another drawing as a subcell with its origin at (x, y)."""
+        for value in (x, y):
+            if value % GRID:
+                raise LayoutError(f"{self.name}: coordinate {value} nm is off grid")
+        known = {c.name: c for c in self.cells()}
+        if child.name == self.name or known.get(child.name, child) is not child:
+            raise LayoutError(f"{self.name}: another cell is already named {child.name}")
+        if child not in self.children:
+            self.children.append(child)
+        self.emit(f"getcell {child.name} child 0 0 parent {x // GRID} {y // GRID}")
+        self.emit(f"identify {instance}")
+        self.emit("select clear")
+
+    def cells(self):
+        """The drawings placed below this one, each once, every child before its parent."""
+        found = []
+        for child in self.children:
+            for cell in child.cells() + [child]:
+                if cell not in found:
+                    found.append(cell)
+        return found
+
+    def body(self):
+        return [f"cellname create {self.name}", f"load {self.name}", "box values 0 0 0 0"] + self.lines
 
     def tcl(self, gds):
-        head = [
-            "drc off",
-            "snap internal",
+        head = ["drc off", "snap internal"]
+        for cell in self.cells():
+            head += cell.body()
+        head += [
             f"cellname create {self.name}",
             f"load {self.name}",
             "box values 0 0 0 0",
