@@ -18,7 +18,12 @@ Vrow row 0 {vcas}
 Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
+* The pixel's detectors are off, so pix and ref follow their sources
+Vant vant 0 {vant}
+Vantref vant_ref 0 {vant}
+Vrst rst 0 0
+Vrstref rst_ref 0 0
+Xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail readout_core
 * The 31 unselected rows of the column, row lines low and keepers on
 Xidle1 col_out col_n tail pix ref vss vkeep vss pixel_pair
 Xidle2 col_out col_n tail pix ref vss vkeep vss pixel_pair

@@ -1,22 +1,19 @@
 column output noise with the pixel and its reference in the dump state
-* pix and ref are fed from vant through 3 kOhm with 8 pF to vss. These stand in
-* for the detector channel in the dump state and for Cint until the pixel cell
-* exists, as in the sizing study's cross-check. The column capacitor Ccol is
-* drawn in the core. ngspice refuses .noise with the KLU solver, so this deck
-* keeps the default one.
+* rst and rst_ref at vdd hold pix and ref at vant through the channels of M1
+* and M1r. ngspice refuses .noise with the KLU solver, so this deck keeps the
+* default one.
 .include $ROOT/build/netlist/bias.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vant vant 0 dc {vant} ac 1
-Rpix vant pix 3k
-Rref vant ref 3k
-Cpix pix vss 8p
-Cref ref vss 8p
+Vantref vant_ref 0 {vant}
+Vrst rst 0 {vdd}
+Vrstref rst_ref 0 {vdd}
 Vrow row 0 {vcas}
 Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
+Xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail readout_core
 .control
 noise v(col_out) Vant dec 20 1 100k
 setplot noise2

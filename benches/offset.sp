@@ -30,7 +30,12 @@ Vrow row 0 {vcas}
 Vkeep vkeep 0 {vkeep}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply ibias_col {ibias_col}
-Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core
+* The pixel's detectors are off, so pix and ref follow their sources
+Vant vant 0 {vant}
+Vantref vant_ref 0 {vant}
+Vrst rst 0 0
+Vrstref rst_ref 0 0
+Xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail readout_core
 .control
 * Values that outlive an op are kept in the const plot
 alter vservo dc = 0

@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = "vdd vss pix ref row ibias_col col_n col_out vkeep tail"
+PORTS = "vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail"
 SPICE_OPTIONS = tomllib.loads((ROOT / "signoff" / "column.toml").read_text())["spice"]["options"]
 
 
@@ -187,10 +187,12 @@ def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found
 
 
 # NOISE
-def test_noise_of_the_dump_state_stand_ins(tmp_path):
-    # A gain of 100 on pix - ref, so col_out carries 100 times the noise of the
-    # two 3 kOhm resistors, each band-limited by its 8 pF
-    figures = run_bench("noise", "Ecol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
+def test_noise_of_the_dump_state_channels(tmp_path):
+    # The detectors' channels as 3 kOhm from vant and vant_ref, each with 8 pF,
+    # and a gain of 100 on pix - ref, so col_out carries 100 times the noise of
+    # the two channels, each band-limited by its 8 pF
+    figures = run_bench("noise", "Rpix vant pix 3k\nRref vant_ref ref 3k\nCpix pix vss 8p\n"
+                        "Cref ref vss 8p\nEcol col_out 0 value={1.2 - 100*(v(pix)-v(ref))}\n"
                         "Rn col_n 0 1meg", tmp_path)
     kelvin = 300.15
     resistance, capacitance = 3e3, 8e-12
@@ -200,6 +202,12 @@ def test_noise_of_the_dump_state_stand_ins(tmp_path):
     assert figures["col_out_uvrms"] == pytest.approx(expected, rel=0.01)
     # The specification's figure is at the buffer's output, which the core lacks
     assert "vout_uvrms" not in figures
+
+
+def test_noise_bench_holds_both_detectors_in_the_dump_state():
+    deck = (ROOT / "benches" / "noise.sp").read_text()
+    assert re.search(r"^Vrst rst 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^Vrstref rst_ref 0 \{vdd\}$", deck, re.M)
 
 
 # FAULTS OF THE BENCHES

@@ -57,3 +57,17 @@ def test_magic_writes_the_hierarchy(tmp_path):
     assert children == ["child", "child"]
     origins = sorted(i.trans.disp.x * layout.dbu for i in cell.each_inst())
     assert origins == pytest.approx([0.0, 10.0])
+
+
+def test_extent_holds_shapes_and_placed_cells():
+    child = child_drawing()
+    assert child.extent == (0, 2000, 400, 2400)
+    top = Drawing("top")
+    top.rect("metal1", -1000, 0, 0, 500)
+    top.place(child, 5000, 10000, "x1")
+    assert top.extent == (-1000, 0, 5400, 12400)
+
+
+def test_empty_cell_cannot_be_placed():
+    with pytest.raises(LayoutError, match="no shapes"):
+        Drawing("top").place(Drawing("empty"), 0, 0, "x1")

@@ -15,6 +15,9 @@ VIA2 = 280
 PAD1 = 320
 PAD2 = 380
 PAD3 = 380
+# Magic draws via3 as the cut with its surround, 0.32 um square
+VIA3 = 320
+PAD4 = 400
 BUS_WIDTH = 400
 TRUNK_WIDTH = 400
 
@@ -96,6 +99,7 @@ class Drawing:
         self.ports = []
         self.boxes = {}
         self.children = []
+        self.extent = None
 
     def emit(self, line):
         self.lines.append(line)
@@ -110,6 +114,7 @@ class Drawing:
 
     def rect(self, layer, x1, y1, x2, y2):
         self.box(x1, y1, x2, y2)
+        self.cover(x1, y1, x2, y2)
         self.emit(f"paint {layer}")
 
     def square(self, layer, x, y, size):
@@ -125,6 +130,11 @@ class Drawing:
         self.square("metal2", x, y, PAD2)
         self.square("metal3", x, y, PAD3)
         self.square("via2", x, y, VIA2)
+
+    def via3(self, x, y):
+        self.square("metal3", x, y, PAD4)
+        self.square("metal4", x, y, PAD4)
+        self.square("via3", x, y, VIA3)
 
     def finger(self, kind, w, l, x, y):
         """Place a one-finger device with its gencell origin at (x, y)."""
@@ -146,6 +156,16 @@ class Drawing:
         self.ports.append(name)
         self.boxes[name] = (layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
+    def cover(self, x1, y1, x2, y2):
+        """Grow the drawing's extent to hold a box."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        if self.extent is None:
+            self.extent = (x1, y1, x2, y2)
+        else:
+            a1, b1, a2, b2 = self.extent
+            self.extent = (min(a1, x1), min(b1, y1), max(a2, x2), max(b2, y2))
+
     def place(self, child, x, y, instance):
         """Place another drawing as a subcell with its origin at (x, y)."""
         for value in (x, y):
@@ -156,6 +176,10 @@ class Drawing:
             raise LayoutError(f"{self.name}: another cell is already named {child.name}")
         if child not in self.children:
             self.children.append(child)
+        if child.extent is None:
+            raise LayoutError(f"{self.name}: {child.name} has no shapes to place")
+        x1, y1, x2, y2 = child.extent
+        self.cover(x1 + x, y1 + y, x2 + x, y2 + y)
         self.emit(f"getcell {child.name} child 0 0 parent {x // GRID} {y // GRID}")
         self.emit(f"identify {instance}")
         self.emit("select clear")
