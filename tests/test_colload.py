@@ -1,11 +1,19 @@
 import copy
+import re
+from pathlib import Path
 
 import pytest
 
-from tairo.cells.colload import (bias_fingers, column_capacitor_fingers, load_fingers, load_links,
-                                 stack_nets, string_nets)
-from tairo.flow import sizes
+from tairo.cells.colload import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
+                                 load_links, stack_nets, string_nets)
+from tairo.flow import build, sizes
 from tairo.layout.drawing import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "xschem" / "colload.sch"
+PIXEL_DEVICES = ["M1", "M1r", "M3", "M4", "M10", "M3c", "M4c", "M5", "Mk"]
+PIXEL_NETS = {"pix", "ref", "row", "vkeep", "cs", "d3", "d4", "rst", "vant"}
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 
 # FINGERS
@@ -97,3 +105,78 @@ def test_only_the_diode_string_is_linked():
     assert load_links(data) == ["mp_1", "mp_2"]
     data["load"]["series"] = 1
     assert load_links(data) == []
+
+
+# SCHEMATIC
+def devices(text):
+    """Each device of a netlist as (name, kind, W, L, gate, {drain, source}, body, m)."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        name, drain, gate, source, body, model = fields[:6]
+        values = dict(field.split("=") for field in fields[6:])
+        found.append((name[1:], MODELS[model], float(values["W"]), float(values["L"]), gate,
+                      frozenset((drain, source)), body, int(values["m"])))
+    return found
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(build, "BUILD", folder)
+        build.netlist(sizes.load())
+    return (folder / "netlist" / "colload.spice").read_text()
+
+
+def test_netlist_is_a_subcircuit_with_the_ports_in_order(netlist):
+    assert re.search(r"^\.subckt colload (.*)$", netlist, re.M).group(1).split() == PORTS
+    assert netlist.rstrip().endswith(".ends")
+
+
+def test_schematic_holds_no_pixel_device(netlist):
+    names = {name.split("[")[0] for name, *_ in devices(netlist)}
+    assert names == {"M15", "M6", "M7", "M9", "Ma", "Mn", "Mgd", "Mg", "M17", "Mcol", "M8", "M12",
+                     "M11", "M16", "M13", "M14"}
+    assert not names & set(PIXEL_DEVICES)
+    nets = {net for _, _, _, _, gate, sides, body, _ in devices(netlist)
+            for net in (gate, body, *sides)}
+    assert not nets & PIXEL_NETS
+
+
+def test_schematic_reads_every_size_through_tcleval():
+    text = SCHEMATIC.read_text()
+    blocks = re.findall(r"^C \{sky130_fd_pr/[np]fet_01v8\.sym\} [^{]*\{name=(\S+)\n(.*?)\n\}", text,
+                        re.M | re.S)
+    assert len(blocks) == 16
+    for name, block in blocks:
+        attributes = dict(line.split("=", 1) for line in block.splitlines())
+        for key in ("W", "L"):
+            assert re.fullmatch(r'"tcleval\(\$::\w+\)"', attributes[key]), (name, key)
+        assert attributes["nf"] == "1"
+        # Single devices and the two drawn dummies of Ma and Mn have fixed counts
+        assert (re.fullmatch(r'"tcleval\(\$::\w+\)"', attributes["mult"])
+                or attributes["mult"] == ("2" if name == "Mgd" else "1")), name
+
+
+def test_schematic_draws_the_sink_stack_of_the_sizes():
+    count = sizes.load()["gain_setting"]["sink_fingers"]
+    text = SCHEMATIC.read_text()
+    assert f"{{name=Mg[{count - 1}:0]\n" in text
+    assert f"name=l_Mg_D sig_type=std_logic lab=gs,s[{count - 1}:1]}}" in text
+    assert f"name=l_Mg_S sig_type=std_logic lab=s[{count - 1}:1],vss}}" in text
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("load", "series", 3, "colload.sch: the schematic draws 4 fingers in series for M6"),
+    ("gain_setting", "sink_fingers", 6, "colload.sch: the schematic draws 5 fingers in series for Mg"),
+])
+def test_netlist_checks_the_strings_and_the_stack_of_colload(tmp_path, monkeypatch, section, key,
+                                                             value, message):
+    data = copy.deepcopy(sizes.load())
+    data[section][key] = value
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    with pytest.raises(SystemExit, match=message):
+        build.netlist(data)

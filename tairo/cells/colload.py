@@ -2,6 +2,7 @@ from ..layout.drawing import LayoutError
 from ..layout.row import Finger, stacked
 from ..primitives.pair import sequence, spread
 
+PORTS = ["vdd", "vss", "ibias_col", "col_n", "col_out", "tail"]
 ROW_GAP = 3000
 TRUNK_PITCH = 1000
 TRUNK_START = 2000

@@ -186,6 +186,10 @@ def pixel_pair(sizes):
     return "\n".join(lines) + "\n"
 
 
+# Schematics that draw the load's strings and the sink stack as vectors of fingers
+STRINGS = ("colload", "readout_core")
+
+
 def check_strings(sizes, text):
     """The schematic draws M6, M7 and Mp as fixed vectors of fingers in series,
     so the sizes must give the same count."""
@@ -240,9 +244,12 @@ def netlist(sizes):
             raise SystemExit(f"xschem failed on {schematic.name}; see build/xschem/{schematic.stem}.log")
         if ".subckt" not in target.read_text():
             raise SystemExit(f"xschem wrote no subcircuit for {schematic.name}")
-        if schematic.stem == "readout_core":
-            check_strings(sizes, target.read_text())
-            check_stack(sizes, target.read_text())
+        if schematic.stem in STRINGS:
+            try:
+                check_strings(sizes, target.read_text())
+                check_stack(sizes, target.read_text())
+            except SystemExit as error:
+                raise SystemExit(f"{schematic.name}: {error}") from None
         print(f"netlist {schematic.stem}: build/netlist/{target.name}")
 
 
