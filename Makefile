@@ -25,9 +25,9 @@ netlist:
 layout:
 	$(PYTHON) -m tairo.flow.build layout --jobs $(JOBS)
 
-# The netlists and the readout core's layout alone, for the column's faults
+# The netlists and the column's layouts alone, for the column's faults
 core: netlist
-	$(PYTHON) -m tairo.flow.build layout --cells readout_core
+	$(PYTHON) -m tairo.flow.build layout --cells readout_core colload
 
 # Tap rings and end dummies on every GDS of build/gds (doc/layout_rules.rst)
 rules:

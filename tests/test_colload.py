@@ -1,12 +1,16 @@
 import copy
 import re
+from collections import Counter
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from tairo.cells.colload import (PORTS, bias_fingers, column_capacitor_fingers, load_fingers,
-                                 load_links, stack_nets, string_nets)
+from tairo.cells.colload import (BELOW, PORTS, bias_fingers, colload, column_capacitor_fingers,
+                                 load_fingers, load_links, rows, stack_nets, string_nets)
+from tairo.checks.layout_rules import DRAWN, LABELS
 from tairo.flow import build, sizes
+from tairo.layout import magic
 from tairo.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +18,7 @@ SCHEMATIC = ROOT / "xschem" / "colload.sch"
 PIXEL_DEVICES = ["M1", "M1r", "M3", "M4", "M10", "M3c", "M4c", "M5", "Mk"]
 PIXEL_NETS = {"pix", "ref", "row", "vkeep", "cs", "d3", "d4", "rst", "vant"}
 MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+BODIES = {"n": "vss", "p": "vdd"}
 
 
 # FINGERS
@@ -107,6 +112,47 @@ def test_only_the_diode_string_is_linked():
     assert load_links(data) == []
 
 
+# CELL
+def test_cell_draws_every_finger_of_its_rows():
+    data = sizes.load()
+    drawing = colload(data)
+    assert drawing.devices == sum(len(row.fingers) for row in rows(data))
+    assert drawing.ports == PORTS
+
+
+def test_rows_from_the_bottom_are_ccol_mc_bias_and_load():
+    placed = rows(sizes.load())
+    gates = [{f.gate for f in row.fingers} for row in placed]
+    assert gates[0] == {"col_out"} and gates[1] == {"col_n"}
+    assert gates[2] == {"vss", "ibias_col", "tail_gate", "col_n"}
+    assert gates[3] == {"vdd", "load_gate", "gs"}
+    assert [row.kind for row in placed] == ["n", "n", "n", "p"]
+    assert [row.ring_net for row in placed] == ["vss", "vss", "vss", "vdd"]
+    for lower, upper in zip(placed, placed[1:]):
+        assert upper.ring_outer[1] > lower.ring_outer[3]
+
+
+def test_pixel_devices_are_not_drawn():
+    for row in rows(sizes.load()):
+        for finger in row.fingers:
+            assert not {finger.gate, finger.left, finger.right} & PIXEL_NETS
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("column_capacitor", "fingers", 0, "at least one finger"),
+    ("compensation", "finger_w", 30.0025, "off the 5 nm grid"),
+    ("gain_setting", "diode_l", 0.3, "0.5 um or longer"),
+    ("gain_setting", "sink_fingers", 0, "stack of 0 fingers"),
+    ("load", "series", 0, "string of 0 fingers"),
+    ("load", "pattern", "ABBC", "made of A and B"),
+])
+def test_garbled_size_fails(section, key, value, message):
+    data = copy.deepcopy(sizes.load())
+    data[section][key] = value
+    with pytest.raises(LayoutError, match=message):
+        colload(data)
+
+
 # SCHEMATIC
 def devices(text):
     """Each device of a netlist as (name, kind, W, L, gate, {drain, source}, body, m)."""
@@ -122,6 +168,15 @@ def devices(text):
     return found
 
 
+def layout_net(net):
+    """The layout's name of a schematic net: m6[3] is m6_3 and the stack's s[2] is gs_2."""
+    match = re.fullmatch(r"(m6|m7|mp|s)\[(\d+)\]", net)
+    if not match:
+        return net
+    device, index = match.groups()
+    return f"{'gs' if device == 's' else device}_{index}"
+
+
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
@@ -134,6 +189,16 @@ def netlist(tmp_path_factory):
 def test_netlist_is_a_subcircuit_with_the_ports_in_order(netlist):
     assert re.search(r"^\.subckt colload (.*)$", netlist, re.M).group(1).split() == PORTS
     assert netlist.rstrip().endswith(".ends")
+
+
+def test_drawn_fingers_match_the_schematic(netlist):
+    expected = Counter()
+    for _, kind, w, l, gate, sides, body, m in devices(netlist):
+        nets = frozenset(layout_net(net) for net in sides)
+        expected[(kind, w, l, layout_net(gate), nets, body)] += m
+    drawn = Counter((f.kind, f.w, f.l, f.gate, frozenset((f.left, f.right)), row.ring_net)
+                    for row in rows(sizes.load()) for f in row.fingers)
+    assert drawn == expected
 
 
 def test_schematic_holds_no_pixel_device(netlist):
@@ -180,3 +245,61 @@ def test_netlist_checks_the_strings_and_the_stack_of_colload(tmp_path, monkeypat
     monkeypatch.setattr(build, "BUILD", tmp_path)
     with pytest.raises(SystemExit, match=message):
         build.netlist(data)
+
+
+# LAYOUT
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("colload")
+    drawing = colload(sizes.load())
+    gds = folder / "colload.gds"
+    magic.run(drawing.tcl(str(gds)), folder)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return drawing, layout
+
+
+def scale(layout, box):
+    return [round(value * layout.dbu * 1000) for value in (box.left, box.bottom, box.right, box.top)]
+
+
+def test_cell_starts_at_its_origin(drawn):
+    _, layout = drawn
+    x1, y1, x2, y2 = scale(layout, layout.top_cell().bbox())
+    assert (x1, y1) == (0, 0) and x2 > 0 and y2 > 0
+
+
+def test_ports_are_labelled_on_metal3_of_the_top_cell(drawn):
+    drawing, layout = drawn
+    top = layout.top_cell()
+    metal = kdb.Region(top.shapes(layout.layer(*DRAWN["met3"])))
+    labels = {}
+    for shape in top.shapes(layout.layer(*LABELS["met3"])).each():
+        if shape.is_text():
+            labels[shape.text.string] = shape.text.trans.disp
+    assert sorted(labels) == sorted(PORTS)
+    for port, point in labels.items():
+        layer, x1, y1, x2, y2 = drawing.boxes[port]
+        assert layer == "metal3"
+        assert x1 <= round(point.x * layout.dbu * 1000) <= x2
+        assert y1 <= round(point.y * layout.dbu * 1000) <= y2
+        assert not metal.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1,
+                                                         point.y + 1))).is_empty()
+
+
+def test_column_trunks_reach_both_edges(drawn):
+    drawing, layout = drawn
+    top = layout.top_cell()
+    _, bottom, _, height = scale(layout, top.bbox())
+    metal = kdb.Region(top.shapes(layout.layer(*DRAWN["met3"]))).merged()
+    for port in PORTS:
+        _, x1, y1, x2, y2 = drawing.boxes[port]
+        label = kdb.Box(*(round(value / 1000 / layout.dbu) for value in (x1, y1, x2, y2)))
+        trunk = metal.interacting(kdb.Region(label))
+        assert trunk.count() == 1, port
+        _, trunk_bottom, _, trunk_top = scale(layout, trunk.bbox())
+        assert trunk_top == height, port
+        if port in BELOW:
+            assert (y1, trunk_bottom) == (bottom, bottom), port
+        else:
+            assert y2 == height, port

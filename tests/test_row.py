@@ -2,7 +2,7 @@ import pytest
 
 from tairo.primitives.guard_ring import CONTACT_PITCH, CONTACT_RUN, segments
 from tairo.layout.drawing import Drawing, LayoutError
-from tairo.layout.row import Finger, Row
+from tairo.layout.row import Finger, Row, stacked, trunks
 
 
 def stack(nets, gate="g"):
@@ -113,3 +113,31 @@ def test_fingers_under_the_stripe_height_get_stripes_when_the_ring_is_out_of_rea
     row = Row(fingers_on(2, 20.0, ["a", "b", "a"]), "vdd")
     assert row.ring_reach() <= 15000 - 500
     assert not row.stripes
+
+
+# TRUNKS
+def two_rows():
+    lower = stacked([Finger("n", 2.0, 1.0, "a", "vss", "b")], "vss", 1000)
+    upper = stacked([Finger("n", 2.0, 1.0, "a", "b", "vss")], "vss", lower.ring_outer[3] + 3000)
+    return [lower, upper]
+
+
+def test_trunk_labelled_below_runs_from_the_bottom_to_the_top():
+    drawing = Drawing("rows")
+    placed = two_rows()
+    top = placed[1].ring_outer[3] + 1500
+    trunks(drawing, ["a", "b", "vss"], ["a", "vss"], 0, placed, top, below=["a"], bottom=0)
+    assert drawing.ports == ["a", "vss"]
+    assert drawing.boxes["a"] == ("metal3", -200, 0, 200, 400)
+    assert drawing.boxes["vss"] == ("metal3", 1800, top - 200, 2200, top + 200)
+    assert f"box values -40 0 40 {(top + 200) // 5}" in drawing.lines
+
+
+def test_trunk_labelled_below_without_a_bottom_fails():
+    with pytest.raises(LayoutError, match="need a bottom"):
+        trunks(Drawing("rows"), ["a"], ["a"], 0, two_rows(), 20000, below=["a"])
+
+
+def test_trunk_labelled_below_that_is_no_port_fails():
+    with pytest.raises(LayoutError, match="b is labelled below but is no port"):
+        trunks(Drawing("rows"), ["a", "b"], ["a"], 0, two_rows(), 20000, below=["b"], bottom=0)

@@ -1,12 +1,20 @@
-from ..layout.drawing import LayoutError
-from ..layout.row import Finger, stacked
+from ..layout.drawing import Drawing, LayoutError
+from ..layout.row import BUS_OVERRUN, RING_CLEARANCE, RING_WIDTH, Finger, stacked, trunks
+from ..primitives.guard_ring import WELL_OVERLAP
 from ..primitives.pair import sequence, spread
 
 PORTS = ["vdd", "vss", "ibias_col", "col_n", "col_out", "tail"]
+# Ports that a pixel below the cell reaches, labelled at the bottom edge
+BELOW = ["col_n", "col_out", "tail"]
 ROW_GAP = 3000
 TRUNK_PITCH = 1000
 TRUNK_START = 2000
 PORT_REACH = 1500
+# Rows start this far right of the cell's left edge, which is the load row's nwell
+LEFT_MARGIN = BUS_OVERRUN + RING_CLEARANCE + RING_WIDTH + WELL_OVERLAP
+# Magic writes the implant of a psub tap this far past the tap, so the lowest
+# ring sits that far above the cell's bottom edge
+IMPLANT_MARGIN = 125
 
 
 # FINGERS
@@ -148,3 +156,28 @@ def load_row(sizes, bottom, x=0):
                    gate_order=["load_gate", "gs", "vdd"],
                    diff_order=["vdd", "col_out", "col_n", "gs", "load_gate"],
                    links=load_links(sizes))
+
+
+# CELL
+def rows(sizes):
+    """The cell's rows from the bottom up."""
+    # Ccol has a row of its own. Shared with Mc, the row would grow by all of
+    # Mc's width, which costs more area than Mc's own ring and gap.
+    column = column_row(sizes, IMPLANT_MARGIN, LEFT_MARGIN)
+    capacitor = capacitor_row(sizes, column.ring_outer[3] + ROW_GAP, LEFT_MARGIN)
+    bias = bias_row(sizes, capacitor.ring_outer[3] + ROW_GAP, LEFT_MARGIN)
+    load = load_row(sizes, bias.ring_outer[3] + ROW_GAP, LEFT_MARGIN)
+    return [column, capacitor, bias, load]
+
+
+def colload(sizes, name="colload"):
+    placed = rows(sizes)
+    drawing = Drawing(name)
+    for row in placed:
+        row.draw(drawing)
+    # TRUNKS
+    nets = PORTS + ["tail_gate", "load_gate", "gs"]
+    top = placed[-1].ring_outer[3] + PORT_REACH
+    trunks(drawing, nets, PORTS, LEFT_MARGIN + TRUNK_START, placed, top, TRUNK_PITCH,
+           below=BELOW, bottom=0)
+    return drawing

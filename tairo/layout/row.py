@@ -300,12 +300,23 @@ def trunk(drawing, net, x, rows, reach=()):
     return y1 - half, y2 + half
 
 
-def trunks(drawing, nets, ports, start, rows, top, pitch=1000):
+def trunks(drawing, nets, ports, start, rows, top, pitch=1000, below=(), bottom=None):
     """Trunks for `nets` side by side from x = start, each through its buses and
-    rings. Those among `ports` run up to `top`, where their labels sit."""
+    rings. Those among `ports` run up to `top`, where their labels sit. Those
+    among `below` run from `bottom` up to `top` and are labelled at `bottom`."""
     half = TRUNK_WIDTH // 2
+    if below and bottom is None:
+        raise LayoutError("trunks labelled below need a bottom")
+    for net in below:
+        if net not in ports:
+            raise LayoutError(f"trunk {net} is labelled below but is no port")
     for index, net in enumerate(nets):
         x = start + index * pitch
-        trunk(drawing, net, x, rows, reach=[top] if net in ports else [])
-        if net in ports:
+        if net in below:
+            trunk(drawing, net, x, rows, reach=[bottom + half, top])
+            drawing.port(net, "metal3", x - half, bottom, x + half, bottom + 2 * half)
+        elif net in ports:
+            trunk(drawing, net, x, rows, reach=[top])
             drawing.port(net, "metal3", x - half, top - half, x + half, top + half)
+        else:
+            trunk(drawing, net, x, rows)

@@ -44,7 +44,7 @@ The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from
 | `make study` | The study into build/sizing (sizes, report, predictions) |
 | `make sizing` | The same, and installs the sizes as design/sizes.toml |
 | `make crosscheck` | The study, then the cross-check, which fails on any value out of tolerance |
-| `make core` | The netlists and the readout core's layout alone, which the column's faults rebuild |
+| `make core` | The netlists and the layouts of the readout core and colload alone, which the column's faults rebuild |
 | `make mc` | 300 mismatch samples of the offset bench on the extracted core, and their sigma, mean and worst in doc/offset_mc.txt. It is not part of CI |
 
 ## Primitives
