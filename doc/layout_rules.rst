@@ -51,6 +51,9 @@ We read the one top cell of each GDS, flattened, on these sky130 layers, the num
    * - licon, li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5
      - 66/44 to 72/20
      - Connectivity
+   * - capm
+     - 89/44
+     - MiM capacitors. A via3 on capm is the capacitor's contact, which joins metal4 and not the metal3 below
    * - Labels on li1 to met5
      - 67/5 to 72/5
      - Net names

@@ -377,3 +377,22 @@ def test_rotated_device_is_ringed_but_not_put_in_rows(tmp_path):
     assert report.passed, report.error or report.findings
     assert [device.horizontal for device in report.devices] == [False]
     assert "1 rotated device not checked for dummies" in report.summary()
+
+
+def test_mim_contact_joins_metal4_alone(tmp_path):
+    layout = kdb.Layout()
+    cell = layout.create_cell("mim")
+    boxes = [("met3", (0, 0, 10000, 10000)), ("capm", (1000, 1000, 9000, 9000)),
+             ("via3", (4000, 4000, 4200, 4200)), ("met4", (3000, 3000, 7000, 7000)),
+             ("met3", (20000, 0, 22000, 2000)), ("via3", (20900, 900, 21100, 1100)),
+             ("met4", (20000, 0, 22000, 2000))]
+    for layer, box in boxes:
+        cell.shapes(layout.layer(*DRAWN[layer])).insert(kdb.Box(*box))
+    for layer, text, x, y in (("met3", "bottom", 500, 500), ("met4", "top", 5000, 5000),
+                              ("met3", "a", 20100, 100), ("met4", "b", 21900, 1900)):
+        cell.shapes(layout.layer(*LABELS[layer])).insert(kdb.Text(text, x, y))
+    path = tmp_path / "mim.gds"
+    layout.write(str(path))
+    l2n, _ = layout_rules.extract(*layout_rules.read(path))
+    names = sorted(net.name for net in l2n.netlist().top_circuit().each_net() if net.name)
+    assert names == ["a,b", "bottom", "top"]

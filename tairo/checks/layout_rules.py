@@ -29,6 +29,7 @@ DRAWN = {
     "met4": (71, 20),
     "via4": (71, 44),
     "met5": (72, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -208,11 +209,17 @@ def extract(layout, top):
         l2n.connect(lower, licon)
     l2n.connect(licon)
     l2n.connect(licon, layers["li1"])
+    # A MiM capacitor's contact is via3 on capm. It joins the top plate to
+    # metal4, not to the metal3 of the bottom plate.
+    cuts = dict(layers)
+    cuts["via3"] = layers["via3"] - layers["capm"]
+    l2n.register(cuts["via3"], "via3_off_capm")
     for lower, cut, upper in STACK:
-        for name in (lower, cut, upper):
+        for name in (lower, upper):
             l2n.connect(layers[name])
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
+        l2n.connect(cuts[cut])
+        l2n.connect(layers[lower], cuts[cut])
+        l2n.connect(cuts[cut], layers[upper])
     for name, text in texts.items():
         l2n.connect(layers[name], text)
     l2n.connect(derived["psub"])
