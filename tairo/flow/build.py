@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ..layout import magic
 from . import sizes as sizes_module
+from ..cells.pixel import pixel
 from ..cells.readout_core import readout_core
 from ..primitives.guard_ring import guard_ring
 from ..primitives.mim import mim_array, unit_spice
@@ -68,6 +69,7 @@ def mirror_cells(sizes):
 def drawings(sizes):
     found = {name: p.drawing for name, p in primitives(sizes).items()}
     found["readout_core"] = readout_core(sizes)
+    found["pixel"] = pixel(sizes)
     return found
 
 
