@@ -1,0 +1,184 @@
+from pathlib import Path
+
+import pytest
+
+from tairo.checks import pixel_balance
+from tairo.checks.pixel_balance import (BalanceError, DETECTOR_OFFSET, LIMIT_PCT, SUM_TOLERANCE,
+                                        deck, figures, judge, levels, measure, parse, part, read,
+                                        wiring)
+from tairo.flow import sizes
+from tairo.primitives.mim import by_hand
+
+ROOT = Path(__file__).resolve().parent.parent
+SMALL = (ROOT / "tests" / "cases" / "pixel" / "small.spice").read_text()
+
+
+def test_reads_ports_devices_and_capacitors():
+    ports, devices, capacitors = parse(SMALL)
+    assert ports[:2] == ["pix", "ref"] and ports[-1] == "vss"
+    assert [device[0] for device in devices] == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert devices[2][1] == ["d3", "pix__label0xt2", "cs", "vss"]
+    assert len(capacitors) == 5
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "0 subcircuits"),
+    (SMALL + SMALL, "2 subcircuits"),
+    (SMALL.replace(".ends small\n", ""), "no .ends"),
+    (SMALL.replace("1.0e-15", "1.0e-1x"), "not a number"),
+    (SMALL.replace("Rw1 pix pix__label0xt2 7.25", "Rw1 pix pix__label0xt2 inf"), "not finite"),
+    (SMALL.replace("Cw4 cs d3", "L4 cs d3"), "unparsed line"),
+    (SMALL.replace("X4 pix rst vant vss sky130_fd_pr__nfet_01v8", "X4 pix rst vant vss nfet"),
+     "cannot read the device"),
+    (SMALL.replace(" ref vant vant_ref", " vant vant_ref", 1), "no port ref"),
+])
+def test_missing_or_garbled_netlist_fails(text, reason):
+    with pytest.raises(BalanceError, match=reason):
+        parse(text)
+
+
+def test_parts_of_each_node():
+    _, devices, _ = parse(SMALL)
+    assert [part(device, "pix") for device in devices] == ["capacitor", None, "gate", None, "diffusion", None]
+    assert [part(device, "ref") for device in devices] == [None, "capacitor", None, "gate", None, "diffusion"]
+
+
+def test_device_on_a_node_in_another_way_fails():
+    device = ("X9", ["vss", "pix"], "sky130_fd_pr__diode_pw2nd_05v5", ["area=1"])
+    with pytest.raises(BalanceError, match="X9"):
+        part(device, "pix")
+    body = ("X8", ["d3", "cs", "vss", "pix"], "sky130_fd_pr__nfet_01v8", [])
+    with pytest.raises(BalanceError, match="X8"):
+        part(body, "pix")
+
+
+def test_wiring_joins_the_pieces_of_a_net():
+    _, _, capacitors = parse(SMALL)
+    assert wiring(capacitors, "pix") == pytest.approx({"vss": 1.0e-15, "ref": 5.0e-16})
+    assert wiring(capacitors, "ref") == pytest.approx({"vss": 1.2e-15, "pix": 5.0e-16})
+
+
+def test_detector_sources_sit_below_the_nodes():
+    voltages = levels(sizes.load())
+    assert voltages["pix"] == voltages["ref"] == sizes.load()["bias"]["vant"]
+    assert voltages["vant"] == voltages["vant_ref"] == pytest.approx(voltages["pix"] - DETECTOR_OFFSET)
+
+
+def test_net_without_a_level_fails():
+    _, devices, capacitors = parse(SMALL)
+    voltages = levels(sizes.load())
+    del voltages["cs"]
+    with pytest.raises(BalanceError, match="no level for net cs"):
+        deck(devices, capacitors, voltages, "")
+
+
+def test_deck_drives_each_copy_alone():
+    _, devices, capacitors = parse(SMALL)
+    text = deck(devices, capacitors, levels(sizes.load()), "")
+    assert "Vgate_pix gate_pix 0 dc 0.8 ac 1" in text
+    assert "X2_gate_pix d3 gate_pix cs vss sky130_fd_pr__nfet_01v8" in text
+    assert "X5_diffusion_ref vant_ref rst_ref diffusion_ref vss" in text
+    # A capacitor between two pieces of one net carries nothing and is left out
+    assert "C3_whole_pix" not in text
+    assert "C1_whole_ref pix whole_ref 5.000000e-16" in text
+
+
+def output(values):
+    return "".join(f"c_{name} = {value}\n" for name, value in values.items())
+
+
+GOOD = {f"{piece}_{node}": 1e-12 for node in ("pix", "ref")
+        for piece in ("capacitor", "gate", "diffusion", "whole")}
+
+
+def test_reads_each_copy():
+    assert read(output(GOOD)) == pytest.approx(GOOD)
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"gate_ref": None}, "printed 0 times"),
+    ({"whole_pix": "abc"}, "not a number"),
+    ({"whole_pix": "nan"}, "not finite"),
+    ({"gate_pix": "-1e-18"}, "not a capacitance"),
+    ({"whole_ref": "0"}, "not a capacitance"),
+])
+def test_garbled_or_missing_output_fails(change, reason):
+    values = dict(GOOD)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(BalanceError, match=reason):
+        read(output(values))
+
+
+def test_copy_printed_twice_fails():
+    with pytest.raises(BalanceError, match="printed 2 times"):
+        read(output(GOOD) + "c_whole_pix = 2e-12\n")
+
+
+def test_part_may_be_zero():
+    assert read(output(dict(GOOD, diffusion_pix="0")))["diffusion_pix"] == 0
+
+
+def nodes(pix, ref, wiring_pix=0.0):
+    found = {}
+    for node, whole in (("pix", pix), ("ref", ref)):
+        wire = wiring_pix if node == "pix" else 0.0
+        found[node] = {"capacitor": 8e-12, "gate": whole - 8e-12 - wire, "diffusion": 0.0,
+                       "wiring": wire, "whole": whole}
+    return found
+
+
+@pytest.mark.parametrize("first, second", [(70e-12, 70e-12 * (1 + 0.99 * LIMIT_PCT / 100)),
+                                           (70e-12 * (1 + 0.99 * LIMIT_PCT / 100), 70e-12)])
+def test_difference_just_inside_the_limit_passes(first, second):
+    assert judge(nodes(first, second)) == []
+
+
+@pytest.mark.parametrize("first, second", [(70e-12, 70e-12 * (1 + 1.01 * LIMIT_PCT / 100)),
+                                           (70e-12 * (1 + 1.01 * LIMIT_PCT / 100), 70e-12)])
+def test_difference_just_past_the_limit_fails(first, second):
+    findings = judge(nodes(first, second))
+    assert len(findings) == 1 and "pix and ref differ" in findings[0]
+
+
+@pytest.mark.parametrize("share, failed", [(0.99, False), (1.01, True)])
+def test_parts_must_add_up_to_the_whole(share, failed):
+    found = nodes(70e-12, 70e-12)
+    found["ref"]["gate"] += share * SUM_TOLERANCE * 70e-12
+    findings = judge(found)
+    assert bool(findings) == failed
+    assert not failed or findings[0].startswith("ref: the parts add up")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(BalanceError, match="no corner nokit_m40"):
+        measure(SMALL, levels(sizes.load()), ["nokit_m40"], work=tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert pixel_balance.main(["--netlist", str(tmp_path / "absent.spice")]) == 2
+    assert "absent.spice" in capsys.readouterr().err
+
+
+def test_small_netlist_in_ngspice(tmp_path):
+    found = measure(SMALL, levels(sizes.load()), ["tt_m40"], jobs=1, work=tmp_path)["tt_m40"]
+    assert judge(found, limit_pct=100) == []
+    unit = by_hand(10.0, 10.0, 1, 1) * 1e-12
+    for node in ("pix", "ref"):
+        assert found[node]["capacitor"] == pytest.approx(unit, rel=1e-4)
+        assert found[node]["gate"] > 0 and found[node]["diffusion"] > 0
+    assert found["pix"]["wiring"] == pytest.approx(1.5e-15)
+    assert found["ref"]["wiring"] == pytest.approx(1.7e-15)
+    # The two sides differ by their wiring alone
+    difference = found["pix"]["whole"] - found["ref"]["whole"]
+    assert difference == pytest.approx(-0.2e-15, abs=0.02e-15)
+
+
+def test_figures_take_the_wiring_from_the_netlist():
+    _, _, capacitors = parse(SMALL)
+    found = figures(GOOD, capacitors)
+    assert found["pix"]["wiring"] == pytest.approx(1.5e-15)
+    assert found["ref"]["whole"] == 1e-12
