@@ -30,4 +30,4 @@ def test_fault_applies_to_the_project(patch, tmp_path):
 def test_stale_fault_fails(tmp_path):
     (tmp_path / "design").mkdir()
     (tmp_path / "design" / "sizes.toml").write_text("[compensation]\nfingers = 4\n")
-    assert apply(PATCHES[0], tmp_path).returncode != 0
+    assert apply(ROOT / "tests" / "faults" / "compensation_quarter.patch", tmp_path).returncode != 0
