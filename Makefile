@@ -27,7 +27,7 @@ layout:
 
 # The netlists and the column's layouts alone, for the column's faults
 core: netlist
-	$(PYTHON) -m tairo.flow.build layout --cells readout_core colload
+	$(PYTHON) -m tairo.flow.build layout --cells pixel colload readout_core
 
 # Tap rings and end dummies on every GDS of build/gds (doc/layout_rules.rst)
 rules:
