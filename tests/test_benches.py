@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -217,10 +218,133 @@ def test_bench_on_a_cell_that_leaves_col_out_undriven_gives_no_figure(tmp_path, 
     assert figure not in figures
 
 
-@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset", "noise"])
+@pytest.mark.parametrize("name", ["supply", "level", "op", "dcgain", "offset", "noise", "column"])
 def test_no_core_bench_adds_a_column_capacitor(name):
     # Ccol is drawn in the core, so a second one on col_out would count twice
     for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
         words = line.split()
         if words and words[0][0] in "Cc":
             assert "col_out" not in words[1:3], line
+
+
+# COLUMN
+CORE_PORTS = "vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail"
+PIXEL_PORTS = "pix ref vant vant_ref rst rst_ref row vkeep tail col_out col_n vss"
+# pix and ref follow vant and vant_ref through 1 kOhm while rst is high
+FRONT_END = ("Gdump pix vant cur={(v(pix) - v(vant)) * v(rst) / 1.8 * 1m}\n"
+             "Gdump_ref ref vant_ref cur={(v(ref) - v(vant_ref)) * v(rst_ref) / 1.8 * 1m}\n"
+             "Cpix pix vss 10p\nCref ref vss 10p\n")
+
+
+def pair(offset=0.0, transconductance=50e-6, gain=100.0, swing=None):
+    """A selected pair's current out of col_out, so that col_out - col_n settles
+    to -gain (pix - ref - offset), or to a tanh of that which stops at swing."""
+    difference = f"(v(pix) - v(ref) - ({offset}))"
+    if swing is not None:
+        difference = f"{swing / gain} * tanh({gain / swing} * {difference})"
+    return f"Gpair col_out col_n cur={{{transconductance} * {difference} * v(row) / 1.1}}\n"
+
+
+def column_load(time_constant, transconductance=50e-6, gain=100.0):
+    """col_n held at 1.2 V, and col_out loaded by gm / gain and the capacitance
+    that gives the time constant."""
+    capacitance = time_constant * transconductance / gain
+    return (f"Vn col_n vss 1.2\nGload col_out col_n cur={{{transconductance / gain} * "
+            f"(v(col_out) - v(col_n))}}\nCcol col_out vss {capacitance}\nRtail tail vss 1meg\n")
+
+
+def run_column(core, pixel, tmp_path):
+    """The column bench on stand-ins for the core and the pixel, with the
+    configuration's spice options, and tairo.checks.column on its waveforms.
+    Returns the figures, the bench's log and the module's report or error."""
+    (tmp_path / "bias.spice").write_text(".param vant=0.8 ibias_col=1.5u vcas=1.1 vkeep=0.65\n")
+    (tmp_path / "pixel_pair.spice").write_text(
+        ".subckt pixel_pair col_out col_n tail pix ref row vkeep vss\nRidle tail vss 1g\n.ends\n")
+    deck = (ROOT / "benches" / "column.sp").read_text()
+    deck = deck.replace("$ROOT/build/netlist/bias.spice", str(tmp_path / "bias.spice"))
+    deck = deck.replace("$ROOT/build/netlist/pixel_pair.spice", str(tmp_path / "pixel_pair.spice"))
+    title, rest = deck.split("\n", 1)
+    cells = (f".subckt readout_core {CORE_PORTS}\n{FRONT_END}{core}.ends\n"
+             f".subckt pixel {PIXEL_PORTS}\n{FRONT_END}{pixel}.ends\n")
+    deck = f"{title}\n.param vdd=1.8\n.options {SPICE_OPTIONS}\n{cells}{rest}"
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error|error:", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on column:\n{log[-2000:]}")
+    figures = {k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    post = subprocess.run([sys.executable, "-m", "tairo.checks.column", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    if post.returncode == 0:
+        figures.update({k: float(v) for k, v in re.findall(r"^(\w+)\s+=\s+(\S+)", post.stdout, re.M)})
+    return figures, log, post.stdout + post.stderr
+
+
+def column_limits():
+    specs = tomllib.loads((ROOT / "signoff" / "column.toml").read_text())["spec"]
+    return {spec["figure"]: spec for spec in specs if spec["figure"].startswith("column.")}
+
+
+def within(limits, figure, value):
+    spec = limits[f"column.{figure}"]
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+ROW_TIME = 2.05e-3
+# A's row falls 1.1 us after B's rises, so B takes over about then
+TAKE_OVER = 1.15e-6
+
+
+@pytest.mark.parametrize("memory_pct, passes", [(0.49, True), (0.51, False)])
+def test_column_memory_of_a_single_pole(tmp_path, memory_pct, passes):
+    time_constant = (ROW_TIME - TAKE_OVER) / math.log(100 / memory_pct)
+    figures, log, report = run_column(pair() + column_load(time_constant), pair(), tmp_path)
+    assert "trim: col_out within 5 mV" in log
+    assert figures["memory_pct"] == pytest.approx(memory_pct, rel=3e-3)
+    assert within(column_limits(), "memory_pct", figures["memory_pct"]) == passes
+    # From a swing of 245 mV, 1 mV is left after ln(245) time constants
+    assert figures["row_settle_ms"] == pytest.approx(time_constant * math.log(245) * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("offset_mv, passes", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_column_selection_offset_near_the_limit(tmp_path, offset_mv, passes):
+    # A gain of 100 and B's offset put col_out offset_mv from col_n after A to B.
+    # col_out falls as pix rises, so an input offset of +x reads +100 x.
+    figures, log, report = run_column(pair() + column_load(20e-6), pair(offset_mv * 1e-5), tmp_path)
+    assert figures["select_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert within(column_limits(), "select_mv", figures["select_mv"]) == passes
+
+
+@pytest.mark.parametrize("a_mv, b_mv", [(1.5, -0.5), (-0.5, 1.5), (-1.5, 0.5), (0.5, -1.5)])
+def test_column_selection_offset_takes_the_greater_with_its_sign(tmp_path, a_mv, b_mv):
+    figures, log, report = run_column(pair(a_mv * 1e-5) + column_load(20e-6), pair(b_mv * 1e-5),
+                                      tmp_path)
+    expected = a_mv if abs(a_mv) > abs(b_mv) else b_mv
+    assert figures["select_mv"] == pytest.approx(expected, abs=1e-3)
+    assert f"A to B {b_mv:.4f} mV, B to A {a_mv:.4f} mV" in report
+
+
+@pytest.mark.parametrize("core", [
+    # col_out stops at 1.40 V, short of the top of the window
+    pair(swing=0.2) + column_load(20e-6),
+    # col_out on either rail
+    "Vrail col_out vss 1.8\nVn col_n vss 1.2\nRtail tail vss 1meg\n",
+    "Vrail col_out vss 0\nVn col_n vss 1.2\nRtail tail vss 1meg\n",
+], ids=["no crossing", "upper rail", "lower rail"])
+def test_column_fails_without_a_trim(tmp_path, core):
+    figures, log, report = run_column(core, pair(), tmp_path)
+    assert "no trim: col_out is at best" in log
+    assert not (tmp_path / "column_top.txt").exists()
+    assert not {"select_mv", "memory_pct", "row_settle_ms"} & set(figures)
+    assert "error:" in report and "cannot read" in report
+
+
+def test_column_leaves_no_settling_time_past_the_held_row(tmp_path):
+    # 1.2 % left at the row time, and 0.33 % at the end of the held row, which is
+    # still more than 1 mV of a 245 mV swing
+    time_constant = (ROW_TIME - TAKE_OVER) / math.log(100 / 1.2)
+    figures, log, report = run_column(pair() + column_load(time_constant), pair(), tmp_path)
+    assert figures["memory_pct"] == pytest.approx(1.2, rel=3e-3)
+    assert "row_settle_ms" not in figures
+    assert "no row_settle_ms: col_out is not within 1 mV" in report

@@ -1,0 +1,239 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tairo.checks import column
+from tairo.checks.column import ColumnError
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = ["time", "v(col_out)", "v(col_n)", "v(row_a)", "v(row_b)"]
+CHANGE = 50e-6
+BACK = CHANGE + 2.55e-3
+TIME_CONSTANT = 300e-6
+
+
+def write_run(path, rows, names=NAMES):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def row_line(times, rises, falls, start_high):
+    """Row lines as the bench draws them, 100 ns edges at 1.1 V."""
+    level = np.full_like(times, 1.1 if start_high else 0.0)
+    for time, rising in sorted([(rise, True) for rise in rises] + [(fall, False) for fall in falls]):
+        edge = np.clip((times - time) / 100e-9, 0, 1)
+        level = np.where(times >= time, 1.1 * (edge if rising else 1 - edge), level)
+    return level
+
+
+def run(stop, top=1.2, zero=1.2, b_level=1.2, back_level=1.2, col_n=1.2):
+    """A run whose col_out decays from A's level to B's with TIME_CONSTANT after the
+    change, and moves to back_level when A's row returns."""
+    times = np.unique(np.concatenate([np.linspace(0, stop, 4001), [CHANGE, BACK]]))
+    times = times[times <= stop]
+    out = np.where(times < CHANGE, top, b_level + (top - b_level) * np.exp(-(times - CHANGE) / TIME_CONSTANT))
+    out = np.where(times >= BACK, back_level, out)
+    row_a = row_line(times, [BACK] if stop > BACK else [], [CHANGE + 1.1e-6], True)
+    row_b = row_line(times, [CHANGE], [BACK + 1.1e-6] if stop > BACK else [], False)
+    return {"time": times, "v(col_out)": out, "v(col_n)": np.full_like(times, col_n),
+            "v(row_a)": row_a, "v(row_b)": row_b}
+
+
+def pair_of_runs(**levels):
+    top = run(2.47e-3, top=1.445, **levels)
+    zero = run(4.65e-3, **levels)
+    return top, zero
+
+
+# READING
+def test_reads_a_run(tmp_path):
+    path = write_run(tmp_path / "column_top.txt", [[0, 1.2, 1.2, 1.1, 0], [1e-3, 1.3, 1.2, 0, 1.1]])
+    found = column.read_run(path)
+    assert found["v(col_out)"][1] == pytest.approx(1.3)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(ColumnError, match="cannot read"):
+        column.read_run(tmp_path / "column_top.txt")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    (" ".join(NAMES) + "\n", "fewer than two"),
+    (" ".join(NAMES) + "\n0 1.2 1.2 1.1 0\n1e-3 1.2 1.2 1.1\n", "fields"),
+    (" ".join(NAMES) + "\n0 1.2 1.2 1.1 0\n1e-3 1.2 x 1.1 0\n", "not a number"),
+    (" ".join(NAMES) + "\n0 1.2 1.2 1.1 0\n1e-3 nan 1.2 1.1 0\n", "not finite"),
+    (" ".join(NAMES) + "\n1e-3 1.2 1.2 1.1 0\n0 1.2 1.2 1.1 0\n", "backwards"),
+    ("frequency v(col_out) v(col_n) v(row_a) v(row_b)\n0 1.2 1.2 1.1 0\n1 1.2 1.2 1.1 0\n", "not time"),
+    ("time v(col_out) v(col_n) v(row_a)\n0 1.2 1.2 1.1\n1e-3 1.2 1.2 1.1\n", "no vector v\\(row_b\\)"),
+    ("\x00\xff" * 10, "not text"),
+])
+def test_garbled_run_fails(tmp_path, text, reason):
+    path = tmp_path / "column_top.txt"
+    path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(ColumnError, match=reason):
+        column.read_run(path)
+
+
+# ROW CHANGES
+def test_a_rise_starts_at_the_source_corner():
+    top, zero = pair_of_runs()
+    assert column.rises(zero, "v(row_b)") == [pytest.approx(CHANGE, abs=1e-12)]
+    assert column.one_rise(zero, "v(row_a)", after=CHANGE) == pytest.approx(BACK, abs=1e-12)
+    # row_a starts high, which is no rise
+    assert column.rises(top, "v(row_a)") == []
+
+
+def test_a_row_line_that_never_rises_fails():
+    top, zero = pair_of_runs()
+    zero["v(row_b)"] = np.zeros_like(zero["time"])
+    with pytest.raises(ColumnError, match="never rises"):
+        column.figures(top, zero)
+
+
+def test_b_selected_at_different_times_fails():
+    top, zero = pair_of_runs()
+    top["time"] = top["time"] + 1e-6
+    with pytest.raises(ColumnError, match="different times"):
+        column.figures(top, zero)
+
+
+def test_a_not_selected_again_fails():
+    top, zero = pair_of_runs()
+    zero = run(2.6e-3)
+    with pytest.raises(ColumnError, match="rises 0 times"):
+        column.figures(top, zero)
+
+
+def test_a_run_too_short_for_the_row_time_fails():
+    top, zero = pair_of_runs()
+    short = {name: vector[top["time"] <= 1.5e-3] for name, vector in top.items()}
+    with pytest.raises(ColumnError, match="not recorded"):
+        column.figures(short, zero)
+
+
+# FIGURES
+def test_memory_of_a_single_pole():
+    top, zero = pair_of_runs()
+    found = column.figures(top, zero)
+    assert found["swing"] == pytest.approx(0.245, abs=1e-6)
+    assert found["memory"] == pytest.approx(math.exp(-2.05e-3 / TIME_CONSTANT), rel=1e-3)
+    # 1 mV of 245 mV is left after ln(245) time constants, to the next sample
+    assert found["settle"] == pytest.approx(TIME_CONSTANT * math.log(245), abs=1e-6)
+
+
+def test_memory_keeps_its_sign():
+    # A below zero, and B's remainder on the same side, is a positive share
+    top, zero = pair_of_runs()
+    top["v(col_out)"] = 2 * 1.2 - top["v(col_out)"]
+    assert column.figures(top, zero)["memory"] == pytest.approx(math.exp(-2.05e-3 / TIME_CONSTANT), rel=1e-3)
+    # A remainder on the far side is negative
+    top["v(col_out)"] = np.where(top["time"] > CHANGE + 1e-3, 1.2 + 1e-4, top["v(col_out)"])
+    assert column.figures(top, zero)["memory"] < 0
+
+
+def test_a_swing_too_small_fails():
+    top, zero = pair_of_runs()
+    top["v(col_out)"] = np.where(top["time"] <= CHANGE, 1.2 + 0.019, top["v(col_out)"])
+    with pytest.raises(ColumnError, match="only 19.000 mV"):
+        column.figures(top, zero)
+
+
+@pytest.mark.parametrize("b_level, back_level, expected", [
+    (1.2015, 1.1995, 1.5), (1.1995, 1.2015, 1.5), (1.1985, 1.2005, -1.5), (1.2005, 1.1985, -1.5)])
+def test_selection_offset_is_the_greater_with_its_sign(b_level, back_level, expected):
+    top, zero = pair_of_runs(b_level=b_level, back_level=back_level)
+    found = column.figures(top, zero)
+    # B's reading keeps a thousandth of A's level at zero, a few microvolts
+    assert found["select"] * 1e3 == pytest.approx(expected, abs=5e-3)
+    assert found["selections"]["A to B"] == pytest.approx(b_level - 1.2, abs=5e-6)
+    assert found["selections"]["B to A"] == pytest.approx(back_level - 1.2, abs=5e-6)
+
+
+def test_settled_from_the_start_reads_zero():
+    top, zero = pair_of_runs()
+    top["v(col_out)"] = np.where(top["time"] > CHANGE, zero["v(col_out)"][:len(top["time"])], 1.445)
+    assert column.settle_time(top, zero, CHANGE) == 0.0
+
+
+def test_not_settled_by_the_end_reads_none():
+    top, zero = pair_of_runs()
+    top["v(col_out)"] = np.where(top["time"] > CHANGE, 1.2 + 1.5e-3, 1.445)
+    assert column.settle_time(top, zero, CHANGE) is None
+    assert "no row_settle_ms" in column.report(column.figures(top, zero))
+
+
+def test_a_zero_run_shorter_than_the_top_run_fails():
+    top, zero = pair_of_runs()
+    with pytest.raises(ColumnError, match="ends before"):
+        column.settle_time(zero, top, CHANGE)
+
+
+def test_jump_of_a_node():
+    table = {"time": np.array([0.0, 1e-3, 2e-3]), "v(pix_b)": np.array([0.8, 0.8, 0.9])}
+    assert column.selection_jump(table, "v(pix_b)", 1e-3, after=1e-3) == pytest.approx(0.1)
+
+
+# COMMAND
+def test_command_prints_figures(tmp_path):
+    top, zero = pair_of_runs()
+    for name, table in (("column_top.txt", top), ("column_zero.txt", zero)):
+        write_run(tmp_path / name, np.column_stack([table[key] for key in NAMES]))
+    result = subprocess.run([sys.executable, "-m", "tairo.checks.column", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "memory_pct = 0.10" in result.stdout
+    assert "select_mv = 0\n" in result.stdout
+    assert "row_settle_ms = 1.65" in result.stdout
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled"])
+def test_command_fails_on_a_missing_or_garbled_run(tmp_path, broken):
+    top, zero = pair_of_runs()
+    write_run(tmp_path / "column_top.txt", np.column_stack([top[key] for key in NAMES]))
+    if broken == "garbled":
+        (tmp_path / "column_zero.txt").write_text("time v(col_out)\n0 1.2\n1e-3\n")
+    result = subprocess.run([sys.executable, "-m", "tairo.checks.column", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "column_zero.txt" in result.stderr
+
+
+def test_command_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as failure:
+        column.main([])
+    assert failure.value.code != 0
+
+
+# HAND CALCULATIONS
+def test_memory_by_hand_is_one_time_constant_per_a_c_over_gm():
+    # A = 100, C = 100 pF and gm = 50 uS give 200 us
+    assert column.memory_by_hand(100, 50e-6, 100e-12, delay=200e-6) == pytest.approx(100 / math.e)
+    assert column.settle_by_hand(100, 50e-6, 100e-12, swing=math.e * 1e-3) == pytest.approx(200e-6)
+    with pytest.raises(ColumnError):
+        column.memory_by_hand(100, -50e-6, 100e-12)
+    with pytest.raises(ColumnError):
+        column.settle_by_hand(100, 50e-6, 100e-12, swing=0.5e-3)
+
+
+def test_select_by_hand_signs():
+    # An offset alone leaves +A vos, and more capacitance on ref leaves pix above
+    # ref after a rising jump, which pulls col_out down
+    assert column.select_by_hand(100, 20e-6, 0.1, 80e-12, 80e-12) == pytest.approx(2e-3)
+    assert column.select_by_hand(100, 0, 0.1, 80e-12, 80.08e-12) == pytest.approx(-100 * 0.1 * 0.08 / 80.08)
+    with pytest.raises(ColumnError):
+        column.select_by_hand(100, 0, 0.1, 0, 80e-12)
+
+
+def test_row_time_is_the_bench_s():
+    deck = (ROOT / "benches" / "column.sp").read_text()
+    found = re.search(r"^\.param row_time=([0-9.]+)m ", deck, re.M)
+    assert float(found.group(1)) * 1e-3 == pytest.approx(column.ROW_TIME, rel=1e-12)
