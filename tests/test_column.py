@@ -2,12 +2,14 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tairo.checks import column
+from tairo.primitives import mim
 from tairo.checks.column import ColumnError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -237,3 +239,49 @@ def test_row_time_is_the_bench_s():
     deck = (ROOT / "benches" / "column.sp").read_text()
     found = re.search(r"^\.param row_time=([0-9.]+)m ", deck, re.M)
     assert float(found.group(1)) * 1e-3 == pytest.approx(column.ROW_TIME, rel=1e-12)
+
+
+# HAND COMPARISON
+CASE = ROOT / "tests" / "cases" / "column" / "hand_tt_m40.toml"
+
+
+def recorded():
+    return tomllib.loads(CASE.read_text())
+
+
+def test_hand_time_constant_and_settling_against_the_bench():
+    case = recorded()
+    op, bench = case["op"], case["bench"]
+    time_constant = op["gain"] * op["cout"] / op["gm_pair"]
+    assert time_constant * 1e6 == pytest.approx(bench["time_constant_us"], rel=0.05)
+    settle = column.settle_by_hand(op["gain"], op["gm_pair"], op["cout"], bench["swing_mv"] * 1e-3)
+    assert settle * 1e3 == pytest.approx(bench["row_settle_ms"], rel=0.05)
+
+
+def test_hand_memory_against_the_bench():
+    # The remainder at the row time is e^-8.9 of the swing, so 10 % in the time
+    # constant moves it by a factor of 2.4. The bench read 1.10 times the hand figure.
+    case = recorded()
+    op, bench = case["op"], case["bench"]
+    memory = column.memory_by_hand(op["gain"], op["gm_pair"], op["cout"])
+    assert 0.8 < bench["memory_pct"] / memory < 1.25
+
+
+def test_hand_selection_offset_against_the_bench():
+    case = recorded()
+    op, bench, imbalance = case["op"], case["bench"], case["imbalance"]
+    cint = mim.by_hand(19.4, 24.4, 4, 2) * 1e-12
+    pix = cint + op["cgg_pix"]
+    # Matched pixels and a schematic core without offset leave nothing by hand,
+    # and the bench reads a fraction of a microvolt
+    assert column.select_by_hand(op["gain"], op["offset_v"], bench["jump_mv"] * 1e-3, pix,
+                                 cint + op["cgg_ref"]) == 0
+    assert abs(bench["select_mv"]) < 1e-3
+    # With 80 fF more on ref the bench read 0.80 times the hand figure. pix - ref
+    # was 113 uV 10 us after the selection against 134 uV by hand, because the
+    # differential capacitance of pix at 10 kHz is 93 pF and not Cint + Cgg, 79 pF.
+    # It fell to 106 uV as col_out settled, through the cascode's coupling of
+    # col_out back onto pix.
+    ref = pix + imbalance["extra_ref_ff"] * 1e-15
+    hand = column.select_by_hand(op["gain"], op["offset_v"], imbalance["jump_mv"] * 1e-3, pix, ref)
+    assert 0.7 < imbalance["select_mv"] * 1e-3 / hand < 1.3
