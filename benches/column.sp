@@ -13,11 +13,13 @@ two pixels on one column, read in turn at the row time
 * pixel was last selected, and col_n follows the selected pair's common level.
 * In a single transient B's second selection read 0.6 mV off its first from that
 * alone, against a memory of 0.02 mV. B's row is held 0.5 ms past the row time,
-* so that the settling to 1 mV can be read when the memory is near its limit.
-* tairo.checks.column reads the waveforms and prints the figures.
+* and the first transient ends 0.37 ms past it, which leaves time for a swing of
+* 0.5 V with a memory of 0.5 % to settle to 1 mV. tairo.checks.column reads the
+* waveforms and prints the figures.
 * At ngspice's default reltol of 1e-3 the memory read -0.020 % where 1e-4 and
 * 1e-5 read 0.015 % and 0.017 %, on a stand-in of the core at tt_m40, and 1e-4
-* took no longer.
+* took no longer. Most steps are the largest step, on the slow settling of
+* col_out. A largest step of 25 us read the memory within 4 % of 10 us.
 .options klu reltol=1e-4
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/pixel_pair.spice
@@ -159,10 +161,10 @@ if landed = 1
   save v(col_out) v(col_n) v(row_a) v(row_b) v(pix_a) v(ref_a) v(pix_b) v(ref_b)
   set wr_singlescale
   set wr_vecnames
-  tran 1u $&stop_top 0 10u
+  tran 1u $&stop_top 0 25u
   wrdata column_top.txt v(col_out) v(col_n) v(row_a) v(row_b) v(pix_a) v(ref_a) v(pix_b) v(ref_b)
   alter vtrim dc = 0
-  tran 1u $&stop_zero 0 10u
+  tran 1u $&stop_zero 0 25u
   wrdata column_zero.txt v(col_out) v(col_n) v(row_a) v(row_b) v(pix_a) v(ref_a) v(pix_b) v(ref_b)
 else
   echo "no trim: col_out is at best $&best V from $&target V after $&ops ops"

@@ -337,7 +337,7 @@ def test_column_fails_without_a_trim(tmp_path, core):
     assert "no trim: col_out is at best" in log
     assert not (tmp_path / "column_top.txt").exists()
     assert not {"select_mv", "memory_pct", "row_settle_ms"} & set(figures)
-    assert "error:" in report and "cannot read" in report
+    assert "error:" in report and "trim search fails" in report
 
 
 def test_column_leaves_no_settling_time_past_the_held_row(tmp_path):

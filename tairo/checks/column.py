@@ -118,12 +118,17 @@ def settle_time(top, zero, change, tolerance=SETTLE_TOLERANCE):
     if times[-1] > zero["time"][-1]:
         raise ColumnError("the run at zero ends before the run at the top")
     residue = top["v(col_out)"][after] - np.interp(times, zero["time"], zero["v(col_out)"])
-    outside = np.nonzero(np.abs(residue) >= tolerance)[0]
+    size = np.abs(residue)
+    outside = np.nonzero(size >= tolerance)[0]
     if not len(outside):
         return 0.0
-    if outside[-1] == len(times) - 1:
+    last = outside[-1]
+    if last == len(times) - 1:
         return None
-    return float(times[outside[-1] + 1] - change)
+    # Between the last sample outside and the next, where the remainder meets the
+    # tolerance, so that the figure does not move with the transient's step
+    share = (size[last] - tolerance) / (size[last] - size[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - change)
 
 
 def report(found, row_time=ROW_TIME, end=None):
@@ -181,6 +186,9 @@ def main(argv=None):
     if not args.folder:
         sys.exit("error: no run folder given and SIGNOFF_DIR is not set")
     folder = Path(args.folder)
+    if not (folder / TOP).is_file() and not (folder / ZERO).is_file():
+        sys.exit(f"error: {folder} holds neither {TOP} nor {ZERO}. The bench writes no "
+                 "waveforms when A's trim search fails, and its log then says no trim.")
     try:
         found = figures(read_run(folder / TOP), read_run(folder / ZERO))
     except ColumnError as error:
