@@ -260,7 +260,7 @@ def test_hand_time_constant_and_settling_against_the_bench():
 
 def test_hand_memory_against_the_bench():
     # The remainder at the row time is e^-8.9 of the swing, so 10 % in the time
-    # constant moves it by a factor of 2.4. The bench read 1.10 times the hand figure.
+    # constant moves it by a factor of 2.4. The bench read 1.14 times the hand figure.
     case = recorded()
     op, bench = case["op"], case["bench"]
     memory = column.memory_by_hand(op["gain"], op["gm_pair"], op["cout"])

@@ -8,20 +8,20 @@
 # and ref of B where its selection left them. The time constant is read from the
 # bench's two waveforms, from the remainders 0.3 and 1.0 ms after the change.
 command = "signoff sim CONFIG column --corner tt_m40 --schematic"
-commit = "eb43b42478e0f9975e3fdee4126578a996eb5e3b"
+commit = "58f8bbca258396371c450436bebf4eecea32eabc"
 
 [bench]
-memory_pct = 0.01502888
-row_settle_ms = 1.116949
+memory_pct = 0.01558288
+row_settle_ms = 1.114385
 swing_mv = 110.5191
-select_mv = -0.0002463
-time_constant_us = 226.01
+select_mv = -0.0002444
+time_constant_us = 225.87
 # B's pix over its selection, 1 us before to 10 us after
-jump_mv = 132.814
+jump_mv = 132.813
 
 [imbalance]
 extra_ref_ff = 80.0
-select_mv = -12.31817
+select_mv = -12.31808
 jump_mv = 132.959
 
 [op]
