@@ -3,14 +3,19 @@ from pathlib import Path
 import pytest
 
 from tairo.checks import pixel_balance
-from tairo.checks.pixel_balance import (BalanceError, DETECTOR_OFFSET, LIMIT_PCT, SUM_TOLERANCE,
-                                        deck, figures, judge, levels, measure, parse, part, read,
-                                        wiring)
+from tairo.checks.pixel_balance import (BalanceError, CORE_NETS, DETECTOR_OFFSET, LIMIT_PCT,
+                                        SUM_TOLERANCE, core_deck, deck, figures, judge, levels,
+                                        measure, parse, part, read, read_core, wiring)
 from tairo.flow import sizes
 from tairo.primitives.mim import by_hand
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = (ROOT / "tests" / "cases" / "pixel" / "small.spice").read_text()
+CORE = {"tail": 0.223, "cs": 0.233, "d3": 0.412, "d4": 0.412, "col_n": 1.333, "col_out": 1.333}
+
+
+def fixed(corner_lines, folder):
+    return levels(sizes.load(), CORE)
 
 
 def test_reads_ports_devices_and_capacitors():
@@ -59,14 +64,14 @@ def test_wiring_joins_the_pieces_of_a_net():
 
 
 def test_detector_sources_sit_below_the_nodes():
-    voltages = levels(sizes.load())
+    voltages = levels(sizes.load(), CORE)
     assert voltages["pix"] == voltages["ref"] == sizes.load()["bias"]["vant"]
     assert voltages["vant"] == voltages["vant_ref"] == pytest.approx(voltages["pix"] - DETECTOR_OFFSET)
 
 
 def test_net_without_a_level_fails():
     _, devices, capacitors = parse(SMALL)
-    voltages = levels(sizes.load())
+    voltages = levels(sizes.load(), CORE)
     del voltages["cs"]
     with pytest.raises(BalanceError, match="no level for net cs"):
         deck(devices, capacitors, voltages, "")
@@ -74,7 +79,7 @@ def test_net_without_a_level_fails():
 
 def test_deck_drives_each_copy_alone():
     _, devices, capacitors = parse(SMALL)
-    text = deck(devices, capacitors, levels(sizes.load()), "")
+    text = deck(devices, capacitors, levels(sizes.load(), CORE), "")
     assert "Vgate_pix gate_pix 0 dc 0.8 ac 1" in text
     assert "X2_gate_pix d3 gate_pix cs vss sky130_fd_pr__nfet_01v8" in text
     assert "X5_diffusion_ref vant_ref rst_ref diffusion_ref vss" in text
@@ -155,7 +160,7 @@ def test_parts_must_add_up_to_the_whole(share, failed):
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(BalanceError, match="no corner nokit_m40"):
-        measure(SMALL, levels(sizes.load()), ["nokit_m40"], work=tmp_path)
+        measure(SMALL, fixed, ["nokit_m40"], work=tmp_path)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
@@ -164,7 +169,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_small_netlist_in_ngspice(tmp_path):
-    found = measure(SMALL, levels(sizes.load()), ["tt_m40"], jobs=1, work=tmp_path)["tt_m40"]
+    found = measure(SMALL, fixed, ["tt_m40"], jobs=1, work=tmp_path)["tt_m40"]
     assert judge(found, limit_pct=100) == []
     unit = by_hand(10.0, 10.0, 1, 1) * 1e-12
     for node in ("pix", "ref"):
@@ -182,3 +187,49 @@ def test_figures_take_the_wiring_from_the_netlist():
     found = figures(GOOD, capacitors)
     assert found["pix"]["wiring"] == pytest.approx(1.5e-15)
     assert found["ref"]["whole"] == 1e-12
+
+
+# CORE LEVELS
+def test_levels_take_the_core_nets():
+    voltages = levels(sizes.load(), CORE)
+    assert all(voltages[net] == CORE[net] for net in CORE_NETS)
+    with pytest.raises(BalanceError, match="no level of the core for d4"):
+        levels(sizes.load(), {net: value for net, value in CORE.items() if net != "d4"})
+
+
+def test_core_deck_probes_the_inner_nets():
+    text = core_deck("", "/netlists", "xcore.xpixel")
+    assert ".include /netlists/readout_core.spice" in text
+    assert "\nxcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n" in text
+    assert "print v(tail) v(xcore.xpixel.cs) v(xcore.xpixel.d3) v(xcore.xpixel.d4) v(col_n) v(col_out)" in text
+
+
+def core_output(values):
+    names = {"tail": "v(tail)", "cs": "v(xcore.cs)", "d3": "v(xcore.d3)", "d4": "v(xcore.d4)",
+             "col_n": "v(col_n)", "col_out": "v(col_out)"}
+    return "".join(f"{names[net]} = {value}\n" for net, value in values.items())
+
+
+def test_reads_the_core_levels():
+    assert read_core(core_output(CORE)) == pytest.approx(CORE)
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"d3": None}, "prints no v\\(xcore.d3\\)"),
+    ({"cs": "abc"}, "not a number"),
+    ({"cs": "0"}, "outside 0 to 1.8 V"),
+    ({"col_n": "1.8"}, "outside 0 to 1.8 V"),
+])
+def test_garbled_or_missing_core_level_fails(change, reason):
+    values = dict(CORE)
+    for net, value in change.items():
+        if value is None:
+            del values[net]
+        else:
+            values[net] = value
+    with pytest.raises(BalanceError, match=reason):
+        read_core(core_output(values))
+
+
+def test_core_level_just_inside_the_supply_is_read():
+    assert read_core(core_output(dict(CORE, cs=1e-6, col_n=1.799)))["col_n"] == 1.799

@@ -15,8 +15,11 @@ FREQUENCY = 1e3
 NODES = ("pix", "ref")
 # Parts of a node's capacitance that the deck measures apart
 PARTS = ("capacitor", "gate", "diffusion")
-# The pixel's inner nets and column nets at balance, as the readout core holds them
-LEVELS = {"cs": 0.25, "d3": 0.5, "d4": 0.5, "col_out": 1.2, "col_n": 1.2, "tail": 0.24}
+CORE = ROOT / "build" / "netlist"
+# The pixel's inner nets and column nets, which an op of the schematic readout
+# core at each corner gives, and where the inner nets lie in that op's deck
+CORE_NETS = ("tail", "cs", "d3", "d4", "col_n", "col_out")
+CORE_INSTANCE = "xcore"
 # rst and rst_ref in the integrate state (Readout core, Row changes)
 INTEGRATE_RST = 1.3
 # vant and vant_ref sit this far below pix and ref. At Vds = 0 BSIM4 gives the
@@ -29,7 +32,6 @@ DETECTOR_OFFSET = 0.001
 LIMIT_PCT = 2.0 / 25.0
 # The parts of a node must add up to its whole within this share
 SUM_TOLERANCE = 0.005
-DEFAULT_CORNERS = ("tt_m40", "tt_85")
 
 
 class BalanceError(ValueError):
@@ -116,12 +118,52 @@ def wiring(capacitors, node):
     return found
 
 
-def levels(sizes, rst=INTEGRATE_RST):
+def levels(sizes, core, rst=INTEGRATE_RST):
+    """Every net's level: the biases of the sizes, and the inner and column nets of the core."""
+    missing = [net for net in CORE_NETS if net not in core]
+    if missing:
+        raise BalanceError(f"no level of the core for {', '.join(missing)}")
     bias = sizes["bias"]
     source = bias["vant"] - DETECTOR_OFFSET
     found = {"pix": bias["vant"], "ref": bias["vant"], "vant": source, "vant_ref": source,
              "rst": rst, "rst_ref": rst, "row": bias["vcas"], "vkeep": bias["vkeep"], "vss": 0.0}
-    found.update(LEVELS)
+    found.update({net: core[net] for net in CORE_NETS})
+    return found
+
+
+# CORE LEVELS
+def probe(net, instance=CORE_INSTANCE):
+    """The core's port nets are the deck's own, its inner nets lie in its instance."""
+    return f"v({net})" if net in ("tail", "col_n", "col_out") else f"v({instance}.{net})"
+
+
+def core_deck(corner_lines, folder=CORE, instance=CORE_INSTANCE):
+    """An op of the schematic readout core at balance, as benches/op.sp biases it."""
+    return "\n".join([
+        "readout core levels for the pixel's capacitance",
+        corner_lines.rstrip("\n"),
+        f".include {Path(folder) / 'bias.spice'}",
+        f".include {Path(folder) / 'readout_core.spice'}",
+        "Vdd vdd 0 1.8", "Vss vss 0 0", "Vpix pix 0 {vant}", "Vref ref 0 {vant}",
+        "Vrow row 0 {vcas}", "Vkeep vkeep 0 {vkeep}", "Vbias bias_supply 0 1.8",
+        "Ibias bias_supply ibias_col {ibias_col}",
+        "xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core",
+        ".control", "set num_threads=1", "op",
+        "print " + " ".join(probe(net, instance) for net in CORE_NETS),
+        ".endc", ".end",
+    ]) + "\n"
+
+
+def read_core(output, instance=CORE_INSTANCE):
+    printed = ngspice.printed(output, "core op", BalanceError)
+    found = {}
+    for net in CORE_NETS:
+        name = probe(net, instance).lower()
+        if name not in printed:
+            raise BalanceError(f"the core's op prints no {name}")
+        if not 0 < printed[name] < 1.8:
+            raise BalanceError(f"the core's op puts {net} at {printed[name]} V, outside 0 to 1.8 V")
+        found[net] = printed[name]
     return found
 
 
@@ -216,7 +258,15 @@ def difference_pct(found):
 
 
 # RUN
-def measure(text, voltages, corners, jobs=2, work=WORK):
+def simulate(folder, text, name):
+    try:
+        return ngspice.run(folder, text, name=name, timeout=600)
+    except ngspice.NgspiceError as error:
+        raise BalanceError(f"ngspice failed: {error}") from None
+
+
+def measure(text, voltages_at, corners, jobs=2, work=WORK):
+    """Each corner's figures. voltages_at(corner lines, folder) gives every net's level."""
     _, devices, capacitors = parse(text)
     table = corner_table()
     unknown = [corner for corner in corners if corner not in table]
@@ -225,11 +275,9 @@ def measure(text, voltages, corners, jobs=2, work=WORK):
 
     def one(corner):
         process, temp = table[corner]
-        text = deck(devices, capacitors, voltages, deck_lines(process, temp))
-        try:
-            log = ngspice.run(Path(work) / corner, text, timeout=600)
-        except ngspice.NgspiceError as error:
-            raise BalanceError(f"ngspice failed at {corner}: {error}") from None
+        folder = Path(work) / corner
+        voltages = voltages_at(deck_lines(process, temp), folder)
+        log = simulate(folder, deck(devices, capacitors, voltages, deck_lines(process, temp)), "deck")
         return corner, figures(read(log), capacitors)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -254,15 +302,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tairo.checks.pixel_balance")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--sizes", default=str(sizes_module.DEFAULT))
-    parser.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
+    parser.add_argument("--corners", default="", help="comma-separated, every corner of the specification if empty")
     parser.add_argument("--rst", type=float, default=INTEGRATE_RST)
     parser.add_argument("--limit-pct", type=float, default=LIMIT_PCT)
+    parser.add_argument("--core", default=str(CORE), help="folder of readout_core.spice and bias.spice")
+    parser.add_argument("--core-instance", default=CORE_INSTANCE,
+                        help="path of the pair's inner nets in the core's op, such as xcore.xpixel")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+
+    def voltages_at(corner_lines, folder):
+        log = simulate(folder, core_deck(corner_lines, args.core, args.core_instance), "core")
+        return levels(sizes_data, read_core(log, args.core_instance), args.rst)
+
     try:
         text = Path(args.netlist).read_text()
-        voltages = levels(sizes_module.load(args.sizes), args.rst)
-        found = measure(text, voltages, args.corners.split(","), args.jobs)
+        sizes_data = sizes_module.load(args.sizes)
+        corners = args.corners.split(",") if args.corners else list(corner_table())
+        found = measure(text, voltages_at, corners, args.jobs)
     except (OSError, ValueError, CornerError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
