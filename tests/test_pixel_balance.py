@@ -1,13 +1,15 @@
+import copy
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from tairo.checks import pixel_balance
-from tairo.checks.pixel_balance import (BalanceError, CORE_NETS, DETECTOR_OFFSET, LIMIT_PCT,
-                                        SUM_TOLERANCE, core_deck, deck, figures, judge, levels,
+from tairo.checks.pixel_balance import (BalanceError, CORE_NETS, DETECTOR_OFFSET, GATE_DENSITY,
+                                        LIMIT_PCT, SUM_TOLERANCE, by_hand, core_deck, deck, figures, judge, levels,
                                         measure, parse, part, read, read_core, wiring)
 from tairo.flow import sizes
-from tairo.primitives.mim import by_hand
+from tairo.primitives import mim
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = (ROOT / "tests" / "cases" / "pixel" / "small.spice").read_text()
@@ -171,7 +173,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 def test_small_netlist_in_ngspice(tmp_path):
     found = measure(SMALL, fixed, ["tt_m40"], jobs=1, work=tmp_path)["tt_m40"]
     assert judge(found, limit_pct=100) == []
-    unit = by_hand(10.0, 10.0, 1, 1) * 1e-12
+    unit = mim.by_hand(10.0, 10.0, 1, 1) * 1e-12
     for node in ("pix", "ref"):
         assert found[node]["capacitor"] == pytest.approx(unit, rel=1e-4)
         assert found[node]["gate"] > 0 and found[node]["diffusion"] > 0
@@ -233,3 +235,34 @@ def test_garbled_or_missing_core_level_fails(change, reason):
 
 def test_core_level_just_inside_the_supply_is_read():
     assert read_core(core_output(dict(CORE, cs=1e-6, col_n=1.799)))["col_n"] == 1.799
+
+
+# HAND CALCULATION
+RECORDED = tomllib.loads((ROOT / "tests" / "cases" / "pixel" / "balance.toml").read_text())
+
+
+def test_hand_figure_is_the_density_times_the_area():
+    data = copy.deepcopy(sizes.load())
+    data["cint"].update(unit_w=10.0, unit_l=20.0, units=3)
+    data["pair"].update(finger_w=50.0, finger_l=4.0, fingers=2)
+    capacitor, gate = by_hand(data)
+    assert capacitor == pytest.approx(3 * 2.0e-3 * 10.15 * 20.15, rel=1e-6)
+    assert gate == pytest.approx(GATE_DENSITY * 400 / 1000)
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_hand_figure_against_the_recorded_run(corner):
+    # The MiM part is the kit's model itself. The gate's density is one figure
+    # for every corner, 6 % under the run at tt_m40 and 1 % over it at tt_85.
+    capacitor, gate = by_hand(sizes.load())
+    recorded = RECORDED[corner]
+    assert capacitor == pytest.approx(recorded["capacitor"], rel=1e-4)
+    assert gate == pytest.approx(recorded["gate"], rel=0.10)
+    assert capacitor + gate == pytest.approx(recorded["whole_pix"], rel=0.10)
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_recorded_run_is_balanced(corner):
+    recorded = RECORDED[corner]
+    found = {node: {"whole": recorded[f"whole_{node}"]} for node in ("pix", "ref")}
+    assert abs(pixel_balance.difference_pct(found)) < LIMIT_PCT / 10

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..flow import ngspice, sizes as sizes_module
 from ..flow.corners import CornerError, corners as corner_table, deck_lines
+from ..primitives import mim
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 NETLIST = ROOT / "build" / "extracted" / "pixel.spice"
@@ -32,6 +33,9 @@ DETECTOR_OFFSET = 0.001
 LIMIT_PCT = 2.0 / 25.0
 # The parts of a node must add up to its whole within this share
 SUM_TOLERANCE = 0.005
+# The kit's gate capacitance of a pair device in weak inversion, in fF/um2
+# (Sizing study, Model)
+GATE_DENSITY = 4.0
 
 
 class BalanceError(ValueError):
@@ -257,6 +261,15 @@ def difference_pct(found):
     return 100.0 * (pix - ref) / ((pix + ref) / 2)
 
 
+# HAND CALCULATION
+def by_hand(sizes):
+    """Cint from the MiM's density and the pair's gate from its area, each in pF."""
+    cint, pair = sizes["cint"], sizes["pair"]
+    capacitor = mim.by_hand(cint["unit_w"], cint["unit_l"], cint["units"], 1)
+    gate = GATE_DENSITY * pair["finger_w"] * pair["finger_l"] * pair["fingers"] / 1000
+    return capacitor, gate
+
+
 # RUN
 def simulate(folder, text, name):
     try:
@@ -324,6 +337,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(report(found))
+    capacitor, gate = by_hand(sizes_data)
+    print(f"by hand: Cint {capacitor:.4f} pF, gate {gate:.4f} pF at {GATE_DENSITY:g} fF/um2, "
+          f"together {capacitor + gate:.4f} pF")
     findings = [f"{corner}: {finding}" for corner, nodes in found.items()
                 for finding in judge(nodes, args.limit_pct)]
     for finding in findings:
