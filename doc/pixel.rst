@@ -1,0 +1,291 @@
+Pixel
+=====
+
+The pixel is one pixel of the array with its blind reference beside it. The detector M1 integrates on Cint at pix, and the blind reference M1r and Cint_r hold ref at the same level without an antenna. The readout pair M3/M4 compares pix with ref, and the differential cascode M3c/M4c, the row switch M5 and the keeper Mk connect the pair to the column when its row is selected. The readout core is to be rebuilt from this cell and the column's own cell, so this note covers the pixel alone.
+
+Design
+------
+
+M1 is the detector and the reset device. Its gate rst sets the channel resistance and so the integrate and dump time constant, and its source is the antenna's common node vant. M1r is a copy of it on rst_ref and vant_ref with no antenna. Cint and Cint_r are equal arrays of cap_mim_m3_1 from pix and from ref to vss. The pair's gate is most of the capacitance on each node (the plan, section Signal path), so pix and ref carry the same devices and the same wiring, and a row selection, a reset release or a supply step moves both by the same amount.
+
+When the row line rises to vcas, M3c and M4c join the pair's drains d3 and d4 to col_out and col_n, and M5 joins its common source cs to the column's tail. An unselected pair floats off both, and Mk holds cs at the tail's level through its long channel. Every body and every ring is on vss, and the cell has no vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Function
+   * - M1, M1r
+     - 1 finger of 8/0.5 each
+     - Detector and reset device of pix, and its copy on ref
+   * - Cint, Cint_r
+     - 8 units of 19.4 x 24.4 each, 4 rows of 2
+     - Integration capacitors from pix and from ref to vss, 7.68 pF each by the kit's model at tt
+   * - M3, M4
+     - 8 fingers of 120/16 a side, ABBA
+     - Readout pair, gates on pix and ref
+   * - M10
+     - 2 fingers of 120/16, one at each end of the pair
+     - The pair's dummies, every terminal on cs
+   * - M3c, M4c
+     - 20/2
+     - Cascodes onto col_out and col_n, gates on row
+   * - M5
+     - 4/0.5
+     - Row switch from cs to the tail, gate on row
+   * - Mk
+     - 0.55/20
+     - Keeper from cs to the tail, gate on vkeep
+
+The sizes are those of design/sizes.toml. [detector] and [cint] there are placeholders until the sizing study writes them, and the schematic (xschem/pixel.sch) and the layout (tairo/cells/pixel.py) both read them, so a new size needs no edit of either. The schematic writes every device as fingers with mult, as the layout draws them. Cint takes two columns, as the signed-off array mim_cint does, and one column for an odd count of units.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pix
+     - analog
+     - Integration node, gate of M3 and top plate of Cint
+   * - ref
+     - analog
+     - Reference node, gate of M4 and top plate of Cint_r
+   * - vant
+     - bias
+     - Source of M1, the antenna's common node
+   * - vant_ref
+     - bias
+     - Source of M1r, a trim input equal to vant in the design
+   * - rst, rst_ref
+     - bias
+     - Gates of M1 and M1r
+   * - row
+     - input
+     - Row line, at vcas when selected and at vss otherwise, on M3c, M4c and M5
+   * - vkeep
+     - bias
+     - Gate of the keeper Mk
+   * - tail
+     - analog
+     - Column tail, shared with the other pixels of the column
+   * - col_out
+     - output
+     - Drain of M3c
+   * - col_n
+     - analog
+     - Drain of M4c
+   * - vss
+     - supply
+     - Bodies, rings, the capacitors' bottom plates and the shield
+
+The ports are in this order in the schematic, its symbol xschem/pixel.sym and the layout. Each is labelled on a metal3 trunk of the top cell, vant, rst, pix, ref, rst_ref and vant_ref above the detectors' rows and the rest below the switch row.
+
+Floor plan
+----------
+
+.. image:: pixel.png
+   :width: 100%
+
+The picture is the layout's GDS drawn by ``python3 -m tairo.flow.render build/gds/pixel.gds doc/pixel.png``. The pair's row fills the middle, with the switch row under it. Cint sits to the left of the pair and Cint_r to the right, each with its detector's row above it, and the dark frames are the shield. The cell is 411.9 um wide and 178.8 um tall.
+
+- The pair is one row of the pair primitive's finger order, DABBAABBAABBAABBAD, in its own tap ring with a tap stripe between each finger and the next, 324 um by 128 um.
+- The switch row holds M3c and M4c as the row switch primitive draws its pair, then M5 and Mk, in its own ring under the middle of the pair.
+- M1 and M1r are rows of their own, each in its own ring.
+- Cint and Cint_r are two instances of one MiM array drawn by the primitive, each 40 um by 102 um.
+
+Every row draws its ring through the guard ring primitive, and the rings are joined on metal1. Each array's bottom plate runs out into a metal3 ledge below it, which a metal1 strap ties to the pair's ring and via3 and via4 tie to the shield. Magic's capm.11 keeps any other metal3 1.34 um from a mimcap, so no trunk runs under an array, and the nodes run across to the pair 2 um above the arrays' top.
+
+pix and ref
+~~~~~~~~~~~
+
+The ref side is the pix side mirrored about the pair's middle. M1r's fingers are M1's in mirrored order, the trunk from each detector to its array and across to the pair is the same metal on the same layers, and each node reaches its gate bus at its own end of the pair. The arrays are moved rather than mirrored, so the metal4 from each array's top plate to its trunk is the same shape on both sides.
+
+- The pair's gate buses run cs, pix and ref upwards from the fingers, and a second cs line runs above ref. pix and ref each lie between cs and the other node.
+- The ref bus lies one pitch above the pix bus, so each of the 8 fingers on ref has a gate stub 0.8 um longer on metal1. tests/test_pixel.py holds every other layer of the two nets equal in area and perimeter, and metal1 different by these stubs alone.
+- cs crosses the pair between a B and an A finger. In the first extraction it crossed between two A fingers, which gave pix 13 fF more to cs than ref.
+
+Shield
+------
+
+A metal5 shield on vss covers both arrays and M1r, and M1 stays open to the antenna. The plan puts M1r and Cint_r under a shield (the plan, section Primitives), as the original shields its integrating capacitors, its blind reference and its differential cascode (the plan, section Signal path). The shield here covers Cint as well, so that pix and ref see the same metal above their top plates. Over Cint it reaches up to M1's ring, and over Cint_r it covers M1r's ring too. It does not cover M3c and M4c.
+
+The shield over M1r is the one part of the cell in which the two sides differ on purpose. Each shield is tied to the ledge of its array's bottom plate by via3 and via4 at four places.
+
+Capacitance at balance
+----------------------
+
+``python3 -m tairo.checks.pixel_balance`` measures the capacitance on pix and on ref of the extracted pixel (build/extracted/pixel.spice, from ``signoff extract signoff/column.toml pixel``). It holds every net at its level by a source and drives pix or ref alone with an AC source at 1 kHz, so the node's current is its whole capacitance to every other net. It measures the MiM units, the gates on the node and the detector's diffusion apart, adds the wiring that the extraction lists, and fails when the parts do not make up the whole within 0.5 %. It also fails when pix and ref differ by more than 0.08 %, which is the bench row's 2 mV at about 25 mV of col_out for each 1 % of difference (Readout core, Selection step).
+
+The levels are those of the readout core at balance. pix and ref sit at vant, row at vcas, vkeep at its bias and rst and rst_ref at 1.3 V, the integrate state (Readout core, Row changes). cs, d3, d4, the tail, col_out and col_n take the levels of an op of the schematic readout core at each corner, cs at 0.22 to 0.34 V and d3 and d4 at 0.40 to 0.50 V. vant and vant_ref sit 1 mV below pix and ref. With M1's drain and source both at 0.8 V, ngspice's op leaves a drain-source voltage of about 2e-16 V of either sign, and BSIM4 gives the terminal that it takes for the drain 15 fF and the other 6 fF of the channel at tt_85, so M1 and M1r read apart by 9 fF.
+
+.. list-table:: Capacitance on pix and on ref
+   :header-rows: 1
+
+   * - Corner
+     - Cint (pF)
+     - Gate of M3 or M4 (pF)
+     - Detector (fF)
+     - Wiring on pix / ref (fF)
+     - pix (pF)
+     - ref (pF)
+     - pix - ref
+   * - tt_m40
+     - 7.6792
+     - 65.4047
+     - 8.63
+     - 904.31 / 906.97
+     - 73.9969
+     - 73.9995
+     - -2.66 fF, -0.0036 %
+   * - tt_85
+     - 7.6792
+     - 60.6420
+     - 14.81
+     - 904.31 / 906.97
+     - 69.2403
+     - 69.2430
+     - -2.66 fF, -0.0038 %
+   * - ss_m40
+     - 7.6792
+     - 65.5285
+     - 8.73
+     - 904.31 / 906.97
+     - 74.1207
+     - 74.1234
+     - -2.66 fF, -0.0036 %
+   * - ss_85
+     - 7.6792
+     - 60.7859
+     - 14.89
+     - 904.31 / 906.97
+     - 69.3843
+     - 69.3870
+     - -2.66 fF, -0.0038 %
+   * - ff_m40
+     - 7.6792
+     - 65.2836
+     - 8.53
+     - 904.31 / 906.97
+     - 73.8757
+     - 73.8784
+     - -2.66 fF, -0.0036 %
+   * - ff_85
+     - 7.6792
+     - 60.5019
+     - 14.67
+     - 904.31 / 906.97
+     - 69.1001
+     - 69.1028
+     - -2.66 fF, -0.0039 %
+
+The devices are equal on the two nodes at every corner, so the difference is the wiring's. At 25 mV for each 1 % it is 0.09 mV on col_out at a selection, a twentieth of the bench row's 2 mV. The MiM part is the same at every corner because the kit's process sections carry its typical capacitance, and signoff's high and low capacitance corners were not run here.
+
+.. list-table:: Extracted wiring on each node (fF)
+   :header-rows: 1
+
+   * - To
+     - pix
+     - ref
+   * - vss
+     - 668.31
+     - 671.06
+   * - cs
+     - 123.66
+     - 123.60
+   * - Own drain (d3 for pix, d4 for ref)
+     - 84.43
+     - 84.38
+   * - The other node
+     - 24.66
+     - 24.66
+   * - Own detector's source and gate
+     - 3.17
+     - 3.17
+   * - The other drain
+     - 0.09
+     - 0.12
+
+Most of the wiring to vss is the arrays' metal4 over their own bottom plates, 337 fF in the signed-off array (Primitives, MiM capacitor array), and the metal4 under the shield. The 2.75 fF that ref has more to vss comes from two places. We extracted two variants of the generator of commit a469b4a once each, which were not committed. Without the shield over M1r, ref had 1.0 fF less to vss. With the gate buses of pix and ref swapped, the outer bus's node had 1.9 fF more to vss than the inner one's.
+
+By hand
+~~~~~~~
+
+The kit's MiM density at tt is 2.0 fF/um2 with 0.15 um of edge growth, which gives 7.679 pF for 8 units of 19.4 x 24.4 um, the model's figure itself. The sizing study puts the gate capacitance of a pair device in weak inversion at about 4 fF/um2 (Sizing study, Model), which gives 61.44 pF for the 15,360 um2 of M3. Together that is 69.12 pF a node, 6.6 % under the measured 74.00 pF at tt_m40 and 0.2 % under 69.24 pF at tt_85. The oxide alone would give 128 pF at 8.3 fF/um2, so the measured gate is 0.51 of it at tt_m40 and 0.47 at tt_85. tests/test_pixel_balance.py holds the hand figure within 10 % of the recorded run.
+
+Faults
+------
+
+Three faults are patches of the layout generator in tests/faults. Each was applied with ``patch -p1`` to a copy of the project at commit f58fab1, its pixel rebuilt by ``python3 -m tairo.flow.build layout --cells pixel`` and judged by ``signoff run signoff/column.toml --only drc,lvs -j 2`` with the pixel as the configuration's one cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - drc
+     - lvs
+   * - cint_short_lvs
+     - metal4 from Cint's top plate round the outside of the array to a via3 on its ledge, within every rule
+     - passes
+     - fails, the ports pix and vss are shorted
+   * - cint_short_drc
+     - a metal4 strap from a unit's top plate to a via3 on the bottom plate 0.1 um from the mimcap
+     - fails, capm.5 in the kit's deck and Magic's capm.5 - via3.4
+     - fails, pix and vss shorted
+   * - cascode_bypassed
+     - a metal3 strap between the switch row's d3 and col_out buses, the drain and source of M3c
+     - passes
+     - fails, col_out joins d3
+
+signoff/column.toml plants the first two as faults that lvs and drc must catch. The third is for the row memory of the integrate bench, which is not written yet, and has no entry.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - drc, pixel and readout_core
+     - no violation in either
+     - ``signoff run signoff/column.toml --only drc,lvs,pex -j 2`` at 4bd5c77
+   * - lvs, pixel
+     - 11 devices and 12 ports match
+     - the same run
+   * - lvs, readout_core
+     - 36 devices and 10 ports match
+     - the same run
+   * - pex, pixel
+     - 2,399 fF and 711 resistors of wiring
+     - the same run
+   * - pex, readout_core
+     - 5,944 fF and 19,956 resistors of wiring
+     - the same run
+   * - Area of the pixel
+     - 73,655 um2, 411.9 um by 178.8 um
+     - the same run, and the bounding box of the GDS of ``make layout JOBS=2`` at 4bd5c77
+   * - Layout rule check, pixel
+     - PASS, 24 nfets, 4 closed tap rings, 1 matched row
+     - ``make rules`` at 4bd5c77
+   * - Capacitance on pix and ref
+     - the tables above
+     - ``python3 -m tairo.checks.pixel_balance`` at 4bd5c77 on the netlist of ``signoff extract signoff/column.toml pixel`` at that commit
+   * - Faults
+     - the table above
+     - patched copies of f58fab1, by hand
+
+The stretch rows pixel_width and pixel_height read this cell. At 411.9 um and 178.8 um both are far over the 80 um pitch, which the plan accepts at the pair's area (the plan, section Noise). We ran the faults by hand because ``signoff run --only faults`` takes every fault of the configuration, and the column's four other faults each run benches at six corners. Those four were not run, and neither was the specification's check.
+
+Open points
+-----------
+
+- [detector] and [cint] are placeholders. The signed-off array mim_cint of the primitives' configuration is fixed at 4 rows of 2 units of 19.4 x 24.4 um, and tests/test_pixel.py fails when [cint] gives another array, so that the primitive is signed off again at the new shape.
+- The select step and the row memory are not measured on this cell. They wait for the integrate bench on the rebuilt core.
+- The difference of 2.66 fF is the extraction's. The mismatch of the pair's gates and of the MiM units is not in it.
