@@ -119,7 +119,7 @@ The shield over M1r is the one part of the cell in which the two sides differ on
 Capacitance at balance
 ----------------------
 
-``python3 -m tairo.checks.pixel_balance`` measures the capacitance on pix and on ref of the extracted pixel (build/extracted/pixel.spice, from ``signoff extract signoff/column.toml pixel``). It holds every net at its level by a source and drives pix or ref alone with an AC source at 1 kHz, so the node's current is its whole capacitance to every other net. It measures the MiM units, the gates on the node and the detector's diffusion apart, adds the wiring that the extraction lists, and fails when the parts do not make up the whole within 0.5 %. It also fails when pix and ref differ by more than 0.08 %, which is the bench row's 2 mV at about 25 mV of col_out for each 1 % of difference (Readout core, Selection step).
+``python3 -m tairo.checks.pixel_balance`` measures the capacitance on pix and on ref of the extracted pixel (build/extracted/pixel.spice, from ``signoff extract signoff/column.toml pixel``). It joins the pieces of each net, whose resistance does not matter at 1 kHz, holds every net at its level by a source and drives pix or ref alone with an AC source at 1 kHz, so the node's current is its whole capacitance to every other net. It measures the MiM units, the gates on the node and the detector's diffusion apart, adds the wiring that the extraction lists, and fails when the parts do not make up the whole within 0.5 %. It also fails when pix and ref differ by more than 0.08 %, which is the bench row's 2 mV at about 25 mV of col_out for each 1 % of difference (Readout core, Selection step).
 
 The levels are those of the readout core at balance. pix and ref sit at vant, row at vcas, vkeep at its bias and rst and rst_ref at 1.3 V, the integrate state (Readout core, Row changes). cs, d3, d4, the tail, col_out and col_n take the levels of an op of the schematic readout core at each corner, cs at 0.22 to 0.34 V and d3 and d4 at 0.40 to 0.50 V. vant and vant_ref sit 1 mV below pix and ref. With M1's drain and source both at 0.8 V, ngspice's op leaves a drain-source voltage of about 2e-16 V of either sign, and BSIM4 gives the terminal that it takes for the drain 15 fF and the other 6 fF of the channel at tt_85, so M1 and M1r read apart by 9 fF.
 

@@ -14,10 +14,11 @@ TRUNK_PITCH = 1000
 PORT_REACH = 1500
 # From a capacitor array's plate to the pair row's ring
 ARRAY_GAP = 3000
-# capm.11 in Magic's rules: metal3 that is not the bottom plate keeps 1.34 um
-# from any mimcap. The links to the pair run this far above the arrays' top.
+# Magic's capm.11 keeps metal3 that is not a bottom plate 1.34 um from any
+# mimcap, so the links to the pair run this far above the arrays' top.
 ARRAY_DROP = 2000
-# Metal3 below each array's plate, for the ties of its shield and of the rings
+# Metal3 below each array's plate, for the ties of its shield and of the rings,
+# and how far it runs over the array's own ledge
 LEDGE = 3000
 LEDGE_OVERLAP = 100
 TIE_PITCH = 5000
@@ -108,17 +109,17 @@ class Mirror:
 
 def pixel(sizes, name="pixel"):
     # ROWS
-    switch_fingers_ = switch_row_fingers(sizes)
+    switches = switch_row_fingers(sizes)
     switch_options = dict(gate_order=["row", "vkeep"],
                           diff_order=["d3", "d4", "col_n", "col_out", "cs", "tail"])
     pair_options = dict(gate_order=["cs", "pix", "ref"], diff_order=["cs", "d3", "d4"])
-    switch_probe = Row(switch_fingers_, "vss", **switch_options)
+    switch_probe = Row(switches, "vss", **switch_options)
     pair_probe = Row(pair_fingers(sizes), "vss", **pair_options)
     # Twice the pair row's middle, which is on the grid where the middle may not be
     axis_twice = pair_probe.ring_outer[0] + pair_probe.ring_outer[2]
     middle = snap(axis_twice / 2)
     switch_x = snap((axis_twice - switch_probe.ring_outer[0] - switch_probe.ring_outer[2]) / 2)
-    switch = stacked(switch_fingers_, "vss", 0, x=switch_x, **switch_options)
+    switch = stacked(switches, "vss", 0, x=switch_x, **switch_options)
     pair = stacked(pair_fingers(sizes), "vss", switch.ring_outer[3] + ROW_GAP, **pair_options)
     pix_y = pair.gate_buses["pix"]
     # A second cs line above ref, so that pix and ref each lie between cs and the other

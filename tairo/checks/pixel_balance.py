@@ -123,7 +123,7 @@ def wiring(capacitors, node):
 
 
 def levels(sizes, core, rst=INTEGRATE_RST):
-    """Every net's level: the biases of the sizes, and the inner and column nets of the core."""
+    """Every net's level, from the biases of the sizes and the core's inner and column nets."""
     missing = [net for net in CORE_NETS if net not in core]
     if missing:
         raise BalanceError(f"no level of the core for {', '.join(missing)}")
