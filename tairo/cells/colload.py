@@ -1,4 +1,4 @@
-from ..layout.drawing import Drawing, LayoutError
+from ..layout.drawing import PAD4, TRUNK_WIDTH, Drawing, LayoutError
 from ..layout.row import BUS_OVERRUN, RING_CLEARANCE, RING_WIDTH, Finger, stacked, trunks
 from ..primitives.guard_ring import WELL_OVERLAP
 from ..primitives.pair import sequence, spread
@@ -10,6 +10,9 @@ ROW_GAP = 3000
 TRUNK_PITCH = 1000
 TRUNK_START = 2000
 PORT_REACH = 1500
+# A metal4 strap on vdd above the load row, fed from the vdd trunk, with a riser
+# to each source of the load's strings
+STRAP_WIDTH = 1400
 # Rows start this far right of the cell's left edge, which is the load row's nwell
 LEFT_MARGIN = BUS_OVERRUN + RING_CLEARANCE + RING_WIDTH + WELL_OVERLAP
 # Magic writes the implant of a psub tap this far past the tap, so the lowest
@@ -170,6 +173,38 @@ def rows(sizes):
     return [column, capacitor, bias, load]
 
 
+def supply_taps(row):
+    """x of every diffusion strip on vdd of a finger that conducts, which leaves
+    out the dummies with their gates on vdd."""
+    taps = []
+    for finger, shape, x in zip(row.fingers, row.shapes, row.centres):
+        if finger.gate == "vdd":
+            continue
+        for side, net in ((-1, finger.left), (1, finger.right)):
+            if net == "vdd":
+                taps.append(x + side * shape.strip_centre)
+    return taps
+
+
+def vdd_strap(drawing, row, trunk_x, top):
+    """The load's sources along the met2 bus of vdd drop by up to 0.2 mV at the far
+    string and leave the two sides 60 uV apart, which is 14 uV of input offset.
+    A metal4 strap with a riser to each source takes the drop off the bus."""
+    bus = row.diff_buses["vdd"]
+    taps = supply_taps(row)
+    if not taps:
+        raise LayoutError("the load row has no source on vdd")
+    y = top - STRAP_WIDTH // 2
+    half = TRUNK_WIDTH // 2
+    for x in taps:
+        drawing.via2(x, bus)
+        drawing.rect("metal3", x - half, bus, x + half, y)
+        drawing.via3(x, y)
+    drawing.via3(trunk_x, y)
+    drawing.rect("metal4", min(taps + [trunk_x]) - PAD4 // 2, y - STRAP_WIDTH // 2,
+                 max(taps + [trunk_x]) + PAD4 // 2, y + STRAP_WIDTH // 2)
+
+
 def colload(sizes, name="colload"):
     placed = rows(sizes)
     drawing = Drawing(name)
@@ -180,4 +215,5 @@ def colload(sizes, name="colload"):
     top = placed[-1].ring_outer[3] + PORT_REACH
     trunks(drawing, nets, PORTS, LEFT_MARGIN + TRUNK_START, placed, top, TRUNK_PITCH,
            below=BELOW, bottom=0)
+    vdd_strap(drawing, placed[-1], LEFT_MARGIN + TRUNK_START + nets.index("vdd") * TRUNK_PITCH, top)
     return drawing
