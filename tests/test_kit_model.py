@@ -387,7 +387,9 @@ def minimal_data():
              "lifted": [dict(point) for point in table],
              "stack": [{"fingers": count, "ic": ic, "share": 0.95}
                        for count in kit_model.STACK_COUNTS for ic in TABLE_IC]}
-    section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4}
+    channel = {"w": 5, "l": 0.5, "source": 0.8, "gates": [1.7, 1.75, 1.8], "resistances": [4000.0, 2600.0, 1800.0],
+               "thermal": 0.87, "cgd": 8e-15}
+    section = {"geometries": [entry], "mismatch": [], "avt": 4e-3, "abeta": 1e-4, "channels": [channel]}
     data = {"format": kit_model.FORMAT, "name": "tt_m40", "process": "tt", "temp_c": -40,
             "ut": ut, "nfet": dict(section), "pfet": dict(section)}
     data["nfet"]["cgg"] = {"vgs": list(kit_model.CGG_VGS), "curves": [{"l": 8, "saturated": curve, "linear": curve}]}
@@ -432,6 +434,10 @@ def first_geometry(data):
     return data["nfet"]["geometries"][0]
 
 
+def first_channel(data):
+    return data["nfet"]["channels"][0]
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda data: first_geometry(data).pop("table"), "table"),
     (lambda data: first_geometry(data).pop("va_table"), "va_table"),
@@ -455,11 +461,21 @@ def first_geometry(data):
     (lambda data: data.update(format=3), "extract the model again"),
     (lambda data: first_geometry(data)["flicker"][0].pop("white"), "white"),
     (lambda data: first_geometry(data)["flicker"][0].update(white=0.0), "thermal noise out of range"),
+    (lambda data: first_channel(data)["resistances"].reverse(), "does not fall as the gate rises"),
+    (lambda data: first_channel(data)["gates"].reverse(), "gates do not rise"),
+    (lambda data: first_channel(data)["resistances"].pop(), "3 gates and 2 resistances"),
+    (lambda data: first_channel(data).update(thermal=0.0), "out of range"),
+    (lambda data: first_channel(data).update(cgd=-1e-15), "out of range"),
+    (lambda data: first_channel(data).update(gates=[1.8], resistances=[1800.0]), "1 gates"),
+    (lambda data: first_channel(data).pop("thermal"), "garbled"),
+    (lambda data: data["nfet"].pop("channels"), "garbled"),
 ], ids=["no table", "no va table", "no capacitances", "zero cgs", "falling capacitances", "no lifted table",
         "lifted gms below gm", "zero stack share", "garbled stack share", "zero stack count",
         "garbled stack count", "no stack count", "falling stack",
         "one point", "falling", "gms below gm", "short grid", "repeated vds",
-        "negative va", "old format", "no thermal noise", "zero thermal noise"])
+        "negative va", "old format", "no thermal noise", "zero thermal noise",
+        "rising channel", "falling gates", "short channel", "zero channel noise", "negative cgd",
+        "one channel point", "no channel noise", "no channels"])
 def test_load_of_a_model_without_its_tables_fails(tmp_path, change, message):
     path = tmp_path / "model.json"
     path.write_text(garble(change))
@@ -490,6 +506,107 @@ def test_load_rejects_a_value_that_is_not_finite(tmp_path):
     path.write_text(garble(lambda data: data["nfet"]["geometries"][0].update(n=float("nan"))))
     with pytest.raises(ModelError, match="finite"):
         kit_model.load(path)
+
+
+# CHANNELS
+def channel(gates=(1.0, 1.4, 1.8), resistances=(1e9, 1e5, 2e3)):
+    return kit_model.Channel("nfet", 5.0, 0.5, 0.8, tuple(gates), tuple(resistances), 0.87, 8e-15)
+
+
+def test_channel_resistance_is_log_linear_in_the_gate():
+    found = channel()
+    assert found.resistance(1.8) == pytest.approx(2e3)
+    assert found.resistance(1.2) == pytest.approx(1e7)
+    assert found.resistance(1.6) == pytest.approx(math.sqrt(1e5 * 2e3))
+    assert found.gate_at(1e7) == pytest.approx(1.2)
+    assert found.gate_at(found.resistance(1.55)) == pytest.approx(1.55)
+
+
+@pytest.mark.parametrize("gate", [0.999, 1.801])
+def test_channel_just_outside_its_gates_fails(gate):
+    with pytest.raises(ModelError, match="outside the measured"):
+        channel().resistance(gate)
+
+
+@pytest.mark.parametrize("resistance", [1.99e3, 1.01e9])
+def test_channel_just_outside_its_resistances_fails(resistance):
+    with pytest.raises(ModelError, match="outside the measured"):
+        channel().gate_at(resistance)
+
+
+def test_channel_that_was_not_measured_fails():
+    found = Polarity(kind="nfet", geometries=(), avt=4e-3, abeta=1e-3, channels=(channel(),))
+    assert found.channel(5, 0.5).w == 5.0
+    with pytest.raises(ModelError, match="4/0.5 was not measured; the model has 5/0.5"):
+        found.channel(4, 0.5)
+
+
+def channel_data(resistances, temp_c=-40.0):
+    """Sweep currents of every channel geometry that give these resistances, the copy below
+    carrying a leakage that the difference cancels, and a noise of twice 4kT/R."""
+    gates = np.array(kit_model.CHANNEL_GATES)
+    count = len(kit_model.CHANNEL_GEOMETRIES)
+    currents = np.zeros((len(gates), 2 * count))
+    leak = -1e-13
+    for index in range(count):
+        currents[:, 2 * index] = leak + kit_model.CHANNEL_STEP / resistances
+        currents[:, 2 * index + 1] = leak - kit_model.CHANNEL_STEP / resistances
+    kt = kit_model.BOLTZMANN_EV * kit_model.CHARGE * (temp_c + 273.15)
+    total = math.sqrt(2 * 4 * kt / abs(resistances[-1]))
+    noise = np.hstack([np.full((3, count), total), np.full((3, count), total / 10)])
+    return gates, currents, [-8e-15] * count, noise
+
+
+def test_channel_figures_against_hand_calculation():
+    gates = np.array(kit_model.CHANNEL_GATES)
+    resistances = 2e3 * np.exp((1.8 - gates) / 0.04)
+    found = kit_model.channel_figures(-40.0, *channel_data(resistances))
+    assert len(found) == len(kit_model.CHANNEL_GEOMETRIES)
+    first = found[0]
+    # Down to the last gate whose resistance stays at 1 TOhm or less
+    kept = resistances <= kit_model.CHANNEL_RESISTANCE_MOST
+    assert first["gates"] == pytest.approx(list(gates[kept]))
+    assert first["resistances"] == pytest.approx(list(resistances[kept]), rel=1e-6)
+    assert first["gates"][0] > gates[0]
+    assert first["thermal"] == pytest.approx(2 * 0.99, rel=1e-6)
+    assert first["cgd"] == pytest.approx(8e-15)
+    assert first["source"] == kit_model.CHANNEL_SOURCE
+
+
+def test_channel_that_does_not_fall_with_the_gate_fails():
+    gates = np.array(kit_model.CHANNEL_GATES)
+    resistances = 2e3 * np.exp((1.8 - gates) / 0.1)
+    resistances[-5] = resistances[-7]
+    with pytest.raises(ModelError, match="does not fall"):
+        kit_model.channel_figures(-40.0, *channel_data(resistances))
+
+
+@pytest.mark.parametrize("top", [-2e3, 2e12])
+def test_channel_unresolved_at_the_top_gate_fails(top):
+    gates = np.array(kit_model.CHANNEL_GATES)
+    resistances = 2e3 * np.exp((1.8 - gates) / 0.1)
+    resistances[-1] = top
+    with pytest.raises(ModelError, match="at the top gate"):
+        kit_model.channel_figures(-40.0, *channel_data(resistances))
+
+
+def test_channel_tables_of_the_wrong_shape_fail():
+    gates = np.array(kit_model.CHANNEL_GATES)
+    data = list(channel_data(2e3 * np.exp((1.8 - gates) / 0.1)))
+    with pytest.raises(ModelError, match="not the gates"):
+        kit_model.channel_figures(-40.0, data[0][:-1], *data[1:])
+    with pytest.raises(ModelError, match="columns"):
+        kit_model.channel_figures(-40.0, data[0], data[1][:, :-1], *data[2:])
+    data[2] = [8e-15] * len(data[2])
+    with pytest.raises(ModelError, match="Cgd"):
+        kit_model.channel_figures(-40.0, *data)
+
+
+def test_channel_op_without_points_fails(tmp_path):
+    with pytest.raises(ModelError, match="no gate levels"):
+        kit_model.channel_op("tt_m40", tmp_path, 5, 0.5, 1, [])
+    with pytest.raises(ModelError, match="not positive"):
+        kit_model.channel_op("tt_m40", tmp_path, 5, 0.5, 1, [(1.8, 0.0)])
 
 
 # NGSPICE OUTPUT
@@ -618,6 +735,19 @@ def test_extract_at_tt_m40(tmp_path):
         assert row["model"]["gms_gm"] == pytest.approx(row["kit"]["gms_gm"], rel=0.03)
         assert row["model"]["vgs"] == pytest.approx(row["kit"]["vgs"], abs=0.005)
         assert row["model"]["va"] == pytest.approx(row["kit"]["va"], rel=0.15)
+
+    # The detector's channel at vant with rst at vdd, near 2 kOhm for 4/0.5 at tt -40 C, with
+    # the kit's channel noise a little under 4kT/R
+    detector = model.nfet.channel(4, 0.5)
+    assert 1.5e3 < detector.resistance(1.8) < 2.5e3
+    assert 0.6 < detector.thermal < 1.1
+    assert 2e-15 < detector.cgd < 20e-15
+    assert detector.resistance(1.2) > 1e8
+    # A direct op of two fingers drawn with m, at the top gate and between two gates of the sweep
+    middle = (kit_model.CHANNEL_GATES[20] + kit_model.CHANNEL_GATES[21]) / 2
+    expected = [detector.resistance(1.8) / 2, detector.resistance(middle) / 2]
+    found = kit_model.channel_op("tt_m40", tmp_path / "channel_op", 4, 0.5, 2, list(zip((1.8, middle), expected)))
+    assert found == pytest.approx(expected, rel=0.02)
 
     again = kit_model.load(tmp_path / "tt_m40" / "model.json")
     assert again == model

@@ -80,7 +80,20 @@ GATE_HOLD_FARAD = 1e3
 # Loop gain of the probe that sets a gate for a current at a fixed drain voltage
 PROBE_GAIN = 1e6
 PROBE_VDS_ERROR = 1e-4
-FORMAT = 5
+# The detector M1 and its blind copy M1r sit in deep triode, drain on source, with the source
+# at vant. Each finger geometry the sizing study may take is swept in its gate at that source,
+# and its channel resistance is the slope of two copies with their drains this step above and
+# below the source, which cancels the drain junction's leakage.
+CHANNEL_GEOMETRIES = ((3, 0.5), (3.5, 0.5), (4, 0.5), (4.5, 0.5), (5, 0.5), (5.5, 0.5), (6, 0.5), (8, 0.5),
+                      (8, 1), (10, 1), (12, 1))
+CHANNEL_SOURCE = 0.8
+CHANNEL_STEP = 0.002
+CHANNEL_GATES = tuple(round(0.9 + 0.025 * step, 4) for step in range(37))
+# ngspice's default gmin of 1e-12 S on each junction would cap the channel near 1 TOhm.
+# With 1e-15 S the resistances of the sweep stay three decades under that cap.
+CHANNEL_GMIN = 1e-15
+CHANNEL_RESISTANCE_MOST = 1e12
+FORMAT = 6
 RUN_TIMEOUT_S = 900
 
 
@@ -253,6 +266,42 @@ class Geometry:
         return rows[0] + share * (rows[1] - rows[0])
 
 
+@dataclass(frozen=True)
+class Channel:
+    """One finger in deep triode, its drain at its source and the source CHANNEL_SOURCE above
+    the bulk. gates rise, each with its channel resistance. thermal is the channel's noise
+    current over 4kT/R and cgd the gate-drain capacitance, both at the top gate."""
+    kind: str
+    w: float
+    l: float
+    source: float
+    gates: tuple
+    resistances: tuple
+    thermal: float
+    cgd: float
+
+    def resistance(self, gate):
+        """The channel resistance at a gate voltage, its log linear in the gate between the
+        points. A gate outside the measured stretch fails."""
+        if len(self.gates) < 2:
+            raise ModelError(f"{self.kind} channel {self.w:g}/{self.l:g} has no resistance table")
+        if not self.gates[0] - 1e-9 <= gate <= self.gates[-1] + 1e-9:
+            raise ModelError(f"{self.kind} channel {self.w:g}/{self.l:g}: gate {gate:g} V is outside the "
+                             f"measured {self.gates[0]:g} to {self.gates[-1]:g} V")
+        logs = [math.log(value) for value in self.resistances]
+        return math.exp(_along(self.gates, logs, gate))
+
+    def gate_at(self, resistance):
+        """The gate voltage that gives a channel resistance, inside the measured stretch."""
+        low, high = min(self.resistances), max(self.resistances)
+        if not low <= resistance <= high:
+            raise ModelError(f"{self.kind} channel {self.w:g}/{self.l:g}: {resistance:.3g} Ohm is outside "
+                             f"the measured {low:.3g} to {high:.3g} Ohm")
+        logs = [math.log(value) for value in self.resistances]
+        # The resistance falls as the gate rises
+        return float(np.interp(math.log(resistance), logs[::-1], self.gates[::-1]))
+
+
 def vg_curve(vg, vt0, n, ispec, ut):
     """EKV drain current against gate voltage, source at the bulk."""
     root = np.logaddexp(0.0, (np.asarray(vg, dtype=float) - vt0) / (2 * n * ut))
@@ -380,6 +429,14 @@ class Polarity:
     mismatch: tuple = ()
     cgg_table: tuple = ()
     cap_table: tuple = ()
+    channels: tuple = ()
+
+    def channel(self, w, l):
+        for channel in self.channels:
+            if math.isclose(channel.w, w, rel_tol=1e-9) and math.isclose(channel.l, l, rel_tol=1e-9):
+                return channel
+        raise ModelError(f"the {self.kind} channel {w:g}/{l:g} was not measured; the model has "
+                         f"{', '.join(f'{c.w:g}/{c.l:g}' for c in self.channels) or 'none'}")
 
     def geometry(self, w, l):
         for geometry in self.geometries:
@@ -634,6 +691,39 @@ def bias_deck(library_lines, ispecs):
                  "wrdata noise.txt " + " ".join(flicker + thermal)]
     lines += _control(commands)
     return "\n".join(lines) + "\n", scalars, capacitances, flicker + thermal
+
+
+def channel_deck(library_lines):
+    """Each channel geometry in deep triode at CHANNEL_SOURCE, as two copies with their drains
+    CHANNEL_STEP above and below the source for the gate sweep, and a third with its drain held
+    on its source through a sense source. The sense currents reach out through a chain of unit
+    transresistances, as in the bias deck."""
+    lines = _header("kit model detector channels", library_lines)
+    lines += [f".option gmin={CHANNEL_GMIN:g}", f"Vgate gate 0 {VDD} ac 1", f"Vsource source 0 {CHANNEL_SOURCE}",
+              f"Vabove above 0 {CHANNEL_SOURCE + CHANNEL_STEP}", f"Vbelow below 0 {CHANNEL_SOURCE - CHANNEL_STEP}"]
+    currents, capacitances, totals, flickers = [], [], [], []
+    for index, (w, l) in enumerate(CHANNEL_GEOMETRIES):
+        tag = f"t{index}"
+        lines += [f"Va{tag} above a{tag} 0", _instance(f"{tag}a", f"a{tag}", "gate", "source", "0", "nfet", w, l),
+                  f"Vb{tag} below b{tag} 0", _instance(f"{tag}b", f"b{tag}", "gate", "source", "0", "nfet", w, l),
+                  f"Vn{tag} source n{tag} 0", _instance(f"{tag}n", f"n{tag}", "gate", "source", "0", "nfet", w, l)]
+        below = "0" if index == 0 else f"sum{index - 1}"
+        node = "out" if index == len(CHANNEL_GEOMETRIES) - 1 else f"sum{index}"
+        lines.append(f"H{tag} {node} {below} Vn{tag} 1")
+        device = f"m.x{tag}n.m{DEVICES['nfet']}"
+        currents += [f"i(Va{tag})", f"i(Vb{tag})"]
+        capacitances.append(f"@{device}[cgd]")
+        totals.append(f"onoise.{device}")
+        flickers.append(f"onoise.{device}.1overf")
+    saved = currents + capacitances + totals + flickers
+    lines += [".save " + " ".join(saved[start:start + 10]) for start in range(0, len(saved), 10)]
+    step = round(CHANNEL_GATES[1] - CHANNEL_GATES[0], 6)
+    lines += _control(["op", "print all > op.txt",
+                       f"dc Vgate {CHANNEL_GATES[0]} {CHANNEL_GATES[-1]} {step}",
+                       "wrdata channel.txt " + " ".join(currents),
+                       "noise v(out) Vgate dec 1 1 100 1", "setplot noise1",
+                       "wrdata noise.txt " + " ".join(totals + flickers)])
+    return "\n".join(lines) + "\n", currents, capacitances, totals + flickers
 
 
 def _printed(expression):
@@ -893,6 +983,96 @@ def run_bias(library_lines, folder, ispecs):
     return bias_figures(values, capacitance, noise[:, :half], ispecs, thermal=noise[:, half:])
 
 
+def channel_figures(temp_c, gates, currents, capacitances, noise):
+    """Per channel geometry its resistance over the gate sweep, from the top gate down to the
+    last resolved point, its noise over 4kT/R and its Cgd at the top gate. currents holds the
+    drain currents of the copies above and below the source, two columns a geometry; noise
+    the devices' total densities, then their flicker parts, one column each."""
+    gates = np.asarray(gates, dtype=float)
+    if len(gates) != len(CHANNEL_GATES) or not np.allclose(gates, CHANNEL_GATES, atol=1e-6):
+        raise ModelError(f"the channel sweep is not the gates {CHANNEL_GATES[0]} to {CHANNEL_GATES[-1]} V")
+    count = len(CHANNEL_GEOMETRIES)
+    currents = np.asarray(currents, dtype=float)
+    noise = np.asarray(noise, dtype=float)
+    if currents.shape != (len(gates), 2 * count) or noise.ndim != 2 or noise.shape[1] != 2 * count:
+        raise ModelError(f"the channel tables have {currents.shape[1:]} and {noise.shape[1:]} columns, "
+                         f"not {2 * count} each")
+    kelvin = temp_c + 273.15
+    found = []
+    for index, (w, l) in enumerate(CHANNEL_GEOMETRIES):
+        where = f"nfet channel {w:g}/{l:g}"
+        # Two equal currents, past the channel's reach, give an infinite resistance
+        with np.errstate(divide="ignore"):
+            resistance = 2 * CHANNEL_STEP / (currents[:, 2 * index] - currents[:, 2 * index + 1])
+        kept = []
+        # From the top gate down, until the channel leaves the resolved range
+        for gate, value in zip(gates[::-1], resistance[::-1]):
+            if not 0 < value <= CHANNEL_RESISTANCE_MOST:
+                break
+            kept.append((float(gate), float(value)))
+        kept.reverse()
+        if len(kept) < 2 or kept[-1][0] != float(gates[-1]):
+            raise ModelError(f"{where}: the resistance at the top gate is {resistance[-1]:.3g} Ohm")
+        if any(high[1] >= low[1] for low, high in zip(kept, kept[1:])):
+            raise ModelError(f"{where}: the resistance does not fall as the gate rises")
+        total, flicker = noise[:, index], noise[:, count + index]
+        power = float(np.mean(total ** 2 - flicker ** 2))
+        thermal = power * kept[-1][1] / (4 * BOLTZMANN_EV * CHARGE * kelvin)
+        if not thermal > 0:
+            raise ModelError(f"{where}: no channel noise")
+        # ngspice gives the transcapacitance -dQg/dVd
+        cgd = -capacitances[index]
+        if not cgd > 0:
+            raise ModelError(f"{where}: Cgd is {cgd:.3g} F")
+        found.append({"w": w, "l": l, "source": CHANNEL_SOURCE, "gates": [gate for gate, _ in kept],
+                      "resistances": [value for _, value in kept], "thermal": thermal, "cgd": cgd})
+    return found
+
+
+def run_channels(library_lines, folder, temp_c):
+    folder = Path(folder)
+    text, currents, capacitances, noise = channel_deck(library_lines)
+    run_ngspice(folder, text, ["op.txt", "channel.txt", "noise.txt"])
+    found = read_scalars(folder / "op.txt", capacitances)
+    gates, swept = read_table(folder / "channel.txt", currents)
+    frequency, spectra = read_table(folder / "noise.txt", noise)
+    if not np.allclose(frequency[[0, -1]], [1.0, 100.0]):
+        raise ModelError(f"{folder}/noise.txt: frequencies are not 1 Hz to 100 Hz")
+    return channel_figures(temp_c, gates, swept, [found[name] for name in capacitances], spectra)
+
+
+def channel_op(corner, folder, w, l, fingers, points):
+    """The channel resistance of a device written as a schematic writes it, fingers of W and L
+    with m, at each (gate, expected resistance). Two copies at each gate take equal currents
+    of opposite sign into their drains, each set to move the drain CHANNEL_STEP off the source
+    at the expected resistance, and their drains' difference over twice the current is the
+    resistance. ngspice's own gmin is kept."""
+    if not points:
+        raise ModelError("no gate levels to check")
+    library = _corner(corner)[2]
+    lines = _header("detector channel op", library)
+    lines.append(f"Vsource source 0 {CHANNEL_SOURCE}")
+    commands = ["op"]
+    names = []
+    for index, (gate, expected) in enumerate(points):
+        if not (expected > 0 and math.isfinite(expected)):
+            raise ModelError(f"expected resistance {expected!r} at {gate:g} V is not positive")
+        current = CHANNEL_STEP / expected
+        lines += [f"Vg{index} g{index} 0 {gate}", f"Ia{index} 0 a{index} {current:.6e}",
+                  f"Ib{index} b{index} 0 {current:.6e}"]
+        for side in "ab":
+            lines.append(f"XM{side}{index} {side}{index} g{index} source 0 {DEVICES['nfet']} "
+                         f"L={l:g} W={w:g} nf=1 m={fingers}")
+        commands += [f"let above{index} = v(a{index})", f"let below{index} = v(b{index})"]
+        names += [f"above{index}", f"below{index}"]
+    lines += _control(commands + ["print " + " ".join(names) + " > op.txt"])
+    folder = Path(folder)
+    run_ngspice(folder, "\n".join(lines) + "\n", ["op.txt"])
+    found = read_scalars(folder / "op.txt", names)
+    return [(found[f"above{index}"] - found[f"below{index}"]) / (2 * CHANNEL_STEP / expected)
+            for index, (_, expected) in enumerate(points)]
+
+
 def mismatch_lines(corner):
     """The deck lines of the corner's mismatch library section."""
     return _corner(corner)[3]
@@ -930,6 +1110,7 @@ def extract(corner, run_dir, jobs=2):
         per_geometry, checks, cgg, cap = run_bias(nominal, run_dir / "bias", bias_ispecs)
         gates = run_mismatch(mismatch, run_dir / "mismatch", ispecs)
     mismatch_results = mismatch_figures(gates, ispecs)
+    channels = run_channels(nominal, run_dir / "channel", temp_c)
 
     data = {"format": FORMAT, "name": corner, "process": process, "temp_c": temp_c, "ut": ut,
             "library": nominal.split()[1], "seed": MISMATCH_SEED}
@@ -948,6 +1129,8 @@ def extract(corner, run_dir, jobs=2):
         data[kind] = {"geometries": geometries, "mismatch": mismatch_results[kind],
                       "avt": larger["avt"], "abeta": larger["abeta"]}
     data["nfet"]["cgg"] = {"vgs": list(CGG_VGS), "curves": cgg}
+    data["nfet"]["channels"] = channels
+    data["pfet"]["channels"] = []
     data["nfet"]["cap"] = {"v": list(CAP_GATE), "c": cap}
     data["checks"] = checks
     data["seconds"] = round(time.monotonic() - began, 1)
@@ -1031,6 +1214,23 @@ def _stack_table(points, where):
     return tuple(table)
 
 
+def _channel(kind, entry, source):
+    where = f"{source}: {kind} channel"
+    values = {key: _number(entry[key], f"{where} {key}") for key in ("w", "l", "source", "thermal", "cgd")}
+    where = f"{where} {values['w']:g}/{values['l']:g}"
+    gates = tuple(_number(value, f"{where} gate") for value in entry["gates"])
+    resistances = tuple(_number(value, f"{where} resistance") for value in entry["resistances"])
+    if len(gates) < 2 or len(gates) != len(resistances):
+        raise ModelError(f"{where}: {len(gates)} gates and {len(resistances)} resistances")
+    if any(high <= low for low, high in zip(gates, gates[1:])):
+        raise ModelError(f"{where}: the gates do not rise")
+    if any(value <= 0 for value in resistances) or any(high >= low for low, high in zip(resistances, resistances[1:])):
+        raise ModelError(f"{where}: the resistance does not fall as the gate rises")
+    if min(values[key] for key in ("w", "l", "thermal", "cgd")) <= 0:
+        raise ModelError(f"{where}: a value is out of range")
+    return Channel(kind=kind, gates=gates, resistances=resistances, **values)
+
+
 def from_data(data, source="model data"):
     try:
         if data["format"] != FORMAT:
@@ -1078,11 +1278,12 @@ def from_data(data, source="model data"):
                 cap_table = tuple(_number(v, "cap") for v in section["cap"]["c"])
                 if len(cap_table) != len(CAP_GATE):
                     raise ModelError(f"{source}: MOS capacitor curve has the wrong length")
+            channels = tuple(_channel(kind, entry, source) for entry in section["channels"])
             polarities[kind] = Polarity(
                 kind=kind, geometries=tuple(geometries),
                 avt=_number(section["avt"], f"{kind} avt"), abeta=_number(section["abeta"], f"{kind} abeta"),
                 mismatch=tuple(dict(entry) for entry in section["mismatch"]),
-                cgg_table=cgg_table, cap_table=cap_table)
+                cgg_table=cgg_table, cap_table=cap_table, channels=channels)
         return CornerModel(name=str(data["name"]), process=str(data["process"]),
                            temp_c=_number(data["temp_c"], "temp_c"), ut=ut,
                            nfet=polarities["nfet"], pfet=polarities["pfet"],
@@ -1289,6 +1490,12 @@ def _format_table(models, probed=()):
                 lines.append(f"{name} {row['probe'].label} {row['ic']:.4f} {kit['vds']:.3f} "
                              f"{model['vgs']:.4f} {kit['vgs']:.4f} {model['gm_id']:.2f} {kit['gm_id']:.2f} "
                              f"{model['gms_gm']:.3f} {kit['gms_gm']:.3f} {model['va']:.2f} {kit['va']:.2f}")
+    lines.append("corner channel w/l R_at_1.8V_Ohm gate_lowest_V R_lowest_Ohm noise_over_4kT/R cgd_fF")
+    for model in models:
+        for channel in model.nfet.channels:
+            lines.append(f"{model.name} nfet {channel.w:g}/{channel.l:g} {channel.resistance(VDD):.1f} "
+                         f"{channel.gates[0]:g} {channel.resistances[0]:.3g} {channel.thermal:.3f} "
+                         f"{channel.cgd * 1e15:.2f}")
     lines.append("corner seconds")
     lines += [f"{model.name} {model.seconds:.1f}" for model in models]
     return "\n".join(lines)
