@@ -53,6 +53,36 @@ class Geometry:
 
 
 @dataclass
+class Channel:
+    """A finger in deep triode at vant, its conductance exponential in the gate below vt and
+    linear above it."""
+    w: float
+    l: float
+    kelvin: float = 300.15
+    vt: float = 1.45
+    kp: float = 120e-6
+    n: float = 1.3
+    source: float = 0.8
+    thermal: float = 1.0
+    cgd_per_um2: float = 4e-15
+
+    @property
+    def cgd(self):
+        return self.cgd_per_um2 * self.w * self.l
+
+    @property
+    def slope(self):
+        return self.n * BOLTZMANN_OVER_CHARGE * self.kelvin
+
+    def resistance(self, gate):
+        return 1 / (self.kp * self.w / self.l * self.slope * math.log1p(math.exp((gate - self.vt) / self.slope)))
+
+    def gate_at(self, resistance):
+        share = 1 / (resistance * self.kp * self.w / self.l * self.slope)
+        return self.vt + self.slope * math.log(math.expm1(share))
+
+
+@dataclass
 class Polarity:
     kind: str
     vt0: float
@@ -75,6 +105,9 @@ class Polarity:
 
     def flicker(self, l, ic):
         return self.kf, self.af
+
+    def channel(self, w, l):
+        return Channel(w, l, self.kelvin)
 
     def white(self, l, ic):
         return 1.0

@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -419,16 +420,26 @@ def test_decks_are_the_benches_at_the_corner(tmp_path):
     assert f".include {tmp_path / 'bias.spice'}\n" in op and "$ROOT" not in op
     # The op is read before the bench's own gain
     assert op.index("print id_xm3") < op.index("tf v(col_out) Vdelta") < op.index("print gain_db")
-    noise = crosscheck.noise_deck(setting, tmp_path)
-    assert "Rpix vant pix 3000\n" in noise and "Vpix pix 0" not in noise
+    noise = crosscheck.noise_deck(setting, tmp_path, ports, 2345.6)
+    assert "RM1 vant pix 2345.6\nCpix pix vss 8e-12\n" in noise and "Vpix pix 0" not in noise
+    assert "RM1r vant ref 2345.6\n" in noise
     assert noise.count(".control") == 1 and "noise v(col_out) Vant" in noise
+    assert "Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n" in noise
+    assert "Vrst" not in noise and "Vrst" not in op
+
+
+@pytest.mark.parametrize("value", [None, 0.0, float("nan"), "2500"])
+def test_core_without_detectors_needs_the_model_rch(tmp_path, value):
+    ports, _ = crosscheck.read_core(CASES)
+    with pytest.raises(CrosscheckError, match="no Rch for its stand-ins"):
+        crosscheck.noise_deck(crosscheck.corner_setting("tt_m40"), tmp_path, ports, value)
 
 
 def test_bench_without_a_control_block_fails(tmp_path, monkeypatch):
     (tmp_path / "dcgain.sp").write_text("title\nR1 a 0 1k\n.end\n")
     monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
     with pytest.raises(CrosscheckError, match="no .control block"):
-        crosscheck.bench_deck("dcgain", crosscheck.corner_setting("tt_m40"), tmp_path)
+        crosscheck.bench_deck("dcgain", crosscheck.corner_setting("tt_m40"), tmp_path, ["vdd"])
 
 
 def test_op_bench_that_no_longer_drives_pix_fails(tmp_path, monkeypatch):
@@ -436,7 +447,8 @@ def test_op_bench_that_no_longer_drives_pix_fails(tmp_path, monkeypatch):
     (tmp_path / "op.sp").write_text(text)
     monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
     with pytest.raises(CrosscheckError, match="no longer drives pix"):
-        crosscheck.noise_deck(crosscheck.corner_setting("tt_m40"), tmp_path)
+        crosscheck.noise_deck(crosscheck.corner_setting("tt_m40"), tmp_path, crosscheck.read_core(CASES)[0],
+                              2500.0)
 
 
 def test_netlist_without_a_mapped_device_fails(tmp_path):
@@ -600,11 +612,136 @@ def test_operating_point_of_the_schematic_core(netlist, tmp_path):
 
 
 def test_noise_of_the_schematic_core(netlist, tmp_path):
-    found = crosscheck.noise("tt_m40", tmp_path, netlist)
+    found = crosscheck.noise("tt_m40", tmp_path, netlist, 2500.0)
     assert found["density_1hz"] > found["density_100hz"] > found["density_10khz"] > 0
     parts = math.sqrt(sum(value ** 2 for value in found["noise_groups"].values()))
     assert parts == pytest.approx(found["noise_uvrms"], rel=1e-3)
-    assert found["noise_groups"]["pair"] > found["noise_groups"]["stand_ins"]
+    assert found["noise_groups"]["pair"] > found["noise_groups"]["detector"]
+
+
+# THE CORE OF PIXEL AND COLUMN LOAD
+PIXEL = CASES / "pixel"
+
+
+def test_core_of_two_cells_maps_every_device_through_them():
+    ports, devices = crosscheck.read_core(PIXEL)
+    assert ports == "vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail".split()
+    assert devices["M3"].instance == "xpixel.XM3"
+    assert (devices["M3"].drain, devices["M3"].gate, devices["M3"].source) == ("xpixel.d3", "pix", "xpixel.cs")
+    assert devices["M5"].source == "tail" and devices["M3c"].drain == "col_out"
+    assert devices["M7"].fingers == ("xcolload.XM7[3]", "xcolload.XM7[2]", "xcolload.XM7[1]", "xcolload.XM7[0]")
+    assert devices["M7"].source == "vdd" and devices["Mg"].drain == "xcolload.gs"
+    assert devices["Mt"].instance == "xcolload.XM12"
+    detectors = crosscheck.read_detectors(PIXEL)
+    assert set(detectors) == {"M1", "M1r"}
+    assert (detectors["M1r"].drain, detectors["M1r"].gate, detectors["M1r"].source) == ("ref", "rst_ref", "vant_ref")
+    assert crosscheck.read_detectors(CASES) == {}
+    assert crosscheck._device_path(devices["M3"]) == "m.xcore.xpixel.xm3.msky130_fd_pr__nfet_01v8"
+    assert crosscheck._node(devices["M3"].drain, ports) == "xcore.xpixel.d3"
+
+
+def test_decks_of_the_core_of_two_cells(tmp_path):
+    setting = crosscheck.corner_setting("tt_m40")
+    ports, devices = crosscheck.read_core(PIXEL)
+    op = crosscheck.op_deck(setting, tmp_path, ports, devices)
+    line = "Xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail readout_core\n"
+    assert line in op
+    # M1 and M1r off, pix and ref on the bench's sources
+    for source in ("Vrst rst 0 0\n", "Vrst_ref rst_ref 0 0\n", "Vant vant 0 {vant}\n", "Vant_ref vant_ref 0 {vant}\n",
+                   "Vref ref 0 {vant}\n"):
+        assert op.count(source) == 1
+    assert op.index("Vrst rst 0 0\n") < op.index(line)
+    assert "print id_xpixel_xm3" in op and "show m.xcore.xcolload.xm7[0].msky130_fd_pr__pfet_01v8" in op
+    noise = crosscheck.noise_deck(setting, tmp_path, ports)
+    for source in ("Vrst rst 0 {vdd}\n", "Vrst_ref rst_ref 0 {vdd}\n", "Vant vant 0 {vant} ac 1\n",
+                   "Vant_ref vant_ref vant 0\n"):
+        assert noise.count(source) == 1
+    assert "Vpix" not in noise and "Vref" not in noise and "RM1" not in noise and line in noise
+
+
+def test_bench_that_drives_the_reset_itself_is_driven_once(tmp_path, monkeypatch):
+    text = (crosscheck.BENCHES / "op.sp").read_text().replace("Vrow row", "Vrst rst 0 0.5\nVant vant 0 0.7\nVrow row")
+    (tmp_path / "op.sp").write_text(text)
+    monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
+    noise = crosscheck.noise_deck(crosscheck.corner_setting("tt_m40"), tmp_path, crosscheck.read_core(PIXEL)[0])
+    assert "Vrst rst 0 0.5" not in noise and noise.count("Vrst rst 0 {vdd}\n") == 1
+    assert "Vant vant 0 0.7" not in noise and noise.count("Vant vant 0 {vant} ac 1\n") == 1
+
+
+def test_bench_without_one_core_line_fails(tmp_path, monkeypatch):
+    text = (crosscheck.BENCHES / "op.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xcore "))
+    (tmp_path / "op.sp").write_text(text.replace(line, line + "\n" + line))
+    monkeypatch.setattr(crosscheck, "BENCHES", tmp_path)
+    with pytest.raises(CrosscheckError, match="2 Xcore lines"):
+        crosscheck.bench_deck("op", crosscheck.corner_setting("tt_m40"), tmp_path, ["vdd"])
+
+
+@pytest.mark.parametrize("ports", [["vdd", "rst"], ["vant", "vant_ref", "rst"]])
+def test_core_with_part_of_the_detector_ports_fails(ports):
+    with pytest.raises(CrosscheckError, match="not all of"):
+        crosscheck.detector_mode(ports)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("onoise_total.m.xcore.xcolload.xm7[0].msky130_fd_pr__pfet_01v8.1overf", ("xcolload.xm7[0]", "1overf")),
+    ("onoise_total.m.xcore.xpixel.xm1.msky130_fd_pr__nfet_01v8", ("xpixel.xm1", "total")),
+    ("onoise_total.m.xcore.xm3.msky130_fd_pr__nfet_01v8.id", ("xm3", "id")),
+    ("onoise_total_rm1", None),
+    ("onoise_total.m.xcore.xm3", None),
+])
+def test_noise_names_through_the_hierarchy(name, expected):
+    assert crosscheck._device_part(name) == expected
+
+
+def broken_pixel(tmp_path, change):
+    text = (PIXEL / "readout_core.spice").read_text()
+    (tmp_path / "readout_core.spice").write_text(change(text))
+    return tmp_path
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: text.replace("XM12 tail", "XM3 tail"), "XM3 is in more than one cell"),
+    (lambda text: text.replace("col_out col_n vss pixel", "col_out vss pixel"), "gives 11 nets to pixel"),
+    (lambda text: text.rstrip().removesuffix(".ends"), "no .ends"),
+    (lambda text: text.replace(".subckt colload", ".subckt pixel"), "2 subcircuits named pixel"),
+    (lambda text: text.replace("XM1r ref rst_ref", "XM1q ref rst_ref"), "no instance XM1r for M1r"),
+])
+def test_broken_core_of_two_cells_fails(tmp_path, change, reason):
+    folder = broken_pixel(tmp_path, change)
+    with pytest.raises(CrosscheckError, match=re.escape(reason)):
+        crosscheck.read_core(folder)
+        crosscheck.read_detectors(folder)
+
+
+@pytest.fixture(scope="module")
+def pixel_netlist(tmp_path_factory):
+    """The hand-written core of two cells beside the biases of design/sizes.toml."""
+    from tairo.flow import build
+    folder = tmp_path_factory.mktemp("pixel_netlist")
+    (folder / "readout_core.spice").write_text((PIXEL / "readout_core.spice").read_text())
+    (folder / "bias.spice").write_text(build.bench_biases(sizes.load()))
+    return folder
+
+
+def test_operating_point_of_the_core_of_two_cells(pixel_netlist, tmp_path):
+    found = crosscheck.measure("tt_m40", tmp_path, pixel_netlist)
+    devices = found["devices"]
+    assert set(devices) == set(crosscheck.INSTANCES)
+    assert devices["M3"]["id"] == pytest.approx(devices["Mt"]["id"] / 2, rel=0.01)
+    assert devices["M3"]["id"] == pytest.approx(devices["M4"]["id"], rel=1e-3)
+    assert 35 < found["gain_db"] < 50 and 1.0 < found["col_n"] < 1.4
+
+
+def test_noise_of_the_core_of_two_cells(pixel_netlist, tmp_path):
+    found = crosscheck.noise("tt_m40", tmp_path, pixel_netlist)
+    parts = math.sqrt(sum(value ** 2 for value in found["noise_groups"].values()))
+    assert parts == pytest.approx(found["noise_uvrms"], rel=1e-3)
+    assert found["noise_groups"]["pair"] > found["noise_groups"]["detector"] > 0
+    # M1 at about 2 kOhm in the dump state, near the 3 kOhm stand-in's 24 uVrms
+    assert 10 < found["noise_devices"]["M1"] < 30
+    assert found["noise_devices"]["M1"] == pytest.approx(found["noise_devices"]["M1r"], rel=0.02)
+    assert found["noise_parts"]["M1"]["flicker"] < 0.01 * found["noise_parts"]["M1"]["channel"]
 
 
 # SUMMARY

@@ -81,6 +81,129 @@ def test_white_floor_of_the_pair_against_hand_calculation():
         math.hypot(point.noise["devices"]["M3"]["total"], point.noise["devices"]["M4"]["total"]))
 
 
+def test_detector_noise_against_hand_calculation():
+    """M1's channel noise sits on pix as 4kT Rch, white below its pole with Cint and the
+    pair's gate, and reaches col_out through the gain and the pole of Rout and Ccol."""
+    model = flat_model()
+    point = sizing.evaluate(model, DESIGN)
+    rout, capacitance, gain = point.figures["rout"], point.figures["ccol"], point.figures["gain"]
+    detector = point.detector
+    kt = BOLTZMANN * 300.15
+    hand = math.sqrt(gain ** 2 * 4 * kt * detector["resistance"] * detector["thermal"] / (4 * rout * capacitance))
+    assert point.noise["devices"]["M1"]["channel"] == pytest.approx(hand * 1e6, rel=0.03)
+    assert point.noise["devices"]["M1"]["flicker"] == 0.0
+    assert point.noise["groups"]["detector"] == pytest.approx(
+        math.hypot(point.noise["devices"]["M1"]["total"], point.noise["devices"]["M1r"]["total"]))
+    # Twice the noise current over 4kT/Rch gives twice the power
+    model.nfet.channel = lambda w, l: synthetic.Channel(w, l, 300.15, thermal=2.0)
+    again = sizing.evaluate(model, DESIGN)
+    assert again.noise["devices"]["M1"]["channel"] == pytest.approx(
+        math.sqrt(2) * point.noise["devices"]["M1"]["channel"], rel=1e-6)
+
+
+def test_detector_fingers_are_in_parallel():
+    model = flat_model()
+    one = sizing.detector_resistance(model, dict(DESIGN, detector_fingers=1), 1.8)
+    two = sizing.detector_resistance(model, dict(DESIGN, detector_fingers=2), 1.8)
+    assert two == pytest.approx(one / 2)
+    assert sizing.detector_point(model, dict(DESIGN, detector_fingers=2))["cgd"] == pytest.approx(
+        2 * sizing.detector_point(model, dict(DESIGN, detector_fingers=1))["cgd"])
+
+
+def test_detector_measured_at_another_source_fails():
+    model = flat_model()
+    model.nfet.channel = lambda w, l: synthetic.Channel(w, l, 300.15, source=0.7)
+    with pytest.raises(SizingError, match="not at vant = 0.8 V"):
+        sizing.detector_point(model, DESIGN)
+
+
+def test_detector_geometry_missing_from_the_model_fails():
+    model = flat_model()
+
+    def refuse(w, l):
+        raise kit_model.ModelError(f"the nfet channel {w:g}/{l:g} was not measured")
+
+    model.nfet.channel = refuse
+    with pytest.raises(SizingError, match="channel 8/0.5 was not measured"):
+        sizing.evaluate(model, DESIGN)
+
+
+def detector_row(w, fingers, resistances):
+    design = {"detector_w": w, "detector_l": 0.5, "detector_fingers": fingers}
+    return sizing.DetectorRow(design, dict(zip(("cold", "hot"), resistances)))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_detector_just_past_its_bound_fails(order):
+    bound = sizing.RCH_MOST_OHM / sizing.DETECTOR_MARGIN
+    values = [bound * 0.99, bound * 1.01]
+    values = [values[index] for index in order]
+    assert not detector_row(4.0, 1, values).passes
+    assert detector_row(4.0, 1, [bound, bound * 0.5]).passes
+    assert detector_row(4.0, 1, values).greatest == bound * 1.01
+    with pytest.raises(SizingError, match="no detector keeps Rch"):
+        sizing.choose_detector([detector_row(4.0, 1, values)])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_detector_of_least_area_and_then_fewer_fingers_in_both_orders(order):
+    bound = sizing.RCH_MOST_OHM / sizing.DETECTOR_MARGIN
+    rows = [detector_row(6.0, 1, [bound * 0.8, bound * 0.9]),
+            detector_row(3.0, 2, [bound * 0.7, bound * 0.9]),
+            detector_row(4.0, 1, [bound * 0.9, bound * 1.01])]
+    rows = [rows[index] for index in order]
+    chosen = sizing.choose_detector(rows)
+    assert chosen.design["detector_w"] == 6.0
+    rows.append(detector_row(12.0, 1, [bound * 0.5, bound * 0.5]))
+    rows.insert(0, detector_row(6.0, 2, [bound * 0.5, bound * 0.5]))
+    # 6 x 2 and 12 x 1 tie in area, both above 6 x 1
+    assert sizing.choose_detector(rows).design == {"detector_w": 6.0, "detector_l": 0.5, "detector_fingers": 1}
+    tied = [row for row in rows if row.area == 6.0]
+    assert len(tied) == 2
+    for pair in (tied, tied[::-1]):
+        assert sizing.choose_detector(pair).design == {"detector_w": 12.0, "detector_l": 0.5,
+                                                       "detector_fingers": 1}
+
+
+def test_integrate_table_against_hand_calculation():
+    model = flat_model()
+    point = sizing.evaluate(model, DESIGN)
+    rows, marks = sizing.integrate_table(model, DESIGN, point)
+    balance = point.capacitances[sizing.SIGNAL_STEPS_V.index(0.0)]
+    channel = model.nfet.channel(DESIGN["detector_w"], DESIGN["detector_l"])
+    # Down to the first level past the longest time constant
+    assert [row["rst"] for row in rows] == list(sizing.RST_LEVELS_V[:len(rows)])
+    assert rows[-1]["selected"] >= sizing.TAU_MARKS_S[-1] > rows[-2]["selected"]
+    for row in rows:
+        assert row["resistance"] == pytest.approx(channel.resistance(row["rst"]))
+        assert row["selected"] == pytest.approx(row["resistance"] * balance["pix_selected"])
+        assert row["idle"] == pytest.approx(row["resistance"] * balance["pix_idle"])
+        assert row["idle"] > row["selected"]
+    for tau, rst in marks.items():
+        assert channel.resistance(rst) * balance["pix_selected"] == pytest.approx(tau, rel=1e-6)
+    assert marks[1e-3] > marks[1e-2] > marks[1e-1]
+
+
+@pytest.mark.parametrize("share, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_detector_op_just_past_its_tolerance_fails(monkeypatch, tmp_path, share, passes):
+    model = flat_model()
+    point = sizing.evaluate(model, DESIGN)
+    asked = []
+
+    def op(corner, folder, w, l, fingers, points):
+        asked.append((w, l, fingers, points))
+        return [expected * (1 + share) for _, expected in points]
+
+    monkeypatch.setattr(kit_model, "channel_op", op)
+    if passes:
+        rows = sizing.check_detector(model, DESIGN, point, tmp_path)
+        assert [rst for rst, _, _ in rows][0] == 1.8 and len(rows) == 2
+    else:
+        with pytest.raises(SizingError, match="off the op's"):
+            sizing.check_detector(model, DESIGN, point, tmp_path)
+    assert asked[0][:3] == (DESIGN["detector_w"], DESIGN["detector_l"], DESIGN["detector_fingers"])
+
+
 def single_device(channel=0.0, flicker=0.0, resistance=1e6, capacitance=0.0):
     network = column_noise.Network(("col_out",))
     network.transistor("M", "col_out", None, None, SmallSignal(gm=0.0, gmb=0.0, gds=1 / resistance,
@@ -143,11 +266,13 @@ def test_node_without_a_path_to_ground_fails():
         column_noise.transfers(network, [1.0])
 
 
-def test_core_network_without_a_device_fails():
-    devices = {name: SmallSignal(gm=1e-6, gmb=0.0, gds=1e-8) for name in column_noise.TERMINALS}
-    del devices["Ms"]
-    with pytest.raises(NoiseError, match="Ms"):
-        column_noise.core_network(devices, 27.0, 100e-12, 60e-12)
+@pytest.mark.parametrize("missing", ["Ms", "M1r"])
+def test_core_network_without_a_device_fails(missing):
+    names = [*column_noise.TERMINALS, *column_noise.DETECTORS]
+    devices = {name: SmallSignal(gm=1e-6, gmb=0.0, gds=1e-8) for name in names}
+    del devices[missing]
+    with pytest.raises(NoiseError, match=missing):
+        column_noise.core_network(devices, 100e-12, 60e-12)
 
 
 def test_series_load_is_quieter_at_the_same_area():
@@ -412,7 +537,13 @@ def test_search_meets_its_targets_on_two_corners():
     # Every corner carries its noise for the cross-check
     entry = sizing.predictions(points)[0]
     assert set(entry["noise_groups"]) == set(column_noise.GROUPS)
-    assert set(entry["noise_devices"]) == set(column_noise.TERMINALS) | set(column_noise.STAND_INS)
+    assert set(entry["noise_devices"]) == set(column_noise.TERMINALS) | set(column_noise.DETECTORS)
+    assert entry["detector_ohm"] == pytest.approx(points[0].detector["resistance"])
+    # The detector meets its bound with the margin, and Cint is the mim_cint primitive
+    assert max(p.detector["resistance"] for p in points) <= sizing.RCH_MOST_OHM / sizing.DETECTOR_MARGIN
+    assert data["detector"] == {"finger_w": design["detector_w"], "finger_l": design["detector_l"],
+                                "fingers": design["detector_fingers"]}
+    assert data["cint"] == {"unit_w": 19.4, "unit_l": 24.4, "units": 8}
 
 
 def test_unmet_noise_keeps_the_quietest():

@@ -8,7 +8,6 @@ BAND_HZ = (1.0, 1e5)
 # As the cross-check's .noise steps, so that both integrate the same points
 POINTS_PER_DECADE = 20
 OUTPUT = "col_out"
-DUMP_RESISTANCE = 3e3
 INTEGRATION_CAPACITANCE = 8e-12
 
 
@@ -37,8 +36,9 @@ TERMINALS = {
     "Mn": ("gs", "gs", "col_n"),
     "Mg": ("gs", "ibias_col", None),
 }
-# The dump-state stand-ins of the detector, each from vant to its gate with Cint to vss
-STAND_INS = {"Rpix": "pix", "Rref": "ref"}
+# M1 and M1r in the dump state, each a channel from pix (ref) to vant with rst at vdd, and
+# Cint (Cint_r) from the same node to vss
+DETECTORS = {"M1": "pix", "M1r": "ref"}
 
 # Device groups, as the cross-check compares them
 GROUPS = {
@@ -48,7 +48,7 @@ GROUPS = {
     "mirror": ("Mb", "Mq", "Ms", "Mg"),
     "diodes": ("Ma", "Mn"),
     "tail": ("Mt", "M8", "M5"),
-    "stand_ins": ("Rpix", "Rref"),
+    "detector": ("M1", "M1r"),
 }
 
 
@@ -125,10 +125,10 @@ def frequencies(band=BAND_HZ, per_decade=POINTS_PER_DECADE):
     return np.logspace(math.log10(band[0]), math.log10(band[1]), count)
 
 
-def core_network(devices, temp_c, ccol, compensation, dump=DUMP_RESISTANCE,
-                 integration=INTEGRATION_CAPACITANCE):
-    """The readout core's AC network. devices maps each device of TERMINALS to its SmallSignal."""
-    missing = [name for name in TERMINALS if name not in devices]
+def core_network(devices, ccol, compensation, integration=INTEGRATION_CAPACITANCE):
+    """The readout core's AC network. devices maps each device of TERMINALS and DETECTORS to
+    its SmallSignal."""
+    missing = [name for name in [*TERMINALS, *DETECTORS] if name not in devices]
     if missing:
         raise NoiseError(f"no small-signal values for {', '.join(missing)}")
     nodes = sorted({node for terminals in TERMINALS.values() for node in terminals if node})
@@ -137,8 +137,8 @@ def core_network(devices, temp_c, ccol, compensation, dump=DUMP_RESISTANCE,
         network.transistor(name, drain, gate, source, devices[name])
     network.branch(network.capacitance, "col_out", None, ccol)
     network.branch(network.capacitance, "col_n", None, compensation)
-    for name, node in STAND_INS.items():
-        network.resistor(name, node, None, dump, temp_c + 273.15)
+    for name, node in DETECTORS.items():
+        network.transistor(name, node, None, None, devices[name])
         network.branch(network.capacitance, node, None, integration)
     return network
 

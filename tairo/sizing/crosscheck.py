@@ -25,11 +25,16 @@ INSTANCES = {
     "M8": "XM8", "M6": "XM6", "M7": "XM7", "Mp": "XM15", "Mb": "XM11", "Mq": "XM16",
     "Ms": "XM13", "Ma": "XMa", "Mn": "XMn", "Mg": "XMg",
 }
+# The detectors inside the pixel, and the core's ports that come with them
+DETECTOR_INSTANCES = {"M1": "XM1", "M1r": "XM1r"}
+DETECTOR_PORTS = ("vant", "vant_ref", "rst", "rst_ref")
 QUANTITIES = ("id", "gm_id", "vgs")
 FIGURES = ("gain_db", "col_n")
 NOISE_FIGURE = "noise_uvrms"
 NOISE_GROUP = "noise_group"
 NOISE_KEYS = ("noise_groups", "noise_devices")
+# The model's Rch of M1 and M1r, which a core without them takes for its stand-ins
+DETECTOR_FIGURE = "detector_ohm"
 
 
 class Tolerance(NamedTuple):
@@ -56,8 +61,9 @@ TOLERANCES = {
     ("Mg", "gm_id"): Tolerance(0.25, True),
 }
 
-# Noise bench elements standing in for the pixel's detector channel in the dump state and its Cint
-DUMP_RESISTANCE = column_noise.DUMP_RESISTANCE
+# A core without the pixel takes these in the noise deck for M1 and M1r in the dump state, at
+# the model's Rch, each with Cint
+STAND_INS = {"M1": "RM1", "M1r": "RM1r"}
 INTEGRATION_CAPACITANCE = column_noise.INTEGRATION_CAPACITANCE
 NOISE_START_HZ, NOISE_STOP_HZ = column_noise.BAND_HZ
 NOISE_POINTS_PER_DECADE = column_noise.POINTS_PER_DECADE
@@ -137,30 +143,126 @@ def _string(name, path, rows):
                   tuple(fields[0] for fields in chain))
 
 
-def read_core(netlist=NETLIST):
-    """Ports of the core and its mapped devices, from the schematic netlist."""
+class Subcircuit(NamedTuple):
+    ports: list
+    rows: list
+
+
+def _subcircuits(lines, path):
+    """Each subcircuit of the netlist, by lower-case name, with its ports and instance lines."""
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise CrosscheckError(f"{path}: a .subckt line inside a subcircuit or without a name")
+            name = words[1].lower()
+            current = Subcircuit([word for word in words[2:] if "=" not in word], [])
+            found.setdefault(name, []).append(current)
+        elif keyword == ".ends":
+            if current is None:
+                raise CrosscheckError(f"{path}: .ends without a .subckt")
+            current = None
+        elif current is not None and keyword[:1] == "x":
+            current.rows.append(words)
+    if current is not None:
+        raise CrosscheckError(f"{path}: a subcircuit has no .ends")
+    return found
+
+
+def _flatten(subcircuits, name, path, nets=None, prefix="", depth=0):
+    """The leaf instances under a subcircuit, each as its path of instance names, its nets and
+    the rest of its line. A net inside a child cell is named by its instance path, as ngspice
+    names it under the core."""
+    if depth > 8:
+        raise CrosscheckError(f"{path}: the subcircuits nest deeper than 8 levels")
+    cell = subcircuits[name][0]
+    nets = nets or {}
+
+    def resolved(net):
+        if net in nets:
+            return nets[net]
+        return net if not prefix or net == "0" else f"{prefix}{net}"
+
+    rows = []
+    for words in cell.rows:
+        model = [index for index, word in enumerate(words) if "=" not in word][-1]
+        if model < 2:
+            raise CrosscheckError(f"{path}: instance {words[0]} has no nets")
+        here = [resolved(net) for net in words[1:model]]
+        child = words[model].lower()
+        if child in subcircuits:
+            ports = subcircuits[child][0].ports
+            if len(ports) != len(here):
+                raise CrosscheckError(f"{path}: {words[0]} gives {len(here)} nets to {child}, "
+                                      f"which has {len(ports)} ports")
+            rows += _flatten(subcircuits, child, path, dict(zip(ports, here)),
+                             f"{prefix}{words[0].lower()}.", depth + 1)
+        else:
+            rows.append([f"{prefix}{words[0]}", *here, *words[model:]])
+    return rows
+
+
+class Core(NamedTuple):
+    path: Path
+    ports: list
+    rows: list
+
+
+def read_netlist(netlist=NETLIST):
+    """The core's ports and every leaf instance under it, through its child cells."""
     path = Path(netlist) / f"{CORE}.spice"
     try:
         text = path.read_text()
     except OSError as error:
         raise CrosscheckError(f"{path}: cannot read ({error.strerror}); "
                               "run python3 -m tairo.flow.build netlist") from None
-    lines = _joined(text)
-    headers = [line.split() for line in lines if line.lower().startswith(f".subckt {CORE} ")]
-    if len(headers) != 1:
-        raise CrosscheckError(f"{path}: {len(headers)} subcircuits named {CORE}, not one")
-    ports = [word for word in headers[0][2:] if "=" not in word]
-    rows = [line.split() for line in lines if line[:1] in "xX"]
-    devices = {}
-    for name, instance in INSTANCES.items():
-        pattern = re.compile(re.escape(instance) + r"(\[\d+\])?", re.IGNORECASE)
-        found = [fields for fields in rows if pattern.fullmatch(fields[0])]
-        if not found:
-            raise CrosscheckError(f"{path}: no instance {instance} for {name}")
-        if len(found) == 1 and found[0][0].lower() != instance.lower():
-            raise CrosscheckError(f"{path}: {name} is one finger of a vector ({found[0][0]})")
-        devices[name] = _string(name, path, found)
-    return ports, devices
+    subcircuits = _subcircuits(_joined(text), path)
+    for name, found in subcircuits.items():
+        if len(found) != 1:
+            raise CrosscheckError(f"{path}: {len(found)} subcircuits named {name}, not one")
+    if CORE not in subcircuits:
+        raise CrosscheckError(f"{path}: 0 subcircuits named {CORE}, not one")
+    return Core(path, subcircuits[CORE][0].ports, _flatten(subcircuits, CORE, path))
+
+
+def _find(core, name, instance):
+    """The instance, or the fingers of the vector, whose last name is instance, in one cell."""
+    pattern = re.compile(r"(?:\S+\.)?" + re.escape(instance) + r"(\[\d+\])?", re.IGNORECASE)
+    found = [fields for fields in core.rows if pattern.fullmatch(fields[0])]
+    if not found:
+        raise CrosscheckError(f"{core.path}: no instance {instance} for {name}")
+    cells = {fields[0].lower().rpartition(".")[0] for fields in found}
+    if len(cells) > 1:
+        raise CrosscheckError(f"{core.path}: {instance} is in more than one cell ({', '.join(sorted(cells))})")
+    if len(found) == 1 and found[0][0].lower().rpartition(".")[2] != instance.lower():
+        raise CrosscheckError(f"{core.path}: {name} is one finger of a vector ({found[0][0]})")
+    return _string(name, core.path, found)
+
+
+def read_core(netlist=NETLIST):
+    """Ports of the core and its mapped devices, from the schematic netlist."""
+    core = read_netlist(netlist)
+    return core.ports, {name: _find(core, name, instance) for name, instance in INSTANCES.items()}
+
+
+def detector_mode(ports):
+    """True for the core that holds the pixel with M1 and M1r, False for the core of the pair
+    alone, whose pix and ref take the stand-ins."""
+    held = [port for port in DETECTOR_PORTS if port in ports]
+    if held and len(held) != len(DETECTOR_PORTS):
+        raise CrosscheckError(f"the core has {', '.join(held)} but not all of {', '.join(DETECTOR_PORTS)}")
+    return bool(held)
+
+
+def read_detectors(netlist=NETLIST):
+    """M1 and M1r where the core holds them, else nothing."""
+    core = read_netlist(netlist)
+    if not detector_mode(core.ports):
+        return {}
+    return {name: _find(core, name, instance) for name, instance in DETECTOR_INSTANCES.items()}
 
 
 def _joined(text):
@@ -190,9 +292,11 @@ def _key(device):
 
 
 # DECKS
-def bench_deck(name, setting, netlist):
+def bench_deck(name, setting, netlist, ports):
     """A deck of benches/ at a corner on the schematic core, as signoff runs it
-    on the extracted one, so the cross-check takes the signed-off operating point."""
+    on the extracted one, so the cross-check takes the signed-off operating point.
+    The core's instance line is written from the netlist's ports, each on the net
+    of its own name, so a bench of either core's port order serves."""
     path = BENCHES / f"{name}.sp"
     try:
         text = path.read_text()
@@ -202,8 +306,28 @@ def bench_deck(name, setting, netlist):
     title, _, body = text.partition("\n")
     if ".control\n" not in body:
         raise CrosscheckError(f"{path}: no .control block")
-    body = body.replace("$ROOT/build/netlist", str(netlist))
+    lines = body.replace("$ROOT/build/netlist", str(netlist)).splitlines()
+    instances = [index for index, line in enumerate(lines) if line.lower().startswith("xcore ")]
+    if len(instances) != 1:
+        raise CrosscheckError(f"{path}: {len(instances)} Xcore lines, not one")
+    lines[instances[0]] = f"Xcore {' '.join(ports)} {CORE}"
+    body = "\n".join(lines) + "\n"
     return f"{title}\n{setting.lines}.include {netlist / f'{CORE}.spice'}\n{body}"
+
+
+def drive(deck, sources):
+    """The deck with each net of sources driven by the given line alone. A bench's own
+    voltage source from one of those nets is dropped, and the lines go in before Xcore."""
+    title, _, body = deck.partition("\n")
+    kept = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][:1].lower() == "v" and words[1] in sources:
+            continue
+        kept.append(line)
+    index = next(index for index, line in enumerate(kept) if line.lower().startswith("xcore "))
+    kept[index:index] = list(sources.values())
+    return title + "\n" + "\n".join(kept) + "\n"
 
 
 FINGER_VALUES = ("id", "gm", "gds", "gmbs")
@@ -229,22 +353,36 @@ def op_deck(setting, netlist, ports, devices):
             control.append(f"let {terminal}_{key} = v({_node(getattr(device, terminal), ports)})")
             names.append(f"{terminal}_{key}")
     control += [f"print {name}" for name in names] + shown
-    deck = bench_deck("dcgain", setting, netlist)
+    deck = bench_deck("dcgain", setting, netlist, ports)
+    if detector_mode(ports):
+        # M1 and M1r off, so that the sources on pix and ref set them
+        deck = drive(deck, {"vant": "Vant vant 0 {vant}", "vant_ref": "Vant_ref vant_ref 0 {vant}",
+                            "rst": "Vrst rst 0 0", "rst_ref": "Vrst_ref rst_ref 0 0"})
     return deck.replace(".control\n", ".control\n" + "\n".join(control) + "\n", 1)
 
 
-def noise_deck(setting, netlist):
-    """benches/op.sp with pix and ref fed through the dump-state resistors, and a
-    .noise in place of its op."""
+def noise_deck(setting, netlist, ports, detector_ohm=None):
+    """benches/op.sp in the dump state with a .noise in place of its op. pix and ref
+    are left to M1 and M1r, with rst and rst_ref at vdd and vant_ref on vant. A core
+    without them takes a stand-in of the model's Rch from vant to each, with Cint."""
     driven = "Vpix pix 0 {vant}\nVref ref 0 {vant}\n"
-    sources = ("Vant vant 0 {vant} ac 1\n"
-               f"Rpix vant pix {DUMP_RESISTANCE:g}\n"
-               f"Rref vant ref {DUMP_RESISTANCE:g}\n"
-               f"Cpix pix vss {INTEGRATION_CAPACITANCE:g}\n"
-               f"Cref ref vss {INTEGRATION_CAPACITANCE:g}\n")
-    deck = bench_deck("op", setting, netlist)
+    deck = bench_deck("op", setting, netlist, ports)
     if driven not in deck:
         raise CrosscheckError("benches/op.sp no longer drives pix and ref from vant")
+    deck = deck.replace(driven, "")
+    if detector_mode(ports):
+        sources = {"vant": "Vant vant 0 {vant} ac 1", "vant_ref": "Vant_ref vant_ref vant 0",
+                   "rst": "Vrst rst 0 {vdd}", "rst_ref": "Vrst_ref rst_ref 0 {vdd}"}
+    else:
+        if _number(detector_ohm) is None or not detector_ohm > 0:
+            raise CrosscheckError(f"the core holds no M1, and the model gives no Rch for its stand-ins "
+                                  f"({detector_ohm!r})")
+        sources = {"vant": "Vant vant 0 {vant} ac 1",
+                   "pix": f"{STAND_INS['M1']} vant pix {detector_ohm:.6g}\n"
+                          f"Cpix pix vss {INTEGRATION_CAPACITANCE:g}",
+                   "ref": f"{STAND_INS['M1r']} vant ref {detector_ohm:.6g}\n"
+                          f"Cref ref vss {INTEGRATION_CAPACITANCE:g}"}
+    deck = drive(deck, sources)
     control = [".control",
                # The last argument makes ngspice keep every generator's contribution
                f"noise v(col_out) Vant dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} "
@@ -252,7 +390,6 @@ def noise_deck(setting, netlist):
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata spectrum.txt onoise_spectrum",
                "setplot noise2", "print all", ".endc", ".end"]
-    deck = deck.replace(driven, sources)
     return deck[:deck.index(".control\n")] + "\n".join(control) + "\n"
 
 
@@ -393,14 +530,40 @@ def measure(corner, run_dir, netlist=NETLIST):
 
 
 # NOISE
-def device_noise(printed, devices, where="ngspice log"):
-    """Each mapped device's and stand-in's noise at col_out in uVrms, as its total and its
-    channel (.id) and flicker (.1overf) generators, and the root sum of what no name maps."""
+def _device_part(name):
+    """(instance path, generator) of a kit device's noise under the core, or None. ngspice
+    names it by the instance path, then the kit subcircuit's own device, whose name alone
+    begins with m, then the generator, if any."""
+    prefix = "onoise_total.m.xcore."
+    if not name.startswith(prefix):
+        return None
+    parts = name[len(prefix):].split(".")
+    for index, part in enumerate(parts[1:], start=1):
+        if part.startswith("m"):
+            return ".".join(parts[:index]), parts[index + 1] if index + 1 < len(parts) else "total"
+    return None
+
+
+def noise_elements(devices, detectors=None):
+    """The noise generators' names of each mapped device: its instance or fingers, and M1 and
+    M1r, or their stand-ins where the core holds no pixel."""
+    elements = {name: [instance.lower() for instance in (device.fingers or (device.instance,))]
+                for name, device in devices.items()}
+    if detectors:
+        elements.update({name: [device.instance.lower()] for name, device in detectors.items()})
+    else:
+        elements.update({name: [element.lower()] for name, element in STAND_INS.items()})
+    return elements
+
+
+def device_noise(printed, elements, where="ngspice log"):
+    """Each mapped device's noise at col_out in uVrms, as its total and its channel (.id)
+    and flicker (.1overf) generators, and the root sum of what no name maps."""
     totals = {}
     for name, value in printed.items():
-        device = re.fullmatch(r"onoise_total\.m\.xcore\.([^.]+)\.m[^.]+(?:\.(\w+))?", name)
+        device = _device_part(name)
         if device:
-            totals.setdefault(device.group(1), {})[device.group(2) or "total"] = value
+            totals.setdefault(device[0], {})[device[1]] = value
             continue
         element = re.fullmatch(r"onoise_total_([a-z0-9]+)(?:_(\w+))?", name)
         if element:
@@ -409,9 +572,6 @@ def device_noise(printed, devices, where="ngspice log"):
                 totals.setdefault(element.group(1), {})[part] = value
     found = {}
     taken = set()
-    elements = {name: [instance.lower() for instance in (device.fingers or (device.instance,))]
-                for name, device in devices.items()}
-    elements.update({name: [name.lower()] for name in column_noise.STAND_INS})
     for name, instances in elements.items():
         power = {"total": 0.0, "id": 0.0, "1overf": 0.0}
         for instance in instances:
@@ -428,7 +588,7 @@ def device_noise(printed, devices, where="ngspice log"):
     return found, unmapped
 
 
-def noise_figures(corner, printed, spectrum, devices, where="ngspice log"):
+def noise_figures(corner, printed, spectrum, devices, where="ngspice log", detectors=None):
     total = _take(printed, "onoise_total", where)
     found = {"corner": corner, NOISE_FIGURE: total * 1e6}
     frequency, density = spectrum
@@ -436,7 +596,7 @@ def noise_figures(corner, printed, spectrum, devices, where="ngspice log"):
         if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
             raise CrosscheckError(f"{where}: the spectrum does not reach {at:g} Hz")
         found[name] = float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
-    parts, unmapped = device_noise(printed, devices, where)
+    parts, unmapped = device_noise(printed, noise_elements(devices, detectors), where)
     if unmapped > UNMAPPED_SHARE * found[NOISE_FIGURE]:
         raise CrosscheckError(f"{where}: {unmapped:.2f} uVrms come from devices that no group takes")
     found["noise_devices"] = {name: values["total"] for name, values in parts.items()}
@@ -459,19 +619,20 @@ def read_spectrum(path):
     return frequency, density
 
 
-def noise(corner, run_dir, netlist=NETLIST):
-    """Output noise of the schematic core at col_out, with pix and ref on the
-    dump-state stand-ins. Integrated noise and the parts in uVrms, densities in
-    V/rtHz."""
+def noise(corner, run_dir, netlist=NETLIST, detector_ohm=None):
+    """Output noise of the schematic core at col_out, with the pixel and its reference in
+    the dump state, or a core without them on stand-ins of detector_ohm. Integrated noise
+    and the parts in uVrms, densities in V/rtHz."""
     setting = corner_setting(corner)
-    _, devices = read_core(netlist)
-    deck = noise_deck(setting, netlist)
+    ports, devices = read_core(netlist)
+    detectors = read_detectors(netlist)
+    deck = noise_deck(setting, netlist, ports, detector_ohm)
     run_dir = Path(run_dir)
     (run_dir / "spectrum.txt").unlink(missing_ok=True)
     log = run_deck(run_dir, "noise", deck, setting.temp)
     where = str(run_dir / "noise.log")
     return noise_figures(corner, read_printed(log, where), read_spectrum(run_dir / "spectrum.txt"),
-                         devices, where)
+                         devices, where, detectors)
 
 
 # COMPARISON
@@ -570,7 +731,7 @@ def load_predictions(path, corners=None):
             raise CrosscheckError(f"{path}: corner {corner!r} is not one of {known}")
         if corner in found:
             raise CrosscheckError(f"{path}: corner {corner} is given twice")
-        unknown = set(entry) - {"corner", "devices", *FIGURES, NOISE_FIGURE, *NOISE_KEYS}
+        unknown = set(entry) - {"corner", "devices", *FIGURES, NOISE_FIGURE, *NOISE_KEYS, DETECTOR_FIGURE}
         if unknown:
             raise CrosscheckError(f"{path}: {corner} has unknown keys {sorted(unknown)}")
         for key in NOISE_KEYS:
@@ -579,7 +740,7 @@ def load_predictions(path, corners=None):
         devices = entry.get("devices", {})
         if not isinstance(devices, dict):
             raise CrosscheckError(f"{path}: {corner} devices is not an object")
-        values = [(f"{corner} {figure}", entry[figure]) for figure in (*FIGURES, NOISE_FIGURE)
+        values = [(f"{corner} {figure}", entry[figure]) for figure in (*FIGURES, NOISE_FIGURE, DETECTOR_FIGURE)
                   if figure in entry]
         values += [(f"{corner} {key} {name}", value) for key in NOISE_KEYS
                    for name, value in entry.get(key, {}).items()]
@@ -724,7 +885,7 @@ def check_corner(corner, prediction, runs=RUNS, netlist=NETLIST):
     noise fails its noise rows."""
     run_dir = Path(runs) / corner
     measured = measure(corner, run_dir, netlist)
-    found_noise = noise(corner, run_dir, netlist)
+    found_noise = noise(corner, run_dir, netlist, prediction.get(DETECTOR_FIGURE))
     measured[NOISE_FIGURE] = found_noise[NOISE_FIGURE]
     measured["noise_groups"] = found_noise["noise_groups"]
     return compare(prediction, measured), found_noise

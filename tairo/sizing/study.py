@@ -56,11 +56,26 @@ ROWS = COLUMNS = 32
 PIXEL_READ_S = 1e-6
 ROW_SWING_V = 0.5               # a full change over the col_out window
 SETTLE_V = 1e-3
-CINT_F = 8e-12
-RCH_OHM = 3e3                   # the plan's bound for M1 and M1r at ss -40 C
+CINT_F = 8e-12                  # the mim_cint primitive's 8 pF at tt
 SIGNAL_STEPS_V = (-0.05, -0.025, 0.0, 0.025, 0.05)
 NOISE_CORNER = "tt_27"          # the plan's room-temperature point for the .noise comparison
 FOLLOWER_RANGE_V = (0.85, 1.50) # the buffer's planned range at ss -40 C
+
+# DETECTOR
+# The plan bounds the channel of M1 and M1r in the dump state at 3 kOhm at ss -40 C. The
+# kit's channel is about a fifth more resistive at ss 85 C, so the study holds the bound at
+# every corner. A fifth of margin keeps it with rst some 40 mV under vdd at ss 85 C, and
+# leaves a share to the pixel's contacts and wiring, which no extraction has measured yet.
+RCH_MOST_OHM = 3e3
+DETECTOR_MARGIN = 1.2
+DETECTOR_FINGERS = (1, 2)
+# rst levels of the integrate table, and the time constants whose rst level it finds
+RST_LEVELS_V = tuple(round(1.8 - 0.1 * step, 1) for step in range(9))
+TAU_MARKS_S = (1e-3, 1e-2, 1e-1)
+# A direct op of the chosen device, against the model's Rch, at rst = vdd and at the rst
+# level of the middle time constant
+DETECTOR_CHECK_CORNER = "ss_m40"
+DETECTOR_CHECK_TOLERANCE = 0.05
 
 # FIXED CHOICES
 # Biases and devices that earlier work settled (doc/readout_core.rst); the study
@@ -80,6 +95,8 @@ FIXED = {
     # to 1.8 % at schematic level (signoff sim level --schematic)
     "compensation": {"finger_w": 30.0, "finger_l": 10.0, "fingers": 24},
     "column_capacitor": {"finger_w": 50.0, "finger_l": 20.0},
+    # The mim_cint primitive, 8 pF at tt
+    "cint": {"unit_w": 19.4, "unit_l": 24.4, "units": 8},
 }
 
 # CHOICES SEARCHED
@@ -89,7 +106,8 @@ FIXED = {
 START = {"pair_w": 130.0, "pair_l": 16.0, "load_w": 20.0, "load_series": 4, "load_fingers": 2,
          "load_diode_w": 12.1, "ibias_ua": 2.6, "capacitor_fingers": 13,
          "mirror_w": 8.0, "mirror_l": 16.0, "cascode_w": 20.0, "cascode_l": 2.0,
-         "diode_fingers": 5, "sink_fingers": 16}
+         "diode_fingers": 5, "sink_fingers": 16,
+         "detector_w": 8.0, "detector_l": 0.5, "detector_fingers": 1}
 LOAD_SERIES = (1, 2, 3, 4)
 LOAD_WIDTHS = (20.0, 25.0, 30.0, 40.0, 60.0, 80.0)
 MIRROR_UNITS = ((2.0, 4.0), (4.0, 8.0), (8.0, 8.0), (4.0, 16.0), (8.0, 16.0))
@@ -375,6 +393,13 @@ def small_signal(model, point):
             # referred to the gate, over the area
             channel=polarity.white(length, ic) * 2 * CHARGE * current,
             flicker=gm ** 2 * kf / device.area, af=af)
+    # M1 and M1r in the dump state, a channel in deep triode with no current
+    detector = point.detector
+    kelvin = model.temp_c + 273.15
+    for name in column_noise.DETECTORS:
+        found[name] = column_noise.SmallSignal(
+            gm=0.0, gmb=0.0, gds=1 / detector["resistance"], cgd=detector["cgd"],
+            channel=detector["thermal"] * 4 * BOLTZMANN * kelvin / detector["resistance"])
     return found
 
 
@@ -384,9 +409,9 @@ def compensation_capacitance(model, col_n):
 
 
 def noise_network(model, point, ccol):
-    return column_noise.core_network(small_signal(model, point), model.temp_c, ccol,
+    return column_noise.core_network(small_signal(model, point), ccol,
                                      compensation_capacitance(model, point.nodes["col_n"]),
-                                     dump=RCH_OHM, integration=CINT_F)
+                                     integration=CINT_F)
 
 
 def noise_parts(model, point, ccol):
@@ -443,9 +468,119 @@ def offset_sigma(model, design, point):
     return {"pair": pair, "load": load, "diode": diode, "total": total}
 
 
+# DETECTOR
+def detector_channel(model, design):
+    """The model's channel of one finger of M1, measured with its source at vant."""
+    try:
+        channel = model.nfet.channel(design["detector_w"], design["detector_l"])
+    except kit_model.ModelError as error:
+        raise SizingError(f"{model.name}: {error}") from None
+    vant = FIXED["bias"]["vant"]
+    if not math.isclose(channel.source, vant, abs_tol=1e-6):
+        raise SizingError(f"{model.name}: the model's channels have their source at {channel.source:g} V, "
+                          f"not at vant = {vant:g} V")
+    return channel
+
+
+def detector_resistance(model, design, rst):
+    """Rch of M1 (and of M1r) at a rst level, its fingers in parallel."""
+    try:
+        return detector_channel(model, design).resistance(rst) / design["detector_fingers"]
+    except kit_model.ModelError as error:
+        raise SizingError(f"{model.name}: {error}") from None
+
+
+def detector_point(model, design):
+    """M1 in the dump state, rst at vdd: Rch, its noise over 4kT/Rch and its Cgd."""
+    channel = detector_channel(model, design)
+    return {"resistance": detector_resistance(model, design, FIXED["bias"]["vdd"]),
+            "thermal": channel.thermal, "cgd": channel.cgd * design["detector_fingers"]}
+
+
+class DetectorRow(NamedTuple):
+    design: dict
+    resistances: dict   # corner -> Rch at rst = vdd
+
+    @property
+    def area(self):
+        return self.design["detector_w"] * self.design["detector_l"] * self.design["detector_fingers"]
+
+    @property
+    def greatest(self):
+        return max(self.resistances.values())
+
+    @property
+    def passes(self):
+        return self.greatest <= RCH_MOST_OHM / DETECTOR_MARGIN
+
+
+def detector_rows(models):
+    """Every channel geometry of the model with each finger count, and its Rch at each corner."""
+    rows = []
+    for w, l in kit_model.CHANNEL_GEOMETRIES:
+        for fingers in DETECTOR_FINGERS:
+            design = {"detector_w": float(w), "detector_l": float(l), "detector_fingers": fingers}
+            rows.append(DetectorRow(design, {m.name: detector_resistance(m, design, FIXED["bias"]["vdd"])
+                                             for m in models}))
+    return rows
+
+
+def choose_detector(rows):
+    """The least gate area whose Rch stays within the bound over the margin at every corner,
+    the fewer fingers where two areas tie."""
+    passing = [row for row in rows if row.passes]
+    if not passing:
+        least = min(rows, key=lambda row: row.greatest) if rows else None
+        raise SizingError(f"no detector keeps Rch at {RCH_MOST_OHM / DETECTOR_MARGIN:g} Ohm or less at every "
+                          f"corner" + (f"; the least is {least.greatest:.0f} Ohm" if least else ""))
+    return min(passing, key=lambda row: (row.area, row.design["detector_fingers"]))
+
+
+def integrate_table(model, design, point):
+    """Rch and the integrate time constant Rch (Cint + Cgg(M3)) at each rst level, with M3
+    selected and idle at balance, down to the first level past the longest time constant of
+    TAU_MARKS_S, and the rst level of each of those time constants."""
+    balance = point.capacitances[SIGNAL_STEPS_V.index(0.0)]
+    rows = []
+    for rst in RST_LEVELS_V:
+        resistance = detector_resistance(model, design, rst)
+        rows.append({"rst": rst, "resistance": resistance, "selected": resistance * balance["pix_selected"],
+                     "idle": resistance * balance["pix_idle"]})
+        if rows[-1]["selected"] >= TAU_MARKS_S[-1]:
+            break
+    channel = detector_channel(model, design)
+    marks = {}
+    for tau in TAU_MARKS_S:
+        try:
+            marks[tau] = channel.gate_at(tau / balance["pix_selected"] * design["detector_fingers"])
+        except kit_model.ModelError as error:
+            raise SizingError(f"{model.name}: no rst level gives {tau * 1e3:g} ms: {error}") from None
+    return rows, marks
+
+
+def check_detector(model, design, point, folder):
+    """The model's Rch against a direct op of the device at rst = vdd and at the rst level of
+    the middle time constant, as (rst, model, op) rows. A row off by more than the tolerance fails."""
+    _, marks = integrate_table(model, design, point)
+    levels = [FIXED["bias"]["vdd"], marks[TAU_MARKS_S[len(TAU_MARKS_S) // 2]]]
+    expected = [detector_resistance(model, design, rst) for rst in levels]
+    try:
+        found = kit_model.channel_op(model.name, folder, design["detector_w"], design["detector_l"],
+                                     design["detector_fingers"], list(zip(levels, expected)))
+    except kit_model.ModelError as error:
+        raise SizingError(f"the detector's op at {model.name}: {error}") from None
+    rows = list(zip(levels, expected, found))
+    for rst, predicted, measured in rows:
+        if not abs(measured / predicted - 1) <= DETECTOR_CHECK_TOLERANCE:
+            raise SizingError(f"{model.name}: the model's Rch of {predicted:.4g} Ohm at rst = {rst:.4f} V is "
+                              f"{(measured / predicted - 1) * 100:+.1f} % off the op's {measured:.4g} Ohm")
+    return rows
+
+
 # FIGURES OF ONE DESIGN AT ONE CORNER
 def evaluate(model, design):
     point = operating_point(model, design)
+    point.detector = detector_point(model, design)
     col_n = point.nodes["col_n"]
     capacitance = column_capacitance(model, design["capacitor_fingers"], col_n)
     point.figures["ccol"] = capacitance
@@ -734,6 +869,13 @@ def size(models, jobs=1):
     steps = []
     budgets_met = {}
 
+    # The detector sets only its own noise, so it comes first
+    rows = detector_rows(models)
+    chosen = choose_detector(rows)
+    design.update(chosen.design)
+    steps.append(f"detector: {len(rows)} candidates, chosen {describe(design, 'detector')}, Rch up to "
+                 f"{chosen.greatest:.0f} Ohm against {RCH_MOST_OHM / DETECTOR_MARGIN:g}")
+
     # The mirror's diode and sink fingers split the column current between the mirror's
     # branches and the tail, which every later step sees, so they come first. Each split
     # is taken with the load widened where the tail's share takes it past the model's tables.
@@ -807,6 +949,9 @@ def describe(design, devices):
         return f"mirror diode of {design['diode_fingers']} fingers, sink of {design['sink_fingers']}"
     if group == "cascodes":
         return f"cascodes {design['cascode_w']:g}/{design['cascode_l']:g}"
+    if group == "detector":
+        return (f"detector {design['detector_fingers']} x {design['detector_w']:g}/"
+                f"{design['detector_l']:g}")
     return f"pair {design['pair_w']:g}/{design['pair_l']:g} x {PAIR_FINGERS}"
 
 
@@ -856,6 +1001,9 @@ SECTIONS = [
                      "# LVS holds the two equal."),
     ("compensation", "MOS capacitor on col_n, the level loop's dominant pole"),
     ("column_capacitor", "Ccol, the nfet MOS capacitor on col_out"),
+    ("detector", "M1 and M1r, the detector and reset device of the pixel and of its blind\n"
+                 "# reference, from vant (vant_ref) to pix (ref), gate on rst (rst_ref)"),
+    ("cint", "Cint and Cint_r, each units of cap_mim_m3_1 from pix (ref) to vss"),
 ]
 
 KEY_COMMENTS = {
@@ -885,6 +1033,8 @@ def sections(design):
                           fingers=design["load_fingers"], diode_w=design["load_diode_w"],
                           series=design["load_series"])
     tables["column_capacitor"]["fingers"] = design["capacitor_fingers"]
+    tables["detector"] = {"finger_w": design["detector_w"], "finger_l": design["detector_l"],
+                          "fingers": design["detector_fingers"]}
     return tables
 
 
@@ -925,6 +1075,9 @@ def predictions(points):
             "gain_db": point.figures["gain_db"],
             "col_n": point.nodes["col_n"],
         }
+        detector = getattr(point, "detector", None)
+        if detector:
+            entry["detector_ohm"] = detector["resistance"]
         noise = getattr(point, "noise", None)
         if noise:
             entry["noise_uvrms"] = noise["total"]
@@ -951,8 +1104,9 @@ def table(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
-def report(design, points, met, steps, models, extra=()):
-    """The study's figures as plain text tables, one row per corner."""
+def report(design, points, met, steps, models, extra=(), check=()):
+    """The study's figures as plain text tables, one row per corner. check holds the rows of
+    the detector's direct op, (rst, model, op)."""
     out = ["Sizing study, written by python3 -m tairo.sizing.study", ""]
     out += [f"  - {step.strip()}" if step.startswith("  ") else f"- {step}" for step in steps]
     out.append(f"- noise row {'met' if met else 'NOT met'} by the model at every corner "
@@ -970,6 +1124,10 @@ def report(design, points, met, steps, models, extra=()):
         ["ibias_col uA", f"{design['ibias_ua']:g}"],
         ["Ccol fingers", f"{design['capacitor_fingers']} of {FIXED['column_capacitor']['finger_w']:g}/"
                          f"{FIXED['column_capacitor']['finger_l']:g}"],
+        ["detector M1, M1r finger W/L um", f"{design['detector_w']:g}/{design['detector_l']:g} x "
+                                           f"{design['detector_fingers']}"],
+        ["Cint, Cint_r", f"{FIXED['cint']['units']} units of {FIXED['cint']['unit_w']:g}/"
+                         f"{FIXED['cint']['unit_l']:g}, {CINT_F * 1e12:g} pF at tt"],
     ]))
     everything = list(points) + list(extra)
     out.append(table("Model parameters", ["corner", "ut mV", "n nfet", "n pfet", "Ispec/sq nfet nA",
@@ -1006,10 +1164,17 @@ def report(design, points, met, steps, models, extra=()):
     out.append(table("Noise at col_out, 1 Hz to 100 kHz, uVrms, by device group", ["corner", *groups, "total"], [
         [p.corner] + [f"{p.noise['groups'][g]:.1f}" for g in groups] + [f"{p.noise['total']:.1f}"]
         for p in everything]))
-    names = list(column_noise.TERMINALS) + list(column_noise.STAND_INS)
+    names = list(column_noise.TERMINALS) + list(column_noise.DETECTORS)
     out.append(table("Noise at col_out per device, channel and flicker, uVrms", ["corner", *names], [
         [p.corner] + [f"{p.noise['devices'][n]['channel']:.1f}/{p.noise['devices'][n]['flicker']:.1f}"
                       for n in names] for p in everything]))
+    out.append(table("Noise at col_out, the white part of every device, the flicker part and M1's, uVrms",
+                     ["corner", "white", "flicker", "M1", "M1r", "total"], [
+        [p.corner] + [f"{math.sqrt(sum(v[kind] ** 2 for v in p.noise['devices'].values())):.1f}"
+                      for kind in ("channel", "flicker")]
+        + [f"{p.noise['devices'][n]['total']:.1f}" for n in column_noise.DETECTORS]
+        + [f"{p.noise['total']:.1f}"] for p in everything]))
+    out += detector_report(design, points, models, check)
     out.append(table("Offset sigma referred to the input, uV", ["corner", "pair", "load", "diodes", "total",
                                                                 "3 sigma at col_out mV"], [
         [p.corner] + [f"{p.offset[k] * 1e6:.1f}" for k in ("pair", "load", "diode", "total")]
@@ -1047,6 +1212,49 @@ def report(design, points, met, steps, models, extra=()):
     return "\n".join(out)
 
 
+def detector_report(design, points, models, check):
+    bound = RCH_MOST_OHM / DETECTOR_MARGIN
+    out = []
+    rows = []
+    for row in detector_rows(models):
+        mark = "chosen" if row.design == {key: design[key] for key in row.design} else (
+            "meets" if row.passes else "")
+        rows.append([describe(row.design, "detector"), f"{row.area:g}"]
+                    + [f"{row.resistances[m.name] / 1e3:.3f}" for m in models] + [mark])
+    out.append(table(f"Detector candidates, Rch at rst = vdd in kOhm, at most {bound / 1e3:g} at every corner",
+                     ["candidate", "area um2", *[m.name for m in models], ""], rows))
+    rows = []
+    for model, p in zip(models, points):
+        balance = p.capacitances[SIGNAL_STEPS_V.index(0.0)]
+        cgd = p.detector["cgd"]
+        try:
+            bound_rst = detector_channel(model, design).gate_at(RCH_MOST_OHM * design["detector_fingers"])
+        except kit_model.ModelError as error:
+            raise SizingError(f"{model.name}: {error}") from None
+        rows.append([p.corner, f"{p.detector['resistance'] / 1e3:.3f}", f"{p.detector['thermal']:.3f}",
+                     f"{cgd * 1e15:.2f}", f"{cgd / (cgd + balance['pix_selected']) * 1e3:.3f}", f"{bound_rst:.3f}"])
+    out.append(table("Detector in the dump state, rst at vdd", ["corner", "Rch kOhm", "noise over 4kT/Rch", "Cgd fF",
+                                                                 "rst onto pix mV/V, selected",
+                                                                 f"rst for {RCH_MOST_OHM / 1e3:g} kOhm V"], rows))
+    if check:
+        out.append(table(f"Detector Rch, the model against a direct op at {DETECTOR_CHECK_CORNER}",
+                         ["rst V", "model Ohm", "op Ohm", "error %"], [
+            [f"{rst:.4f}", f"{predicted:.5g}", f"{measured:.5g}", f"{(measured / predicted - 1) * 100:+.2f}"]
+            for rst, predicted, measured in check]))
+    rows, marks = [], []
+    for model, p in zip(models, points):
+        found, levels = integrate_table(model, design, p)
+        for row in found:
+            rows.append([p.corner, f"{row['rst']:.1f}", f"{row['resistance']:.4g}",
+                         f"{row['selected'] * 1e3:.4g}", f"{row['idle'] * 1e3:.4g}"])
+        marks.append([p.corner] + [f"{levels[tau]:.3f}" for tau in TAU_MARKS_S])
+    out.append(table("Integrate time constant Rch (Cint + Cgg(M3)) against rst, M3 selected and idle at balance",
+                     ["corner", "rst V", "Rch Ohm", "tau selected ms", "tau idle ms"], rows))
+    out.append(table("rst level of each integrate time constant, M3 selected at balance, V",
+                     ["corner", *[f"{tau * 1e3:g} ms" for tau in TAU_MARKS_S]], marks))
+    return out
+
+
 # COMMAND
 def extract_all(names, out, jobs):
     out.mkdir(parents=True, exist_ok=True)
@@ -1072,11 +1280,17 @@ def main(argv=None):
         corner_models, room = models[:-1], models[-1]
         design, points, met, steps = size(corner_models, jobs=args.jobs)
         room_point = evaluate(room, design)
+        checked = [(m, p) for m, p in zip(corner_models, points) if m.name == DETECTOR_CHECK_CORNER]
+        if not checked:
+            raise SizingError(f"{DETECTOR_CHECK_CORNER} is not a corner of the specification")
+        model, point = checked[0]
+        check = check_detector(model, design, point, out / "detector_op")
+        text = report(design, points, met, steps, corner_models, [room_point], check)
     except (SizingError, kit_model.ModelError, corners_module.CornerError) as error:
         sys.exit(f"error: {error}")
+    (out / "report.txt").write_text(text)
     text = sizes_text(design)
     (out / "sizes.toml").write_text(text)
-    (out / "report.txt").write_text(report(design, points, met, steps, corner_models, [room_point]))
     compared = predictions(points + [room_point])
     (out / "predictions.json").write_text(json.dumps(compared, indent=1) + "\n")
     print(f"sizing: {out / 'sizes.toml'}, {out / 'report.txt'}, {out / 'predictions.json'}")
