@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study sets the readout core's pair, load, load diode, column mirror unit, the fingers of the mirror's diode and of the sink stack, cascodes, bias and column capacitor from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/sizing/kit_model.py, tairo/sizing/study.py and tairo/sizing/column_noise.py), and its operating point and noise are checked against ngspice by tairo/sizing/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make crosscheck JOBS=3`` at commit c7386c0, whose sizes are the committed ones, through its report (build/sizing/report.txt) or its cross-check as the section Cross-check describes, unless a paragraph names another run.
+The sizing study sets the readout core's pair, load, load diode, column mirror unit, the fingers of the mirror's diode and of the sink stack, cascodes, bias and column capacitor, and the pixel's detector M1 and M1r, from a model of the kit's devices at every corner, and writes design/sizes.toml. It is Python in the package (tairo/sizing/kit_model.py, tairo/sizing/study.py and tairo/sizing/column_noise.py), and its operating point and noise are checked against ngspice by tairo/sizing/crosscheck.py. ``make sizing`` runs it and installs the sizes, ``make study`` runs it into build/sizing only, and signoff's [[rebuilt]] holds the committed sizes equal to a fresh study. Every figure below is from ``make crosscheck JOBS=3`` at commit c7386c0, whose column sizes are the committed ones, through its report (build/sizing/report.txt) or its cross-check as the section Cross-check describes, unless a section or paragraph names another run. The section Detector and the cross-check's summary are from a later run.
 
 Design
 ------
@@ -38,6 +38,12 @@ The study keeps the circuit of the readout core note (Readout core) and the devi
    * - Ccol
      - 15 fingers of 50/20, an nfet MOS capacitor on col_out, 114 to 117 pF
      - The frame rate
+   * - Detector M1, M1r
+     - One finger of 4.5/0.5
+     - The least area whose Rch in the dump state meets 3 kOhm with a fifth to spare at every corner (Detector)
+   * - Cint, Cint_r
+     - 8 units of 19.4/24.4 of cap_mim_m3_1
+     - The mim_cint primitive, 8 pF at tt, as the plan asks
 
 The noise target at col_out is 165 uVrms at every corner in the model. That is the 170 uVrms of the own row column_noise less 5 uVrms held for extraction. The study sizes the column's devices against the plan's noise budget at 85 C (TAIRO architecture, Noise), in which the pair takes about 150 uVrms, all column devices together 60 and the cascodes 15, which leaves 50 for the buffer and the mux inside the 200 of the noise row. We split the column's 60 as 50 for the load and 20 for the mirror with the sink, which leaves about 24 for the gain-setting diodes and the tail, devices that the study does not size. A part is taken at the noisiest corner.
 
@@ -243,6 +249,8 @@ tairo/sizing/kit_model.py extracts, for nfet_01v8 and pfet_01v8 at each corner, 
      - 200 pairs of each of two geometries from the corner's mismatch library section, seed 130, each device a single finger
    * - Gate capacitance of the pair and Ccol
      - AC at the gate of the pair candidates, source 0.25 V above the bulk, saturated and with the drain at the source, and of the MOS capacitor
+   * - Detector channel
+     - Rch in deep triode with the source at vant and the gate from 0.9 to 1.8 V, and its noise and Cgd at 1.8 V, per finger geometry the study may take (Detector)
 
 At 27 C the nfet's flicker is 0.55 uV/rtHz at 1 Hz for 1000 um2, as the plan states. The kit's gate capacitance of a pair device in weak inversion is about 4 fF/um2, twice the plan's figure, so the pair's gate is 61 to 63 pF of a selected pixel's integration capacitance.
 
@@ -253,7 +261,7 @@ The model's gain is gm3 / (gs + go7). gs is the source conductance of one gain-s
 Noise model
 ~~~~~~~~~~~
 
-The noise model (tairo/sizing/column_noise.py) is a small-signal nodal analysis of the core at the model's operating point. Each device is its gm, gmbs and gds, from the tables at its IC, Vds and source lift, with Cgs, Cgd and Cgb. M5 and the sink stack, which sit in triode, take the slopes of the EKV current. Ccol sits on col_out and Mc on col_n, each at its own level, and pix and ref each carry the bench's 3 kOhm from vant with 8 pF to vss. Each device's channel noise (the kit's multiple of 2qI) and flicker (gm^2 kf / area / f^af) are current sources from drain to source, and each stand-in's is 4kT/R. One solve of the transposed network per frequency gives the transfer from every node to col_out, at 20 points a decade from 1 Hz to 100 kHz, and each density is integrated as a power law between points, as ngspice integrates its .noise.
+The noise model (tairo/sizing/column_noise.py) is a small-signal nodal analysis of the core at the model's operating point. Each device is its gm, gmbs and gds, from the tables at its IC, Vds and source lift, with Cgs, Cgd and Cgb. M5 and the sink stack, which sit in triode, take the slopes of the EKV current. Ccol sits on col_out and Mc on col_n, each at its own level. pix and ref each carry Cint of 8 pF to vss and M1 or M1r in the dump state, a conductance of 1/Rch to vant with its Cgd. Each device's channel noise (the kit's multiple of 2qI) and flicker (gm^2 kf / area / f^af) are current sources from drain to source. M1's is the kit's noise current in deep triode, a multiple of 4kT/Rch, and it has no flicker at zero current. One solve of the transposed network per frequency gives the transfer from every node to col_out, at 20 points a decade from 1 Hz to 100 kHz, and each density is integrated as a power law between points, as ngspice integrates its .noise.
 
 The network holds what the earlier model left out. col_out follows col_n in common mode, so whatever moves col_n reaches col_out below the level loop's bandwidth. That is the Vgs noise of M8 and Mt, the mirror fingers' flicker through Mp into both loads, and Ms through M8. Above the loop's bandwidth the tail's noise current splits into col_out's high common-mode impedance. The cascodes' flicker reaches col_out through the pair's gds, which is high at the pair's low Vds.
 
@@ -332,7 +340,7 @@ The pair runs in weak inversion and the load in strong inversion, at IC 7.4 to 8
 Noise
 -----
 
-The noise is taken at col_out from 1 Hz to 100 kHz, with the pixel and its blind reference in the dump state. M1 and M1r are taken as 3 kOhm each, the plan's bound at ss -40 C, since the pixel is not drawn yet. Each cell below is the model's part and the .noise's part of the schematic core at the same corner, in uVrms, from the cross-check of the section Cross-check. A group's part is the root sum of its devices'.
+The noise is taken at col_out from 1 Hz to 100 kHz, with the pixel and its blind reference in the dump state. In this table, from the run at c7386c0, M1 and M1r are taken as 3 kOhm each, the plan's bound at ss -40 C. The section Detector gives the model with M1 and M1r at their own Rch. Each cell below is the model's part and the .noise's part of the schematic core at the same corner, in uVrms, from the cross-check of the section Cross-check. A group's part is the root sum of its devices'.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +600,7 @@ The noise is taken at col_out from 1 Hz to 100 kHz, with the pixel and its blind
 
 The .noise lies 1.8 to 2.7 % under the model's total at every corner. The load reads 8 to 10 % high. The model takes a string of four fingers as one finger of their total length, and that finger's channel noise reads higher than the string's in the .noise, where all but the drain finger sit in triode. The cascodes read up to 15 % high at 85 C, where the pair's drain sits about 6 mV lower in the model and the pair's gds, which carries the cascodes' flicker to col_out, falls steeply with Vds near 0.15 V. The other groups agree within 5 %.
 
-The .noise of the schematic core is 158.9 to 160.0 uVrms at the 85 C corners, 133.6 to 134.0 uVrms at -40 C and 153.6 uVrms at tt 27 C, against 160.9 to 161.7 uVrms at 85 C at the last pass's sizes. The pair is 79 % of the total power at 85 C. Its channel part is the white floor of the gain over Ccol, and its flicker part falls only with the pair's area. The column's devices together miss their 60 uVrms by 3 uVrms in the .noise at 85 C. The detector stand-ins give 34 to 36 uVrms and are in no budget of the plan.
+The .noise of the schematic core is 158.9 to 160.0 uVrms at the 85 C corners, 133.6 to 134.0 uVrms at -40 C and 153.6 uVrms at tt 27 C, against 160.9 to 161.7 uVrms at 85 C at the last pass's sizes. The pair is 79 % of the total power at 85 C. Its channel part is the white floor of the gain over Ccol, and its flicker part falls only with the pair's area. The column's devices together miss their 60 uVrms by 3 uVrms in the .noise at 85 C. The detector stand-ins give 34 to 36 uVrms and are in no budget of the plan. M1 and M1r at their own Rch give 22.9 to 30.8 uVrms in the model (Detector).
 
 After extraction the core gave 158.2 to 159.4 uVrms at 85 C (The core at these sizes), under the .noise of the schematic. The own row column_noise holds the extracted core at 170 uVrms or less at every corner.
 
@@ -715,14 +723,290 @@ Cint is 8 pF. pix is stepped from vant with ref at vant. A selected M3 above bal
      - 96.00 pF
      - 89.06 pF
 
-The two nodes are equal at balance in both row states. The integrate time constant is Rch times eight to thirteen times Cint, and kT/C on the two nodes is 9.5 to 12.0 uVrms at the input, 1.2 to 1.4 mVrms at col_out in the integrate state.
+The two nodes are equal at balance in both row states. The integrate time constant is Rch times eight to thirteen times Cint (Detector tables it against rst), and kT/C on the two nodes is 9.5 to 12.0 uVrms at the input, 1.2 to 1.4 mVrms at col_out in the integrate state.
+
+Detector
+--------
+
+M1 and M1r are the detector and reset nfets of the pixel and of its blind reference. Each runs from vant (vant_ref) to pix (ref) with its gate on rst (rst_ref) and its body on vss. In the dump state rst sits at vdd and the channel ties pix to vant through Rch, and in the integrate state a lower rst sets the time constant Rch (Cint + Cgg(M3)). The plan sizes M1 and M1r for Rch of 3 kOhm or less at ss -40 C (TAIRO architecture, Noise). Every figure of this section is from ``make crosscheck JOBS=2`` at commit 3ec4d8a, through build/sizing/report.txt and its cross-check, unless a paragraph names another run.
+
+Channel model
+~~~~~~~~~~~~~
+
+The kit model's tables hold saturated devices, which give no Rch near Vds = 0, so the kit model gains one small ngspice run per corner.
+
+- Each finger geometry that the study may take (3 to 6 um in steps of 0.5 um and 8 um at L = 0.5 um, and 8, 10 and 12 um at L = 1 um) sits with its source at vant, 0.8 V, and its body at vss.
+- The gate is swept from 0.9 to 1.8 V in steps of 25 mV. Rch is 4 mV over the difference of the currents of two copies whose drains sit 2 mV above and below the source, which cancels the drain junction's leakage.
+- The run lowers ngspice's gmin to 1e-15 S, so that Rch is resolved up to 1 TOhm. The table keeps the gates from 1.8 V down to the last one resolved, 1.075 to 1.15 V at -40 C and the whole sweep at 85 C.
+- A .noise of a third copy with its drain held on its source gives the channel's noise current, and the op gives its Cgd, both at 1.8 V.
+
+The study takes log Rch linear in rst between the points. The kit's noise current density in deep triode is 0.86 to 0.89 times 4kT/Rch, with no flicker at zero current, and the noise model takes it so.
+
+A second run checks the model. The study writes the chosen device as a schematic writes it, one instance with m fingers, in two copies that take equal currents of opposite sign into their drains, and reads Rch from an op at ss_m40 (tairo/sizing/kit_model.py, channel_op). It fails when the model and the op differ by more than 5 %.
+
+.. list-table:: Rch at ss_m40, the model against the op
+   :header-rows: 1
+
+   * - rst
+     - Model
+     - Op
+     - Difference
+   * - 1.8 V
+     - 2036.4 Ohm
+     - 2036.7 Ohm
+     - +0.01 %
+   * - 1.3438 V, the level of 10 ms
+     - 140.93 MOhm
+     - 140.69 MOhm
+     - -0.17 %
+
+Choice
+~~~~~~
+
+The kit's channel is most resistive at ss 85 C, 23 % above ss -40 C, so the study holds the plan's bound at every corner. It keeps a fifth of margin on top, which leaves some share to the pixel's contacts and wiring before the pixel is extracted. The study tries one and two fingers of every geometry of the channel model and takes the least gate area whose Rch at rst = vdd is 2.5 kOhm or less at every corner, the fewer fingers where two areas tie.
+
+- The study takes one finger of 4.5/0.5, 2.25 um2 a device. Its Rch at ss 85 C is 2497 Ohm, inside the margin by 3 Ohm. At ss -40 C, where the plan sets the bound, it is 2.04 kOhm, about a third under it.
+- One finger of 4/0.5 gives 2.35 kOhm at ss -40 C and 2.85 kOhm at ss 85 C. It meets the bound but not the margin.
+- Two fingers of 3/0.5 meet the margin with 3 um2. They give 6 to 17 % more Rch than one finger of 6/0.5, because the kit's narrow fingers carry less current per width.
+- One finger of 8/1 gives an Rch within 10 % of 4.5/0.5 at every corner, with 3.6 times the area.
+- M1's Cgd is 7.6 to 7.9 fF at rst = vdd, against 69 to 72 pF of Cint and Cgg(M3) on pix. rst moves pix by 0.11 mV a volt through it, and moves ref alike through M1r.
+- Rch reaches 3 kOhm with rst 39 mV under vdd at ss 85 C and 49 mV under at ss -40 C. That is the margin in terms of rst.
+
+.. list-table:: M1 in the dump state, rst at vdd
+   :header-rows: 1
+
+   * - Corner
+     - Rch
+     - Noise density over 4kT/Rch
+     - Cgd
+     - rst at which Rch is 3 kOhm
+   * - tt_m40
+     - 1.765 kOhm
+     - 0.866
+     - 7.65 fF
+     - 1.730 V
+   * - tt_85
+     - 2.252 kOhm
+     - 0.888
+     - 7.84 fF
+     - 1.737 V
+   * - ss_m40
+     - 2.036 kOhm
+     - 0.863
+     - 7.62 fF
+     - 1.751 V
+   * - ss_85
+     - 2.497 kOhm
+     - 0.887
+     - 7.82 fF
+     - 1.761 V
+   * - ff_m40
+     - 1.545 kOhm
+     - 0.868
+     - 7.68 fF
+     - 1.710 V
+   * - ff_85
+     - 2.040 kOhm
+     - 0.889
+     - 7.85 fF
+     - 1.714 V
+
+The other sizes of the study did not move with the detector.
+
+Noise of the detector
+~~~~~~~~~~~~~~~~~~~~~
+
+M1's channel noise sits on pix as a white density under the pole of Rch and the 69 to 72 pF on pix, at 0.9 to 1.4 MHz, and reaches col_out through the gain and the pole of Rout and Ccol. M1 gives 16.2 to 21.8 uVrms at col_out, M1r the same, and the two together 22.9 to 30.8 uVrms against 34.2 to 36.4 uVrms from the stand-ins of 3 kOhm. The stand-ins' figures are from ``python3 -m tairo.sizing.study --jobs 2 --out build/sizing_base`` at commit a9e3f35.
+
+.. list-table:: Noise at col_out in the model, uVrms
+   :header-rows: 1
+
+   * - Corner
+     - White part, every device
+     - Flicker part, every device
+     - M1
+     - M1 and M1r
+     - Total
+     - Total with the 3 kOhm stand-ins
+   * - tt_m40
+     - 101.8
+     - 89.2
+     - 17.3
+     - 24.5
+     - 135.4
+     - 137.5
+   * - tt_85
+     - 127.5
+     - 98.3
+     - 20.6
+     - 29.1
+     - 161.0
+     - 162.3
+   * - ss_m40
+     - 102.3
+     - 89.4
+     - 18.7
+     - 26.4
+     - 135.9
+     - 137.7
+   * - ss_85
+     - 128.3
+     - 98.9
+     - 21.8
+     - 30.8
+     - 162.0
+     - 163.0
+   * - ff_m40
+     - 101.2
+     - 88.9
+     - 16.2
+     - 22.9
+     - 134.7
+     - 137.1
+   * - ff_85
+     - 127.1
+     - 98.1
+     - 19.5
+     - 27.6
+     - 160.5
+     - 162.1
+   * - tt_27
+     - 119.9
+     - 98.4
+     - 19.8
+     - 28.0
+     - 155.1
+     - 156.9
+
+The total falls by 1.0 to 2.4 uVrms, and the noisiest corner stays ss 85 C at 162.0 uVrms against the target of 165. The cross-check of this commit runs the schematic core, which holds no pixel yet, with resistors of the model's Rch on pix and ref. Its .noise gives the two 24.1 to 32.7 uVrms, 5 to 6 % over the model. A resistor's noise is the full 4kT/R, where the kit's channel gives 0.86 to 0.89 of it, which alone would make 6 to 8 %.
+
+Integrate time constant
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The time constant is Rch (Cint + Cgg(M3)) at balance, with Cgg(M3) of a selected pixel (Integration capacitance). An idle pixel's is 1.28 to 1.29 times longer. The table runs from rst = vdd down to the first level past 100 ms at each corner.
+
+.. list-table:: Rch and the time constant of a selected pixel against rst
+   :header-rows: 1
+
+   * - rst
+     - tt_m40
+     - tt_85
+     - ss_m40
+     - ss_85
+     - ff_m40
+     - ff_85
+   * - 1.8 V
+     - 1.76 kOhm, 0.126 us
+     - 2.25 kOhm, 0.156 us
+     - 2.04 kOhm, 0.145 us
+     - 2.50 kOhm, 0.172 us
+     - 1.54 kOhm, 0.111 us
+     - 2.04 kOhm, 0.142 us
+   * - 1.7 V
+     - 4.11 kOhm, 0.293 us
+     - 3.71 kOhm, 0.257 us
+     - 5.23 kOhm, 0.371 us
+     - 4.29 kOhm, 0.296 us
+     - 3.31 kOhm, 0.237 us
+     - 3.24 kOhm, 0.225 us
+   * - 1.6 V
+     - 20.7 kOhm, 1.48 us
+     - 8.61 kOhm, 0.596 us
+     - 31.0 kOhm, 2.20 us
+     - 10.8 kOhm, 0.742 us
+     - 14.2 kOhm, 1.02 us
+     - 7.00 kOhm, 0.486 us
+   * - 1.5 V
+     - 285 kOhm, 20.3 us
+     - 34.6 kOhm, 2.39 us
+     - 506 kOhm, 35.9 us
+     - 47.9 kOhm, 3.30 us
+     - 165 kOhm, 11.8 us
+     - 25.4 kOhm, 1.76 us
+   * - 1.4 V
+     - 8.88 MOhm, 634 us
+     - 240 kOhm, 16.6 us
+     - 17.2 MOhm, 1.22 ms
+     - 359 kOhm, 24.7 us
+     - 4.63 MOhm, 332 us
+     - 163 kOhm, 11.3 us
+   * - 1.3 V
+     - 373 MOhm, 26.6 ms
+     - 2.33 MOhm, 161 us
+     - 738 MOhm, 52.3 ms
+     - 3.60 MOhm, 248 us
+     - 189 MOhm, 13.6 ms
+     - 1.51 MOhm, 105 us
+   * - 1.2 V
+     - 16.6 GOhm, 1.19 s
+     - 25.9 MOhm, 1.79 ms
+     - 33.0 GOhm, 2.34 s
+     - 40.6 MOhm, 2.80 ms
+     - 8.37 GOhm, 600 ms
+     - 16.6 MOhm, 1.15 ms
+   * - 1.1 V
+     - 
+     - 303 MOhm, 20.9 ms
+     - 
+     - 477 MOhm, 32.9 ms
+     - 
+     - 192 MOhm, 13.4 ms
+   * - 1.0 V
+     - 
+     - 3.58 GOhm, 248 ms
+     - 
+     - 5.67 GOhm, 390 ms
+     - 
+     - 2.27 GOhm, 158 ms
+
+.. list-table:: rst for a time constant of a selected pixel
+   :header-rows: 1
+
+   * - Corner
+     - 1 ms
+     - 10 ms
+     - 100 ms
+   * - tt_m40
+     - 1.388 V
+     - 1.326 V
+     - 1.265 V
+   * - tt_85
+     - 1.224 V
+     - 1.130 V
+     - 1.037 V
+   * - ss_m40
+     - 1.405 V
+     - 1.344 V
+     - 1.283 V
+   * - ss_85
+     - 1.242 V
+     - 1.148 V
+     - 1.055 V
+   * - ff_m40
+     - 1.370 V
+     - 1.308 V
+     - 1.247 V
+   * - ff_85
+     - 1.206 V
+     - 1.112 V
+     - 1.018 V
+
+Near 100 ms the time constant moves a decade for 61 mV of rst at -40 C and 93 to 94 mV at 85 C. The level for a given time constant lies 0.16 to 0.23 V lower at 85 C than at -40 C, the more the longer the time constant, and the process moves it by 35 to 37 mV between ss and ff. rst of 1.3 V gives 13.6 to 52.3 ms at -40 C but 0.11 to 0.25 ms at 85 C, so the integrate bench needs rst set per corner.
 
 Cross-check
 -----------
 
 ``make crosscheck`` runs ngspice op and .noise on the schematic core (build/netlist/readout_core.spice) at the six corners and at tt 27 C, at the written sizes and biases. It compares each device's current, gm/Id and Vgs, the gain (the slope of col_out against pix, as the dcgain bench measures it), col_n, the noise at col_out and each device group's part of it with the model. It fails on any row out of tolerance, and on noise of devices that no group takes (the dummies, the MOS capacitors and the keeper) above 1 % of the total. A device drawn as a vector of fingers in series, as Mg is and as the load and its diode are at these sizes, is read finger by finger, and its gm is solved from its fingers' gm, gmbs and gds.
 
-The schematic draws the load's strings and the sink stack as vectors of fingers, and the netlist fails when a vector's count and design/sizes.toml differ. The figures of this note's cross-check are from ``make crosscheck JOBS=3`` at commit c7386c0.
+The cross-check reads the core through its child cells. It takes the core of the pixel and the column load (Xpixel and Xcolload, Readout core) as well as the core of this commit, which draws the pixel's pair and the column in one cell and holds no detector. Each device is found by its instance name in whichever cell holds it.
+
+- The op deck drives pix and ref from sources at vant. Where the core has the ports rst, rst_ref, vant and vant_ref, it holds vant and vant_ref at vant and rst and rst_ref at 0 V, so that M1 and M1r are off.
+- The noise deck leaves pix and ref to M1 and M1r, with rst and rst_ref at vdd and vant_ref on the source at vant, and the group detector takes their noise.
+- A core without the pixel takes a resistor of the model's Rch from vant to each of pix and ref in the noise deck, with 8 pF to vss.
+
+Until the schematic of the pixel exists, the core of two cells is checked on a netlist written by hand (tests/cases/crosscheck/pixel) in the tests of the cross-check.
+
+The schematic draws the load's strings and the sink stack as vectors of fingers, and the netlist fails when a vector's count and design/sizes.toml differ. The figures of the sections Noise and Targets after extraction are from ``make crosscheck JOBS=3`` at commit c7386c0, with stand-ins of 3 kOhm. The summary below is from ``make crosscheck JOBS=2`` at commit 3ec4d8a, with stand-ins of the model's Rch.
 
 .. list-table::
    :header-rows: 1
@@ -752,7 +1036,7 @@ The schematic draws the load's strings and the sink stack as vectors of fingers,
      - 20 %
      - The load's strings read 8 to 10 % high and the cascodes up to 15 %, for the reasons in Noise
 
-All 406 rows pass. The table below gives each quantity's worst error over the seven points, and build/sizing/crosscheck.rst holds every row. The noise per device and corner is in build/sizing/crosscheck_noise.rst.
+All 406 rows pass in both runs. The table below gives each quantity's worst error over the seven points, and build/sizing/crosscheck.rst holds every row. The noise per device and corner is in build/sizing/crosscheck_noise.rst.
 
 .. include:: sizing_crosscheck.rst
 
@@ -811,7 +1095,10 @@ The gain is 41.22 dB or more and col_n 1.3697 V or less at every corner, and the
 Known limits
 ------------
 
-- M1 and M1r enter as 3 kOhm resistors. The pixel cell will set Rch.
+- The cross-check of this commit runs a core without the pixel, on resistors of the model's Rch, so it checks the noise network but not the kit's channel noise of M1. The core of two cells has run only as the netlist written by hand, at tt_m40 in the tests.
+- Cint is 8 pF at every corner, the mim_cint primitive at tt. Its own row measured 7.11 to 8.97 pF over the corners, which would move the integrate time constant by about 1.5 %.
+- The drain junctions of M1 and M1r leak onto pix and ref. The channel model cancels that leakage, and the study does not model it.
+- The detector keeps its margin by 3 Ohm at ss 85 C. A change of the kit or of vant that raises Rch by a little would move the study to the next width of the grid, 5/0.5.
 - abeta is a residual. The kit's mismatch is a threshold shift alone, so the load's offset is its threshold mismatch times gm/Id.
 - The load runs at IC 7.4 to 8.9, near the end of the model's tables. A narrower load finger, or a string longer than four fingers, would take it past them.
 - The mirror unit of 8/16 is scaled from the model's 50/16 geometry. The cross-check holds Mb's, Mq's and Ms's current and gm/Id within 1.5 % and their Vgs within 2 mV.

@@ -37,7 +37,7 @@ The first cell of the readout is the readout core. It is one pixel's readout pai
 | vkeep | bias | Gate of the keeper Mk |
 | tail | analog | Tail node, shared with the other pixels of the column |
 
-The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/sizing/kit_model.py), sizes the pair, the load and its diode, the column mirror's unit, the cascodes, the bias and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing/study.py), with a nodal noise model of every device at col_out (tairo/sizing/column_noise.py), and writes design/sizes.toml. Its cross-check (tairo/sizing/crosscheck.py) runs ngspice op and .noise on the schematic core at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n, the noise and each device group's part of it with the model.
+The sizing study (doc/sizing.rst) models nfet_01v8 and pfet_01v8 per corner from small ngspice runs of the kit (tairo/sizing/kit_model.py), sizes the pair, the load and its diode, the column mirror's unit, the cascodes, the bias and the column capacitor for the gain, column current, noise, offset and frame rate targets (tairo/sizing/study.py), with a nodal noise model of every device at col_out (tairo/sizing/column_noise.py). It sizes the pixel's detector M1 and M1r for their channel resistance in the dump state, tables the integrate time constant against rst, and writes design/sizes.toml. Its cross-check (tairo/sizing/crosscheck.py) runs ngspice op and .noise on the schematic core, read through its cells, at every corner and compares each device's current, gm/Id and Vgs, the gain, col_n, the noise and each device group's part of it with the model.
 
 | Command | What it does |
 |---|---|
