@@ -1,14 +1,14 @@
 * Test input, written by hand for the cross-check: the readout core as the pixel and the
 * column load, in the port orders of issue 14, at the sizes of design/sizes.toml with the
-* detector at 5/0.5. It stands in for the schematic's netlist until that exists.
+* detector at 4.5/0.5. It stands in for the schematic's netlist until that exists.
 .subckt readout_core vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail
 Xpixel pix ref vant vant_ref rst rst_ref row vkeep tail col_out col_n vss pixel
 Xcolload vdd vss ibias_col col_n col_out tail colload
 .ends
 
 .subckt pixel pix ref vant vant_ref rst rst_ref row vkeep tail col_out col_n vss
-XM1 pix rst vant vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
-XM1r ref rst_ref vant_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+XM1 pix rst vant vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.5 nf=1 m=1
+XM1r ref rst_ref vant_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.5 nf=1 m=1
 XCint pix vss sky130_fd_pr__cap_mim_m3_1 W=19.4 L=24.4 m=8
 XCint_r ref vss sky130_fd_pr__cap_mim_m3_1 W=19.4 L=24.4 m=8
 XM3 d3 pix cs vss sky130_fd_pr__nfet_01v8 L=16 W=120 nf=1 m=8
