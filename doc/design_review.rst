@@ -216,3 +216,33 @@ The plan's design review holds a second section on the change that answered case
 The same section found that an idle pair's island leaks away without a keeper, and that a gap between row lines lets the tail fall and leaves a common-mode jump at the next selection. Both are in the design. The keeper is drawn in the core and in every idle row of the benches, and the row lines of the row-change study change make-before-break, so the tail always has a path.
 
 The row-change study (study/row_change, ``python3 study/row_change/run.py figures overlap``) found the common-mode jump at 41 to 65 mV with make-before-break rows, equal on pix and ref within 0.51 uV, and the gain right after a change at 41.47 dB or more. The jump comes from the selected pair leaving triode, not from the gap, which adds at most 4.2 mV. The gap's cost is a tail that falls to 5 to 33 mV and a selection step of up to 0.11 mV.
+
+Findings of the pixel and column load work
+------------------------------------------
+
+These were found while the pixel and colload cells were drawn and the readout core was rebuilt from them, by hand calculation and by runs on the extracted cells. The plan was not changed for them, since each is a matter of drawing or of the bench. The runs named are those of the readout core note (Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A metal5 shield over Cint_r and M1r alone, as the plan's cell table draws it, puts metal5 over ref's metal4 and not over pix's. At the kit's 0.068 fF/um2 between the two layers that is about 260 fF more on ref, 0.35 % of the 74 pF on each node, which moves col_out by 9 mV or more at a selection against the 2 mV of the selection row.
+     - high
+     - The shield covers both arrays and M1r, so pix and ref see the same metal over their top plates, and M1 alone stays open for the antenna (Pixel and column load, Shield).
+     - The extracted pixel carries 2.66 fF (0.0036 %) more on ref than on pix at every corner (``python3 -m tairo.checks.pixel_balance``), and the own row selection_offset on the column bench.
+   * - 14
+     - The load's strings drew their sources from a metal2 bus of vdd about 400 um long, fed from one end. In the order M7, M6, M6, M7 the drop along it left M6's sources about 60 uV under M7's, a systematic offset of 14 to 17 uV at the input, and 1.6 to 2.0 mV on col_out at balance at the core's gain. That is nearly the whole of the selection row's 2 mV before any selection.
+     - high
+     - A metal4 strap on vdd over the load row with a riser to each string's source (Pixel and column load, Supply strap).
+     - offset_systematic and the own row selection_offset in the column run. The offset at tt_m40 fell from 14.2 uV to 1.1 uV.
+   * - 15
+     - A row selection moves a floating pix and ref by an amount that depends on the pixel's history, about +133 mV for a pixel never selected, +45 to +58 mV when it is deselected and -45 to -60 mV when it is selected again after a dump. col_n follows the selected pair's common level. In one transient that read the second pixel twice, its two readings differed by 0.64 mV from this alone, against a memory of 0.02 mV, so a memory figure taken that way would be wrong by thirty times.
+     - medium
+     - The column bench reads pixel B after A at the top and after A at zero in two transients of the same timing, so that B has the same history in both (Readout core, Row changes).
+     - The own row row_memory on the column bench at six corners, and the fault cascode_bypassed, which it catches.

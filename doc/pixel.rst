@@ -1,7 +1,7 @@
-Pixel
-=====
+Pixel and column load
+=====================
 
-The pixel is one pixel of the array with its blind reference beside it. The detector M1 integrates on Cint at pix, and the blind reference M1r and Cint_r hold ref at the same level without an antenna. The readout pair M3/M4 compares pix with ref, and the differential cascode M3c/M4c, the row switch M5 and the keeper Mk connect the pair to the column when its row is selected. The readout core is to be rebuilt from this cell and the column's own cell, so this note covers the pixel alone.
+This note describes the first two cells of the readout. The pixel is one pixel of the array with its blind reference beside it. The detector M1 integrates on Cint at pix, and the blind reference M1r and Cint_r hold ref at the same level without an antenna. The readout pair M3/M4 compares pix with ref, and the differential cascode M3c/M4c, the row switch M5 and the keeper Mk connect the pair to the column when its row is selected. The column load colload holds what the pixels of a column share: the load, the gain-setting conductance, the level loop, the column mirror, Ccol and the compensation capacitor. The readout core is now one pixel above one colload (Readout core, Layout), and its rows and the column bench of two pixels are in the readout core note.
 
 Design
 ------
@@ -243,6 +243,109 @@ Three faults are patches of the layout generator in tests/faults. Each was appli
      - fails, col_out joins d3
 
 signoff/column.toml plants the first two as faults that lvs and drc must catch. The third is for the row memory of the integrate bench, which is not written yet, and has no entry.
+
+Column load
+-----------
+
+colload is the column part of the earlier readout core in a cell of its own, with the devices and sizes that the sizing study gives (Sizing study). It holds the load M6/M7 with its diode Mp, the gain-setting diodes Ma and Mn with their sink stack Mg, the level loop (the follower M8, the tail nfet Mt and the compensation capacitor Mc on col_n), the column mirror and Ccol. The pair, its cascodes, M5 and the keeper are in the pixel, so every pixel of a column hangs on the same col_out, col_n and tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Function
+   * - M6, M7
+     - 2 strings a side, each of 4 fingers of 25/20 in series
+     - Load current sources onto col_n and col_out, gates on load_gate
+   * - M9
+     - 2 fingers of 25/20
+     - The load's dummies, every terminal on vdd
+   * - Mp (M15)
+     - one string of 4 fingers of 3.6/20
+     - Diode on load_gate that M6 and M7 mirror
+   * - Ma, Mn
+     - 4/2 each
+     - Diodes from col_out and from col_n into gs, which set the gain
+   * - Mgd
+     - 2 fingers of 4/2
+     - Dummies of Ma and Mn
+   * - Mg
+     - 5 fingers of 8/16 in series
+     - Sink of gs, gate on ibias_col
+   * - M11, M16, M13
+     - 16, 1 and 1 fingers of 8/16
+     - Column mirror: the diode on ibias_col, the sink that feeds Mp and the one that biases M8
+   * - M14
+     - 2 fingers of 8/16
+     - The mirror's dummies
+   * - Mt (M12)
+     - 10/8
+     - Tail nfet, gate on tail_gate
+   * - M8
+     - 8 fingers of 10/2
+     - Follower from col_n onto tail_gate
+   * - Mc (M17)
+     - 24 fingers of 30/10
+     - MOS capacitor on col_n, the level loop's dominant pole
+   * - Ccol (Mcol)
+     - 15 fingers of 50/20
+     - MOS capacitor on col_out
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - Column supply and ground. The column current is measured at vdd
+   * - ibias_col
+     - bias
+     - Bias current into the mirror's diode
+   * - col_n
+     - analog
+     - Balance node, drain of M6 and of every pixel's M4c
+   * - col_out
+     - output
+     - Column output, drain of M7 and of every pixel's M3c
+   * - tail
+     - analog
+     - Drain of Mt, the tail of every pixel's M5 and keeper
+
+The schematic is xschem/colload.sch with its symbol xschem/colload.sym, and the layout is tairo/cells/colload.py. The ports are in the order of the table in both.
+
+Floor plan
+~~~~~~~~~~
+
+.. image:: colload.png
+   :width: 100%
+
+The picture is drawn by ``python3 -m tairo.flow.render build/gds/colload.gds doc/colload.png``. The cell is 499.2 um wide and 163.5 um tall. Its four rows run from the bottom up, each in its own tap ring, with 3 um between rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents from the left
+   * - Ccol
+     - Mcol
+   * - Mc
+     - M17
+   * - Bias
+     - M14, Mg, the mirror's fingers in the order BBBBBBBBQSBBBBBBBB (B the diode, Q M16, S M13), M14, Mt, M8
+   * - Load, in one nwell
+     - M9, the strings of M7, M6, M6 and M7, M9, Mp, Mgd, Ma, Mn, Mgd
+
+Metal3 trunks at the left end join each net's buses. vdd, vss and ibias_col are labelled at the top edge. col_n, col_out and tail are labelled at the bottom edge, and their trunks also reach the top edge, where the readout core joins them to the pixel above.
+
+Supply strap
+~~~~~~~~~~~~
+
+A metal4 strap on vdd runs over the top of the load row, fed from the vdd trunk, and a metal3 riser with via2 and via3 ties it to the source of each string of the load and of Mp. Without it the load's sources hung on the row's metal2 bus of vdd, 0.4 um wide and about 400 um long. The strings draw their current from that bus at different distances from the trunk, so the sources of M6 and of M7 sat at different levels. With the strings in the order M7, M6, M6, M7 and each drawing about 1.1 uA, the drop along the bus was by hand about 110 uV on average at M7's sources and 170 uV at M6's. gm/Id of the load is about 7 /V and of the pair about 30 /V, so 60 uV between the sides is about 14 uV at the pair's input.
+
+We found this by an op of the extracted readout core at tt_m40 with pix = ref, with every extracted resistor of a group of nets set to 1 mOhm in turn. col_out - col_n read 1.71 mV as extracted, 0.01 mV with all resistors shorted and -0.17 mV with those of vdd alone shorted, and no other group moved it by more than 0.4 mV. With the strap the offset bench's systematic offset at tt_m40 fell from 14.2 uV to 1.1 uV (``signoff sim signoff/column.toml offset --corner tt_m40``, at commits 4ffdaaa and 909ebcd), and col_out - col_n at the op from 1.71 mV to 0.13 mV. At the core's gain of 115 the old offset alone left 1.6 to 2.0 mV on col_out at balance, which is the whole of the selection offset's row.
 
 Results
 -------
