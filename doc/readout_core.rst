@@ -1,7 +1,7 @@
 Readout core
 ============
 
-The readout core is one pixel's readout pair with its row switch and the column parts that every pixel of a column shares. It is the first cell drawn from the primitives, and it carries the gain, offset and column current rows of the specification until the slice exists. Its level loop sits on the tail, for the reasons given in the changes note, which the plan has since taken.
+The readout core is one pixel above one column load, each a cell of its own (Pixel and column load), placed and routed as a column of one pixel. The pixel holds the detector and its blind reference with their capacitors, the readout pair and its row switch, and the column load holds what every pixel of a column shares. The core carries the gain, offset, column current and noise rows of the specification until the slice exists, and a second pixel joined to it carries the row memory and the selection offset. Its level loop sits on the tail, for the reasons given in the changes note, which the plan has since taken.
 
 Design
 ------
@@ -20,6 +20,12 @@ With the cascode the M3 side's output resistance is far above M7's, and M7 alone
    * - Device
      - Size (um)
      - Function
+   * - M1, M1r
+     - 4.5/0.5 each
+     - Detector and reset device on pix, and its copy on ref, gates on rst and rst_ref
+   * - Cint, Cint_r
+     - 8 units of 19.4 x 24.4 each
+     - Integration capacitors from pix and ref to vss, under a metal5 shield on vss
    * - M3, M4
      - 8 fingers of 120/16 a side, one dummy at each end, ABBA
      - Readout pair, gates on pix and ref
@@ -64,16 +70,19 @@ The biases are in the same file. The row line sits at vcas (1.1 V) when selected
 
 The sizes live in design/sizes.toml, which the sizing study writes (doc/sizing.rst) and which the schematic (xschem/readout_core.sch) and the layout (tairo/cells/readout_core.py) both read. The schematic writes every device as fingers of one width with m, as the layout draws them, because the kit's models simulate a device of nf fingers differently from the same fingers drawn apart, and only the second form matches the extracted layout.
 
-The layout has five rows in their own tap rings. From the bottom they are the column capacitor, the MOS capacitor Mc, the bias row, the pair row, and the pfet row in one nwell. Rows of fingers taller than 20 um get tap stripes between fingers for the latch-up rule, one stripe for every two fingers. A finger longer than about 14 um does not reach a stripe on one side only, so fingers of L = 20 um (Ccol, the pair and the load) get a stripe on both sides. A row whose buses push its ring out of the fingers' reach gets stripes too, as the pfet row does under the load strings' inner buses, although its fingers are only 25 um wide. Rings and stripes are contacted in pieces of 1 um every 10 um, which keeps the extracted netlist small. Every net runs on metal2 buses inside its row and on metal3 trunks between rows, and each port is labelled on its trunk above the top ring.
+The detector M1 (one finger of 4.5/0.5 from vant to pix, gate on rst) and Cint (8 units of cap_mim_m3_1, 7.68 pF at tt, pix to vss) sit on pix, and M1r and Cint_r, their copies without an antenna, on ref. The sizing study sizes M1 for 2.5 kOhm or less in the dump state (rst at vdd) at every corner (Sizing study, Detector). The benches of the gain, the offset, the supply and the level loop hold rst and rst_ref at 0 V, so that pix and ref follow their sources, and the noise bench holds both at vdd.
 
-- The cell is 499 by 300 um. Ccol has a row of its own, because a row shared with Mc would be wider than the cell and cost more area than a ring and a gap.
-- The bias row holds Mg and the column mirror in one array of the mirror unit's fingers with a dummy at each end, so that the stack's fingers match the mirror's. Then come Mt, M5, Mk and M8.
-- Mg's inner nodes get no bus. Each joins two neighbouring fingers by metal1 across the gap between them.
-- The pair row puts M4c and M3c side by side before the pair's first dummy. With two fingers there, the tap stripes fall between the same fingers of the pair as in the pair primitive.
-- The pfet row draws each string of M6 and M7 as neighbouring fingers, ABBA by strings with a dummy finger at each end, and every other string turned round. The strings of one side join at their inner nodes on metal2 buses, as the schematic's fingers with mult do. Mp's string follows, its inner nodes joined across the gaps like Mg's.
-- The schematic draws each string as a vector of fingers (M6[3:0], M7[3:0], M15[3:0]) and Mg as Mg[4:0]. The netlist step fails when design/sizes.toml gives another count than the vector, so a change of the study's series or sink_fingers needs the schematic changed with it.
-- The pfet row puts Ma and Mn next to Mp, with a dummy at each end, as the layout rule check asks of every matched row (doc/layout_rules.rst). The dummies have all their terminals on vdd, and the schematic holds them as Mgd.
-- Every row draws its tap ring through the guard ring primitive (doc/primitives.rst).
+Layout
+~~~~~~
+
+.. image:: readout_core.png
+   :width: 100%
+
+The picture is drawn by ``python3 -m tairo.flow.render build/gds/readout_core.gds doc/readout_core.png``. The core places colload at its origin and the pixel above it, left edges aligned, with a channel of 6.6 um between the two. colload labels col_out, col_n and tail at its bottom edge and runs their trunks up to its top edge, and the pixel labels them with vss at its bottom edge. In the channel each of the four nets has a metal4 track of its own, reached by a metal3 riser with a via3 from each cell. The core's ports are labelled on the port shapes of the cell that has the net, the pixel's inputs at the pixel's edges and vdd, vss, ibias_col, col_out, col_n and tail on colload's. The schematic (xschem/readout_core.sch) places the two cells' symbols as Xpixel and Xcolload.
+
+- The core is 499.2 um wide and 348.9 um tall, 174,170 um2. colload sets its width.
+- tairo/cells/readout_core.py checks that each joined net's shape sits on the edge that faces the channel and that no two risers would touch, and fails otherwise.
+- The cells' own layouts are those signed off as pixel and colload. The core's Magic script draws each once as a subcell, so the core cannot drift from them.
 
 Ports
 -----
@@ -88,11 +97,17 @@ Ports
      - supply
      - 1.8 V column supply, where the column current is measured
    * - pix
-     - input
-     - Integration node of the pixel, gate of M3
+     - analog
+     - Integration node of the pixel, gate of M3, labelled for benches
    * - ref
-     - input
-     - Blind-reference line, gate of M4
+     - analog
+     - Blind-reference node, gate of M4, labelled for benches
+   * - vant, vant_ref
+     - bias
+     - Sources of M1 and M1r. vant_ref is a trim input, equal to vant in the design
+   * - rst, rst_ref
+     - bias
+     - Gates of M1 and M1r, at vdd in the dump state
    * - row
      - input
      - Row select, active high
@@ -315,7 +330,71 @@ An unselected pair floats with its common source and both drains as an island. W
 Row changes
 -----------
 
-A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/checks/row_change.py.
+Column of two pixels
+~~~~~~~~~~~~~~~~~~~~
+
+The column bench (benches/column.sp) joins a second extracted pixel cell to the extracted core. The core's own pixel is A and the second is B. Both hang on col_out, col_n and the tail with 30 idle pixel_pair rows, as the level bench hangs them, so that the column holds 32 rows. Each pixel has its own row line, rst, rst_ref and vant_ref. Rows change make-before-break, the next row line up 1 us before the previous one falls, at the row time of 2.05 ms, which is 15 frames per second of 32 rows less 32 us of mux reads a row.
+
+The bench runs two transients of the same timing.
+
+- Held ops first put col_out within 5 mV under 1.445 V with A selected and dumped, by raising vant_ref of A. The first step takes the gain as 200 and a secant follows, then false position once two ops bracket the target, because col_out bends hard near the top. It took 4 to 6 ops a corner.
+- In the top run the op has A selected at the top and dumped, and B dumped at zero input. Both are released at 20 us, and B takes A's row at 50 us.
+- In the zero run A is at zero input. B takes A's row at 50 us, then A, dumped and released at zero while idle, takes it back. The rows change three times in all, twice at zero input.
+- tairo/checks/column.py, the bench's post script, reads both runs. memory_pct is 100 times col_out of the top run minus col_out of the zero run at the row time after the change, over the same difference at the change. select_mv is col_out - col_n at the row time after each selection at zero input, the one of larger magnitude with its sign. row_settle_ms is the time after the change from which the top run stays within 1 mV of the zero run.
+
+B is read against itself in the two runs because a selection moves a floating pix and ref by an amount that depends on the pixel's history, about +133 mV for a pixel never selected, +45 to +58 mV at a deselection and -45 to -60 mV at a selection after a dump. col_n follows the selected pair's common level, so two readings of B in one transient differed by 0.64 mV from this alone (Design review, finding 15). The bench runs KLU at a reltol of 1e-4, which read the memory within 0.002 points of 1e-5 on a stand-in, where the default of 1e-3 read it 0.037 points off. Its largest step of 25 us read the memory within 4 % of a 10 us step.
+
+.. list-table:: Column bench on the extracted cells
+   :header-rows: 1
+
+   * - Corner
+     - memory_pct
+     - select_mv
+     - A to B, B to A (mV)
+     - row_settle_ms
+     - A's swing (mV)
+   * - tt_m40
+     - 0.009
+     - 0.61
+     - 0.21, 0.61
+     - 1.11
+     - 108.7
+   * - tt_85
+     - 0.006
+     - 0.50
+     - 0.13, 0.50
+     - 1.27
+     - 316.8
+   * - ss_m40
+     - 0.011
+     - 0.31
+     - -0.31, 0.31
+     - 0.98
+     - 73.1
+   * - ss_85
+     - 0.006
+     - 0.12
+     - 0.09, 0.12
+     - 1.22
+     - 275.0
+   * - ff_m40
+     - 0.018
+     - 0.38
+     - -0.23, 0.38
+     - 1.22
+     - 142.2
+   * - ff_85
+     - 0.007
+     - 0.18
+     - 0.09, 0.18
+     - 1.30
+     - 353.1
+
+The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96. The own rows hold memory_pct within 0.5 % either way and select_mv within 2 mV either way, and both are met at every corner. The bench takes about 25 s a corner on one core on the extracted cells. The memory is a few thousandths of a percent because each pixel's cascode holds its pair's drains while col_out swings, so the previous row's level reaches pix only through what col_out leaves after the row time. With M3c bypassed by a strap (fault cascode_bypassed) the memory reads 48.5 % at tt_m40 (``signoff sim`` on a patched copy of commit 909ebcd).
+
+select_mv holds what a selection leaves at zero input and no mismatch. The pair's random offset has a sigma of 0.066 mV at the input, about 8 mV on col_out, and the mismatch of Cint_r to Cint adds about 2.5 mV a tenth of a percent. Both are a fixed pattern of each pixel, which the bench does not sample.
+
+The sections that follow are the schematic study that came before the cells. A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/checks/row_change.py.
 
 Common-mode jump
 ~~~~~~~~~~~~~~~~
