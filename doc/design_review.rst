@@ -235,7 +235,7 @@ These were found while the pixel and colload cells were drawn and the readout co
      - A metal5 shield over Cint_r and M1r alone, as the plan's cell table draws it, puts metal5 over ref's metal4 and not over pix's. At the kit's 0.068 fF/um2 between the two layers that is about 260 fF more on ref, 0.35 % of the 74 pF on each node, which moves col_out by 9 mV or more at a selection against the 2 mV of the selection row.
      - high
      - The shield covers both arrays and M1r, so pix and ref see the same metal over their top plates, and M1 alone stays open for the antenna (Pixel and column load, Shield).
-     - The extracted pixel carries 2.66 fF (0.0036 %) more on ref than on pix at every corner (``python3 -m tairo.checks.pixel_balance``), and the own row selection_offset on the column bench.
+     - The extracted pixel carries 2.51 fF (0.0034 to 0.0036 %) more on ref than on pix at every corner (``python3 -m tairo.checks.pixel_balance``), and the own row selection_offset on the column bench.
    * - 14
      - The load's strings drew their sources from a metal2 bus of vdd about 400 um long, fed from one end. In the order M7, M6, M6, M7 the drop along it left M6's sources about 60 uV under M7's, a systematic offset of 14 to 17 uV at the input, and 1.6 to 2.0 mV on col_out at balance at the core's gain. That is nearly the whole of the selection row's 2 mV before any selection.
      - high

@@ -17,7 +17,7 @@ When the row line rises to vcas, M3c and M4c join the pair's drains d3 and d4 to
      - Size (um)
      - Function
    * - M1, M1r
-     - 1 finger of 8/0.5 each
+     - 1 finger of 4.5/0.5 each
      - Detector and reset device of pix, and its copy on ref
    * - Cint, Cint_r
      - 8 units of 19.4 x 24.4 each, 4 rows of 2
@@ -38,7 +38,7 @@ When the row line rises to vcas, M3c and M4c join the pair's drains d3 and d4 to
      - 0.55/20
      - Keeper from cs to the tail, gate on vkeep
 
-The sizes are those of design/sizes.toml. [detector] and [cint] there are placeholders until the sizing study writes them, and the schematic (xschem/pixel.sch) and the layout (tairo/cells/pixel.py) both read them, so a new size needs no edit of either. The schematic writes every device as fingers with mult, as the layout draws them. Cint takes two columns, as the signed-off array mim_cint does, and one column for an odd count of units.
+The sizes are those of design/sizes.toml, where the sizing study writes [detector] and [cint] (Sizing study, Detector), and the schematic (xschem/pixel.sch) and the layout (tairo/cells/pixel.py) both read them, so a new size needs no edit of either. The schematic writes every device as fingers with mult, as the layout draws them. Cint takes two columns, as the signed-off array mim_cint does, and one column for an odd count of units.
 
 Ports
 -----
@@ -137,55 +137,57 @@ The levels are those of the readout core at balance. pix and ref sit at vant, ro
    * - tt_m40
      - 7.6792
      - 65.4047
-     - 8.63
-     - 904.31 / 906.97
-     - 73.9969
-     - 73.9995
-     - -2.66 fF, -0.0036 %
+     - 4.77
+     - 903.15 / 905.66
+     - 73.9918
+     - 73.9943
+     - -2.51 fF, -0.0034 %
    * - tt_85
      - 7.6792
      - 60.6420
-     - 14.81
-     - 904.31 / 906.97
-     - 69.2403
-     - 69.2430
-     - -2.66 fF, -0.0038 %
+     - 8.26
+     - 903.15 / 905.66
+     - 69.2326
+     - 69.2351
+     - -2.51 fF, -0.0036 %
    * - ss_m40
      - 7.6792
      - 65.5285
-     - 8.73
-     - 904.31 / 906.97
-     - 74.1207
-     - 74.1234
-     - -2.66 fF, -0.0036 %
+     - 4.83
+     - 903.15 / 905.66
+     - 74.1157
+     - 74.1182
+     - -2.51 fF, -0.0034 %
    * - ss_85
      - 7.6792
      - 60.7859
-     - 14.89
-     - 904.31 / 906.97
-     - 69.3843
-     - 69.3870
-     - -2.66 fF, -0.0038 %
+     - 8.30
+     - 903.15 / 905.66
+     - 69.3766
+     - 69.3791
+     - -2.51 fF, -0.0036 %
    * - ff_m40
      - 7.6792
      - 65.2836
-     - 8.53
-     - 904.31 / 906.97
-     - 73.8757
-     - 73.8784
-     - -2.66 fF, -0.0036 %
+     - 4.71
+     - 903.15 / 905.66
+     - 73.8707
+     - 73.8732
+     - -2.51 fF, -0.0034 %
    * - ff_85
      - 7.6792
      - 60.5019
-     - 14.67
-     - 904.31 / 906.97
-     - 69.1001
-     - 69.1028
-     - -2.66 fF, -0.0039 %
+     - 8.19
+     - 903.15 / 905.66
+     - 69.0925
+     - 69.0950
+     - -2.51 fF, -0.0036 %
 
-The devices are equal on the two nodes at every corner, so the difference is the wiring's. At 25 mV for each 1 % it is 0.09 mV on col_out at a selection, a twentieth of the bench row's 2 mV. The MiM part is the same at every corner because the kit's process sections carry its typical capacitance, and signoff's high and low capacitance corners were not run here.
+The figures are from ``python3 -m tairo.checks.pixel_balance`` at commit 710ff17 on the netlist of ``signoff extract signoff/column.toml pixel`` at that commit. The devices are equal on the two nodes at every corner, so the difference is the wiring's. At 25 mV for each 1 % it is 0.09 mV on col_out at a selection, a twentieth of the bench row's 2 mV. The MiM part is the same at every corner because the kit's process sections carry its typical capacitance, and signoff's high and low capacitance corners were not run here.
 
-.. list-table:: Extracted wiring on each node (fF)
+The table of the wiring by net below is from the same check at commit 4bd5c77, with a placeholder detector of 8/0.5 whose wiring put 1.16 fF more on each node than the detector of 4.5/0.5 does. The difference between the nodes was 2.66 fF then and is 2.51 fF now.
+
+.. list-table:: Extracted wiring on each node (fF), commit 4bd5c77
    :header-rows: 1
 
    * - To
@@ -220,29 +222,29 @@ The kit's MiM density at tt is 2.0 fF/um2 with 0.15 um of edge growth, which giv
 Faults
 ------
 
-Three faults are patches of the layout generator in tests/faults. Each was applied with ``patch -p1`` to a copy of the project at commit f58fab1, its pixel rebuilt by ``python3 -m tairo.flow.build layout --cells pixel`` and judged by ``signoff run signoff/column.toml --only drc,lvs -j 2`` with the pixel as the configuration's one cell.
+Three faults are patches of the layout generator in tests/faults, each with its entry in signoff/column.toml. The column run plants each in a copy of the project, rebuilds the layouts and runs the check that must catch it. The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Patch
-     - drc
-     - lvs
+     - Caught by
+     - Figure
    * - cint_short_lvs
      - metal4 from Cint's top plate round the outside of the array to a via3 on its ledge, within every rule
-     - passes
-     - fails, the ports pix and vss are shorted
+     - lvs
+     - the ports pix and vss are shorted
    * - cint_short_drc
      - a metal4 strap from a unit's top plate to a via3 on the bottom plate 0.1 um from the mimcap
-     - fails, capm.5 in the kit's deck and Magic's capm.5 - via3.4
-     - fails, pix and vss shorted
+     - drc
+     - Magic's capm.5 - via3.4 at two places, and the kit's deck's capm.5
    * - cascode_bypassed
      - a metal3 strap between the switch row's d3 and col_out buses, the drain and source of M3c
-     - passes
-     - fails, col_out joins d3
+     - the own row row_memory of the column bench
+     - 37.8 to 49.4 % at the six corners, against 0.006 to 0.018 % without it
 
-signoff/column.toml plants the first two as faults that lvs and drc must catch. The third is for the row memory of the integrate bench, which is not written yet, and has no entry.
+Each patch changes the layout alone, so lvs fails under each of them too. Without the cascode the previous row's swing on col_out reaches M3's drain and, through M3's gate-drain capacitance, the floating pix of the pixel read next, so about half the swing stays.
 
 Column load
 -----------
@@ -350,45 +352,49 @@ We found this by an op of the extracted readout core at tt_m40 with pix = ref, w
 Results
 -------
 
+The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96 unless the run column names another.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - pixel
+     - colload
      - Run
-   * - drc, pixel and readout_core
-     - no violation in either
-     - ``signoff run signoff/column.toml --only drc,lvs,pex -j 2`` at 4bd5c77
-   * - lvs, pixel
-     - 11 devices and 12 ports match
-     - the same run
-   * - lvs, readout_core
-     - 36 devices and 10 ports match
-     - the same run
-   * - pex, pixel
-     - 2,399 fF and 711 resistors of wiring
-     - the same run
-   * - pex, readout_core
-     - 5,944 fF and 19,956 resistors of wiring
-     - the same run
-   * - Area of the pixel
-     - 73,655 um2, 411.9 um by 178.8 um
-     - the same run, and the bounding box of the GDS of ``make layout JOBS=2`` at 4bd5c77
-   * - Layout rule check, pixel
+   * - drc
+     - no violation
+     - no violation
+     - the column run
+   * - lvs
+     - devices and the 12 ports match
+     - devices and the 6 ports match
+     - the column run
+   * - pex, wiring
+     - 711 resistors
+     - 9,702 resistors before the supply strap
+     - the column run, and ``signoff run signoff/column.toml --only drc,lvs,pex,faults -j 2`` at 7c236d0 for colload's count
+   * - Area
+     - 72,388 um2, 411.9 um by 175.3 um
+     - 81,616 um2, 499.2 um by 163.5 um
+     - the column run
+   * - Layout rule check
      - PASS, 24 nfets, 4 closed tap rings, 1 matched row
-     - ``make rules`` at 4bd5c77
+     - PASS, 73 nfets, 26 pfets, 4 closed tap rings, 3 matched rows
+     - ``make rules`` at f8c8c96
    * - Capacitance on pix and ref
-     - the tables above
-     - ``python3 -m tairo.checks.pixel_balance`` at 4bd5c77 on the netlist of ``signoff extract signoff/column.toml pixel`` at that commit
+     - 2.51 fF more on ref, the tables above
+     -
+     - ``python3 -m tairo.checks.pixel_balance`` at 710ff17
    * - Faults
      - the table above
-     - patched copies of f58fab1, by hand
+     -
+     - the column run
 
-The stretch rows pixel_width and pixel_height read this cell. At 411.9 um and 178.8 um both are far over the 80 um pitch, which the plan accepts at the pair's area (the plan, section Noise). We ran the faults by hand because ``signoff run --only faults`` takes every fault of the configuration, and the column's four other faults each run benches at six corners. Those four were not run, and neither was the specification's check.
+The stretch rows pixel_width and pixel_height read the pixel, and the run prints them as missed at 411.87 um and 175.33 um. Both are far over the 80 um pitch, which the plan accepts at the pair's area (the plan, section Noise). The readout core's rows, which both cells carry, are in the readout core note (Readout core, Results).
 
 Open points
 -----------
 
-- [detector] and [cint] are placeholders. The signed-off array mim_cint of the primitives' configuration is fixed at 4 rows of 2 units of 19.4 x 24.4 um, and tests/test_pixel.py fails when [cint] gives another array, so that the primitive is signed off again at the new shape.
-- The select step and the row memory are not measured on this cell. They wait for the integrate bench on the rebuilt core.
-- The difference of 2.66 fF is the extraction's. The mismatch of the pair's gates and of the MiM units is not in it.
+- The signed-off array mim_cint of the primitives' configuration is fixed at 4 rows of 2 units of 19.4 x 24.4 um, and tests/test_pixel.py fails when [cint] gives another array, so that the primitive is signed off again at a new shape.
+- The difference of 2.51 fF is the extraction's. The mismatch of the pair's gates and of the MiM units is not in it, and the column bench takes no mismatch samples.
+- The shield is metal5 over the arrays and M1r. It does not cover M3c and M4c, which the original's shield covers.

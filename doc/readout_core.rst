@@ -206,14 +206,14 @@ Offset
 
 The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix by a source in series with it. It searches for the crossing by a secant over ops of the core. The first step takes the core's gain as 100, and each later step takes the slope of the last two ops. The search ends at the op that puts col_out within 10 uV of col_n, which is under 0.1 uV at the input at the core's gain, and that op's input is the offset. So the op that ends the search is itself the confirmation.
 
-The secant hands the search over to a servo when col_out sits more than 0.1 V from col_n at zero input, when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out towards a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds little slope there. The servo drives pix from col_out - col_n with a gain of 10,000, bounded by a tanh to 0.2 V either side of ref, so that one op lands near the crossing. The loop is negative because a higher pix pulls col_out down. The secant then starts again from the servo's input, for up to five more ops. The bench takes the held op nearest the crossing, and prints its input as vos_mv if col_out sits within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain. Otherwise it prints no vos_mv and the row fails.
+The secant hands the search over to a DC sweep when col_out sits more than 0.1 V from col_n at zero input, when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out towards a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds little slope there. A higher pix pulls col_out down, so the crossing lies above zero input when col_out sits above col_n. The sweep runs from zero input that way to 0.2 V in steps of 0.5 mV, and a second sweep of 100 steps, with a step more at each end, spans the two points that straddle col_n. The bench prints the crossing interpolated between the two points of the second sweep that straddle col_n, if each lies within 10 mV of col_n. Otherwise it takes the held op or sweep point nearest the crossing, and prints its input as vos_mv if col_out sits within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain. Otherwise it prints no vos_mv and the row fails.
 
 - The bench prints which of the two found the crossing and after how many of the secant's ops.
-- The servo's output is a node near ground at a thousand times the input, which pix follows through a source of gain 1/1000. ngspice's tolerance on a node is relative to its level, so with the servo on pix itself, near 0.8 V, the op stopped 37 uV short of the crossing on a stand-in with a gain of 200. With the servo's node at the input's own scale, the 1 uV floor of that tolerance left col_out 0.18 and 0.22 mV off col_n in two of the 40 samples of the extracted core. At a thousand times the input the tolerance still grows with the offset. It left col_out 0.19 mV off col_n on a stand-in with a crossing at 20 mV and a slope of 32, which is why the secant starts again from the servo's input.
-- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the servo, with col_out just inside and just past 0.1 V from col_n at zero input, with col_out on a rail at zero input and on a rail near enough for the secant to stall, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, and with no crossing.
-- In ``signoff run signoff/column.toml -j 6`` at commit 741a268 each of the 46 offset runs of the spec check on the extracted core landed by the secant alone, 41 in three ops and 5 in four. In both offset faults col_out sat more than 0.1 V from col_n at zero input at every corner, and each run took one op, the servo's op and one more.
+- Until the core was built from its two cells, a servo took the secant's place. It drove pix from col_out - col_n with a gain of 10,000, bounded to 0.2 V either side of ref, so that one op landed near the crossing. On the core of two cells under the halved M6 at tt_85, its op failed gmin and source stepping and ran ngspice's transient op for over 15 minutes. Held ops near that crossing did the same, or landed on a second solution with col_n and col_out both at the tail's 0.33 V, where they look balanced. A sweep follows the solution from zero input, and took 22 s for that corner on one core, with the crossing at 32.45 mV. An op or a sweep point counts only with col_n above 0.9 V.
+- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the sweep, with col_out just inside and just past 0.1 V from col_n at zero input, with col_out on a rail at zero input on either side of the crossing and on a rail near enough for the secant to stall, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, with a step across col_n of just under and just over 10 mV, with col_n collapsed to 0.33 V, and with no crossing.
+- In ``signoff run signoff/column.toml -j 6`` at commit 741a268 each of the 46 offset runs of the spec check on the extracted core landed by the secant alone, 41 in three ops and 5 in four.
 
-The systematic offset is 14 to 17 uV at the six corners. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.064 mV, about a fiftieth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40. The 300 took 31 minutes with -j 6, with the bench of that commit, which ran the servo for every sample.
+The systematic offset is 1.1 to 1.6 uV at the six corners, since colload's supply strap took the drop along the load's vdd bus off the load (Pixel and column load, Supply strap). It was 14 to 17 uV before. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.066 mV, about a forty-fifth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40. The 300 took 31 minutes with -j 6, with the bench of that commit, which ran the servo for every sample.
 
 The hand figure is Pelgrom's, with the pair's threshold mismatch, the load's current mismatch and the gain-setting diodes' threshold mismatch, each referred to the input through gm of M3.
 

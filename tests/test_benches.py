@@ -121,17 +121,17 @@ def test_offset_reads_a_known_offset(tmp_path, offset):
 @pytest.mark.parametrize("gain", [40, 300])
 def test_offset_secant_lands_near_the_core_gain(tmp_path, gain):
     # The secant's first step assumes a gain of 100, so either gain takes it
-    # more than two ops, and the servo is not needed
+    # more than two ops, and the bracket search is not needed
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - {gain}*tanh(v(pix)-v(ref)-0.3m)}}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(0.3, abs=1e-4)
     ops = int(re.search(r"^secant: col_out within 10 uV of col_n after (\d+) ops", log, re.M).group(1))
     assert 2 < ops <= 5
-    assert "servo:" not in log
+    assert "sweep:" not in log
 
 
-@pytest.mark.parametrize("offset, path", [(0.99e-3, "secant:"), (1.01e-3, "servo: the secant stopped after 1 ops")])
-def test_offset_hands_col_out_far_from_col_n_to_the_servo(tmp_path, offset, path):
+@pytest.mark.parametrize("offset, path", [(0.99e-3, "secant:"), (1.01e-3, "sweep: the secant stopped after 1 ops")])
+def test_offset_hands_col_out_far_from_col_n_to_the_sweep(tmp_path, offset, path):
     # At a gain of 100 these put col_out just inside and just past 0.1 V from
     # col_n at zero input
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 100*(v(pix)-v(ref)-{offset})}}\n"
@@ -146,19 +146,29 @@ def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
     figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert "servo: the secant stopped after 1 ops" in log
+    assert "sweep: the secant stopped after 1 ops" in log
+    # The second sweep spans 19.5 to 20 mV in steps of 5 uV, with a step more at each end
+    found = re.search(r"^sweep: col_out passes col_n between (\S+) V and (\S+) V", log, re.M)
+    assert float(found.group(2)) - float(found.group(1)) == pytest.approx(5e-6, rel=1e-3)
+    assert 19.495e-3 <= float(found.group(1)) <= 20e-3 <= float(found.group(2)) <= 20.505e-3
 
 
-def test_offset_hands_a_stalled_secant_to_the_servo(tmp_path):
+@pytest.mark.parametrize("offset", [-20e-3, -0.15])
+def test_offset_brackets_a_crossing_below_zero_input(tmp_path, offset):
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 0.5*tanh(400*(v(pix)-v(ref)-({offset})))}}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+    assert "sweep: the secant stopped after 1 ops" in log
+
+
+def test_offset_hands_a_stalled_secant_to_the_sweep(tmp_path):
     # col_out sits on a rail 80 mV above col_n, near enough for the secant,
     # which then finds no slope. The crossing is at 20 mV.
     figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.08*tanh(400*(v(pix)-v(ref)-20m))}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert "servo: the secant stopped after 2 ops" in log
-    # The servo's tolerance grows with the offset and left col_out 0.19 mV
-    # off col_n here, so the secant starts again from the servo's input
-    assert "secant from the servo's input: col_out within 10 uV" in log
+    assert "sweep: the secant stopped after 2 ops" in log
+    assert "sweep: col_out passes col_n between" in log
 
 
 @pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
@@ -180,11 +190,31 @@ def test_offset_without_a_crossing_prints_nothing(tmp_path):
 @pytest.mark.parametrize("closest, found", [(90e-6, True), (110e-6, False)])
 def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found):
     # col_out comes down towards col_n as pix rises and stays `closest` above
-    # it, so the secant never lands within 10 uV and the servo decides
+    # it, so neither the secant nor the sweep finds it, and the nearest op
+    # decides
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.05*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert ("vos_mv" in figures) == found
-    assert "servo: the secant stopped after 5 ops" in log
+    assert "sweep: the secant stopped after 5 ops" in log
+
+
+def test_offset_takes_no_op_whose_col_n_has_collapsed(tmp_path):
+    # col_out and col_n both at the tail's level, as a second solution of the
+    # faulted core has them, look balanced but are no crossing
+    figures, log = run_bench("offset", "Ecol col_out 0 value={0.33 + 1u*tanh(v(pix)-v(ref))}\n"
+                             "Vn col_n 0 0.33\n", tmp_path, with_log=True)
+    assert "vos_mv" not in figures
+    assert "secant:" not in log
+
+
+@pytest.mark.parametrize("jump, found", [(9e-3, True), (11e-3, False)])
+def test_offset_sweep_takes_no_jump_for_a_crossing(tmp_path, jump, found):
+    # col_out steps across col_n at 20 mV by `jump` either way, with no slope,
+    # so the second sweep's straddling points are `jump` from col_n
+    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {jump}*(1 - 2*(v(pix)-v(ref) > 20m))}}\n"
+                             + HELD_COL_N, tmp_path, with_log=True)
+    assert ("vos_mv" in figures) == found
+    assert "sweep: the secant stopped" in log
 
 
 # NOISE

@@ -425,7 +425,9 @@ def test_decks_are_the_benches_at_the_corner(tmp_path):
     assert "RM1r vant ref 2345.6\n" in noise
     assert noise.count(".control") == 1 and "noise v(col_out) Vant" in noise
     assert "Xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n" in noise
-    assert "Vrst" not in noise and "Vrst" not in op
+    # The benches' sources on rst and rst_ref reach no port of a core without detectors
+    xcore = [line for line in op.splitlines() if line.startswith("Xcore ")]
+    assert xcore and all(" rst" not in line for line in xcore)
 
 
 @pytest.mark.parametrize("value", [None, 0.0, float("nan"), "2500"])
