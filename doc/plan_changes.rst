@@ -84,7 +84,12 @@ A sequence that parks the old gate, resets ref to vant_ref through a column swit
 Ports
 -----
 
-The core has two ports more than the plan's first core. vkeep is the gate of the keepers, and tail lets a bench hang the column's idle rows on the tail node.
+The core has two ports more than the plan's first core. vkeep is the gate of the keepers, and tail lets a bench hang the column's idle rows on the tail node. Since the core holds a pixel cell it also has the pixel's vant, vant_ref, rst and rst_ref, which are ports of the plan's slice.
+
+Shield of the pixel
+-------------------
+
+The plan's cell table puts M1r and Cint_r under a metal4/metal5 shield. A shield over the reference alone adds the capacitance from metal5 to ref's metal4 on ref only, about 260 fF against 74 pF on each node, and a row selection would then leave 9 mV or more on col_out (Design review, finding 13). The pixel's metal5 shield on vss therefore covers both arrays and M1r, and M1 alone stays open for the antenna, as the original shields its integrating capacitors and blind reference together (the plan, section Signal path). It does not cover M3c and M4c.
 
 Faults of the primitives
 ------------------------

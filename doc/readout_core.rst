@@ -130,7 +130,7 @@ Ports
 Results
 -------
 
-The figures are from ``signoff run signoff/column.toml -j 4`` at commit d0d6b5f, on the RC-extracted layout at the six corners of the specification, at the sizes of the sizing study. The run ends in SIGNOFF OPEN, with every failure on the pending list. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core. No bench puts a capacitor on col_out, because Ccol is drawn in the core.
+The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96, on the RC-extracted cells at the six corners of the specification, at the sizes of the sizing study. Its spec check ended with every failure on the pending list. The benches are in benches/ and take every bias from design/sizes.toml. The level bench hangs 31 unselected rows (build/netlist/pixel_pair.spice, rows at vss and keepers on) on the tail, col_out and col_n of the extracted core, and the column bench hangs a second extracted pixel and 30 such rows. No bench puts a capacitor on col_out, because Ccol is drawn in colload.
 
 .. list-table::
    :header-rows: 1
@@ -141,38 +141,46 @@ The figures are from ``signoff run signoff/column.toml -j 4`` at commit d0d6b5f,
      - Greatest
    * - readout_gain
      - at least 40 dB
-     - 41.22 dB (ff_85)
-     - 41.64 dB (tt_m40)
+     - 41.21 dB (ff_85)
+     - 41.64 dB (ss_m40)
    * - column_current
      - at most 5 uA
      - 4.15 uA (ff_m40)
      - 4.44 uA (ss_85)
    * - offset_sigma
      - at most 3 mV, sigma of 40 samples
-     - 0.064 mV (tt_m40)
+     - 0.066 mV (tt_m40)
      -
    * - offset_systematic
      - -3 to 3 mV
-     - 0.014 mV (ff_m40)
-     - 0.017 mV (ss_85)
+     - 0.0011 mV (ss_m40)
+     - 0.0016 mV (ff_85)
    * - core_supply_rejection (own)
      - at least 40 dB at 1 kHz
-     - 49.7 dB (ss_m40)
-     - 56.6 dB (ff_85)
+     - 50.8 dB (ss_m40)
+     - 57.3 dB (ff_85)
    * - level_ringing (own)
      - at most 8 %
-     - 1.48 % (ss_m40)
-     - 1.66 % (ff_85)
+     - 1.51 % (ss_m40)
+     - 1.67 % (tt_85)
    * - balance_level (own)
      - 1.0 to 1.4 V
      - 1.09 V (ff_85)
      - 1.37 V (ss_m40)
    * - column_noise (own)
      - at most 170 uVrms
-     - 133.0 uVrms (ff_m40)
-     - 159.4 uVrms (ss_85)
+     - 130.6 uVrms (ff_m40)
+     - 158.4 uVrms (ss_85)
+   * - row_memory (own)
+     - -0.5 to 0.5 %
+     - 0.006 % (ss_85)
+     - 0.018 % (ff_m40)
+   * - selection_offset (own)
+     - -2 to 2 mV
+     - 0.12 mV (ss_85)
+     - 0.61 mV (tt_m40)
 
-The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C, and the sizing study's target of 41.2 dB after extraction holds by 0.02 dB at ff_85. The column current keeps the study's 10 % margin, and col_n keeps 30 mV under the top of its row at ss_m40, where the study holds it. The offset is far inside its rows, and the column noise is met with 11 uVrms to spare at 85 C (Column noise below). Four faults are planted in copies of the project by the same run.
+Every row held before the core was rebuilt from its cells holds on it. The gain lies inside the design target of 41 to 43 dB at every corner, lowest at 85 C, and the sizing study's target of 41.2 dB after extraction holds by 0.01 dB at ff_85. The column current keeps the study's 10 % margin, and col_n keeps 30 mV under the top of its row at ss_m40, where the study holds it. The offset is far inside its rows, and the column noise is met with 12 uVrms to spare at 85 C (Column noise below). The row memory and the selection offset are in Row changes below. The same run plants the faults in copies of the project.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +193,18 @@ The gain lies inside the design target of 41 to 43 dB at every corner, lowest at
      - 7.8 to 8.9 dB
    * - M6 at half its width
      - offset_systematic
-     - 22.2 to 32.6 mV
+     - see below
    * - One finger of M3 drawn with its gate on the pair's common source, in the layout only
      - offset_systematic
      - 4.4 to 6.3 mV
    * - Six of the 24 fingers of the MOS capacitor on col_n
      - level_ringing
-     - 60.6 to 61.3 %
+     - 60.8 to 61.4 %
+   * - M3c bypassed by a strap from its drain to its source, in the layout only
+     - row_memory
+     - 37.8 to 49.4 %
+
+The faults of the pixel's Cint against lvs and drc are in the pixel note (Pixel and column load, Faults). The run was stopped in the fault of M6 at half its width against offset_systematic, whose offset bench then had a servo whose op on this core failed to converge (Offset below). The bench now sweeps instead, and the fault's figures are those of the CI run named in the closing section.
 
 A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.4 to 6.3 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.2 to 32.6 mV measured.
 
@@ -199,7 +212,7 @@ Ccol is 104.3 to 109.6 pF over the col_out window of 0.95 to 1.45 V at the six c
 
 The level loop's phase margin of 72 degrees (``python3 study/level_loop/run.py``, study/level_loop) was measured with the first-cut pair of 3,200 um2 a device and 8 compensation fingers. With the sized pair the tail's pole is lower, and the compensation capacitor has 24 fingers so that the loop rings by under 2 %. The loop gain was not probed again at these sizes.
 
-The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/layout/row.py, segments()), which leaves about 14,500 resistors at the study's sizes. The benches' solver and run times are in Solver and run times below.
+The extracted core was slow to simulate when its taps were contacted along their whole length. Magic's resistance extraction then gave about 99,000 resistors, most of them on vss, and a dcgain bench took 13 to 21 minutes a corner. The rings and stripes are now contacted in pieces of 1 um every 10 um (tairo/layout/row.py, segments()), which left about 14,500 resistors at the study's sizes in the core before it was rebuilt from its cells. The benches' solver and run times are in Solver and run times below.
 
 Offset
 ------
@@ -287,7 +300,27 @@ Two changes of one entry of design/sizes.toml each, drawn at random before the o
      - 14.5 to 15.2 % at every corner
      - Gain 41.35 dB or more, offset sigma 0.037 mV, column noise 122.4 to 147.8 uVrms
 
-A shorter pair has more flicker, and a wider one hangs twice the gate on the tail node, which lowers the level loop's second pole. Two survivors of a second draw at review stay in the pending list for the pixel cell's column bench.
+A shorter pair has more flicker, and a wider one hangs twice the gate on the tail node, which lowers the level loop's second pole.
+
+Two survivors of a second draw at review (seed 20261221) had met every row at the sizes of that time. We ran each again on the extracted cells of commit b3f8721, in a copy of the project with the one entry changed, through ``python3 -m tairo.flow.build netlist``, the layouts of the pixel, colload and the core, and ``signoff sim signoff/column.toml column -j 2``. The column bench catches the first and finds the second benign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Caught by
+     - Figure
+     - The design at commit f8c8c96
+   * - Ccol's finger W doubled, 100/20
+     - row_memory
+     - 0.95 to 1.62 % at every corner, select_mv -0.28 to 0.43 mV, row_settle_ms 1.96 to 2.22 at the two corners where it settles within the run
+     - memory 0.006 to 0.018 %, row_settle_ms 0.98 to 1.30
+   * - vkeep doubled, 1.3 V
+     - none, benign
+     - memory 0.017 to 0.083 %, select_mv -0.27 to 0.55 mV, row_settle_ms 1.06 to 1.76
+     - select_mv 0.12 to 0.61 mV
+
+A column capacitor of twice the size doubles the output time constant, so about 1 % of the previous row is left at the row time. A keeper gate at 1.3 V holds an idle pair's common source at the tail more firmly and moves no figure of the bench out of its row. Its cost is the level loop's ringing, 2.3 to 4.8 % at the review against 8 % allowed, which the review recorded.
 
 Gain setting
 ------------

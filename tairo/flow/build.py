@@ -240,7 +240,9 @@ def netlist(sizes):
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
                    "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(out),
                    str(schematic)]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+        environment = dict(os.environ, TAIRO_SIZES=str(work / "sizes.tcl"))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+                                env=environment)
         target = out / f"{schematic.stem}.spice"
         log = result.stdout + result.stderr
         (work / f"{schematic.stem}.log").write_text(log)

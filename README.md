@@ -66,18 +66,22 @@ The other generators draw their rings through tairo.primitives.guard_ring.GuardR
 
 ## Results
 
-The core's rows are from `signoff run signoff/column.toml -j 4` at commit d0d6b5f (SIGNOFF OPEN, every failure on the pending list), and the primitives' rows from `signoff run signoff/primitives.toml -j 3` at commit a5b9550 (SIGNOFF PASS). Both are on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C), at the sizes now in design/sizes.toml, and the primitives and their sizes did not change between the two commits. Rows marked own are the project's, not the specification's.
+The column's rows are from `signoff run signoff/column.toml -j 4` at commit f8c8c96 (its spec check, with every failure on the pending list), and the primitives' rows from `signoff run signoff/primitives.toml -j 3` at commit a5b9550 (SIGNOFF PASS). Both are on the RC-extracted layouts at the six corners of the specification (tt, ss and ff at -40 C and 85 C), at the sizes now in design/sizes.toml, and the primitives and their sizes did not change between the two commits. Rows marked own are the project's, not the specification's, and rows marked stretch gate nothing.
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| readout_gain | at least 40 dB | 41.22 dB | 41.64 dB |
+| readout_gain | at least 40 dB | 41.21 dB | 41.64 dB |
 | column_current | at most 5 uA | 4.15 uA | 4.44 uA |
-| offset_sigma | at most 3 mV, sigma of 40 samples | 0.064 mV | 0.064 mV |
-| offset_systematic | -3 to 3 mV | 0.014 mV | 0.017 mV |
-| core_supply_rejection (own) | at least 40 dB at 1 kHz | 49.7 dB | 56.6 dB |
-| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.48 % | 1.66 % |
+| offset_sigma | at most 3 mV, sigma of 40 samples | 0.066 mV | 0.066 mV |
+| offset_systematic | -3 to 3 mV | 0.0011 mV | 0.0016 mV |
+| pixel_width (stretch) | at most 80 um | 411.9 um, missed | |
+| pixel_height (stretch) | at most 80 um | 175.3 um, missed | |
+| core_supply_rejection (own) | at least 40 dB at 1 kHz | 50.8 dB | 57.3 dB |
+| level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.51 % | 1.67 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.09 V | 1.37 V |
-| column_noise (own) | at most 170 uVrms at col_out | 133.0 uVrms | 159.4 uVrms |
+| column_noise (own) | at most 170 uVrms at col_out | 130.6 uVrms | 158.4 uVrms |
+| row_memory (own) | -0.5 to 0.5 %, a row after one at the top of the window, at 2.05 ms | 0.006 % | 0.018 % |
+| selection_offset (own) | -2 to 2 mV after a row selection at zero input | 0.12 mV | 0.61 mV |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.7 /V | 31.6 /V |
 | mirror_small_ratio_error (own) | -1 to 1 % | -0.022 % | -0.0065 % |
@@ -87,7 +91,7 @@ The core's rows are from `signoff run signoff/column.toml -j 4` at commit d0d6b5
 | row_switch_cascode_on_resistance (own) | at most 60 kOhm | 9.71 kOhm | 20.8 kOhm |
 | row_switch_m5_on_resistance (own) | at most 8 kOhm | 1.99 kOhm | 5.28 kOhm |
 
-The specification's noise row is taken at the buffer's output and stays open until the buffer is built. column_noise is the core's part of it, with the pixel and its blind reference in the dump state. The same run plants four faults in copies of the project and catches each (doc/readout_core.rst, Results).
+The specification's noise row is taken at the buffer's output and stays open until the buffer is built. column_noise is the core's part of it, with the pixel and its blind reference in the dump state. The column run plants seven faults in copies of the project and catches each (doc/readout_core.rst and doc/pixel.rst, Faults).
 
 The rows still open, the cells and faults not built yet and the cases of the reviews that stand are listed with their reasons in signoff/pending. doc/design_review.rst keeps the reviews of the plan against the design.
 
