@@ -193,7 +193,7 @@ Every row held before the core was rebuilt from its cells holds on it. The gain 
      - 7.8 to 8.9 dB
    * - M6 at half its width
      - offset_systematic
-     - see below
+     - 22.2 to 32.6 mV, from the patched copy named in Offset
    * - One finger of M3 drawn with its gate on the pair's common source, in the layout only
      - offset_systematic
      - 4.4 to 6.3 mV
@@ -204,7 +204,7 @@ Every row held before the core was rebuilt from its cells holds on it. The gain 
      - row_memory
      - 37.8 to 49.4 %
 
-The faults of the pixel's Cint against lvs and drc are in the pixel note (Pixel and column load, Faults). The run was stopped in the fault of M6 at half its width against offset_systematic, whose offset bench then had a servo whose op on this core failed to converge (Offset below). The bench now sweeps instead, and the fault's figures are those of the CI run named in the closing section.
+The faults of the pixel's Cint against lvs and drc are in the pixel note (Pixel and column load, Faults). The run was stopped in the fault of M6 at half its width against offset_systematic, whose offset bench then had a servo whose op on this core failed to converge (Offset below). With the bench's bracket search the fault reads 22.2 to 32.6 mV (Offset below).
 
 A finger missing from one side of a pair of N fingers a side shifts the offset by n UT ln(N / (N - 1)), about n UT / N. With N = 8 and the nfet's n of the sizing study's model that is 4.0 mV at -40 C and 5.7 mV at 85 C, and the bench reads 4.4 to 6.3 mV. The halved M6 asks the pair to split the tail 2 to 1, n UT ln 2 or 21 to 30 mV, against 22.2 to 32.6 mV measured.
 
@@ -219,11 +219,13 @@ Offset
 
 The offset is the differential input v(pix) - v(ref) at which col_out equals col_n, the balance point. The offset bench keeps ref at vant and moves pix by a source in series with it. It searches for the crossing by a secant over ops of the core. The first step takes the core's gain as 100, and each later step takes the slope of the last two ops. The search ends at the op that puts col_out within 10 uV of col_n, which is under 0.1 uV at the input at the core's gain, and that op's input is the offset. So the op that ends the search is itself the confirmation.
 
-The secant hands the search over to a DC sweep when col_out sits more than 0.1 V from col_n at zero input, when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out towards a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds little slope there. A higher pix pulls col_out down, so the crossing lies above zero input when col_out sits above col_n. The sweep runs from zero input that way to 0.2 V in steps of 0.5 mV, and a second sweep of 100 steps, with a step more at each end, spans the two points that straddle col_n. The bench prints the crossing interpolated between the two points of the second sweep that straddle col_n, if each lies within 10 mV of col_n. Otherwise it takes the held op or sweep point nearest the crossing, and prints its input as vos_mv if col_out sits within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain. Otherwise it prints no vos_mv and the row fails.
+The secant hands the search over to a bracket search when col_out sits more than 0.1 V from col_n at zero input, when the slope is not falling by at least 1 V/V, when a step leaves 0.2 V either side of ref, or when five ops have not landed. This is the case when an offset drives col_out towards a rail at zero input. The output's distance from col_n over the gain would then read low, and the secant finds little slope there. A higher pix pulls col_out down, so the crossing lies above zero input when col_out sits above col_n. The bracket search steps the input that way by 1, 2, 4 and on to 200 mV until col_out passes col_n, and false position (Illinois) closes on the crossing inside the bracket, for up to 16 ops. The bench takes the held op nearest the crossing, and prints its input as vos_mv if col_out sits within 0.1 mV of col_n there, which is under 1 uV at the input at the core's gain. Otherwise it prints no vos_mv and the row fails.
 
-- The bench prints which of the two found the crossing and after how many of the secant's ops.
-- Until the core was built from its two cells, a servo took the secant's place. It drove pix from col_out - col_n with a gain of 10,000, bounded to 0.2 V either side of ref, so that one op landed near the crossing. On the core of two cells under the halved M6 at tt_85, its op failed gmin and source stepping and ran ngspice's transient op for over 15 minutes. Held ops near that crossing did the same, or landed on a second solution with col_n and col_out both at the tail's 0.33 V, where they look balanced. A sweep follows the solution from zero input, and took 22 s for that corner on one core, with the crossing at 32.45 mV. An op or a sweep point counts only with col_n above 0.9 V.
-- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the sweep, with col_out just inside and just past 0.1 V from col_n at zero input, with col_out on a rail at zero input on either side of the crossing and on a rail near enough for the secant to stall, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, with a step across col_n of just under and just over 10 mV, with col_n collapsed to 0.33 V, and with no crossing.
+- The bench prints which of the searches found the crossing and after how many ops.
+- Until the core was built from its two cells, a servo took the bracket search's place. It drove pix from col_out - col_n with a gain of 10,000, bounded to 0.2 V either side of ref, so that one op landed near the crossing. On the core of two cells under the halved M6 at tt_85 its op failed gmin and source stepping and ran ngspice's transient op for over 15 minutes. A DC sweep from zero input converged, but in signoff's HSPICE mode (ngbehavior hsa) each point of it ran gmin stepping, about a second a point. Held ops converge in that mode in 2 to 6 s each.
+- Under the halved M6 an op can land on a second solution with col_n and col_out both near the tail's 0.33 V, where they look balanced. An op counts only with col_n above 0.9 V. The bracket search steps halfway back from such an op, and false position moves the bracket's far end halfway in.
+- The bench's tests run it on stand-ins with a known offset, with gains of 40 and 300 where the secant must land without the bracket search, with col_out just inside and just past 0.1 V from col_n at zero input, with col_out on a rail at zero input on either side of the crossing and on a rail near enough for the secant to stall, with crossings just inside and just past 0.2 V, with col_out stopping just inside and just past 0.1 mV of col_n, with col_n collapsed to 0.33 V everywhere and past 25 mV, and with no crossing.
+- Under the two faults of the offset row, on patched copies of the working tree after commit fb03f0d run by ``signoff sim signoff/column.toml offset --samples 0 -j 2``, every corner went to the bracket search after one op, bracketed the crossing in four more, and landed by false position in 5 to 8 ops. The halved M6 read 22.2 to 32.6 mV and the finger of M3 on cs 4.39 to 6.30 mV.
 - In ``signoff run signoff/column.toml -j 6`` at commit 741a268 each of the 46 offset runs of the spec check on the extracted core landed by the secant alone, 41 in three ops and 5 in four.
 
 The systematic offset is 1.1 to 1.6 uV at the six corners, since colload's supply strap took the drop along the load's vdd bus off the load (Pixel and column load, Supply strap). It was 14 to 17 uV before. signoff takes the 40 mismatch samples of offset_sigma at tt_m40, and their sigma is 0.066 mV, about a forty-fifth of the limit and a seventh of the plan's range budget of 0.45 mV. ``make mc`` runs 300 samples of the same bench at tt_m40 and summarises them in doc/offset_mc.txt. We ran it as ``make mc JOBS=6`` on the design files of commit d0d6b5f. The 300 samples have a sigma of 0.058 mV and a mean of 0.013 mV, which is the systematic offset at that corner, and the largest offset is 0.205 mV. The first 40 samples are the sign-off's 40. The 300 took 31 minutes with -j 6, with the bench of that commit, which ran the servo for every sample.

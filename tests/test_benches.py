@@ -127,11 +127,11 @@ def test_offset_secant_lands_near_the_core_gain(tmp_path, gain):
     assert figures["vos_mv"] == pytest.approx(0.3, abs=1e-4)
     ops = int(re.search(r"^secant: col_out within 10 uV of col_n after (\d+) ops", log, re.M).group(1))
     assert 2 < ops <= 5
-    assert "sweep:" not in log
+    assert "bracket:" not in log
 
 
-@pytest.mark.parametrize("offset, path", [(0.99e-3, "secant:"), (1.01e-3, "sweep: the secant stopped after 1 ops")])
-def test_offset_hands_col_out_far_from_col_n_to_the_sweep(tmp_path, offset, path):
+@pytest.mark.parametrize("offset, path", [(0.99e-3, "secant:"), (1.01e-3, "bracket: the secant stopped after 1 ops")])
+def test_offset_hands_col_out_far_from_col_n_to_the_bracket_search(tmp_path, offset, path):
     # At a gain of 100 these put col_out just inside and just past 0.1 V from
     # col_n at zero input
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 100*(v(pix)-v(ref)-{offset})}}\n"
@@ -146,11 +146,10 @@ def test_offset_finds_the_crossing_when_col_out_sits_on_a_rail(tmp_path):
     figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert "sweep: the secant stopped after 1 ops" in log
-    # The second sweep spans 19.5 to 20 mV in steps of 5 uV, with a step more at each end
-    found = re.search(r"^sweep: col_out passes col_n between (\S+) V and (\S+) V", log, re.M)
-    assert float(found.group(2)) - float(found.group(1)) == pytest.approx(5e-6, rel=1e-3)
-    assert 19.495e-3 <= float(found.group(1)) <= 20e-3 <= float(found.group(2)) <= 20.505e-3
+    assert "bracket: the secant stopped after 1 ops" in log
+    # Steps of 1, 2, 4, 8 and 16 mV stay under the crossing, and 32 mV passes it
+    assert "bracket: col_out passes col_n between 0.016 V and 0.032 V after 7 ops" in log
+    assert "false position: col_out within 10 uV" in log
 
 
 @pytest.mark.parametrize("offset", [-20e-3, -0.15])
@@ -158,17 +157,17 @@ def test_offset_brackets_a_crossing_below_zero_input(tmp_path, offset):
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 - 0.5*tanh(400*(v(pix)-v(ref)-({offset})))}}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
-    assert "sweep: the secant stopped after 1 ops" in log
+    assert "bracket: the secant stopped after 1 ops" in log
 
 
-def test_offset_hands_a_stalled_secant_to_the_sweep(tmp_path):
+def test_offset_hands_a_stalled_secant_to_the_bracket_search(tmp_path):
     # col_out sits on a rail 80 mV above col_n, near enough for the secant,
     # which then finds no slope. The crossing is at 20 mV.
     figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.08*tanh(400*(v(pix)-v(ref)-20m))}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert "sweep: the secant stopped after 2 ops" in log
-    assert "sweep: col_out passes col_n between" in log
+    assert "bracket: the secant stopped after 2 ops" in log
+    assert "false position: col_out within 10 uV" in log
 
 
 @pytest.mark.parametrize("crossing, found", [(0.19, True), (0.21, False)])
@@ -190,12 +189,12 @@ def test_offset_without_a_crossing_prints_nothing(tmp_path):
 @pytest.mark.parametrize("closest, found", [(90e-6, True), (110e-6, False)])
 def test_offset_confirms_col_out_within_0_1_mv_of_col_n(tmp_path, closest, found):
     # col_out comes down towards col_n as pix rises and stays `closest` above
-    # it, so neither the secant nor the sweep finds it, and the nearest op
-    # decides
+    # it, so neither the secant nor the bracket search lands within 10 uV, and
+    # the nearest op decides
     figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {closest} + 0.05*(1 - tanh(100*(v(pix)-v(ref))))}}\n"
                              + HELD_COL_N, tmp_path, with_log=True)
     assert ("vos_mv" in figures) == found
-    assert "sweep: the secant stopped after 5 ops" in log
+    assert "bracket: the secant stopped after 5 ops" in log
 
 
 def test_offset_takes_no_op_whose_col_n_has_collapsed(tmp_path):
@@ -207,14 +206,14 @@ def test_offset_takes_no_op_whose_col_n_has_collapsed(tmp_path):
     assert "secant:" not in log
 
 
-@pytest.mark.parametrize("jump, found", [(9e-3, True), (11e-3, False)])
-def test_offset_sweep_takes_no_jump_for_a_crossing(tmp_path, jump, found):
-    # col_out steps across col_n at 20 mV by `jump` either way, with no slope,
-    # so the second sweep's straddling points are `jump` from col_n
-    figures, log = run_bench("offset", f"Ecol col_out 0 value={{1.2 + {jump}*(1 - 2*(v(pix)-v(ref) > 20m))}}\n"
-                             + HELD_COL_N, tmp_path, with_log=True)
-    assert ("vos_mv" in figures) == found
-    assert "sweep: the secant stopped" in log
+def test_offset_closes_the_bracket_past_ops_whose_col_n_has_collapsed(tmp_path):
+    # Past 25 mV the stand-in's col_n falls to 0.33 V, as the faulted core's second
+    # solution has it, so the bracket's far end is no valid op. The crossing is at
+    # 20 mV.
+    figures, log = run_bench("offset", "Ecol col_out 0 value={1.2 - 0.5*tanh(400*(v(pix)-v(ref)-20m))}\n"
+                             "Bn col_n 0 V = {(v(pix)-v(ref)) > 25m ? 0.33 : 1.2}\n", tmp_path, with_log=True)
+    assert figures["vos_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert "false position: col_out within 10 uV" in log
 
 
 # NOISE
