@@ -202,12 +202,13 @@ def test_levels_take_the_core_nets():
 def test_core_deck_probes_the_inner_nets():
     text = core_deck("", "/netlists", "xcore.xpixel")
     assert ".include /netlists/readout_core.spice" in text
-    assert "\nxcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core\n" in text
+    assert ("\nxcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail "
+            "readout_core\n") in text
     assert "print v(tail) v(xcore.xpixel.cs) v(xcore.xpixel.d3) v(xcore.xpixel.d4) v(col_n) v(col_out)" in text
 
 
 def core_output(values):
-    names = {"tail": "v(tail)", "cs": "v(xcore.cs)", "d3": "v(xcore.d3)", "d4": "v(xcore.d4)",
+    names = {"tail": "v(tail)", "cs": "v(xcore.xpixel.cs)", "d3": "v(xcore.xpixel.d3)", "d4": "v(xcore.xpixel.d4)",
              "col_n": "v(col_n)", "col_out": "v(col_out)"}
     return "".join(f"{names[net]} = {value}\n" for net, value in values.items())
 
@@ -217,7 +218,7 @@ def test_reads_the_core_levels():
 
 
 @pytest.mark.parametrize("change, reason", [
-    ({"d3": None}, "prints no v\\(xcore.d3\\)"),
+    ({"d3": None}, "prints no v\\(xcore.xpixel.d3\\)"),
     ({"cs": "abc"}, "not a number"),
     ({"cs": "0"}, "outside 0 to 1.8 V"),
     ({"col_n": "1.8"}, "outside 0 to 1.8 V"),

@@ -20,7 +20,7 @@ CORE = ROOT / "build" / "netlist"
 # The pixel's inner nets and column nets, which an op of the schematic readout
 # core at each corner gives, and where the inner nets lie in that op's deck
 CORE_NETS = ("tail", "cs", "d3", "d4", "col_n", "col_out")
-CORE_INSTANCE = "xcore"
+CORE_INSTANCE = "xcore.xpixel"
 # rst and rst_ref in the integrate state (Readout core, Row changes)
 INTEGRATE_RST = 1.3
 # vant and vant_ref sit this far below pix and ref. At Vds = 0 BSIM4 gives the
@@ -142,16 +142,19 @@ def probe(net, instance=CORE_INSTANCE):
 
 
 def core_deck(corner_lines, folder=CORE, instance=CORE_INSTANCE):
-    """An op of the schematic readout core at balance, as benches/op.sp biases it."""
+    """An op of the schematic readout core at balance, as benches/dcgain.sp biases
+    it, with pix and ref on sources and the core's own detectors off."""
     return "\n".join([
         "readout core levels for the pixel's capacitance",
         corner_lines.rstrip("\n"),
         f".include {Path(folder) / 'bias.spice'}",
         f".include {Path(folder) / 'readout_core.spice'}",
         "Vdd vdd 0 1.8", "Vss vss 0 0", "Vpix pix 0 {vant}", "Vref ref 0 {vant}",
+        "Vant vant 0 {vant}", "Vant_ref vant_ref 0 {vant}", "Vrst rst 0 0", "Vrst_ref rst_ref 0 0",
         "Vrow row 0 {vcas}", "Vkeep vkeep 0 {vkeep}", "Vbias bias_supply 0 1.8",
         "Ibias bias_supply ibias_col {ibias_col}",
-        "xcore vdd vss pix ref row ibias_col col_n col_out vkeep tail readout_core",
+        "xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail "
+        "readout_core",
         ".control", "set num_threads=1", "op",
         "print " + " ".join(probe(net, instance) for net in CORE_NETS),
         ".endc", ".end",
@@ -320,7 +323,7 @@ def main(argv=None):
     parser.add_argument("--limit-pct", type=float, default=LIMIT_PCT)
     parser.add_argument("--core", default=str(CORE), help="folder of readout_core.spice and bias.spice")
     parser.add_argument("--core-instance", default=CORE_INSTANCE,
-                        help="path of the pair's inner nets in the core's op, such as xcore.xpixel")
+                        help="path of the pair's inner nets in the core's op")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
