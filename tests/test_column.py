@@ -177,6 +177,40 @@ def test_a_zero_run_shorter_than_the_top_run_fails():
         column.settle_time(zero, top, CHANGE)
 
 
+def test_time_constant_of_a_single_pole():
+    top, zero = pair_of_runs()
+    assert column.time_constant(top, zero, CHANGE) == pytest.approx(TIME_CONSTANT, rel=1e-3)
+    # A remainder below zero decays the same way
+    top["v(col_out)"] = 2 * 1.2 - top["v(col_out)"]
+    assert column.time_constant(top, zero, CHANGE) == pytest.approx(TIME_CONSTANT, rel=1e-3)
+
+
+@pytest.mark.parametrize("early, late, reason", [
+    (1.0e-3, 0.3e-3, "not at a time and a later one"),
+    (0.3e-3, 0.3e-3, "not at a time and a later one"),
+    (-0.1e-3, 1.0e-3, "not at a time and a later one"),
+])
+def test_time_constant_read_out_of_order_fails(early, late, reason):
+    top, zero = pair_of_runs()
+    with pytest.raises(ColumnError, match=reason):
+        column.time_constant(top, zero, CHANGE, early, late)
+
+
+def test_time_constant_of_no_decay_fails():
+    top, zero = pair_of_runs()
+    # The remainder crosses zero between the two readings
+    crossed = dict(top, **{"v(col_out)": np.where(top["time"] > CHANGE + 0.5e-3, 1.2 - 1e-3, top["v(col_out)"])})
+    with pytest.raises(ColumnError, match="no decay"):
+        column.time_constant(crossed, zero, CHANGE)
+    # The remainder grows, in both orders of the two runs
+    growing = dict(top, **{"v(col_out)": np.where(top["time"] > CHANGE, 1.2 + 1e-3 + (top["time"] - CHANGE),
+                                                 top["v(col_out)"])})
+    with pytest.raises(ColumnError, match="grows"):
+        column.time_constant(growing, zero, CHANGE)
+    with pytest.raises(ColumnError, match="grows"):
+        column.time_constant(zero, growing, CHANGE)
+
+
 def test_jump_of_a_node():
     table = {"time": np.array([0.0, 1e-3, 2e-3]), "v(pix_b)": np.array([0.8, 0.8, 0.9])}
     assert column.selection_jump(table, "v(pix_b)", 1e-3, after=1e-3) == pytest.approx(0.1)
@@ -285,3 +319,4 @@ def test_hand_selection_offset_against_the_bench():
     ref = pix + imbalance["extra_ref_ff"] * 1e-15
     hand = column.select_by_hand(op["gain"], op["offset_v"], imbalance["jump_mv"] * 1e-3, pix, ref)
     assert 0.7 < imbalance["select_mv"] * 1e-3 / hand < 1.3
+

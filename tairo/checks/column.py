@@ -131,6 +131,22 @@ def settle_time(top, zero, change, tolerance=SETTLE_TOLERANCE):
     return float(times[last] + share * (times[last + 1] - times[last]) - change)
 
 
+def time_constant(top, zero, change, early=0.3e-3, late=1.0e-3):
+    """Time constant of col_out's remainder, the first run less the second,
+    from its values early and late after the change, in seconds."""
+    if not 0 <= early < late:
+        raise ColumnError(f"the remainder is read at {early * 1e3:g} and {late * 1e3:g} ms, "
+                          "not at a time and a later one")
+    first, second = (value(top, "v(col_out)", change + delay) - value(zero, "v(col_out)", change + delay)
+                     for delay in (early, late))
+    if first * second <= 0:
+        raise ColumnError(f"the remainder goes from {first * 1e3:.6g} to {second * 1e3:.6g} mV, "
+                          "which is no decay")
+    if abs(second) >= abs(first):
+        raise ColumnError(f"the remainder grows from {first * 1e3:.6g} to {second * 1e3:.6g} mV")
+    return (late - early) / math.log(first / second)
+
+
 def report(found, row_time=ROW_TIME, end=None):
     lines = [f"select_mv = {found['select'] * 1e3:.6g}",
              f"memory_pct = {found['memory'] * 100:.6g}"]
