@@ -320,3 +320,124 @@ def test_hand_selection_offset_against_the_bench():
     hand = column.select_by_hand(op["gain"], op["offset_v"], imbalance["jump_mv"] * 1e-3, pix, ref)
     assert 0.7 < imbalance["select_mv"] * 1e-3 / hand < 1.3
 
+
+# HAND COMPARISON ON THE EXTRACTED CELLS
+EXTRACTED = ROOT / "tests" / "cases" / "column" / "hand_extracted_tt_m40.toml"
+
+
+def extracted():
+    return tomllib.loads(EXTRACTED.read_text())
+
+
+def dcgain(case):
+    return 10 ** (case["gain"]["dcgain_db"] / 20)
+
+
+def output_capacitance(case):
+    return case["core"]["cout_1k"] + case["rows"]["cout"]
+
+
+def test_extracted_capacitance_on_col_out_is_a_capacitance():
+    case = extracted()
+    core = case["core"]
+    # The admittance's imaginary part over omega stays within 0.1 % from 100 Hz to 10 kHz
+    assert core["cout_100"] == pytest.approx(core["cout_1k"], rel=1e-3)
+    assert core["cout_10k"] == pytest.approx(core["cout_1k"], rel=1e-3)
+    # Ccol's gate carries it, the extracted wiring and the other rows add 0.6 %
+    wiring = (case["wiring"]["core_col_out_ff"] + case["wiring"]["pixel_col_out_ff"]) * 1e-15
+    assert wiring + case["rows"]["cout"] < 0.01 * output_capacitance(case)
+
+
+def test_extracted_output_resistance_is_gain_over_transconductance():
+    # 1 / gout from the AC run and A / gm from the dcgain bench and the held
+    # step of pix are two roads to Rout
+    case = extracted()
+    core = case["core"]
+    assert 1 / core["gout"] == pytest.approx(dcgain(case) / core["gm_at_vant"], rel=0.01)
+    assert core["gain_at_vant"] == pytest.approx(dcgain(case), rel=1e-3)
+    assert core["jump_reached"] * 1e3 == pytest.approx(case["bench"]["jump_b_mv"], rel=1e-3)
+
+
+def test_extracted_time_constant_and_settling_against_the_bench():
+    # The bench reads 0.92 of the hand time constant and 0.96 of its settling time
+    case = extracted()
+    bench = case["bench"]
+    gain, capacitance, transconductance = dcgain(case), output_capacitance(case), case["core"]["gm_at_vant"]
+    time_constant = gain * capacitance / transconductance
+    assert 0.8 < bench["time_constant_us"] * 1e-6 / time_constant < 1.05
+    settle = column.settle_by_hand(gain, transconductance, capacitance, bench["swing_mv"] * 1e-3)
+    for figure in [bench["row_settle_ms"]] + case["repeats"]["row_settle_ms"]:
+        assert 0.85 < figure * 1e-3 / settle < 1.1
+
+
+def test_extracted_time_constant_with_the_gate_following_col_out():
+    # B's floating pix follows col_out by 0.069 %, which adds A times that to
+    # the loop that settles col_out. At the jump's level this takes the hand
+    # time constant to within 1 % of the bench's.
+    case = extracted()
+    bench, core = case["bench"], case["core"]
+    follow = bench["follow_uv"] * 1e-6 / (bench["follow_remainder_mv"] * 1e-3)
+    time_constant = core["gain"] * output_capacitance(case) / core["gm_pair"] / (1 + core["gain"] * follow)
+    assert bench["time_constant_us"] * 1e-6 == pytest.approx(time_constant, rel=0.03)
+
+
+def test_extracted_memory_against_the_bench():
+    # The remainder at the row time is e^-8.3 of the swing by hand, so 8 % in
+    # the time constant is a factor of 1.9 in the memory. The three runs of the
+    # bench read 0.53 to 0.62 of the hand figure.
+    case = extracted()
+    memory = column.memory_by_hand(dcgain(case), case["core"]["gm_at_vant"], output_capacitance(case))
+    for figure in [case["bench"]["memory_pct"]] + case["repeats"]["memory_pct"]:
+        assert 0.4 < figure / memory < 0.8
+
+
+def imbalance_by_hand(case, extra):
+    pixel = case["pixel"]
+    return column.select_by_hand(dcgain(case), 0, case["bench"]["jump_b_mv"] * 1e-3, pixel["pix_pf"] * 1e-12,
+                                 pixel["ref_pf"] * 1e-12 + extra)
+
+
+def test_extracted_imbalance_against_the_bench():
+    # 80 fF more on B's ref moves A to B by 0.71 of the hand figure. pix - ref
+    # moved by 0.79 of it 10 us after the selection, and col_out then follows
+    # pix - ref at the gain at the jump's level.
+    case = extracted()
+    bench, imbalance = case["bench"], case["imbalance"]
+    extra = imbalance["extra_ref_ff"] * 1e-15
+    hand = imbalance_by_hand(case, extra) - imbalance_by_hand(case, 0)
+    change = (imbalance["select_a_to_b_mv"] - bench["select_a_to_b_mv"]) * 1e-3
+    assert 0.55 < change / hand < 0.9
+    difference = (imbalance["difference_b_uv"] - bench["difference_b_uv"]) * 1e-6
+    assert 0.65 < difference / (-hand / dcgain(case)) < 0.95
+    read = (imbalance["difference_b_read_uv"] - bench["difference_b_read_uv"]) * 1e-6
+    assert change == pytest.approx(-case["core"]["gain"] * read, rel=0.05)
+
+
+@pytest.mark.parametrize("selection", [
+    pytest.param("a_to_b", marks=pytest.mark.xfail(strict=True, reason=(
+        "by hand A's offset and the pixel's 2.51 fF more on ref leave -0.40 mV at B's selection, and the "
+        "bench reads +0.21 mV. At B's jump of 130 mV the imbalance is 4.4 uV at the input, of the order "
+        "of what the hand figure leaves out: B's own offset, the unequal moves of col_out and col_n fed "
+        "back onto pix and ref, and the pixel's other small differences"))),
+    "b_to_a",
+])
+def test_extracted_design_selection_offset_against_the_bench(selection):
+    # A's jump at its return is -57 mV, so the same imbalance leaves col_out
+    # high. The bench reads 1.67 times the hand figure there.
+    case = extracted()
+    bench, pixel = case["bench"], case["pixel"]
+    jump = bench["jump_b_mv" if selection == "a_to_b" else "jump_a_mv"] * 1e-3
+    hand = column.select_by_hand(dcgain(case), case["gain"]["offset_mv"] * 1e-3, jump, pixel["pix_pf"] * 1e-12,
+                                 pixel["ref_pf"] * 1e-12)
+    assert 1.0 < bench[f"select_{selection}_mv"] * 1e-3 / hand < 2.5
+
+
+def test_imbalance_deck_is_the_bench_with_one_capacitor():
+    bench = (ROOT / "benches" / "column.sp").read_text().splitlines()
+    deck = (ROOT / "tests" / "cases" / "column" / "column_ref_80f.sp").read_text().splitlines()
+    assert deck[0].startswith(bench[0])
+    start = deck.index(bench[1])
+    assert all(line.startswith("* ") for line in deck[1:start])
+    added = [line for line in deck[start:] if line not in bench]
+    assert added == ["Cimbalance ref_b vss 80f"]
+    assert [line for line in deck[start:] if line != added[0]] == bench[1:]
