@@ -427,6 +427,10 @@ B is read against itself in the two runs because a selection moves a floating pi
 
 The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96. The own rows hold memory_pct within 0.5 % either way and select_mv within 2 mV either way, and both are met at every corner. The bench takes about 25 s a corner on one core on the extracted cells. The memory is a few thousandths of a percent because each pixel's cascode holds its pair's drains while col_out swings, so the previous row's level reaches pix only through what col_out leaves after the row time. With M3c bypassed by a strap (fault cascode_bypassed) the memory reads 48.5 % at tt_m40 (``signoff sim`` on a patched copy of commit 909ebcd).
 
+We compared the column bench with hand figures at tt_m40 on the extracted cells of commit f8c8c96, recorded in tests/cases/column/hand_extracted_tt_m40.toml with the decks that made them. The gain of 120.7 comes from the dcgain bench, and gm(M3) of 57.3 uS from a step of pix with col_out held (``signoff sim tests/cases/column/hand_signoff.toml hand --corner tt_m40 --at jump=0.13002``). C(col_out) of 117.3 pF comes from an AC run at col_out of the extracted core, plus 0.24 pF from the other rows (bench hand_rows), and Rout from the same run equals A / gm within 0.01 %. Together they give a time constant of 246.9 us, a settling time to 1 mV of 1.157 ms and a memory of 0.0247 %. ``signoff sim signoff/column.toml column --corner tt_m40`` reads 226.2 us, 1.112 ms and 0.0145 %, and two more runs read 0.0130 % and 0.0153 %. The bench's shorter time constant is B's floating pix following col_out by 0.069 %, which brings the hand figure to within 1 % of the bench, and the memory's exponent of about 8 turns the 8 % into the factor of 1.7. With 80 fF more on pixel B's ref (bench column_ref_80f of the same configuration), the selection offset moves by -12.05 mV against -16.95 mV by hand, with C(ref) of 73.99 pF from ``python3 -m tairo.checks.pixel_balance --corners tt_m40``. tests/test_column.py holds each of these within bands that a factor of 2 or a swapped sign would leave.
+
+The design's own selection offset of 0.61 mV is not predicted by hand. The systematic offset gives 0.13 mV at the output, and the pixel's 2.51 fF of imbalance gives -0.40 mV at B's selection and +0.37 mV at A's, where the bench reads +0.21 and +0.61 mV. At about 4 uV at the input these terms are as small as what the hand model leaves out, such as B's own pair offset, col_out and col_n moving unequally at the selection, and the drains' wiring. The test of the A to B sign stays in as a listed miss (a strict xfail).
+
 select_mv holds what a selection leaves at zero input and no mismatch. The pair's random offset has a sigma of 0.066 mV at the input, about 8 mV on col_out, and the mismatch of Cint_r to Cint adds about 2.5 mV a tenth of a percent. Both are a fixed pattern of each pixel, which the bench does not sample.
 
 The sections that follow are the schematic study that came before the cells. A column is the core as row 0 and 31 more pixels of the same size on the same col_out, col_n and tail. We ran it at schematic level with a blind reference in every pixel (M1 and M1r of 3/0.15, the kit's MiM capacitor of 8 pF on pix and on ref), 40 pF on col_out, and five row changes 2 ms apart. The row lines change make-before-break, with the next row up for 1.1 us before the previous one falls, so the tail always has a path. The pixels were run floating (rst low, M1 off) and integrating (rst at 1.3 V, an integrate time constant of 21 us at ff 85 C to 70 ms at ss -40 C). Every figure below is from ``python3 study/row_change/run.py figures overlap`` and the comparison runs named with it (study/row_change, REPORT.md and the results files there). The measurements are read by tairo/checks/row_change.py.
