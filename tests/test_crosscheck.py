@@ -614,11 +614,15 @@ def test_operating_point_of_the_schematic_core(netlist, tmp_path):
 
 
 def test_noise_of_the_schematic_core(netlist, tmp_path):
-    found = crosscheck.noise("tt_m40", tmp_path, netlist, 2500.0)
+    found = crosscheck.noise("tt_m40", tmp_path, netlist)
     assert found["density_1hz"] > found["density_100hz"] > found["density_10khz"] > 0
     parts = math.sqrt(sum(value ** 2 for value in found["noise_groups"].values()))
     assert parts == pytest.approx(found["noise_uvrms"], rel=1e-3)
-    assert found["noise_groups"]["pair"] > found["noise_groups"]["detector"]
+    assert found["noise_groups"]["pair"] > found["noise_groups"]["detector"] > 0
+    # M1 at about 2 kOhm in the dump state, near the 3 kOhm stand-in's 24 uVrms
+    assert 10 < found["noise_devices"]["M1"] < 30
+    assert found["noise_devices"]["M1"] == pytest.approx(found["noise_devices"]["M1r"], rel=0.02)
+    assert found["noise_parts"]["M1"]["flicker"] < 0.01 * found["noise_parts"]["M1"]["channel"]
 
 
 # THE CORE OF PIXEL AND COLUMN LOAD
@@ -714,36 +718,6 @@ def test_broken_core_of_two_cells_fails(tmp_path, change, reason):
     with pytest.raises(CrosscheckError, match=re.escape(reason)):
         crosscheck.read_core(folder)
         crosscheck.read_detectors(folder)
-
-
-@pytest.fixture(scope="module")
-def pixel_netlist(tmp_path_factory):
-    """The hand-written core of two cells beside the biases of design/sizes.toml."""
-    from tairo.flow import build
-    folder = tmp_path_factory.mktemp("pixel_netlist")
-    (folder / "readout_core.spice").write_text((PIXEL / "readout_core.spice").read_text())
-    (folder / "bias.spice").write_text(build.bench_biases(sizes.load()))
-    return folder
-
-
-def test_operating_point_of_the_core_of_two_cells(pixel_netlist, tmp_path):
-    found = crosscheck.measure("tt_m40", tmp_path, pixel_netlist)
-    devices = found["devices"]
-    assert set(devices) == set(crosscheck.INSTANCES)
-    assert devices["M3"]["id"] == pytest.approx(devices["Mt"]["id"] / 2, rel=0.01)
-    assert devices["M3"]["id"] == pytest.approx(devices["M4"]["id"], rel=1e-3)
-    assert 35 < found["gain_db"] < 50 and 1.0 < found["col_n"] < 1.4
-
-
-def test_noise_of_the_core_of_two_cells(pixel_netlist, tmp_path):
-    found = crosscheck.noise("tt_m40", tmp_path, pixel_netlist)
-    parts = math.sqrt(sum(value ** 2 for value in found["noise_groups"].values()))
-    assert parts == pytest.approx(found["noise_uvrms"], rel=1e-3)
-    assert found["noise_groups"]["pair"] > found["noise_groups"]["detector"] > 0
-    # M1 at about 2 kOhm in the dump state, near the 3 kOhm stand-in's 24 uVrms
-    assert 10 < found["noise_devices"]["M1"] < 30
-    assert found["noise_devices"]["M1"] == pytest.approx(found["noise_devices"]["M1r"], rel=0.02)
-    assert found["noise_parts"]["M1"]["flicker"] < 0.01 * found["noise_parts"]["M1"]["channel"]
 
 
 # SUMMARY

@@ -94,6 +94,17 @@ def output(values):
     return "".join(f"c_{name} = {value}\n" for name, value in values.items())
 
 
+def edited(values, change):
+    """values with each name of change set to its value, or dropped where it is None."""
+    found = dict(values)
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    return found
+
+
 GOOD = {f"{piece}_{node}": 1e-12 for node in ("pix", "ref")
         for piece in ("capacitor", "gate", "diffusion", "whole")}
 
@@ -110,14 +121,8 @@ def test_reads_each_copy():
     ({"whole_ref": "0"}, "not a capacitance"),
 ])
 def test_garbled_or_missing_output_fails(change, reason):
-    values = dict(GOOD)
-    for name, value in change.items():
-        if value is None:
-            del values[name]
-        else:
-            values[name] = value
     with pytest.raises(BalanceError, match=reason):
-        read(output(values))
+        read(output(edited(GOOD, change)))
 
 
 def test_copy_printed_twice_fails():
@@ -199,12 +204,22 @@ def test_levels_take_the_core_nets():
         levels(sizes.load(), {net: value for net, value in CORE.items() if net != "d4"})
 
 
-def test_core_deck_probes_the_inner_nets():
+def test_core_deck_is_the_op_bench_with_a_print_of_the_inner_nets():
     text = core_deck("", "/netlists", "xcore.xpixel")
-    assert ".include /netlists/readout_core.spice" in text
-    assert ("\nxcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail "
-            "readout_core\n") in text
+    bench = (ROOT / "benches" / "op.sp").read_text()
+    core_line = next(line for line in bench.splitlines() if line.startswith("Xcore "))
+    assert "\n" + core_line + "\n" in text
+    assert ".include /netlists/readout_core.spice" in text and ".include /netlists/bias.spice" in text
+    assert "$ROOT" not in text and text.count(".control") == 1 and "icol_ua" not in text
     assert "print v(tail) v(xcore.xpixel.cs) v(xcore.xpixel.d3) v(xcore.xpixel.d4) v(col_n) v(col_out)" in text
+
+
+def test_core_deck_without_its_bench_fails(tmp_path):
+    with pytest.raises(BalanceError, match="cannot read"):
+        core_deck("", "/netlists", bench=tmp_path / "absent.sp")
+    (tmp_path / "op.sp").write_text("title\nXcore a b readout_core\n.end\n")
+    with pytest.raises(BalanceError, match="no .control block"):
+        core_deck("", "/netlists", bench=tmp_path / "op.sp")
 
 
 def core_output(values):
@@ -224,14 +239,8 @@ def test_reads_the_core_levels():
     ({"col_n": "1.8"}, "outside 0 to 1.8 V"),
 ])
 def test_garbled_or_missing_core_level_fails(change, reason):
-    values = dict(CORE)
-    for net, value in change.items():
-        if value is None:
-            del values[net]
-        else:
-            values[net] = value
     with pytest.raises(BalanceError, match=reason):
-        read_core(core_output(values))
+        read_core(core_output(edited(CORE, change)))
 
 
 def test_core_level_just_inside_the_supply_is_read():

@@ -17,6 +17,7 @@ NODES = ("pix", "ref")
 # Parts of a node's capacitance that the deck measures apart
 PARTS = ("capacitor", "gate", "diffusion")
 CORE = ROOT / "build" / "netlist"
+OP_BENCH = ROOT / "benches" / "op.sp"
 # The pixel's inner nets and column nets, which an op of the schematic readout
 # core at each corner gives, and where the inner nets lie in that op's deck
 CORE_NETS = ("tail", "cs", "d3", "d4", "col_n", "col_out")
@@ -141,18 +142,23 @@ def probe(net, instance=CORE_INSTANCE):
     return f"v({net})" if net in ("tail", "col_n", "col_out") else f"v({instance}.{net})"
 
 
-def core_deck(corner_lines, folder=CORE, instance=CORE_INSTANCE):
-    """An op of the schematic readout core at balance, as benches/op.sp biases it."""
+def core_deck(corner_lines, folder=CORE, instance=CORE_INSTANCE, bench=OP_BENCH):
+    """The op bench of the schematic readout core at balance, with a print of the
+    pair's inner nets and the column nets in place of its own control block."""
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise BalanceError(f"{bench}: cannot read ({error.strerror})") from None
+    title, _, body = text.partition("\n")
+    if "\n.control\n" not in "\n" + body:
+        raise BalanceError(f"{bench}: no .control block")
+    body = body[:("\n" + body).index("\n.control\n")].replace("$ROOT/build/netlist", str(folder))
     return "\n".join([
-        "readout core levels for the pixel's capacitance",
+        title,
         corner_lines.rstrip("\n"),
-        f".include {Path(folder) / 'bias.spice'}",
+        ".param vdd=1.8",
         f".include {Path(folder) / 'readout_core.spice'}",
-        "Vdd vdd 0 1.8", "Vss vss 0 0", "Vpix pix 0 {vant}", "Vref ref 0 {vant}",
-        "Vant vant 0 {vant}", "Vantref vant_ref 0 {vant}", "Vrst rst 0 0", "Vrstref rst_ref 0 0",
-        "Vrow row 0 {vcas}", "Vkeep vkeep 0 {vkeep}", "Vbias bias_supply 0 1.8",
-        "Ibias bias_supply ibias_col {ibias_col}",
-        "xcore vdd vss pix ref vant vant_ref rst rst_ref row ibias_col col_n col_out vkeep tail readout_core",
+        body.rstrip("\n"),
         ".control", "set num_threads=1", "op",
         "print " + " ".join(probe(net, instance) for net in CORE_NETS),
         ".endc", ".end",
