@@ -80,7 +80,7 @@ The column's rows are from `signoff run signoff/column.toml -j 4` at commit f8c8
 | level_ringing (own) | at most 8 %, 31 idle rows on the tail | 1.51 % | 1.67 % |
 | balance_level (own) | 1.0 to 1.4 V | 1.09 V | 1.37 V |
 | column_noise (own) | at most 170 uVrms at col_out | 130.6 uVrms | 158.4 uVrms |
-| row_memory (own) | -0.5 to 0.5 %, a row after one at the top of the window, at 2.05 ms | 0.006 % | 0.018 % |
+| row_memory (own) | -0.5 to 0.5 %, a row after one at the top of the window, at 2.05 ms, both pixels released (rst and rst_ref at 0 V) before the change | 0.006 % | 0.018 % |
 | selection_offset (own) | -2 to 2 mV after a row selection at zero input | 0.12 mV | 0.61 mV |
 | pair_large_offset_sigma (own) | at most 0.15 mV | 0.038 mV | 0.038 mV |
 | pair_large_gm_id (own) | at least 20 /V | 21.7 /V | 31.6 /V |
