@@ -81,12 +81,12 @@ Each case was simulated on the readout core at schematic level (study/cases, REP
      - M3's drain-gate capacitance couples col_out back to the integrating pix. A row read after one at 1.45 V keeps 43 to 45 % of that swing at every corner.
      - high
      - The plan's change put a differential cascode on the row line in every pixel, which holds the pair's drains still while col_out swings. At schematic level the previous row keeps 0.04 to 0.38 % at 1 ms with floating pixels and up to 0.70 % with integrating ones, and under 1 mV from 1.2 ms on (study/row_change).
-     - At schematic level only. The pending row plan:case:row_memory stays until the pixel cell's extracted layout holds the figure in the integrate bench.
+     - The own row row_memory on the column bench of the extracted cells, 0.006 to 0.018 % with both pixels released before the change (``signoff run signoff/column.toml -j 4`` at commit f8c8c96), and the fault ``cascode_bypassed``, which it catches. With the pixels in the dump state or integrating through the read the case is open (pending row plan:case:row_memory_not_released).
    * - 2
      - ref carries the M4 gate of every row, so the selection step moves pix 63 to 83 mV and ref 2.5 to 3.4 mV, and col_out goes to the rail at every corner.
      - high
      - The plan's change gave every pixel its own blind reference, so a selection moves pix and ref together. With matched pixels a selection leaves at most 4.4 uV on col_out at schematic level, and a 1 % mismatch of Cint_r leaves about 25 mV (study/row_change).
-     - At schematic level only. The pending row plan:case:ref_selection_step stays until the pixel cell's extracted layout holds the figure.
+     - The own row selection_offset on the column bench of the extracted cells, 0.12 to 0.61 mV (``signoff run signoff/column.toml -j 4`` at commit f8c8c96). The extracted pixel carries 2.51 fF more on ref than on pix (``python3 -m tairo.checks.pixel_balance``).
    * - 3
      - col_n follows vdd, so col_out follows it too, with under 4 dB of rejection at 1 kHz and 40 pF on col_out.
      - medium
@@ -116,22 +116,22 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - With the switched M4 gate the selection step builds up on ref from the second row change on, to 21 to 29 mV, with col_out at the rail.
      - high
      - The switched gate is not adopted. A sequenced reset of ref is noted for the pixel.
-     - Not yet covered (pending row plan:case:ref_selection_step). The integrate bench and scan must change rows at least three times.
+     - The own row selection_offset on the column bench, which changes rows three times (``signoff run signoff/column.toml -j 4`` at commit f8c8c96). The scan is to change rows at least three times too (pending row plan:bench:scan).
    * - 2
      - Gate lines that are the inverse of the row lines put both gates on ref during a make-before-break overlap, and col_out goes to the rail.
      - high
      - As for finding 1.
-     - Not yet covered (same pending row). A fault with the gate line tied to the row line is to fail the scan.
+     - Does not arise, since the pixel has no gate line.
    * - 3
      - The release rule of case 1 assumes pix floats. With an integrate-state Rch of 10 MOhm to 1 GOhm the memory returns, 19 % at 100 MOhm.
      - high
      - The rule waits on the integrate-state Rch.
-     - Not yet covered (pending row plan:case:row_memory). The integrate bench is to sweep rst and report the memory.
+     - Open (pending row plan:case:row_memory_not_released). The column bench reads the memory with both pixels released only. The integrate bench is to sweep rst and report it.
    * - 4
      - A minimum switch on M4's gate adds 76 to 192 uVrms of dump-state noise.
      - high
      - As for finding 1. A gate switch is to be 4 um wide or more.
-     - Not yet covered (same pending row and the noise bench).
+     - Does not arise, since M4's gate has no switch.
    * - 5
      - The load sets the gain at 45.3 to 45.5 dB whatever the pair's size, so a larger pair cannot bring the noise under 200 uVrms (278 to 348 uVrms in its model).
      - medium
@@ -161,7 +161,7 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - Sizing Cint_r to match the dark-current totals mismatches the selection step.
      - medium
      - Cint_r stays equal to Cint.
-     - Not yet covered (pending row plan:cell:pixel).
+     - The pixel cell draws Cint_r as Cint, eight units each, and the extracted pixel carries 2.51 fF more on ref than on pix (``python3 -m tairo.checks.pixel_balance``).
    * - 11
      - With a large Rch the late rows see dark current that ref does not hold, about 140 mV at col_out per pA at row 31 (hand estimate).
      - medium
@@ -176,7 +176,7 @@ A reviewer with only the specification, the plan and the changes note hunted fai
      - vant_ref carries the parked gates of 31 rows, about 143 pF a column.
      - low
      - vant_ref gets its own low-impedance driver, apart from M1r's trim.
-     - Not yet covered (pending row plan:cell:pixel).
+     - Not yet covered (pending row plan:cell:slice, which gives vant_ref its own driver).
    * - 14
      - The column current came out at 4.03 to 4.28 uA in its model, 0.72 uA from the limit.
      - low

@@ -427,7 +427,7 @@ B is read against itself in the two runs because a selection moves a floating pi
 
 The figures are from ``signoff run signoff/column.toml -j 4`` at commit f8c8c96. The own rows hold memory_pct within 0.5 % either way and select_mv within 2 mV either way, and both are met at every corner. The bench takes about 25 s a corner on one core on the extracted cells. The memory is a few thousandths of a percent because each pixel's cascode holds its pair's drains while col_out swings, so the previous row's level reaches pix only through what col_out leaves after the row time. With M3c bypassed by a strap (fault cascode_bypassed) the memory reads 48.5 % at tt_m40 (``signoff sim`` on a patched copy of commit 909ebcd).
 
-With the pixels in the dump state through the read, the previous row decays with the output time constant and leaves more of it at the row time than the table gives. A row read in the dump state after one that drove col_out to its floor keeps far more than 0.5 % of that step at the row time, so that case fails the own row.
+With the pixels in the dump state through the read, the previous row decays with the output time constant and leaves more of it at the row time than the table gives. A row read in the dump state after one that drove col_out to its floor keeps far more than 0.5 % of that step at the row time, so that case fails the own row. Both cases stay open in signoff/pending (plan:case:row_memory_not_released).
 
 We compared the column bench with hand figures at tt_m40 on the extracted cells of commit f8c8c96, recorded in tests/cases/column/hand_extracted_tt_m40.toml with the decks that made them. The gain of 120.7 comes from the dcgain bench, and gm(M3) of 57.3 uS from a step of pix with col_out held (``signoff sim tests/cases/column/hand_signoff.toml hand --corner tt_m40 --at jump=0.13002``). C(col_out) of 117.3 pF comes from an AC run at col_out of the extracted core, plus 0.24 pF from the other rows (bench hand_rows), and Rout from the same run equals A / gm within 0.01 %. Together they give a time constant of 246.9 us, a settling time to 1 mV of 1.157 ms and a memory of 0.0247 %. ``signoff sim signoff/column.toml column --corner tt_m40`` reads 226.2 us, 1.112 ms and 0.0145 %, and two more runs read 0.0130 % and 0.0153 %. The bench's shorter time constant is B's floating pix following col_out by 0.069 %, which brings the hand figure to within 1 % of the bench, and the memory's exponent of about 8 turns the 8 % into the factor of 1.7. With 80 fF more on pixel B's ref (bench column_ref_80f of the same configuration), the selection offset moves by -12.05 mV against -16.95 mV by hand, with C(ref) of 73.99 pF from ``python3 -m tairo.checks.pixel_balance --corners tt_m40``. tests/test_column.py holds each of these within bands that a factor of 2 or a swapped sign would leave.
 
